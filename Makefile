@@ -1,0 +1,45 @@
+# Kohtune build and checks
+
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup check test signoff pending isf isf64 n-choice clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet --upgrade pip
+	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+check: test signoff
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole; only SIGNOFF PASS is signed off
+signoff: setup pending
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Impulse runs at tt: 16 phases a band, reference run, linearity at one phase
+isf: setup
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.isf_run --phases 16 --out doc
+
+isf64: setup
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.isf_run --phases 64 --out build/isf64
+
+n-choice: setup
+	$(PYTHON) -m kohtune.choose_n --out doc/n_choice.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Scripts and model of the Kohtune VCO macro."""

@@ -1,0 +1,18 @@
+* Kohtune VCO macro, top level with estimated wire loads
+.subckt kohtune_vco vdd vss vddd en band vtune iref outp outn kick=0
+XCORE tankp tankn ct outp outn vtune band en iref vdd vddd vss vco_core
+XCOIL tankp tankn ct vss tank_inductor kick={kick}
+XBUF tankp tankn outp outn vdd vss vco_buffer
+XWIRE tankp tankn ct outp outn vtune iref vss kohtune_wires
+.ends kohtune_vco
+
+* Wire loads, estimated until the core is drawn: coil leads, buffer feed, output route, pins
+.subckt kohtune_wires tankp tankn ct outp outn vtune iref vss
+XWTP tankp vss cparasitic c=12f
+XWTN tankn vss cparasitic c=12f
+XWCT ct vss cparasitic c=5f
+XWOP outp vss cparasitic c=10f
+XWON outn vss cparasitic c=10f
+XWVT vtune vss cparasitic c=20f
+XWIR iref vss cparasitic c=20f
+.ends kohtune_wires

@@ -1,0 +1,72 @@
+Kohtune function: steady oscillation of the whole macro at mid-tune
+.include netlist/kohtune_vco.spice
+.include tb/bench_fixture.sp
+.include tb/iref_source.sp
+.include tb/divider_input.sp
+
+.param tune_mid = 0.5
+.param kick_sigma = 0
+.param t_en = 1n
+
+* Supplies: macro pins apart from the bench's own drivers, bias generator and load
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
+VBIAS vbias 0 {vdd}
+VDRV vdrv 0 {vddd}
+VLOAD vload 0 {vdd}
+
+* Controls through real drivers and source impedances
+VENSRC en_src 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vddd})
+XENDRV en_src en vdrv 0 logic_driver
+VBANDSRC band_src 0 {band * vddd}
+XBANDDRV band_src band vdrv 0 logic_driver
+VTUNESRC vtune_src 0 {0.1 + tune_mid * (vdd - 0.2)}
+XFILTER vtune_src vtune 0 loop_filter
+XIREF iref_gen vbias 0 iref_source
+VIREF iref_gen iref 0
+
+XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco kick={kick_sigma}
+XDIV outp outn vload 0 divider_input
+
+.options method=gear reltol=1e-3
+.control
+
+* start kick sized from the passive tank's noise, en low at the operating point
+alter i.xvco.xcoil.ikick acmag=1
+noise v(xvco.tankp, xvco.tankn) i.xvco.xcoil.ikick lin 2 9.99e9 10.01e9
+setplot noise1
+let density = inoise_spectrum[0]
+let sigma = density / sqrt(2 * 7.275957614183426e-12)
+set kick_value = $&sigma
+alter i.xvco.xcoil.ikick acmag=0
+alterparam kick_sigma = $kick_value
+reset
+save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
+
+tran 1p 25n 0 1p
+let vout = v(outp) - v(outn)
+let vcm = (v(xvco.tankp) + v(xvco.tankn)) / 2
+* the reference counts at the generator's supply, its own set branch does not
+let p_macro = -(v(vdd) * i(VDD) + v(vddd) * i(VDDD)) + v(vbias) * i(VIREF)
+meas tran swing_v max vout from=23n to=25n
+meas tran swing_neg min vout from=23n to=25n
+meas tran cm_max max vcm from=23n to=25n
+meas tran cm_min min vcm from=23n to=25n
+* a stopped oscillator has no period, so f_ghz is printed only when there is one
+let period = 0
+meas tran period trig vout val=0 rise=1 td=23n targ vout val=0 rise=11 td=23n
+meas tran p_avg avg p_macro from=23n to=25n
+let swing_mv = 500 * (swing_v - swing_neg)
+let cm_mv = 500 * (cm_max - cm_min)
+let power_mw = 1000 * p_avg
+let kick_ua = 1e6 * $kick_value
+echo "swing_mv = $&swing_mv"
+echo "cm_mv = $&cm_mv"
+echo "power_mw = $&power_mw"
+if period > 0
+  let f_ghz = 10 / period / 1e9
+  echo "f_ghz = $&f_ghz"
+end
+echo "kick_ua = $&kick_ua"
+.endc
+.end

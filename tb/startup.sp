@@ -1,0 +1,88 @@
+Kohtune start-up: enable at a band and tuning end, output 30 ns later
+.include netlist/kohtune_vco.spice
+.include tb/bench_fixture.sp
+.include tb/iref_source.sp
+.include tb/divider_input.sp
+
+.param kick_sigma = 0
+.param t_en = 2n
+
+* Supplies: macro pins apart from the bench's own drivers, bias generator and load
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
+VBIAS vbias 0 {vdd}
+VDRV vdrv 0 {vddd}
+VLOAD vload 0 {vdd}
+
+* Controls through real drivers and source impedances
+VENSRC en_src 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vddd})
+XENDRV en_src en vdrv 0 logic_driver
+VBANDSRC band_src 0 {band * vddd}
+XBANDDRV band_src band vdrv 0 logic_driver
+VTUNESRC vtune_src 0 {0.1 + tune * (vdd - 0.2)}
+XFILTER vtune_src vtune 0 loop_filter
+XIREF iref_gen vbias 0 iref_source
+VIREF iref_gen iref 0
+
+XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco kick={kick_sigma}
+XDIV outp outn vload 0 divider_input
+
+.options method=gear reltol=1e-3
+.control
+
+* start kick sized from the passive tank's noise, en low at the operating point
+alter i.xvco.xcoil.ikick acmag=1
+noise v(xvco.tankp, xvco.tankn) i.xvco.xcoil.ikick lin 2 9.99e9 10.01e9
+setplot noise1
+let density = inoise_spectrum[0]
+let sigma = density / sqrt(2 * 7.275957614183426e-12)
+set kick_value = $&sigma
+alter i.xvco.xcoil.ikick acmag=0
+alterparam kick_sigma = $kick_value
+reset
+save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(iref) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
+
+tran 1p 32.2n 0 1p
+let vout = v(outp) - v(outn)
+let vout_abs = abs(vout)
+let vcm = (v(xvco.tankp) + v(xvco.tankn)) / 2
+
+* before en: supply current and the iref pin held low
+let i_macro = -(i(VDD) + i(VDDD))
+meas tran i_off avg i_macro from=1n to=1.9n
+meas tran v_iref_off avg v(iref) from=1n to=1.9n
+meas tran i_iref_off avg i(VIREF) from=1n to=1.9n
+
+* 30 ns after en: peak differential over the last two cycles
+meas tran vout_max max vout from=31.8n to=32n
+meas tran vout_min min vout from=31.8n to=32n
+meas tran cm_max max vcm from=31n to=32n
+meas tran cm_min min vcm from=31n to=32n
+* a run that never starts has no period and no 200 mV crossing, so those print only when found
+let period = 0
+let t_200 = 0
+meas tran period trig vout val=0 rise=1 td=31n targ vout val=0 rise=6 td=31n
+meas tran t_200 when vout_abs=0.2 rise=1
+
+let amp_mv = 500 * (vout_max - vout_min)
+let cm_mv = 500 * (cm_max - cm_min)
+let i_off_ua = i_off * 1e6
+let i_iref_off_ua = i_iref_off * 1e6
+let v_iref_off_mv = v_iref_off * 1000
+let kick_ua = 1e6 * $kick_value
+echo "amp_mv = $&amp_mv"
+echo "cm_mv = $&cm_mv"
+echo "i_off_ua = $&i_off_ua"
+echo "i_iref_off_ua = $&i_iref_off_ua"
+echo "v_iref_off_mv = $&v_iref_off_mv"
+echo "kick_ua = $&kick_ua"
+if period > 0
+  let f_ghz = 5 / period / 1e9
+  echo "f_ghz = $&f_ghz"
+end
+if t_200 > 0
+  let t_start_ns = (t_200 - 2e-9) * 1e9
+  echo "t_start_ns = $&t_start_ns"
+end
+.endc
+.end
