@@ -21,8 +21,7 @@ shows it. A case marked open still fails or is not yet covered.
      - C2 is one capacitor between the emitters, the coil halves are coupled (k = 0.5), the
        centre tap reaches vdd through about 50 ohm of rppd, and the start kick is differential.
      - ``cm_mv`` printed by the startup and function benches; ``cm_loop_gain`` of the pair
-       bench (tt run in ``doc/design_notes.rst``). ss and ff runs of the pair bench belong to the
-       crossing runs and are not done yet.
+       bench at tt, ss and ff (README, verification).
    * - The band table did not follow from the capacitances. Winding and tail drain capacitance
        were missing, and at ss the top of the high band fell below 10.3 GHz.
      - high

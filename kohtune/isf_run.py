@@ -56,23 +56,36 @@ IIMP tankn tankp pwl({pwl})
 """
 
 
+# Every pulse corner sits on a grid of 2^-44 s, so that it either meets a breakpoint of the
+# coil's noise source (2^-37 s apart) exactly or stays clear of it. Two breakpoints a rounding
+# error apart stopped the transient with "timestep too small".
+GRID = 2.0 ** -44
+
+
+def on_grid(time):
+    return round(time / GRID) * GRID
+
+
 def pulse_train(times, charges):
     """PWL points of 2 ps rectangular current pulses carrying the given charges."""
     points = [(0.0, 0.0)]
-    edge = 0.1e-12
+    edge = 2 * GRID
+    width = on_grid(PULSE_WIDTH)
     for time, charge in zip(times, charges):
-        current = charge / PULSE_WIDTH
+        start = on_grid(time)
+        current = charge / width
         points += [
-            (time - edge, 0.0), (time, current),
-            (time + PULSE_WIDTH, current), (time + PULSE_WIDTH + edge, 0.0),
+            (start - edge, 0.0), (start, current),
+            (start + width, current), (start + width + edge, 0.0),
         ]
-    return " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
+    return " ".join(f"{t!r} {i!r}" for t, i in points)
 
 
 def deck(title, header, band, times, charges, stop, wrdata=None):
+    stop = on_grid(stop)
     body = ASSEMBLY.format(band_level=f"{{{band} * vddd}}", pwl=pulse_train(times, charges))
     control = [".control", "save v(tankp) v(tankn)",
-               f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+               f"tran {MAX_STEP:.3e} {stop!r} 0 {MAX_STEP:.3e}",
                "let vd = v(tankp) - v(tankn)"]
     if wrdata:
         control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wrdata} vd"]

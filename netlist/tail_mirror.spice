@@ -10,9 +10,12 @@
 * reference
 XMref gate gate vss vss sg13_lv_nmos w=28u l=0.2u ng=4       ; 4 fingers, 200 uA
 
-* core tails, 1 : 12.5
-XMtailp tailp gate vss vss sg13_lv_nmos w=350u l=0.2u ng=50  ; 50 fingers, 2.5 mA
-XMtailn tailn gate vss vss sg13_lv_nmos w=350u l=0.2u ng=50  ; 50 fingers, 2.5 mA
+* core tails, 1 : 8.75
+* At 1 : 12.5 the tank swung 0.74 V per side at ff, which put 1.70 V on the varactor gates and
+* 0.74 V of forward bias on the pair's base-collector junctions. DIBL adds about 15 % at the
+* emitters' level, so 35 fingers give about 2 mA at tt.
+XMtailp tailp gate vss vss sg13_lv_nmos w=245u l=0.2u ng=35  ; 35 fingers, 1.75 mA by ratio
+XMtailn tailn gate vss vss sg13_lv_nmos w=245u l=0.2u ng=35  ; 35 fingers, 1.75 mA by ratio
 
 * buffer tails, 1 : 5
 XMbufp bufp gate vss vss sg13_lv_nmos w=140u l=0.2u ng=20    ; 20 fingers, 1 mA

@@ -1,0 +1,99 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures
+name the bench and corner that printed them, all on the schematic.
+
+Choice of n
+-----------
+
+The plan expected the eq. 32 optimum of "Phase noise of a common-collector Colpitts VCO by the
+impulse sensitivity function" (section 3) near 0.3. With our own values (C = 0.633 pF per side,
+R_T = 230 ohm, I_BIAS = 2.5 mA, r_b = 15 ohm, 300 K, N = 2) the minimum is at n = 0.41, and
+n = 0.3 costs 0.21 dB (``make n-choice``, ``doc/n_choice.png``). The pair is sized for n = 0.4.
+The curve is flat, so the choice matters less than the amplitude that eq. 1 assumes. Applied to
+the letter's own example (section 3), eq. 32 as printed gives 0.48, not the 0.3 of its figure 4.
+Dropping the base-resistance term gives 0.29. That test stays in as an expected failure.
+
+Tank swing stressed the varactor oxide
+--------------------------------------
+
+With the core tails at 1 : 12.5 (2.85 mA at tt, 3.25 mA at ff, because of DIBL) the tank swung
+0.74 V per side at ff. The varactor's top gate group then reached 1.70 V to the substrate, over
+the kit's 1.65 V for thin oxide, and the pair's base rose 0.74 V above its collector (function
+bench at ff). The core tails are now 1 : 8.75. The swing is limited mostly by the pair's
+saturation, so it fell only to about 0.65 V per side at ff, and the gate to substrate to 1.64 V
+in the high band. The function bench prints ``vgb_max_mv`` and the project's own row
+``varactor_oxide`` holds it below 1.65 V at every corner. The eq. 32 optimum stays at n = 0.40 for
+2 mA a side. The smaller tail drain capacitance moved the bands up by about 2.5 %, so C1 and C2
+grew by 9 % in area to centre the plan between the ss top and the ff bottom.
+
+Start kick broke the transient
+------------------------------
+
+The first kick was a seeded ``trrandom`` voltage source in series with one coil half. Runs
+stopped with "timestep too small" at the HBTs, always at one of the source's breakpoints, and
+whenever a bench edge fell within a rounding error of one. The kick is now a current source
+across the tank, which keeps every node voltage continuous, and its sample time is 2^-37 s so
+that its breakpoints are exact in binary. The impulse runs place their pulse corners on a
+2^-44 s grid for the same reason.
+
+``.noise`` found no data
+------------------------
+
+A ``save`` ahead of the ``noise`` command left the analysis with nothing to save, so it
+aborted. The benches now save their transient nodes after the kick is sized.
+
+Varactor in the kit's RF form was too slow
+------------------------------------------
+
+The first varactor used 38 single-finger instances per side with ``rfmode=1``, because that
+form puts a fixed 40 ohm gate resistance on every instance. The RF form also turns on a
+five-segment non-quasi-static model, so the 76 instances made a 25 ns macro transient take
+over 10 minutes. The benches need about 100 such runs. The varactor is now one instance per
+gate group per side in the standard form. Read by the block bench at tt, the standard form
+gives the capacitance about 17 % low and the Q up to twice as high near the top of the range
+(q_min 13.0 against 10.8 in the RF form). The macro figures therefore carry an optimistic
+varactor loss, which we have not yet bounded on the macro.
+
+Steep C-V and gate-bias noise
+-----------------------------
+
+A single gate group swung 90 % of its range between vtune 0.4 and 0.8 V, a peak slope of
+690 fF/V per side, about 5.4 GHz/V. At that gain the gate-bias noise alone gives about
+-92 dBc/Hz at 1 MHz. The gates are now split into three groups on taps at 0.74, 0.58 and
+0.42 vdd, each with its own coupling capacitor and 4 kohm feed, and the divider draws about
+390 uA. The peak slope fell to 301 fF/V at tt and 342 fF/V at ss, which still leaves the bias
+noise alone at -99.5 dBc/Hz at tt and -98.0 dBc/Hz at ss (varactor bench). A fourth group or a
+lower-noise bias is still needed.
+
+Gate to substrate limit
+-----------------------
+
+With the gates at 0.77 vdd the varactor reached 1632 mV gate to substrate at ff, over the
+model's 1.6 V. The top tap is now 0.74 vdd.
+
+Tail mirror gate line
+---------------------
+
+A unit finger of L = 0.3 um gave a 3.0 pF gate line, over the 2.5 pF budget, so L is 0.2 um
+(1.57 pF). The first reading of the gate-line capacitance was taken at the iref pin, where the
+series enable switch hides part of it, and read 1.73 pF for the 3.0 pF line. The bench reads
+at the gate line itself. Note that the tail output slope comes from DIBL, so the core tails
+carry 2.85 mA at tt at the emitter's DC level, not the 2.5 mA of the ratio.
+
+Level shifter fail-safe
+-----------------------
+
+An always-on weak pull-down cost about 7 uA and could not flip a latch already holding a 1 when
+vddd went away. A vdd-powered detector of the missing vddd now drives a 1 um pull-down. At
+0.5 um it left the output at 0.77 to 0.94 V against the held pMOS.
+
+Bench mechanics
+---------------
+
+ngspice drops vectors made before a new analysis, so values that must survive one are kept in
+``set`` variables or in the ``const`` plot. A ``meas`` line prints its own ``name = value``,
+which the sign-off command reads as a figure too. Measures that can fail on a stopped
+oscillator (period, the 200 mV crossing) start from zero and their figures print only when
+they succeed.
