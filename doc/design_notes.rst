@@ -56,6 +56,12 @@ gives the capacitance about 17 % low and the Q up to twice as high near the top 
 (q_min 13.0 against 10.8 in the RF form). The macro figures therefore carry an optimistic
 varactor loss, which we have not yet bounded on the macro.
 
+The band switch also used the kit's RF form at first. Its non-quasi-static
+charges do not start at the operating point, and their jolt at the first time step stopped one
+of the 80 mismatch transients at ss with "timestep too small" (CI run of the second commit). The
+switch now uses the standard form too. Its Q when on stays at 24 at tt and 22 at ss (band switch
+bench), and the same mismatch sample then starts.
+
 Steep C-V and gate-bias noise
 -----------------------------
 

@@ -7,7 +7,9 @@ XCN tankn swn cap_cmim w=8u l=8u
 
 * switch between the two sides
 * The switch sits on the differential virtual ground, so each side sees half its on-resistance.
-XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1 $ 36u for Q above 20 at ss, its drain capacitance sets the 18 fF off state
+* The standard model form, because the RF form's non-quasi-static charges do not start at
+* the operating point and their jolt stopped a mismatch transient at its first step.
+XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ 36u for Q above 20 at ss, its drain capacitance sets the 18 fF off state
 
 * source and drain bias
 * With onb high the switch nodes sit at vdd/2, which keeps the junctions reverse-biased under the coupled

@@ -1,4 +1,4 @@
-* Kohtune tail mirror: 200 uA reference to two 2.5 mA core tails and two 1 mA buffer tails
+* Kohtune tail mirror: 200 uA reference to two core tails near 2 mA and two 1 mA buffer tails
 .subckt tail_mirror iref en enb tailp tailn bufp bufn vdd vss
 
 * The unit finger is W = 7 um, L = 0.2 um at 50 uA, which puts Vdsat just under 0.15 V.

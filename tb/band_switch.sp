@@ -33,8 +33,7 @@ let y = -i(vtankp)/0.5
 let const.c_on = imag(y)/(2*pi*1e10)*1e15
 let const.q_on = imag(y)/real(y)
 tran 0.5p 1n
-* The window starts at 0.1 ns because the NQS charges of the rfmode=1 switch start away from the
-* operating point and kick the gate by about 0.4 V in the first femtoseconds.
+* The window starts at 0.1 ns, which skips the first cycle of the drive.
 let late = time ge 0.1n
 let worst = vecmax(abs(v(on) - v(xdut.swp))*late)
 let other = vecmax(abs(v(on) - v(xdut.swn))*late)
