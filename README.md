@@ -29,31 +29,38 @@ and the phase-noise model is not built yet, so the phase-noise and model rows ar
 ## Results
 
 All figures are from the schematic with estimated wire loads (nothing is extracted yet), from the
-sign-off run of this revision that is recorded under "Verification" below. "Worst" is the worst
-value over both bands, both tuning ends where the row asks for them, and the corner named.
+CI run of commit 36ca272 (`bash .ci/run` on a clean clone, recorded under "Verification" below).
+"Worst" is the worst value over both bands, both tuning ends where the row asks for them, and the
+corners of the row, and the corner column names where it fell.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| function_tt, steady output at mid-tune | at least 200 mV | RESULT_function_tt | tt | schematic |
-| function | at least 200 mV | RESULT_function | RESULT_function_corner | schematic |
-| startup, output 30 ns after en | at least 200 mV | RESULT_startup | RESULT_startup_corner | schematic |
-| startup_mismatch, 20 samples | at least 150 mV | RESULT_startup_mismatch | ss | schematic |
-| coverage_low | at most 9.7 GHz | RESULT_coverage_low | RESULT_coverage_low_corner | schematic |
-| coverage_high | at least 10.3 GHz | RESULT_coverage_high | RESULT_coverage_high_corner | schematic |
-| band_tuning | at least 5 % | RESULT_band_tuning | RESULT_band_tuning_corner | schematic |
-| band_overlap | at least 150 MHz | RESULT_band_overlap | RESULT_band_overlap_corner | schematic |
-| power | at most 19 mW | RESULT_power | tt | schematic |
-| varactor_oxide (own row) | at most 1650 mV | RESULT_varactor_oxide | RESULT_varactor_oxide_corner | schematic |
+| function_tt, steady output at mid-tune | at least 200 mV | 547 mV | tt | schematic |
+| function | at least 200 mV | 466 mV | ss | schematic |
+| startup, output 30 ns after en | at least 200 mV | 467 mV | ss | schematic |
+| startup_mismatch, 20 samples | at least 150 mV | 439 mV | ss | schematic |
+| coverage_low | at most 9.7 GHz | 9.515 GHz | ff | schematic |
+| coverage_high | at least 10.3 GHz | 10.474 GHz | ss | schematic |
+| band_tuning | at least 5 % | 8.9 % | ss | schematic |
+| band_overlap | at least 150 MHz | 321 MHz | ss | schematic |
+| power | at most 19 mW | 11.6 mW | tt | schematic |
+| varactor_oxide (own row) | at most 1650 mV | 1628 mV | ff | schematic |
 | phase_noise | at most -98 dBc/Hz | not measured, the model is not built | | |
 | model_agreement | at most 2 % | not measured, the model is not built | | |
-| startup_1v35 (stretch) | at least 200 mV | RESULT_startup_1v35 | ss | schematic |
+| startup_1v35 (stretch) | at least 200 mV | 445 mV | ss | schematic |
 | phase_noise_stretch (stretch) | at most -104 dBc/Hz | not measured | | |
+
+In the same run the output crossed 200 mV peak differential 4.3 to 8.2 ns after en over all
+corners, bands and tuning ends, well inside the 30 ns. The common-mode swing at the tank stayed at
+53 to 76 mV against 467 to 646 mV differential at the output, so the oscillation is differential.
+Before en rises the macro draws about 0.41 mA at tt, nearly all of it the varactor bias divider.
 
 Phase noise will be an estimate from `.noise` through the ISF, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
-The ISF impulse run (`make isf`, schematic at tt, `doc/isf_tt_16.txt` and `doc/isf_tt_16.png`)
-confirms the ISF shape of the tank. The choice of n by eq. 32 of "Phase noise of a
+The impulse runs (`make isf`, schematic at tt, `doc/isf_tt_16.txt` and `doc/isf_tt_16.png`)
+measure the oscillator's ISF with charge impulses on the tank, and their result is under
+"Verification" below. The choice of n by eq. 32 of "Phase noise of a
 common-collector Colpitts VCO by the impulse sensitivity function" (section 3) is in
 `doc/n_choice.png`, and the reasons behind the sizes are in `doc/design_notes.rst`.
 
@@ -70,7 +77,7 @@ common-collector Colpitts VCO by the impulse sensitivity function" (section 3) i
 | iref | input | 200 uA sunk | about 0.45 V at tt when enabled, pulled to vss while en is 0 |
 | outp, outn | output | common mode near vdd - 0.9 V | into the divider input |
 
-While en is 0 the varactor bias divider still draws about 0.35 to 0.45 mA from vdd, and the PLL's
+While en is 0 the varactor bias divider still draws about 0.33 to 0.46 mA from vdd, and the PLL's
 200 uA flows to vss through the iref pin unless the PLL gates its generator. With vddd absent,
 both shifted controls read 0.
 
@@ -115,7 +122,28 @@ by hand with `signoff sim`. No row uses them, so `signoff run` does not run them
 
 ## Verification
 
-RESULT_ci
+`bash .ci/run` on a clean clone of commit 36ca272, with an empty HOME, took 420 s on 8 cores
+(382 s of it in the spec check, 13 s for the planted fault), against the 30 minutes that CI aims
+at. pytest gave 94 passed and 1 expected failure, and `signoff run` ended SIGNOFF OPEN: every
+binding row that has a bench is met, and the two rows that need the model are on the pending list.
+
+Block benches, run by hand with `signoff sim signoff/kohtune.toml BENCH --corner C` on the same
+netlists (schematic, mid-tune of the high band for the pair):
+
+| Bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| pair | start-up ratio at 10 GHz (negative conductance over tank loss) | 2.68 | 2.95 | 2.20 |
+| pair | common-mode loop gain, worst over 1 to 40 GHz | 0.18 | 0.12 | 0.24 |
+| mirror | core tail current at the emitters' DC level | 2.00 mA | 1.75 mA | 2.28 mA |
+| mirror | gate line to 90 % after en | 2.0 ns | 2.2 ns | 1.8 ns |
+| band_switch | Q with the switch on | 24.2 | 21.8 | 23.5 |
+| varactor | bias noise alone at the steepest point, 1 MHz | -99.5 dBc/Hz | -98.0 dBc/Hz | -100.5 dBc/Hz |
+
+The ISF record (`make isf` on the netlists of commit 36ca272, schematic at tt, `doc/isf_tt_16.txt`)
+gives an rms of the extracted ISF per tank half of 0.437 in the low band and 0.438 in the high
+band, against 0.354 for the ideal tank's sin/N. The extracted ISF leads the ideal one by about
+0.6 rad, as the plot shows. At one phase of the high band, -dq and 2 dq gave steps within 0.4 %
+and 1.8 % of the expected ones. The run took 3 minutes on 8 cores.
 
 Known misses among the tests: `test_letter_example_optimum_near_the_letter_value` is marked as an
 expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own example, not the
