@@ -38,6 +38,16 @@ across the tank, which keeps every node voltage continuous, and its sample time 
 that its breakpoints are exact in binary. The impulse runs place their pulse corners on a
 2^-44 s grid for the same reason.
 
+Impulse charge 5.7 % high
+-------------------------
+
+The first impulse runs shaped each 2 ps pulse as a trapezoid whose flat top alone carried dq, so
+the ramps added 5.7 % and the extracted ISF read that much high. Its test compared charges near
+3 fC with pytest's default absolute tolerance of 1e-12, which passes any such value. The pulse
+height now counts the ramps, the test compares with no absolute tolerance, and two older tests of
+picofarad and microampere values got the same fix. The ISF rms per tank half fell from 0.437 to
+0.414 in the low band (``make isf`` at tt).
+
 ``.noise`` found no data
 ------------------------
 

@@ -73,7 +73,8 @@ def pulse_train(times, charges):
     width = on_grid(PULSE_WIDTH)
     for time, charge in zip(times, charges):
         start = on_grid(time)
-        current = charge / width
+        # the two ramps add half an edge each, so the trapezoid carries exactly the charge
+        current = charge / (width + edge)
         points += [
             (start - edge, 0.0), (start, current),
             (start + width, current), (start + width + edge, 0.0),
@@ -135,10 +136,15 @@ def run_pair(folder, header, band, name, times, charges, stop):
     return reference, impulse
 
 
-def band_isf(folder, header, band, phases):
-    amplitude, period, _ = settle_run(folder, header, band)
+def tank_capacitance(period):
+    """Capacitance per side that resonates with the coil's differential inductance."""
+    return period ** 2 / ((2 * math.pi) ** 2 * DIFFERENTIAL_INDUCTANCE)
+
+
+def band_isf(folder, header, band, phases, settled):
+    amplitude, period, _ = settled
     frequency = 1 / period
-    capacitance = 1 / ((2 * math.pi * frequency) ** 2 * DIFFERENTIAL_INDUCTANCE)
+    capacitance = tank_capacitance(period)
     q_max = capacitance * amplitude
     dq = CHARGE_SHARE * q_max
 
@@ -154,10 +160,10 @@ def band_isf(folder, header, band, phases):
                 q_max=q_max, dq=dq, result=result)
 
 
-def linearity_run(folder, header, band, at_phase):
+def linearity_run(folder, header, band, at_phase, settled):
     """+dq, -dq and 2 dq at one phase of the cycle, in one run against its reference."""
-    amplitude, period, last_rise = settle_run(folder, header, band)
-    capacitance = 1 / ((2 * math.pi / period) ** 2 * DIFFERENTIAL_INDUCTANCE)
+    amplitude, period, last_rise = settled
+    capacitance = tank_capacitance(period)
     dq = CHARGE_SHARE * capacitance * amplitude
     spacing = round(SPACING_TARGET / period) * period
 
@@ -206,9 +212,12 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
 
     with ThreadPoolExecutor(max_workers=3) as pool:
-        futures = [pool.submit(band_isf, work / f"band{band}", header, band, args.phases)
-                   for band in (0, 1)]
-        linear = pool.submit(linearity_run, work / "linearity", header, 1, 0.5 * math.pi)
+        settling = [pool.submit(settle_run, work / f"band{band}", header, band) for band in (0, 1)]
+        settled = [future.result() for future in settling]
+        futures = [pool.submit(band_isf, work / f"band{band}", header, band, args.phases,
+                               settled[band]) for band in (0, 1)]
+        linear = pool.submit(linearity_run, work / "linearity", header, 1, 0.5 * math.pi,
+                             settled[1])
         bands = [future.result() for future in futures]
         linear_result = linear.result()
 

@@ -70,7 +70,7 @@ def test_fundamental_tends_to_twice_the_bias_for_large_drive():
 
 
 def test_fundamental_is_the_bias_times_drive_for_small_drive():
-    assert colpitts.fundamental_current(1e-3, 1e-3) == pytest.approx(1e-6, rel=1e-6)
+    assert colpitts.fundamental_current(1e-3, 1e-3) == pytest.approx(1e-6, rel=1e-6, abs=0)
 
 
 def test_phase_noise_moves_6_db_per_octave_of_offset():
@@ -139,4 +139,4 @@ def test_ratio_outside_zero_to_one_fails(n):
 def test_capacitive_ratio_and_series_capacitance():
     assert colpitts.capacitive_ratio(1.08e-12, 0.46e-12) == pytest.approx(0.46 / 1.54)
     assert colpitts.series_capacitance(1.08e-12, 0.46e-12) == pytest.approx(
-        1.08e-12 * 0.46e-12 / 1.54e-12)
+        1.08e-12 * 0.46e-12 / 1.54e-12, rel=1e-9, abs=0)

@@ -1,0 +1,28 @@
+import numpy as np
+import pytest
+
+from kohtune.isf_run import GRID, pulse_train, tank_capacitance
+
+
+def points(text):
+    values = np.array([float(field) for field in text.split()])
+    return values[0::2], values[1::2]
+
+
+def test_pulses_carry_their_charge_in_either_sign():
+    times, current = points(pulse_train([1.0e-8, 1.2e-8], [3e-15, -6e-15]))
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(times))))
+    first = charge[np.searchsorted(times, 1.1e-8)]
+    assert first == pytest.approx(3e-15, rel=0.002, abs=0)
+    assert charge[-1] - first == pytest.approx(-6e-15, rel=0.002, abs=0)
+
+
+def test_pulse_corners_sit_on_the_binary_grid():
+    times, _ = points(pulse_train([1.23456789e-8], [3e-15]))
+    assert np.all(np.diff(times) > 0)
+    assert np.allclose(times / GRID, np.round(times / GRID), rtol=0, atol=1e-6)
+
+
+def test_tank_capacitance_of_the_plan():
+    # 0.40 nH per side resonates with 0.633 pF at 10 GHz
+    assert tank_capacitance(1e-10) == pytest.approx(0.633e-12, rel=0.002, abs=0)

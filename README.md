@@ -124,8 +124,9 @@ by hand with `signoff sim`. No row uses them, so `signoff run` does not run them
 
 `bash .ci/run` on a clean clone of commit 36ca272, with an empty HOME, took 420 s on 8 cores
 (382 s of it in the spec check, 13 s for the planted fault), against the 30 minutes that CI aims
-at. pytest gave 94 passed and 1 expected failure, and `signoff run` ended SIGNOFF OPEN: every
-binding row that has a bench is met, and the two rows that need the model are on the pending list.
+at. `signoff run` ended SIGNOFF OPEN: every binding row that has a bench is met, and the two rows
+that need the model are on the pending list. The netlists and benches are unchanged since that
+commit. CI_FINAL
 
 Block benches, run by hand with `signoff sim signoff/kohtune.toml BENCH --corner C` on the same
 netlists (schematic, mid-tune of the high band for the pair):
@@ -139,11 +140,11 @@ netlists (schematic, mid-tune of the high band for the pair):
 | band_switch | Q with the switch on | 24.2 | 21.8 | 23.5 |
 | varactor | bias noise alone at the steepest point, 1 MHz | -99.5 dBc/Hz | -98.0 dBc/Hz | -100.5 dBc/Hz |
 
-The ISF record (`make isf` on the netlists of commit 36ca272, schematic at tt, `doc/isf_tt_16.txt`)
-gives an rms of the extracted ISF per tank half of 0.437 in the low band and 0.438 in the high
-band, against 0.354 for the ideal tank's sin/N. The extracted ISF leads the ideal one by about
-0.6 rad, as the plot shows. At one phase of the high band, -dq and 2 dq gave steps within 0.4 %
-and 1.8 % of the expected ones. The run took 3 minutes on 8 cores.
+The ISF record (`make isf` at tt on the schematic, `doc/isf_tt_16.txt`, run after the pulse
+charge fix in the design notes) gives an rms of the extracted ISF per tank half of 0.414 in the
+low band and 0.415 in the high band, against 0.354 for the ideal tank's sin/N. The extracted ISF leads the ideal one by about
+0.6 rad, as the plot shows. At one phase of the high band, -dq and 2 dq gave steps within 0.3 %
+and 1.7 % of the expected ones. The run took 3 minutes on 8 cores.
 
 Known misses among the tests: `test_letter_example_optimum_near_the_letter_value` is marked as an
 expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own example, not the
