@@ -29,7 +29,7 @@ and the phase-noise model is not built yet, so the phase-noise and model rows ar
 ## Results
 
 All figures are from the schematic with estimated wire loads (nothing is extracted yet), from the
-CI run of commit 36ca272 (`bash .ci/run` on a clean clone, recorded under "Verification" below).
+CI run of commit e38304b (`bash .ci/run` on a clean clone, recorded under "Verification" below).
 "Worst" is the worst value over both bands, both tuning ends where the row asks for them, and the
 corners of the row, and the corner column names where it fell.
 
@@ -122,11 +122,11 @@ by hand with `signoff sim`. No row uses them, so `signoff run` does not run them
 
 ## Verification
 
-`bash .ci/run` on a clean clone of commit 36ca272, with an empty HOME, took 420 s on 8 cores
-(382 s of it in the spec check, 13 s for the planted fault), against the 30 minutes that CI aims
-at. `signoff run` ended SIGNOFF OPEN: every binding row that has a bench is met, and the two rows
-that need the model are on the pending list. The netlists and benches are unchanged since that
-commit. CI_FINAL
+`bash .ci/run` on a clean clone of commit e38304b, with an empty HOME, took 438 s on 8 cores
+(the spec check most of it, 13 s for the planted fault), against the 30 minutes that CI aims at.
+pytest gave 97 passed and 1 expected failure, and `signoff run` ended SIGNOFF OPEN: every binding
+row that has a bench is met, and the two rows that need the model are on the pending list. An
+earlier CI run of commit 36ca272 gave the same figures to the last digit.
 
 Block benches, run by hand with `signoff sim signoff/kohtune.toml BENCH --corner C` on the same
 netlists (schematic, mid-tune of the high band for the pair):
