@@ -68,7 +68,7 @@ varactor loss, which we have not yet bounded on the macro.
 
 The band switch also used the kit's RF form at first. Its non-quasi-static
 charges do not start at the operating point, and their jolt at the first time step stopped one
-of the 80 mismatch transients at ss with "timestep too small" (CI run of the second commit). The
+of the 80 mismatch transients at ss with "timestep too small" (CI run of commit c6a1c66). The
 switch now uses the standard form too. Its Q when on stays at 24 at tt and 22 at ss (band switch
 bench), and the same mismatch sample then starts.
 
