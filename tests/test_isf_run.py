@@ -11,7 +11,8 @@ def points(text):
 
 def test_pulses_carry_their_charge_in_either_sign():
     times, current = points(pulse_train([1.0e-8, 1.2e-8], [3e-15, -6e-15]))
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(times))))
+    steps = 0.5 * (current[1:] + current[:-1]) * np.diff(times)
+    charge = np.concatenate(([0.0], np.cumsum(steps)))
     first = charge[np.searchsorted(times, 1.1e-8)]
     assert first == pytest.approx(3e-15, rel=0.002, abs=0)
     assert charge[-1] - first == pytest.approx(-6e-15, rel=0.002, abs=0)
