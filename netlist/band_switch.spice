@@ -1,5 +1,5 @@
 * Kohtune band switch, one differential nMOS switch behind two MIM capacitors
-.subckt band_switch tankp tankn on onb vss
+.subckt band_switch tankp tankn on onb en vss
 
 * switched capacitors
 XCP tankp swp cap_cmim w=8u l=8u $ 97 fF, close to 0.095 pF per side with the switch closed
@@ -13,10 +13,12 @@ XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ 36u for Q above 20 
 
 * source and drain bias
 * With onb high the switch nodes sit at vdd/2, which keeps the junctions reverse-biased under the coupled
-* swing (about 0.38 V peak) and keeps gate to drain under 1.2 V at 1.60 V. With onb low they sit at 0 V.
+* swing and keeps gate to drain under 1.2 V at 1.60 V. With onb low they sit at 0 V. The divider's
+* foot opens while en is low, so it draws nothing in standby.
 XRP swp bias vss rppd w=0.5u l=39u b=0 $ 20 kohm, off-state Q near 40
 XRN swn bias vss rppd w=0.5u l=39u b=0
 XRT onb bias vss rppd w=0.5u l=78.5u b=0 $ 40 kohm, 20 uA from onb in the high band at 1.60 V
-XRB bias vss vss rppd w=0.5u l=78.5u b=0
+XRB bias foot vss rppd w=0.5u l=78.5u b=0
+XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends band_switch

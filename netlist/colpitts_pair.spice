@@ -5,12 +5,11 @@
 XQ1 vdd tankp emitp vss npn13G2 Nx=8
 XQ2 vdd tankn emitn vss npn13G2 Nx=8
 
-* C1 base to emitter, n = C2/(C1 + C2) = 0.4 with the HBT's own Cbe counted in C1. The series
-* value of about 0.35 pF centres the band plan between the ss top and the ff bottom.
-XC1P tankp emitp cap_cmim w=23.2u l=23.2u
-XC1N tankn emitn cap_cmim w=23.2u l=23.2u
+* C1 base to emitter, n = C2/(C1 + C2) near 0.6 with the HBT's own Cbe counted in C1
+XC1P tankp emitp cap_cmim w=17.9u l=17.9u
+XC1N tankn emitn cap_cmim w=17.9u l=17.9u
 
-* One C2 between the emitters, about 2 x 0.25 pF per half for the differential mode only,
+* One C2 between the emitters, 2 x C2 per half for the differential mode only,
 * so that the common mode sees no Colpitts feedback
-XC2 emitp emitn cap_cmim w=12.75u l=12.75u
+XC2 emitp emitn cap_cmim w=16.3u l=16.3u
 .ends colpitts_pair

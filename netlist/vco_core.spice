@@ -1,24 +1,24 @@
-* Kohtune drawn core: Colpitts pair, varactor, band switch, tail mirror, level shifters
+* Kohtune drawn core: Colpitts pair, varactor with its bias, band switch, tail mirror, centre tap
 .include colpitts_pair.spice
 .include varactor.spice
 .include band_switch.spice
 .include tail_mirror.spice
-.include level_shift.spice
 
-.subckt vco_core tankp tankn ct outp outn vtune band en iref vdd vddd vss
+.subckt vco_core tankp tankn ct vtune band_on band_off en_hv en_hvb iref outp outn vdd vss
 
-* Oscillator
+* oscillator
 XPAIR tankp tankn emitp emitn vdd vss colpitts_pair
-XVAR tankp tankn vtune vdd vss varactor
+XVAR tankp tankn vtune iref vdd vss varactor
+XBAND tankp tankn band_on band_off en_hv vss band_switch
 
-* Band 0 switches the capacitors in, so the switch gate is the shifted band's complement
-XBAND tankp tankn band_on band_off vss band_switch
-XSHIFTBAND band band_off band_on vddd vdd vss level_shift
+* core tails on the emitters, buffer tails on outp and outn
+XMIRROR iref en_hv en_hvb emitp emitn outp outn ctbias vss tail_mirror
 
-* Bias: core tails on the emitters, buffer tails on outp and outn
-XSHIFTEN en en_hv en_hvb vddd vdd vss level_shift
-XMIRROR iref en_hv en_hvb emitp emitn outp outn vdd vss tail_mirror
-
-* Centre-tap damping for the common mode, carries only base current
-XRCM ct vdd vss rppd w=10u l=1.6u b=0
+* centre tap
+* The 50 ohm damps the common mode into a bypassed node. The mirror's 200 uA through XRDROP
+* holds the tank's DC level below the collectors, so the bases do not forward-bias their
+* collector junctions at the top of the swing.
+XRCM ct ctbias vss rppd w=10u l=1.6u b=0
+XRDROP vdd ctbias vss rppd w=4u l=4.8u b=0 $ about 330 ohm
+XCCT ctbias vss cap_cmim w=36u l=36u $ 1.9 pF
 .ends vco_core
