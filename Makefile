@@ -4,8 +4,10 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSING_CORES ?= 2
+CROSSING_ARGS ?=
 
-.PHONY: setup check test signoff pending isf isf64 n-choice clean
+.PHONY: setup check test signoff pending isf isf64 n-choice tuning-curve crossings clean
 
 setup: $(VENV)/.done
 
@@ -40,6 +42,14 @@ isf64: setup
 
 n-choice: setup
 	$(PYTHON) -m kohtune.choose_n --out doc/n_choice.png
+
+# Tuning curves of both bands at tt, ss and ff on the schematic; writes doc/tuning_curve.*
+tuning-curve: setup
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.tuning_gain --curve --out doc
+
+# Startup, function and tuning at each crossing, tabled in doc/crossings.txt even when a run fails
+crossings: setup
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.crossings -j $(CROSSING_CORES) $(CROSSING_ARGS)
 
 clean:
 	rm -rf build

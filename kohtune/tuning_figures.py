@@ -41,6 +41,14 @@ def band_figures(f_low_min, f_low_max, f_high_min, f_high_max):
         if not high > low:
             raise TuningError(f"the {band} band does not rise with vtune ({low} to {high} GHz)")
 
+    # A swapped band pin would otherwise read the width of both bands as overlap.
+    low_centre, high_centre = (f_low_min + f_low_max) / 2, (f_high_min + f_high_max) / 2
+    if not high_centre > low_centre:
+        raise TuningError(
+            f"the high band's centre ({high_centre:.6g} GHz) is not above the low band's "
+            f"({low_centre:.6g} GHz), as with a swapped or stuck band pin"
+        )
+
     def tuning_pct(low, high):
         return 100 * (high - low) / ((high + low) / 2)
 

@@ -2,8 +2,8 @@
 .subckt band_switch tankp tankn on onb en vss
 
 * switched capacitors
-XCP tankp swp cap_cmim w=8u l=8u $ 97 fF, close to 0.095 pF per side with the switch closed
-XCN tankn swn cap_cmim w=8u l=8u
+XCP tankp swp cap_cmim w=8.4u l=8.4u $ 106 fF
+XCN tankn swn cap_cmim w=8.4u l=8.4u
 
 * switch between the two sides
 * The switch sits on the differential virtual ground, so each side sees half its on-resistance.

@@ -7,10 +7,11 @@ Vonb onbsource 0 0
 Ron onsource on 1k
 Ronb onbsource onb 1k
 
-* tank drive, 0.45 V peak per side for the transient
-Vtankp tankp 0 dc {vdd} ac 0.5 sin({vdd} 0.45 10g 0 0 0)
-Vtankn tankn 0 dc {vdd} ac -0.5 sin({vdd} 0.45 10g 0 0 180)
-Xdut tankp tankn on onb 0 band_switch
+* tank drive, 0.3 V peak per side for the transient
+Vtankp tankp 0 dc {vdd - 0.1} ac 0.5 sin({vdd - 0.1} 0.3 10g 0 0 0)
+Vtankn tankn 0 dc {vdd - 0.1} ac -0.5 sin({vdd - 0.1} 0.3 10g 0 0 180)
+Ven en 0 {vdd}
+Xdut tankp tankn on onb en 0 band_switch
 
 .options method=gear reltol=1e-4
 

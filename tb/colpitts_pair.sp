@@ -18,24 +18,27 @@ VEN en 0 {vdd}
 VENB enb 0 0
 
 * Pair with its own tails, driven at the bases: mode 1 differential, mode 0 common
-VPP basep 0 dc {vdd} ac 0.5
-VPN basen 0 dc {vdd} ac {mode > 0.5 ? -0.5 : 0.5}
+VPP basep 0 dc {vdd - 0.1} ac 0.5
+VPN basen 0 dc {vdd - 0.1} ac {mode > 0.5 ? -0.5 : 0.5}
 XIREF iref vdd 0 iref_source
 XPAIR basep basen emitp emitn vdd 0 colpitts_pair
-XMIR iref en enb emitp emitn bufp bufn vdd 0 tail_mirror
+XMIR iref en enb emitp emitn bufp bufn ctbias 0 tail_mirror
 VBUFP bufp 0 {vdd - 0.9}
 VBUFN bufn 0 {vdd - 0.9}
 
 * The rest of the tank, driven the same way
-VTP tankp 0 dc {vdd} ac 0.5
-VTN tankn 0 dc {vdd} ac {mode > 0.5 ? -0.5 : 0.5}
+VTP tankp 0 dc {vdd - 0.1} ac 0.5
+VTN tankn 0 dc {vdd - 0.1} ac {mode > 0.5 ? -0.5 : 0.5}
 VTUNE vtune 0 {0.1 + tune_sel * (vdd - 0.2)}
 VON on 0 {(1 - band_sel) * vdd}
 VOFF off 0 {band_sel * vdd}
 XCOIL tankp tankn ct 0 tank_inductor
-XRCM ct vdd 0 rppd w=10u l=1.6u b=0
-XVAR tankp tankn vtune vdd 0 varactor
-XBAND tankp tankn on off 0 band_switch
+* centre tap as in vco_core
+XRCM ct ctbias 0 rppd w=10u l=1.6u b=0
+XRDROP vdd ctbias 0 rppd w=4u l=4.8u b=0
+XCCT ctbias 0 cap_cmim w=36u l=36u
+XVAR tankp tankn vtune iref vdd 0 varactor
+XBAND tankp tankn on off en 0 band_switch
 XBUF tankp tankn outp outn vdd 0 vco_buffer
 XWIRE tankp tankn ct outp outn vtune iref_pin 0 kohtune_wires
 RIREFPIN iref_pin 0 1meg

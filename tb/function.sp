@@ -41,7 +41,8 @@ set kick_value = $&sigma
 alter i.xvco.xcoil.ikick acmag=0
 alterparam kick_sigma = $kick_value
 reset
-save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(xvco.xcore.xvar.gatep_high) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
+save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
+save v(xvco.xcore.xvar.gatep_high) v(xvco.xcore.xvar.gaten_high) v(xvco.xcore.xvar.gatep_middle) v(xvco.xcore.xvar.gaten_middle) v(xvco.xcore.xvar.gatep_low) v(xvco.xcore.xvar.gaten_low)
 
 tran 1p 25n 0 1p
 let vout = v(outp) - v(outn)
@@ -57,11 +58,21 @@ let period = 0
 meas tran period trig vout val=0 rise=1 td=23n targ vout val=0 rise=11 td=23n
 meas tran p_avg avg p_macro from=23n to=25n
 
-* stress in steady oscillation: varactor gate to substrate, HBT base above its collector
-meas tran gate_max max v(xvco.xcore.xvar.gatep_high) from=23n to=25n
-meas tran tank_max max v(xvco.tankp) from=23n to=25n
+* stress in steady oscillation: every varactor gate to substrate, HBT bases above their collectors
+let gates = v(xvco.xcore.xvar.gatep_high)
+let gates = (gates + v(xvco.xcore.xvar.gaten_high) + abs(gates - v(xvco.xcore.xvar.gaten_high))) / 2
+let gates = (gates + v(xvco.xcore.xvar.gatep_middle) + abs(gates - v(xvco.xcore.xvar.gatep_middle))) / 2
+let gates = (gates + v(xvco.xcore.xvar.gaten_middle) + abs(gates - v(xvco.xcore.xvar.gaten_middle))) / 2
+let gates = (gates + v(xvco.xcore.xvar.gatep_low) + abs(gates - v(xvco.xcore.xvar.gatep_low))) / 2
+let gates = (gates + v(xvco.xcore.xvar.gaten_low) + abs(gates - v(xvco.xcore.xvar.gaten_low))) / 2
+let bases = (v(xvco.tankp) + v(xvco.tankn) + abs(v(xvco.tankp) - v(xvco.tankn))) / 2
+let out_common = (v(outp) + v(outn)) / 2
+meas tran gate_max max gates from=23n to=25n
+meas tran base_max max bases from=23n to=25n
+meas tran out_cm avg out_common from=23n to=25n
 let vgb_max_mv = 1000 * gate_max
-let vbc_max_mv = 1000 * (tank_max - vdd[0])
+let vbc_max_mv = 1000 * (base_max - vdd[0])
+let out_cm_mv = 1000 * out_cm
 let swing_mv = 500 * (swing_v - swing_neg)
 let cm_mv = 500 * (cm_max - cm_min)
 let power_mw = 1000 * p_avg
@@ -71,6 +82,7 @@ echo "cm_mv = $&cm_mv"
 echo "power_mw = $&power_mw"
 echo "vgb_max_mv = $&vgb_max_mv"
 echo "vbc_max_mv = $&vbc_max_mv"
+echo "out_cm_mv = $&out_cm_mv"
 if period > 0
   let f_ghz = 10 / period / 1e9
   echo "f_ghz = $&f_ghz"

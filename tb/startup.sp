@@ -5,7 +5,9 @@ Kohtune start-up: enable at a band and tuning end, output 30 ns later
 .include tb/divider_input.sp
 
 .param kick_sigma = 0
+.param tune = 0
 .param t_en = 2n
+.param en_on = 0
 
 * Supplies: macro pins apart from the bench's own drivers, bias generator and load
 VDD vdd 0 {vdd}
@@ -15,7 +17,7 @@ VDRV vdrv 0 {vddd}
 VLOAD vload 0 {vdd}
 
 * Controls through real drivers and source impedances
-VENSRC en_src 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vddd})
+VENSRC en_src 0 pwl(0 {en_on * vddd} {t_en} {en_on * vddd} {t_en + 100p} {vddd})
 XENDRV en_src en vdrv 0 logic_driver
 VBANDSRC band_src 0 {band * vddd}
 XBANDDRV band_src band vdrv 0 logic_driver
@@ -30,6 +32,19 @@ XDIV outp outn vload 0 divider_input
 .options method=gear reltol=1e-3
 .control
 
+* varactor gate bias with en high, its final value
+alterparam en_on = 1
+reset
+op
+let final_high = v(xvco.xcore.xvar.quiet_high)
+let final_middle = v(xvco.xcore.xvar.quiet_middle)
+let final_low = v(xvco.xcore.xvar.quiet_low)
+set bias_high = "$&final_high"
+set bias_middle = "$&final_middle"
+set bias_low = "$&final_low"
+alterparam en_on = 0
+reset
+
 * start kick sized from the passive tank's noise, en low at the operating point
 alter i.xvco.xcoil.ikick acmag=1
 noise v(xvco.tankp, xvco.tankn) i.xvco.xcoil.ikick lin 2 9.99e9 10.01e9
@@ -41,6 +56,7 @@ alter i.xvco.xcoil.ikick acmag=0
 alterparam kick_sigma = $kick_value
 reset
 save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(iref) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
+save v(xvco.xcore.xvar.quiet_high) v(xvco.xcore.xvar.quiet_middle) v(xvco.xcore.xvar.quiet_low)
 
 tran 1p 32.2n 0 1p
 let vout = v(outp) - v(outn)
@@ -64,6 +80,15 @@ let t_200 = 0
 meas tran period trig vout val=0 rise=1 td=31n targ vout val=0 rise=6 td=31n
 meas tran t_200 when vout_abs=0.2 rise=1
 
+* gate bias 10 ns after en against its final value
+meas tran bias_high_10 find v(xvco.xcore.xvar.quiet_high) at=12n
+meas tran bias_middle_10 find v(xvco.xcore.xvar.quiet_middle) at=12n
+meas tran bias_low_10 find v(xvco.xcore.xvar.quiet_low) at=12n
+let bias_err = abs(bias_high_10 - $bias_high)
+let bias_err = (bias_err + abs(bias_middle_10 - $bias_middle) + abs(bias_err - abs(bias_middle_10 - $bias_middle))) / 2
+let bias_err = (bias_err + abs(bias_low_10 - $bias_low) + abs(bias_err - abs(bias_low_10 - $bias_low))) / 2
+let bias_err_mv = 1000 * bias_err
+
 let amp_mv = 500 * (vout_max - vout_min)
 let cm_mv = 500 * (cm_max - cm_min)
 let i_off_ua = i_off * 1e6
@@ -72,6 +97,7 @@ let v_iref_off_mv = v_iref_off * 1000
 let kick_ua = 1e6 * $kick_value
 echo "amp_mv = $&amp_mv"
 echo "cm_mv = $&cm_mv"
+echo "bias_err_mv = $&bias_err_mv"
 echo "i_off_ua = $&i_off_ua"
 echo "i_iref_off_ua = $&i_iref_off_ua"
 echo "v_iref_off_mv = $&v_iref_off_mv"

@@ -9,7 +9,7 @@ tail_mirror bench: currents, headroom, capacitance and enable settling
 
 Vvdd vdd 0 {vdd}
 * emitter DC level, for the operating-point readings
-Vemit emit 0 {vdd-0.9}
+Vemit emit 0 {vdd-1.0}
 
 * generator and enable drive
 Xsource irefsrc vdd 0 iref_source
@@ -25,16 +25,18 @@ Vtailn tailn 0 dc 0.4
 Vbufp bufp 0 dc 0.4
 Vbufn bufn 0 dc 0.4
 
-Xdut iref en enb tailp tailn bufp bufn vdd 0 tail_mirror
+Vct ctsink 0 dc {vdd-0.15}
+Xdut iref en enb tailp tailn bufp bufn ctsink 0 tail_mirror
 
 * copy with an ideal 200 uA and a static enable, for the small-signal capacitances
 Iac 0 iref2 dc 200u ac 1
 Ven2 en2 0 {vdd}
-Vtailp2 tailp2 0 dc {vdd-0.9} ac 0
-Vtailn2 tailn2 0 dc {vdd-0.9}
-Vbufp2 bufp2 0 dc {vdd-0.9}
-Vbufn2 bufn2 0 dc {vdd-0.9}
-Xcap iref2 en2 0 tailp2 tailn2 bufp2 bufn2 vdd 0 tail_mirror
+Vtailp2 tailp2 0 dc {vdd-1.0} ac 0
+Vtailn2 tailn2 0 dc {vdd-1.0}
+Vbufp2 bufp2 0 dc {vdd-1.0}
+Vbufn2 bufn2 0 dc {vdd-1.0}
+Vct2 ctsink2 0 dc {vdd-0.15}
+Xcap iref2 en2 0 tailp2 tailn2 bufp2 bufn2 ctsink2 0 tail_mirror
 
 .control
 * enabled operating point, drains at 0.4 V

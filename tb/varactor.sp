@@ -4,13 +4,17 @@ Kohtune varactor bench: C-V, Q, gate bias noise and oxide voltage
 * supply, tuning and tank drive
 Vdd vdd 0 {vdd}
 Vtune vtune 0 0.1
-Vtankp tankp 0 dc {vdd} ac 0.5 sin({vdd} 0.45 10g 0 0 0)
-Vtankn tankn 0 dc {vdd} ac -0.5 sin({vdd} 0.45 10g 0 0 180)
-Xdut tankp tankn vtune vdd 0 varactor
+Vtankp tankp 0 dc {vdd - 0.1} ac 0.5 sin({vdd - 0.1} 0.25 10g 0 0 0)
+Vtankn tankn 0 dc {vdd - 0.1} ac -0.5 sin({vdd - 0.1} 0.25 10g 0 0 180)
+
+* reference diode as in the tail mirror, fed by an ideal 200 uA
+Iref 0 ref dc 200u
+XMref ref ref 0 0 sg13_lv_nmos w=28u l=0.2u ng=4
+Xdut tankp tankn vtune ref vdd 0 varactor
 
 * frequency noise sum
 * The gains are set to each gate's frequency sensitivity before the noise run, so the stacked
-* output is the frequency noise in Hz/rtHz, with the divider noise that the gates share added
+* output is the frequency noise in Hz/rtHz, with the bias noise that the gates share added
 * with its correlation.
 Ep_high sum1 0 xdut.gatep_high 0 0
 En_high sum2 sum1 xdut.gaten_high 0 0
@@ -25,10 +29,10 @@ En_low fnoise sum5 xdut.gaten_low 0 0
 op
 setplot const
 let vdd_v = op1.v(vdd)
-let bias_mv = op1.v(xdut.bias_high)*1e3
-let bias_middle_mv = op1.v(xdut.bias_middle)*1e3
-let bias_low_mv = op1.v(xdut.bias_low)*1e3
-let divider_ua = -op1.i(vdd)*1e6
+let bias_mv = op1.v(xdut.quiet_high)*1e3
+let bias_middle_mv = op1.v(xdut.quiet_middle)*1e3
+let bias_low_mv = op1.v(xdut.quiet_low)*1e3
+let bias_ua = -op1.i(vdd)*1e6
 
 * C-V and Q at 10 GHz from vtune = 0.1 V to vdd - 0.1 V
 * Each group's share is read across the 55 mohm series resistor R1 inside the kit's cap_cmim,
@@ -114,21 +118,21 @@ let vn_divider = 0
 noise v(xdut.gatep_high) vtankp lin 1 1meg 1meg 1
 let const.vn_gate = onoise_spectrum*1e9
 let const.vn_feed = onoise_n.xdut.xrfp_high.nr1*1e9
-let const.vn_divider = sqrt(onoise_n.xdut.xrdiv1.nr1^2 + onoise_n.xdut.xrdiv2.nr1^2 + onoise_n.xdut.xrdiv3.nr1^2 + onoise_n.xdut.xrdiv4.nr1^2)*1e9
+let const.vn_divider = sqrt(onoise_n.xdut.xrf_high.nr1^2 + onoise_n.xdut.xrs_top.nr1^2 + onoise_n.xdut.xrs_middle.nr1^2 + onoise_n.xdut.xrs_low.nr1^2)*1e9
 noise v(xdut.gatep_middle) vtankp lin 1 1meg 1meg 1
 if onoise_spectrum*1e9 > const.vn_gate
   let const.vn_gate = onoise_spectrum*1e9
   let const.vn_feed = onoise_n.xdut.xrfp_middle.nr1*1e9
-  let const.vn_divider = sqrt(onoise_n.xdut.xrdiv1.nr1^2 + onoise_n.xdut.xrdiv2.nr1^2 + onoise_n.xdut.xrdiv3.nr1^2 + onoise_n.xdut.xrdiv4.nr1^2)*1e9
+  let const.vn_divider = sqrt(onoise_n.xdut.xrf_high.nr1^2 + onoise_n.xdut.xrs_top.nr1^2 + onoise_n.xdut.xrs_middle.nr1^2 + onoise_n.xdut.xrs_low.nr1^2)*1e9
 end
 noise v(xdut.gatep_low) vtankp lin 1 1meg 1meg 1
 if onoise_spectrum*1e9 > const.vn_gate
   let const.vn_gate = onoise_spectrum*1e9
   let const.vn_feed = onoise_n.xdut.xrfp_low.nr1*1e9
-  let const.vn_divider = sqrt(onoise_n.xdut.xrdiv1.nr1^2 + onoise_n.xdut.xrdiv2.nr1^2 + onoise_n.xdut.xrdiv3.nr1^2 + onoise_n.xdut.xrdiv4.nr1^2)*1e9
+  let const.vn_divider = sqrt(onoise_n.xdut.xrf_high.nr1^2 + onoise_n.xdut.xrs_top.nr1^2 + onoise_n.xdut.xrs_middle.nr1^2 + onoise_n.xdut.xrs_low.nr1^2)*1e9
 end
 
-* oxide voltage with 0.45 V peak per side at both tuning ends
+* oxide voltage with 0.25 V peak per side at both tuning ends
 setplot const
 let vox = 0
 let vgb = 0
@@ -179,7 +183,7 @@ echo "slope_vtune_mv = $&slope_vtune_mv"
 echo "kvco_peak_ghz_per_v = $&kvco_peak_ghz_per_v"
 echo "vn_gate_nv = $&vn_gate"
 echo "vn_feed_nv = $&vn_feed"
-echo "vn_divider_nv = $&vn_divider"
+echo "vn_bias_nv = $&vn_divider"
 echo "df_noise_hz = $&df_noise"
 echo "pn_bias_dbc_hz = $&pn_bias"
 echo "vox_max_mv = $&vox_mv"
@@ -187,6 +191,6 @@ echo "vgb_max_mv = $&vgb_mv"
 echo "bias_mv = $&bias_mv"
 echo "bias_middle_mv = $&bias_middle_mv"
 echo "bias_low_mv = $&bias_low_mv"
-echo "divider_ua = $&divider_ua"
+echo "bias_ua = $&bias_ua"
 .endc
 .end

@@ -6,9 +6,9 @@ vco_buffer bench: swing into the divider input, gain, input capacitance and comm
 
 Vvdd vdd 0 {vdd}
 
-* tank drive, 0.4 V peak per side at 10 GHz on a DC level of vdd
-Vsrcp srcp 0 dc {vdd} ac 0.5 sin({vdd} 0.4 10g 0 0 0)
-Vsrcn srcn 0 dc {vdd} ac 0.5 180 sin({vdd} 0.4 10g 0 0 180)
+* tank drive as the macro's tank swings at tt, 0.27 V peak per side at 10 GHz, 0.1 V below vdd
+Vsrcp srcp 0 dc {vdd - 0.1} ac 0.5 sin({vdd - 0.1} 0.27 10g 0 0 0)
+Vsrcn srcn 0 dc {vdd - 0.1} ac 0.5 180 sin({vdd - 0.1} 0.27 10g 0 0 180)
 Rsrcp srcp tankp 20
 Rsrcn srcn tankn 20
 

@@ -28,14 +28,28 @@ def test_narrower_band_is_taken_in_either_order():
 
 
 def test_coverage_edges_come_from_either_band():
-    assert band_figures(9.3, 10.2, 9.2, 10.1)["f_min_ghz"] == pytest.approx(9.2)
-    assert band_figures(9.2, 10.2, 9.3, 10.1)["f_min_ghz"] == pytest.approx(9.2)
+    assert band_figures(9.3, 10.2, 9.2, 10.6)["f_min_ghz"] == pytest.approx(9.2)
+    assert band_figures(9.2, 10.2, 9.3, 10.6)["f_min_ghz"] == pytest.approx(9.2)
     assert band_figures(9.2, 10.9, 9.6, 10.8)["f_max_ghz"] == pytest.approx(10.9)
     assert band_figures(9.2, 10.8, 9.6, 10.9)["f_max_ghz"] == pytest.approx(10.9)
 
 
 def test_bands_that_do_not_meet_give_a_negative_overlap():
     assert band_figures(9.1, 9.5, 9.7, 10.9)["overlap_mhz"] == pytest.approx(-200)
+
+
+def test_bands_in_order_are_accepted():
+    values = band_figures(9.2, 10.0, 9.8, 10.6)
+    assert values["overlap_mhz"] == pytest.approx(200)
+
+
+@pytest.mark.parametrize("edges", [
+    (9.8, 10.6, 9.2, 10.0),  # band pin swapped
+    (9.2, 10.0, 9.2, 10.0),  # band switch stuck
+])
+def test_high_band_not_above_the_low_band_fails(edges):
+    with pytest.raises(TuningError, match="high band's centre"):
+        band_figures(*edges)
 
 
 def test_swapped_tuning_ends_fail():

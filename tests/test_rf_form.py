@@ -1,0 +1,221 @@
+import pytest
+
+from kohtune import rf_form
+from kohtune.rf_form import RfFormError, bench_deck, choose, expand, log_faults, rf_netlist
+
+SCHEMATIC = """\
+* The cells of bench tuning
+.subckt varactor tankp tankn vtune ref vdd vss
+XMsink mirror ref sink vss sg13_lv_nmos w=4u l=0.2u
+XCP_HIGH tankp gatep_high cap_cmim w=13u l=13u
+XMP_HIGH vtune gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18
+XMN_HIGH vtune gaten_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18
+XMP_LOW vtune gatep_low vtune vss sg13_lv_nmos w=48u l=0.25u
++ ng=16
+.ends varactor
+
+.subckt band_switch tankp tankn on onb en vss
+XCP tankp swp cap_cmim w=8u l=8u $ 97 fF
+XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ rfmode=0 in a comment stays
+XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u
+.ends band_switch
+
+.subckt vco_core tankp tankn ct vtune band_on band_off en_hv en_hvb iref vdd vss
+XVAR tankp tankn vtune iref vdd vss varactor
+XBAND tankp tankn band_on band_off en_hv vss band_switch
+XMtrim vtune en_hv vtune vss sg13_lv_pmos w=1u l=1u
+.ends vco_core
+"""
+
+EXTRACTED = """\
+* vco_core, extracted
+.subckt vco_core tankp tankn ct vtune band_on band_off en_hv en_hvb iref vdd vss
+X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p as=1.4p pd=60u ps=62u
+X1 vtune xvar_gaten_high vtune vss sg13_lv_nmos
++ w = 54u l = 0.25u ng = 18
+X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4
+X3 xvar_mirror iref xvar_sink vss sg13_lv_nmos w=4u l=0.2u
+X4 xband_foot en_hv vss vss sg13_lv_nmos w=1u l=0.13u
+X5 tankp xvar_gatep_high cap_cmim w=13u l=13u
+C0 tankp vss 12f
+.ends
+"""
+
+SCHEMATIC_COUNTS = {"varactor gate": 3, "band switch": 1}
+EXTRACTED_COUNTS = {"varactor gate": 2, "band switch": 1}
+
+
+def changed(before, after):
+    return [(old, new) for old, new in zip(before.split("\n"), after.split("\n")) if old != new]
+
+
+def test_schematic_rewrite_is_known():
+    text, chosen = rf_netlist(SCHEMATIC, SCHEMATIC_COUNTS)
+    assert [choice.path for choice in chosen] == ["xvar_xmp_high", "xvar_xmn_high", "xvar_xmp_low", "xband_xm"]
+    assert chosen[-1].nets == ("xband_swp", "band_on", "xband_swn", "vss")
+    assert changed(SCHEMATIC, text) == [
+        ("XMP_HIGH vtune gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18",
+         "XMP_HIGH vtune gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 rfmode=1"),
+        ("XMN_HIGH vtune gaten_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18",
+         "XMN_HIGH vtune gaten_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 rfmode=1"),
+        ("+ ng=16", "+ ng=16 rfmode=1"),
+        ("XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ rfmode=0 in a comment stays",
+         "XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1 $ rfmode=0 in a comment stays"),
+    ]
+    assert len(text.split("\n")) == len(SCHEMATIC.split("\n"))
+
+
+def test_extracted_rewrite_is_known():
+    text, chosen = rf_netlist(EXTRACTED, EXTRACTED_COUNTS)
+    assert [(choice.role, choice.path) for choice in chosen] == [
+        ("varactor gate", "x0"), ("varactor gate", "x1"), ("band switch", "x2")]
+    assert changed(EXTRACTED, text) == [
+        ("X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p as=1.4p pd=60u ps=62u",
+         "X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p as=1.4p pd=60u ps=62u rfmode=1"),
+        ("+ w = 54u l = 0.25u ng = 18", "+ w = 54u l = 0.25u ng = 18 rfmode=1"),
+        ("X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4",
+         "X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1"),
+    ]
+
+
+def test_rewrite_is_idempotent():
+    once, _ = rf_netlist(EXTRACTED, EXTRACTED_COUNTS)
+    twice, _ = rf_netlist(once, EXTRACTED_COUNTS)
+    assert twice == once
+
+
+def test_project_schematic_has_six_gates_and_one_switch():
+    text = "\n".join(expand(rf_form.ROOT / "netlist/vco_core.spice", rf_form.ROOT))
+    chosen = choose(text, {"varactor gate": 6, "band switch": 1})
+    assert sorted(choice.path for choice in chosen if choice.role == "band switch") == ["xband_xm"]
+
+
+@pytest.mark.parametrize("text, counts, message", [
+    (SCHEMATIC, {"varactor gate": 6, "band switch": 1}, "found 3 varactor gate devices"),
+    (SCHEMATIC, {"varactor gate": 3, "band switch": 2}, "found 1 band switch devices"),
+    (SCHEMATIC.replace("vtune vss sg13_lv_nmos", "vtunex vss sg13_lv_nmos"), SCHEMATIC_COUNTS, r"found 0 varactor gate devices \(none\)"),
+    ("", SCHEMATIC_COUNTS, "found 0"),
+])
+def test_wrong_counts_fail(text, counts, message):
+    with pytest.raises(RfFormError, match=message):
+        rf_netlist(text, counts)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a d g\nXM d g d 0 sg13_lv_nmos\n", "has no .ends"),
+    (".ends\n", "outside a subcircuit"),
+    ("+ w=1u\n", "continues nothing"),
+    (".subckt a d g\n.subckt b d\n.ends\n.ends\n", "inside a"),
+    (".subckt\n.ends\n", "without a name"),
+    (SCHEMATIC.replace("XVAR tankp tankn vtune iref", "XVAR tankp tankn vtune"), "which has 6 ports"),
+    (SCHEMATIC.replace("XMP_HIGH vtune gatep_high vtune vss", "XMP_HIGH vtune gatep_high vtune"), "not drain, gate"),
+    (SCHEMATIC.replace("XMfoot foot en vss vss sg13_lv_nmos", "XMfoot"), "no nodes"),
+    (SCHEMATIC.replace("ng=4 rfmode=0", "ng=4 rfmode=0 rfmode=0"), "rfmode 2 times"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(RfFormError, match=message):
+        rf_netlist(text, SCHEMATIC_COUNTS)
+
+
+def test_shared_subcircuit_with_one_use_on_vtune_fails():
+    text = SCHEMATIC.replace("XVAR tankp tankn vtune iref vdd vss varactor",
+                             "XVAR tankp tankn vtune iref vdd vss varactor\nXSPARE tankp tankn en_hv iref vdd vss varactor")
+    with pytest.raises(RfFormError, match="is used as"):
+        rf_netlist(text, SCHEMATIC_COUNTS)
+
+
+def test_second_definition_is_left_alone():
+    text = SCHEMATIC + ".subckt varactor tankp tankn vtune ref vdd vss\nXMP vtune g vtune vss sg13_lv_nmos\n.ends\n"
+    rewritten, _ = rf_netlist(text, SCHEMATIC_COUNTS)
+    assert rewritten.endswith("XMP vtune g vtune vss sg13_lv_nmos\n.ends\n")
+
+
+def test_deck_is_assembled_as_signoff_does(tmp_path):
+    (tmp_path / "tb").mkdir()
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "top.spice").write_text(".subckt top a b\nR1 a b 1k\n.ends top\n")
+    (tmp_path / "tb" / "fixture.sp").write_text("VLOAD load 0 {vdd}\n")
+    (tmp_path / "tb" / "deck.sp").write_text(
+        "Title of the deck\n.include netlist/top.spice\n.include fixture.sp\nX1 in out top\n"
+        ".ic v(in)=1\n* $ROOT/data\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.5\n.param vddd=1.2\n")
+    deck = bench_deck("tb/deck.sp", header, tmp_path / "cells_rf.spice", tmp_path)
+    assert deck.endswith(".end\n")
+    assert [line for line in deck.split("\n") if line] == [
+        "Title of the deck (RF form)",
+        f'.include "{header}"',
+        f'.include "{tmp_path / "cells_rf.spice"}"',
+        ".subckt top a b", "R1 a b 1k", ".ends top",
+        "VLOAD load 0 {vdd}",
+        "X1 in out top", ".ic v(in)=1", f"* {tmp_path}/data",
+        ".param vdd=1.5", ".param vddd=1.2",
+        ".param " + " ".join(f"signoff_spare{number}=0" for number in range(100)),
+        ".end",
+    ]
+
+
+def test_deck_with_its_own_models_or_a_missing_file_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("Title\n.lib /kit/cornerMOSlv.lib mos_tt\n.end\n")
+    with pytest.raises(RfFormError, match="no models of its own"):
+        expand(tmp_path / "deck.sp", tmp_path)
+    (tmp_path / "deck.sp").write_text("Title\n.include absent.spice\n.end\n")
+    with pytest.raises(RfFormError, match="no file absent.spice"):
+        expand(tmp_path / "deck.sp", tmp_path)
+
+
+LOG = """\
+Circuit: Kohtune tuning (RF form)
+f_low_min_ghz = 9.20
+f_low_max_ghz = 10.10
+f_high_min_ghz = 9.70
+f_high_max_ghz = 10.80
+"""
+
+
+@pytest.mark.parametrize("text, fault", [
+    (LOG, None),
+    (LOG + "meas tran period trig vout val=0 rise=1 failed!\n", "measure period failed"),
+    ("Error: measure  period  :  out of interval\n" + LOG, "measure period failed"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n" + LOG, "Timestep too small"),
+    ("Error: no such vector vout\n" + LOG, "no such vector"),
+])
+def test_log_faults(text, fault):
+    faults = log_faults(text)
+    assert (faults == []) if fault is None else any(fault in one for one in faults)
+
+
+def signoff_folder(tmp_path, monkeypatch, netlist):
+    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.5\n")
+    for name, path in (("DIR", tmp_path), ("NETLIST", tmp_path / "cells.spice"), ("HEADER", tmp_path / "header.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(path))
+
+
+def test_main_prints_edges_and_figures(tmp_path, monkeypatch, capsys):
+    signoff_folder(tmp_path, monkeypatch, EXTRACTED)
+    monkeypatch.setattr(rf_form, "run_ngspice", lambda folder, deck, log: (0, LOG))
+    assert rf_form.main(["--varactor-gates", "2"]) == 0
+    printed = capsys.readouterr().out
+    assert "f_high_min_ghz = 9.7\n" in printed
+    assert "overlap_mhz = 400\n" in printed
+    assert "rf_varactor_gates = 2\n" in printed
+    assert "rfmode=1" in (tmp_path / "cells_rf.spice").read_text()
+
+
+@pytest.mark.parametrize("netlist, log, counts", [
+    (EXTRACTED, LOG, []),
+    (EXTRACTED, LOG, ["--varactor-gates", "2", "--band-switches", "0"]),
+    (EXTRACTED, LOG + "meas tran period failed!\n", ["--varactor-gates", "2"]),
+    (EXTRACTED, LOG.replace("f_high_max_ghz = 10.80\n", ""), ["--varactor-gates", "2"]),
+])
+def test_main_fails_on_a_bad_netlist_or_run(tmp_path, monkeypatch, netlist, log, counts):
+    signoff_folder(tmp_path, monkeypatch, netlist)
+    monkeypatch.setattr(rf_form, "run_ngspice", lambda folder, deck, name: (0, log))
+    assert rf_form.main(counts) == 1
+
+
+def test_main_fails_outside_signoff(monkeypatch):
+    for name in ("DIR", "NETLIST", "HEADER"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert rf_form.main([]) == 1

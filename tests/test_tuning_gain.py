@@ -1,0 +1,269 @@
+import math
+import re
+
+import pytest
+
+from kohtune import tuning_gain
+from kohtune.spice import SpiceError
+from kohtune.tuning_gain import (
+    GainError, band_gain, bias_noise_dbc_hz, check_resistor_noise, frequency, main, push_rails,
+    pushing, read_values, step_gains, tuning_inputs, worst_band,
+)
+
+
+# Figure math
+
+def test_tuning_inputs_span_the_rail_less_100_mv():
+    tune = tuning_inputs(1.5)
+    assert len(tune) == 11
+    assert tune[0] == pytest.approx(0.1)
+    assert tune[1] == pytest.approx(0.23)
+    assert tune[-1] == pytest.approx(1.4)
+
+
+def test_frequency_from_the_counted_span():
+    assert frequency(4e-9, 40) == pytest.approx(10e9)
+    with pytest.raises(GainError):
+        frequency(0.0, 40)
+
+
+def test_step_gains_keep_their_sign():
+    gains = step_gains([0.1, 0.2, 0.4], [9.0e9, 9.1e9, 8.9e9])
+    assert gains == pytest.approx([1e9, -1e9])
+
+
+def test_band_gain_of_a_known_curve():
+    # steps of 0.1, 0.4 and 0.15 GHz over 0.1, 0.2 and 0.1 V
+    result = band_gain([0.1, 0.2, 0.4, 0.5], [9.0e9, 9.1e9, 9.5e9, 9.65e9])
+    assert result.peak == pytest.approx(2e9)
+    assert result.average == pytest.approx(1.625e9)
+    assert result.ratio == pytest.approx(2 / 1.625)
+    assert result.steep_vtune == pytest.approx(0.3)
+
+
+def test_steepest_step_is_the_highest_gain_not_the_largest_change():
+    result = band_gain([0.0, 1.0, 2.0, 3.0], [9.0e9, 9.5e9, 8.7e9, 9.3e9])
+    assert result.peak == pytest.approx(0.6e9)
+    assert result.steep_vtune == pytest.approx(2.5)
+
+
+def test_band_that_falls_with_vtune_fails():
+    with pytest.raises(GainError, match="does not rise"):
+        band_gain([0.1, 0.5, 0.9], [10.0e9, 9.8e9, 9.5e9])
+
+
+def test_unequal_lengths_fail():
+    with pytest.raises(GainError):
+        step_gains([0.1, 0.2, 0.3], [9e9, 9.1e9])
+
+
+@pytest.mark.parametrize("vdd, rails", [
+    (1.40, (1.40, 1.45)),
+    (1.50, (1.50, 1.55)),
+    (1.55, (1.55, 1.60)),
+    (1.60, (1.55, 1.60)),
+])
+def test_push_rails_stay_at_or_under_1v60(vdd, rails):
+    assert push_rails(vdd) == pytest.approx(rails)
+
+
+def test_pushing_of_a_known_pair_in_either_order():
+    assert pushing(10.000e9, 9.995e9) == pytest.approx(100e6)
+    assert pushing(9.995e9, 10.000e9) == pytest.approx(100e6)
+    assert pushing(10.0e9, 10.01e9, step=0.025) == pytest.approx(400e6)
+
+
+def test_bias_noise_of_a_known_case():
+    # 1 GHz/V on 10 nV/rtHz is 10 Hz/rtHz, so 100 / (2 * 1e12) at 1 MHz
+    assert bias_noise_dbc_hz(1e9, [5e-9, 10e-9, 2e-9]) == pytest.approx(-103.0103, abs=1e-4)
+    assert bias_noise_dbc_hz(2e9, [10e-9]) == pytest.approx(-96.9897, abs=1e-4)
+    assert bias_noise_dbc_hz(1e9, [10e-9], offset=2e6) == pytest.approx(-109.0309, abs=1e-4)
+
+
+def test_bias_noise_without_a_density_fails():
+    with pytest.raises(GainError):
+        bias_noise_dbc_hz(1e9, [])
+    with pytest.raises(GainError):
+        bias_noise_dbc_hz(1e9, [0.0])
+
+
+@pytest.mark.parametrize("values, worst", [
+    ({0: 1.2, 1: 1.8}, 1.8),
+    ({0: 1.8, 1: 1.2}, 1.8),
+    ({0: -110.0, 1: -105.0}, -105.0),
+    ({0: -105.0, 1: -110.0}, -105.0),
+    ({0: 80.0, 1: 120.0}, 120.0),
+    ({0: 120.0, 1: 80.0}, 120.0),
+])
+def test_worse_band_in_either_order(values, worst):
+    assert worst_band(values) == worst
+
+
+# Parsing of ngspice output
+
+TRANSIENT_LOG = """\
+No. of Data Rows : 12065
+span                =  3.888500e-09 targ=  1.096851e-08 trig=  7.080007e-09
+span_s = 3.888500000000000e-09
+Note: Simulation executed from .control section
+"""
+
+
+def test_read_values_takes_the_printed_line_not_the_measure():
+    assert read_values(TRANSIENT_LOG, ["span_s"]) == {"span_s": pytest.approx(3.8885e-9)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no value for span_s"),
+    (TRANSIENT_LOG.replace("span_s = 3.888500000000000e-09", "span_s = nan"), "not finite"),
+    (TRANSIENT_LOG.replace("span_s = 3.888500000000000e-09", "span_s = 3.8x"), "not a number"),
+    (TRANSIENT_LOG + "span_s = 3.9e-09\n", "more than once"),
+    (TRANSIENT_LOG.replace("span_s =", "span_s:"), "no value for span_s"),
+])
+def test_missing_or_garbled_output_fails(text, message):
+    with pytest.raises(GainError, match=message):
+        read_values(text, ["span_s"], "sweep_b0_00.sp")
+
+
+def test_silent_poly_resistor_fails():
+    values = {"noise_xrfp_high": 1.9e-9, "noise_xrfn_high": 1.9e-9, "noise_xrf_high": 0.0}
+    with pytest.raises(GainError, match="xrf_high adds no noise"):
+        check_resistor_noise(values, "high")
+
+
+# The bench against a stand-in for ngspice
+
+DENSITIES = {"high": 3e-9, "middle": 4e-9, "low": 2e-9}
+EXTRA_SLOPE = {0: 0.9e9, 1: 1.4e9}
+PUSH_SLOPE = {0: -200e6, 1: 300e6}
+
+
+def synthetic_frequency(band, vtune, rail):
+    """0.6 GHz/V with a steeper step from 0.75 to 0.88 V, and a linear supply term."""
+    return (9.0e9 + 0.5e9 * band + 0.6e9 * vtune
+            + EXTRA_SLOPE[band] * min(max(vtune - 0.75, 0.0), 0.13)
+            + PUSH_SLOPE[band] * (rail - 1.5))
+
+
+def deck_value(pattern, text):
+    return float(re.search(pattern, text, re.MULTILINE).group(1))
+
+
+class FakeSpice:
+    def __init__(self, broken=None, silent=None, failing=None):
+        self.decks = {}
+        self.broken = broken
+        self.silent = silent
+        self.failing = failing
+
+    def __call__(self, folder, name, text, timeout=3600):
+        self.decks[name] = text
+        if name == self.failing:
+            raise SpiceError(f"{name}.sp: ngspice exited with 1")
+        if name == self.broken:
+            return "Error: no such vector span\n"
+        rail = deck_value(r"^\.param rail = (\S+)$", text)
+        band = int(deck_value(r"^VBANDSRC band_src 0 \{(\d) \* vddd\}$", text))
+        vtune = deck_value(r"^VTUNESRC vtune_src 0 dc (\S+)", text)
+        if name.startswith("noise"):
+            lines = []
+            for group, density in DENSITIES.items():
+                lines.append(f"density_{group} = {density:.15e}")
+                for resistor in (f"xrfp_{group}", f"xrfn_{group}", f"xrf_{group}"):
+                    value = 0.0 if resistor == self.silent else 1.5e-9
+                    lines.append(f"noise_{resistor} = {value:.15e}")
+            return "\n".join(lines) + "\n"
+        cycles = int(deck_value(r"targ vout val=0 rise=(\d+)", text)) - 1
+        span = cycles / synthetic_frequency(band, vtune, rail)
+        return f"span = {span:.6e} targ= 1e-08 trig= 7e-09\nspan_s = {span:.15e}\n"
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.5")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(tuning_gain, "write_spiceinit", lambda folder: None)
+
+    def run(fake):
+        monkeypatch.setattr(tuning_gain, "run_deck", fake)
+        return main([])
+
+    return run
+
+
+def printed(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def test_bench_figures_of_a_known_macro(signoff_run, capsys):
+    fake = FakeSpice()
+    assert signoff_run(fake) == 0
+    values = printed(capsys.readouterr().out)
+
+    assert values["f_b0_00"] == pytest.approx(9.06, abs=1e-5)
+    assert values["f_b1_10"] == pytest.approx(9.5 + 0.84 + 0.182, abs=1e-5)
+    assert values["gain_peak_ghz_v_b0"] == pytest.approx(1.5, rel=1e-4)
+    assert values["gain_peak_ghz_v_b1"] == pytest.approx(2.0, rel=1e-4)
+    assert values["gain_average_ghz_v_b0"] == pytest.approx(0.69, rel=1e-4)
+    assert values["gain_average_ghz_v_b1"] == pytest.approx(0.74, rel=1e-4)
+    assert values["gain_ratio_b0"] == pytest.approx(1.5 / 0.69, rel=1e-4)
+    assert values["gain_ratio"] == pytest.approx(2.0 / 0.74, rel=1e-4)
+    assert values["steep_vtune_v_b0"] == pytest.approx(0.815)
+    assert values["pushing_mhz_v_b0"] == pytest.approx(200, rel=1e-3)
+    assert values["pushing_mhz_v_b1"] == pytest.approx(300, rel=1e-3)
+    assert values["pushing_mhz_v"] == pytest.approx(300, rel=1e-3)
+    assert values["gate_noise_nv_middle_b1"] == pytest.approx(4.0)
+    # 1.5 and 2 GHz/V on 4 nV/rtHz at 1 MHz
+    assert values["bias_noise_dbc_hz_b0"] == pytest.approx(-107.447, abs=2e-3)
+    assert values["bias_noise_dbc_hz_b1"] == pytest.approx(-104.949, abs=2e-3)
+    assert values["bias_noise_dbc_hz"] == values["bias_noise_dbc_hz_b1"]
+
+
+def test_bench_decks_follow_the_tuning_point_bench(signoff_run, capsys):
+    fake = FakeSpice()
+    assert signoff_run(fake) == 0
+    assert len(fake.decks) == 22 + 4 + 2
+    sweep = fake.decks["sweep_b0_05"]
+    assert sweep.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+    assert "tran 1p 12n 0 1p" in sweep
+    assert "rise=1 td=7n targ vout val=0 rise=41 td=7n" in sweep
+    assert ".ic v(xvco.tankp)={rail - 0.05} v(xvco.tankn)={rail - 0.25}" in sweep
+    assert "VTUNESRC vtune_src 0 dc 0.75\n" in sweep
+    assert ".param rail = 1.55" in fake.decks["push_b1_1550mv"]
+    assert "rise=51 td=7n" in fake.decks["push_b1_1550mv"]
+    noise = fake.decks["noise_b1"]
+    assert "VTUNESRC vtune_src 0 dc 0.815 ac 1" in noise
+    assert "En_low cm_low half_low xvco.xcore.xvar.gaten_low 0 0.5" in noise
+    assert "sparse" in noise
+
+
+def test_pushing_pair_steps_down_at_the_top_of_the_rail(signoff_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.6")
+    fake = FakeSpice()
+    assert signoff_run(fake) == 0
+    assert {name for name in fake.decks if name.startswith("push_b0")} == {
+        "push_b0_1550mv", "push_b0_1600mv"}
+
+
+@pytest.mark.parametrize("fake, message", [
+    (FakeSpice(broken="sweep_b1_03"), "sweep_b1_03.sp: no value for span_s"),
+    (FakeSpice(broken="push_b0_1550mv"), "push_b0_1550mv.sp: no value for span_s"),
+    (FakeSpice(failing="noise_b1"), "noise_b1.sp: ngspice exited"),
+    (FakeSpice(silent="xrfn_middle"), "xrfn_middle adds no noise"),
+])
+def test_failed_simulation_fails_the_bench(signoff_run, capsys, fake, message):
+    assert signoff_run(fake) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert captured.out == ""
+
+
+def test_bench_outside_signoff_without_a_corner_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main([]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
