@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_CORES ?= 2
 CROSSING_ARGS ?=
 
-.PHONY: setup check test signoff pending isf isf64 n-choice tuning-curve crossings clean
+.PHONY: setup check test signoff pending isf isf64 n-choice tuning-curve crossings layout extracted layout-png clean
 
 setup: $(VENV)/.done
 
@@ -23,7 +23,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-signoff: setup pending
+signoff: setup extracted pending
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $$config || exit 1; \
@@ -50,6 +50,21 @@ tuning-curve: setup
 # Startup, function and tuning at each crossing, tabled in doc/crossings.txt even when a run fails
 crossings: setup
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.crossings -j $(CROSSING_CORES) $(CROSSING_ARGS)
+
+# Drawn core with the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -rd out=build/layout/vco_core.gds -r layout/vco_core.py
+
+# The core as Magic extracts it, then with its fingers merged and couplings under 0.1 fF dropped
+extracted: setup layout
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) -m kohtune.extracted build/extracted/vco_core.spice build/layout/vco_core_reduced.spice
+
+layout-png: layout
+	$(KLAYOUT) -rd gds=build/layout/vco_core.gds -rd out=doc/vco_core.png -r layout/vco_core_png.py
 
 clean:
 	rm -rf build

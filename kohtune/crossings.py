@@ -28,15 +28,15 @@ class CrossingError(RuntimeError):
 
 
 def same_benches(config, reference):
-    """Fail unless the two configurations have the same [library] and [[bench]] entries."""
+    """The crossings of the configuration, once its [library] and benches match the reference."""
     ours, theirs = (tomllib.loads(Path(path).read_text()) for path in (config, reference))
     for key in ("library", "bench"):
         if ours.get(key) != theirs.get(key):
-            raise CrossingError(f"{config}: [{key}] differs from {reference}; copy it over")
+            raise CrossingError(f"{config}: [{key}] differs from {reference}, copy it over")
     return [corner["name"] for corner in ours.get("corner", [])]
 
 
-def as_signoff_prints(value):
+def as_printed(value):
     try:
         return str(float(value))
     except ValueError:
@@ -44,63 +44,71 @@ def as_signoff_prints(value):
 
 
 def points(conditions):
-    """Every combination of the conditions, as the text that signoff sim puts after the corner name."""
+    """Each combination of the conditions, written as signoff sim writes it after the corner."""
     names = sorted(conditions)
-    return [" ".join(f"{name}={as_signoff_prints(value)}" for name, value in zip(names, values))
-            for values in itertools.product(*(conditions[name] for name in names))]
+    combinations = itertools.product(*(conditions[name] for name in names))
+    return [" ".join(f"{name}={as_printed(value)}" for name, value in zip(names, values))
+            for values in combinations]
 
 
 def read_summaries(bench, output):
-    """{(corner, point): ({figure: text}, fault)} from the lines that signoff sim prints for each run."""
+    """{(corner, point): ({figure: text}, fault)} from the line that signoff sim prints per run."""
     found = {}
     for line in output.split("\n"):
         match = re.match(rf"^{re.escape(bench)} (\S+)((?: \w+=\S+)*): (.*)$", line)
         if not match:
             continue
-        corner, point, summary = match[1], match[2].strip(), match[3].strip()
+        key, summary = (match[1], match[2].strip()), match[3].strip()
         if FIGURES.match(summary):
-            found[(corner, point)] = (dict(word.split("=", 1) for word in re.sub(r" and \d+ more$", "", summary).split(", ")), "")
+            words = re.sub(r" and \d+ more$", "", summary).split(", ")
+            found[key] = (dict(word.split("=", 1) for word in words), "")
         else:
-            found[(corner, point)] = ({}, summary)
+            found[key] = ({}, summary)
     return found
 
 
-def table(bench, conditions, corners, found):
-    """Figures down, crossings across, a block of rows for each point, and the faults below."""
+def table(conditions, corners, found):
+    """Figures down and crossings across, a row per figure and point, then the failures."""
     wanted = points(conditions)
     figures = list(dict.fromkeys(name for point in wanted for corner in corners
                                  for name in found.get((corner, point), ({}, ""))[0]))
-    rows = [["figure", *(["point"] if conditions else []), *corners]]
+    point_column = ["point"] if conditions else []
+    rows = [["figure", *point_column, *corners]]
     for name in figures:
         for point in wanted:
             cells = []
             for corner in corners:
                 values, fault = found.get((corner, point), (None, ""))
-                cells.append("missing" if values is None else "failed" if fault else values.get(name, "not printed"))
+                if values is None:
+                    cells.append("missing")
+                else:
+                    cells.append("failed" if fault else values.get(name, "not printed"))
             rows.append([name, *([point] if conditions else []), *cells])
     if not figures:
-        rows.append(["(no figures)", *([""] if conditions else []), *("" for _ in corners)])
+        rows.append(["(none)", *([""] if conditions else []), *("" for _ in corners)])
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    for corner in corners:
-        for point in wanted:
-            values, fault = found.get((corner, point), (None, ""))
-            where = f"{corner} {point}".strip()
-            if values is None:
-                lines.append(f"missing: {where} printed nothing")
-            elif fault:
-                lines.append(f"failed: {where}: {fault}")
+    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+             for row in rows]
+    for corner, point in itertools.product(corners, wanted):
+        values, fault = found.get((corner, point), (None, ""))
+        where = f"{corner} {point}".strip()
+        if values is None:
+            lines.append(f"missing: {where} printed nothing")
+        elif fault:
+            lines.append(f"failed: {where}: {fault}")
     return lines
 
 
 def run_bench(bench, conditions, corners, config, cores, build):
     command = ["signoff", "sim", "-j", str(cores), config, bench, "--corner", ",".join(corners),
                "--out", str(Path(build, bench))]
-    command += [option for name, values in conditions.items() for option in ("--at", f"{name}={','.join(values)}")]
+    for name, values in conditions.items():
+        command += ["--at", f"{name}={','.join(values)}"]
     if bench == "startup":
         command += ["--samples", "0"]
     start = time.monotonic()
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True)
     seconds = time.monotonic() - start
     Path(build).mkdir(parents=True, exist_ok=True)
     Path(build, f"{bench}.out").write_text(done.stdout)
@@ -108,25 +116,33 @@ def run_bench(bench, conditions, corners, config, cores, build):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout
-    return (head or "unknown") + (", with uncommitted changes" if dirty.strip() else "")
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout
+
+    head = git("rev-parse", "--short", "HEAD").strip() or "unknown"
+    return head + (", with uncommitted changes" if git("status", "--porcelain").strip() else "")
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m kohtune.crossings", description=__doc__)
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--corner", help="crossings to run, with commas between them (default: all)")
-    parser.add_argument("--bench", action="append", choices=list(BENCHES), help="benches to run (default: all)")
+    parser.add_argument("--corner", help="crossings, with commas between them (default: all)")
+    parser.add_argument("--bench", action="append", choices=list(BENCHES),
+                        help="benches to run (default: all)")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUES",
-                        help="conditions in place of the benches' own")
+                        help="conditions in place of the bench's own")
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--build", default="build/crossings")
     parser.add_argument("--out", default="doc/crossings.txt")
     args = parser.parse_args(argv)
 
-    lines = [f"python3 -m kohtune.crossings {' '.join(argv if argv is not None else sys.argv[1:])}".rstrip()
-             + f" on commit {commit()}", ""]
+    lines = [f"python3 -m kohtune.crossings {' '.join(argv)}".rstrip() + f" on commit {commit()}",
+             "",
+             "A cell reads 'none' where a measure failed, 'failed' where the run failed, 'missing'",
+             "where signoff printed nothing for the run, and 'not printed' where the run printed",
+             "other figures but not this one.",
+             ""]
     failed = []
     try:
         corners = same_benches(ROOT / args.config, ROOT / SIGNOFF_CONFIG)
@@ -140,30 +156,32 @@ def main(argv=None):
             for option in args.at:
                 name, values = option.split("=", 1)
                 conditions[name] = values.split(",")
-            command, done, seconds = run_bench(bench, conditions, corners, args.config, args.cores, args.build)
+            command, done, seconds = run_bench(bench, conditions, corners, args.config, args.cores,
+                                               args.build)
             found = read_summaries(bench, done.stdout)
             lines += [f"{bench}: {' '.join(command)} ({seconds:.0f} s, exit {done.returncode})", ""]
-            lines += table(bench, conditions, corners, found)
-            lost = [key for key in itertools.product(corners, points(conditions)) if key not in found or found[key][1]]
+            lines += table(conditions, corners, found)
+            lost = [key for key in itertools.product(corners, points(conditions))
+                    if key not in found or found[key][1]]
             if done.returncode != 0 or lost:
                 failed.append(bench)
-                tail = [line for line in done.stdout.strip().split("\n") if line][-3:]
-                if done.returncode != 0 and not lost:
-                    lines += [f"failed: signoff sim exited with {done.returncode}", *(f"  {line}" for line in tail)]
-                elif not found:
-                    lines += ["signoff sim printed:", *(f"  {line}" for line in tail)]
+                tail = [line for line in done.stdout.split("\n") if line.strip()][-3:]
+                if done.returncode != 0 and not lost or not found:
+                    lines += [f"failed: signoff sim exited with {done.returncode}, ending:",
+                              *(f"  {line}" for line in tail)]
             lines.append("")
     except (CrossingError, OSError, tomllib.TOMLDecodeError) as error:
         failed.append("setup")
         lines += [f"failed: {error}", ""]
     finally:
-        Path(ROOT, args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(ROOT, args.out).write_text("\n".join(lines).rstrip() + "\n")
+        out = Path(ROOT, args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(lines).rstrip() + "\n")
 
     if failed:
-        print(f"crossings: failures in {', '.join(failed)}; see {args.out}", file=sys.stderr)
+        print(f"crossings: failures in {', '.join(failed)}, see {args.out}", file=sys.stderr)
         return 1
-    print(f"crossings: written {args.out}")
+    print(f"crossings: wrote {args.out}")
     return 0
 
 

@@ -14,9 +14,9 @@ from kohtune.tuning_figures import EDGES, TuningError, band_figures, read_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "tb/tuning.sp"
+CORE = "netlist/vco_core.spice"
 MOS = "sg13_lv_nmos"
-VARACTOR_GATES = 6
-BAND_SWITCHES = 1
+ROLES = ("varactor gate", "band switch")
 
 TOKEN = re.compile(r"""(?:[^\s'"{]|'[^']*'|"[^"]*"|\{[^}]*\})+""")
 INLINE_COMMENT = re.compile(r"\s\$|;")
@@ -181,8 +181,7 @@ def role_of(nets):
     return None
 
 
-def choose(text, expected):
-    """The devices to turn to the RF form. Each role must have exactly its expected count."""
+def chosen_devices(text):
     found = kit_mos(read_netlist(text))
     chosen = [Choice(role, path, nets, card) for path, nets, card in found if (role := role_of(nets))]
     for card in {id(choice.card): choice.card for choice in chosen}.values():
@@ -191,6 +190,22 @@ def choose(text, expected):
         if len(picked) != len(uses):
             raise RfFormError(f"line {card.first + 1} is used as {', '.join(uses)}, "
                               f"and only {', '.join(picked)} is a varactor gate or band switch")
+    return chosen
+
+
+def schematic_counts(root=None):
+    """How many varactor gates and band switches the core's schematic holds."""
+    root = root or ROOT
+    chosen = chosen_devices("\n".join(expand(Path(root, CORE), root)))
+    counts = {role: sum(choice.role == role for choice in chosen) for role in ROLES}
+    if not all(counts.values()):
+        raise RfFormError(f"{CORE} holds {counts}, so it is not the core")
+    return counts
+
+
+def choose(text, expected):
+    """The devices to turn to the RF form. Each role must have exactly its expected count."""
+    chosen = chosen_devices(text)
     for role, count in expected.items():
         paths = [choice.path for choice in chosen if choice.role == role]
         if len(paths) != count:
@@ -220,8 +235,7 @@ def with_rfmode(lines, card):
 
 def rf_netlist(text, expected=None):
     """The netlist with the varactor gates and the band switch in the RF form, and the choices."""
-    expected = expected or {"varactor gate": VARACTOR_GATES, "band switch": BAND_SWITCHES}
-    chosen = choose(text, expected)
+    chosen = choose(text, expected or schematic_counts())
     lines = text.split("\n")
     for card in {id(choice.card): choice.card for choice in chosen}.values():
         lines = with_rfmode(lines, card)
@@ -290,8 +304,8 @@ def run_ngspice(folder, deck_name, log_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kohtune.rf_form", description=__doc__)
-    parser.add_argument("--varactor-gates", type=int, default=VARACTOR_GATES)
-    parser.add_argument("--band-switches", type=int, default=BAND_SWITCHES)
+    parser.add_argument("--varactor-gates", type=int, help="expected count (default: the schematic's)")
+    parser.add_argument("--band-switches", type=int, help="expected count (default: the schematic's)")
     args = parser.parse_args(argv)
 
     try:
@@ -303,7 +317,10 @@ def main(argv=None):
         return 1
 
     try:
-        expected = {"varactor gate": args.varactor_gates, "band switch": args.band_switches}
+        expected = schematic_counts()
+        for role, count in zip(ROLES, (args.varactor_gates, args.band_switches)):
+            if count is not None:
+                expected[role] = count
         text, chosen = rf_netlist(netlist.read_text(), expected)
         cells_rf = folder / "cells_rf.spice"
         cells_rf.write_text(text)

@@ -15,7 +15,7 @@ from typing import NamedTuple
 from kohtune.spice import CORNERS, ROOT, SpiceError, kit_header, run_deck, write_spiceinit
 
 BANDS = (0, 1)
-GROUPS = ("high", "middle", "low")
+GROUPS = ("top", "high", "middle", "low")
 POINTS = 11
 TUNE_MARGIN = 0.1
 SWEEP_CYCLES = 40
@@ -25,12 +25,12 @@ PUSH_STOP = "13.5n"
 PUSH_STEP = 0.05
 RAIL_CEILING = 1.60
 OFFSET = 1e6
+INJECTION = 5e-9
 WORKERS = 3
 
 CELLS = ("vco_core", "vco_controls", "vco_buffer", "tank_inductor")
 FIXTURES = ("netlist/kohtune_vco.spice", "tb/bench_fixture.sp", "tb/iref_source.sp",
             "tb/divider_input.sp")
-VARACTOR = "xvco.xcore.xvar"
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -96,14 +96,19 @@ def pushing(f_lower_rail, f_upper_rail, step=PUSH_STEP):
     return abs(f_upper_rail - f_lower_rail) / step
 
 
-def bias_noise_dbc_hz(gain, densities, offset=OFFSET):
-    """Phase-noise bound from the peak gain (Hz/V) and the worst group's density (V/rtHz)."""
-    if not densities:
-        raise GainError("no gate noise densities")
-    worst = max(densities)
-    if not gain > 0 or not worst > 0:
-        raise GainError(f"no phase noise from gain {gain} Hz/V and density {worst} V/rtHz")
-    return 10 * math.log10(gain ** 2 * worst ** 2 / (2 * offset ** 2))
+def gate_gain(f_base, f_moved, v_base, v_moved):
+    """Large-signal gain of one gate group (Hz/V) from a steady run with its bias moved."""
+    shift = v_moved - v_base
+    if not abs(shift) > 1e-4:
+        raise GainError(f"the injected current moved the gate bias by only {shift * 1e3:.3g} mV")
+    return (f_moved - f_base) / shift
+
+
+def phase_noise_dbc_hz(density, offset=OFFSET):
+    """Phase noise at the offset from a one-sided frequency-noise density in Hz/rtHz."""
+    if not density > 0:
+        raise GainError(f"no phase noise from a frequency-noise density of {density} Hz/rtHz")
+    return 10 * math.log10(density ** 2 / (2 * offset ** 2))
 
 
 def worst_band(values):
@@ -136,21 +141,40 @@ def read_values(text, names, source="ngspice output"):
     return found
 
 
-def resistors(group):
-    """The group's rppd feeds and rhigh filter, whose noise the summary must hold."""
-    return (f"xrfp_{group}", f"xrfn_{group}", f"xrf_{group}")
+NOISE_SOURCE = re.compile(r"^\s*onoise_n\.(\S+)\s*=\s*(\S+)\s*$")
 
 
-def check_resistor_noise(values, group, source="noise run"):
-    for resistor in resistors(group):
-        if not values[f"noise_{resistor}"] > 0:
-            raise GainError(f"{source}: {resistor} adds no noise at the {group} gates, "
-                            "so the poly resistors are silent in .noise")
+def resistor_noise(text, source="noise run"):
+    """The noise of each poly resistor (the kit's rppd and rhigh, whose body is nr1)."""
+    found = {}
+    for line in text.splitlines():
+        match = NOISE_SOURCE.match(line)
+        if match and match.group(1).endswith(".nr1"):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise GainError(f"{source}: {line.strip()!r} is not a number") from None
+    return found
+
+
+def check_resistor_noise(found, expected, source="noise run"):
+    """Every feed and filter resistor must make noise, or .noise has silenced the poly."""
+    loud = [name for name, value in found.items() if value > 0]
+    if len(loud) < expected:
+        raise GainError(f"{source}: only {len(loud)} poly resistors add noise, "
+                        f"the varactor alone has {expected}")
+
+
+def varactor_prefix(netlist_text):
+    """Hierarchical path of the varactor's nets in the schematic, flat names when extracted."""
+    if re.search(r"\bxvar_quiet_top\b", netlist_text):
+        return "xvco.xcore.xvar_"
+    return "xvco.xcore.xvar."
 
 
 # Decks
 
-def deck(title, includes, rail, band, vtune, control, noise=False):
+def deck(title, includes, rail, band, vtune, control, extra=()):
     lines = [title]
     lines += [f".include {path}" for path in includes]
     lines += [
@@ -169,7 +193,7 @@ def deck(title, includes, rail, band, vtune, control, noise=False):
         "XENDRV en_src en vdrv 0 logic_driver",
         f"VBANDSRC band_src 0 {{{band} * vddd}}",
         "XBANDDRV band_src band vdrv 0 logic_driver",
-        f"VTUNESRC vtune_src 0 dc {vtune:.12g}" + (" ac 1" if noise else ""),
+        f"VTUNESRC vtune_src 0 dc {vtune:.12g}" + (" ac 1" if "noise" in " ".join(control) else ""),
         "XFILTER vtune_src vtune 0 loop_filter",
         "XIREF iref_gen vbias 0 iref_source",
         "VIREF iref_gen iref 0",
@@ -178,13 +202,8 @@ def deck(title, includes, rail, band, vtune, control, noise=False):
         "XDIV outp outn vload 0 divider_input",
         "",
     ]
-    if noise:
-        lines.append("* common mode of each group's two gates")
-        for group in GROUPS:
-            lines += [
-                f"Ep_{group} half_{group} 0 {VARACTOR}.gatep_{group} 0 0.5",
-                f"En_{group} cm_{group} half_{group} {VARACTOR}.gaten_{group} 0 0.5",
-            ]
+    lines += list(extra)
+    if "noise" in " ".join(control):
         # KLU has no .noise
         lines += ["", ".options method=gear reltol=1e-4 sparse"]
     else:
@@ -196,9 +215,33 @@ def deck(title, includes, rail, band, vtune, control, noise=False):
     return "\n".join(lines + [""] + control + [".end", ""])
 
 
-def transient_control(cycles, stop):
-    return [
-        ".control",
+def injection(prefix, group, current=INJECTION):
+    """A small DC current into one group's filtered bias, which moves it by tens of mV."""
+    return [f"* {group} group bias moved by a small current",
+            f"IINJECT 0 {prefix}quiet_{group} dc {current:g}", ""]
+
+
+def frequency_noise(prefix, gains):
+    """Each gate moves only its own side, so it carries half its group's gain."""
+    lines = ["* frequency noise: every gate weighted by half its group's gain (Hz/V)"]
+    node = "0"
+    for group in GROUPS:
+        for side in ("p", "n"):
+            upper = f"fsum_{side}_{group}"
+            lines.append(f"E{side}_{group} {upper} {node} {prefix}gate{side}_{group} 0 "
+                         f"{gains[group] / 2:.9g}")
+            node = upper
+    lines += [f"RFSUM {node} 0 1meg", ""]
+    return lines, node
+
+
+def transient_control(cycles, stop, prefix=None):
+    lines = [".control"]
+    if prefix is not None:
+        lines += ["op"]
+        lines += [f"let bias_{group} = v({prefix}quiet_{group})" for group in GROUPS]
+        lines += ["print " + " ".join(f"bias_{group}" for group in GROUPS)]
+    lines += [
         "save v(outp) v(outn)",
         f"tran 1p {stop} 0 1p",
         "let vout = v(outp) - v(outn)",
@@ -207,27 +250,17 @@ def transient_control(cycles, stop):
         "print span_s",
         ".endc",
     ]
+    return lines
 
 
-def noise_control():
-    lines = [".control"]
-    for group in GROUPS:
-        names = [f"density_{group}"] + [f"noise_{resistor}" for resistor in resistors(group)]
-        lines += [
-            f"noise v(cm_{group}) vtunesrc lin 1 {OFFSET:g} {OFFSET:g} 1",
-            f"let density_{group} = onoise_spectrum",
-        ]
-        lines += [f"let noise_{resistor} = onoise_n.{VARACTOR}.{resistor}.nr1"
-                  for resistor in resistors(group)]
-        lines.append("print " + " ".join(names))
-    return lines + [".endc"]
-
-
-def noise_names():
-    names = []
-    for group in GROUPS:
-        names += [f"density_{group}"] + [f"noise_{resistor}" for resistor in resistors(group)]
-    return names
+def noise_control(node):
+    return [
+        ".control",
+        f"noise v({node}) vtunesrc lin 1 {OFFSET:g} {OFFSET:g} 1",
+        "let frequency_noise = onoise_spectrum",
+        "print all",
+        ".endc",
+    ]
 
 
 # Runs
@@ -262,13 +295,13 @@ def collect(job, names):
     return read_values(future.result(), names, f"{name}.sp")
 
 
-def sweep_jobs(pool, folder, includes, vdd, label=""):
+def sweep_jobs(pool, folder, includes, vdd):
     tune = tuning_inputs(vdd)
     control = transient_control(SWEEP_CYCLES, SWEEP_STOP)
     jobs = {}
     for band in BANDS:
         for index, vtune in enumerate(tune):
-            name = f"sweep{label}_b{band}_{index:02d}"
+            name = f"sweep_b{band}_{index:02d}"
             title = f"Kohtune tuning gain sweep, band {band}, vtune {vtune:.3f} V"
             jobs[band, index] = submit(pool, folder, name,
                                        deck(title, includes, vdd, band, vtune, control))
@@ -280,15 +313,16 @@ def sweep_frequencies(tune, jobs):
                    for index in range(len(tune))] for band in BANDS}
 
 
-def measure(folder, includes, vdd, pool):
+def measure(folder, includes, vdd, pool, prefix):
     """Every figure of one corner, in the order they are printed."""
     tune, jobs = sweep_jobs(pool, folder, includes, vdd)
     freq = sweep_frequencies(tune, jobs)
     gains = {band: band_gain(tune, freq[band]) for band in BANDS}
 
     rails = push_rails(vdd)
+    biases = [f"bias_{group}" for group in GROUPS]
     push = {}
-    noise = {}
+    moved = {}
     for band in BANDS:
         vtune = gains[band].steep_vtune
         control = transient_control(PUSH_CYCLES, PUSH_STOP)
@@ -298,9 +332,14 @@ def measure(folder, includes, vdd, pool):
                         f"vtune {vtune:.3f} V", includes, rail, band, vtune, control))
             for rail in rails
         ]
-        noise[band] = submit(pool, folder, f"noise_b{band}",
-                             deck(f"Kohtune gate-bias noise, band {band}, vtune {vtune:.3f} V",
-                                  includes, vdd, band, vtune, noise_control(), noise=True))
+        control = transient_control(PUSH_CYCLES, PUSH_STOP, prefix)
+        moved[band] = {
+            group: submit(pool, folder, f"gain_b{band}_{group or 'base'}",
+                          deck(f"Kohtune gate gain, band {band}, vtune {vtune:.3f} V, "
+                               f"{group or 'no'} group moved", includes, vdd, band, vtune,
+                               control, injection(prefix, group) if group else ()))
+            for group in (None, *GROUPS)
+        }
 
     figures = {}
     for band in BANDS:
@@ -323,17 +362,33 @@ def measure(folder, includes, vdd, pool):
         figures[f"pushing_mhz_v_b{band}"] = pushes[band]
     figures["pushing_mhz_v"] = worst_band(pushes)
 
-    bounds = {}
+    noise = {}
     for band in BANDS:
-        name = noise[band][0]
-        values = collect(noise[band], noise_names())
+        base = collect(moved[band][None], ["span_s", *biases])
+        f_base = frequency(base["span_s"], PUSH_CYCLES)
+        group_gains = {}
         for group in GROUPS:
-            check_resistor_noise(values, group, f"{name}.sp")
-            figures[f"gate_noise_nv_{group}_b{band}"] = values[f"density_{group}"] * 1e9
-        densities = [values[f"density_{group}"] for group in GROUPS]
-        bounds[band] = bias_noise_dbc_hz(gains[band].peak, densities)
-        figures[f"bias_noise_dbc_hz_b{band}"] = bounds[band]
-    figures["bias_noise_dbc_hz"] = worst_band(bounds)
+            values = collect(moved[band][group], ["span_s", *biases])
+            group_gains[group] = gate_gain(f_base, frequency(values["span_s"], PUSH_CYCLES),
+                                           base[f"bias_{group}"], values[f"bias_{group}"])
+            figures[f"gate_gain_ghz_v_{group}_b{band}"] = group_gains[group] / 1e9
+        extra, node = frequency_noise(prefix, group_gains)
+        noise[band] = submit(pool, folder, f"noise_b{band}",
+                             deck(f"Kohtune gate-bias noise, band {band}, "
+                                  f"vtune {gains[band].steep_vtune:.3f} V",
+                                  includes, vdd, band, gains[band].steep_vtune,
+                                  noise_control(node), extra))
+
+    phase = {}
+    for band in BANDS:
+        name, future = noise[band]
+        text = future.result()
+        density = read_values(text, ["frequency_noise"], f"{name}.sp")["frequency_noise"]
+        check_resistor_noise(resistor_noise(text, f"{name}.sp"), 3 * len(GROUPS), f"{name}.sp")
+        figures[f"frequency_noise_hz_b{band}"] = density
+        phase[band] = phase_noise_dbc_hz(density)
+        figures[f"bias_noise_dbc_hz_b{band}"] = phase[band]
+    figures["bias_noise_dbc_hz"] = worst_band(phase)
     return figures
 
 
@@ -361,8 +416,12 @@ def signoff_bench():
         raise GainError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
     snapshot(folder / "source", FIXTURES)
     includes = [header, netlist, *(folder / "source" / path for path in FIXTURES)]
+    try:
+        prefix = varactor_prefix(Path(netlist).read_text())
+    except OSError as error:
+        raise GainError(f"cannot read the netlist: {error}") from None
     write_spiceinit(folder)
-    return run_pool(lambda pool: measure(folder, includes, vdd, pool))
+    return run_pool(lambda pool: measure(folder, includes, vdd, pool, prefix))
 
 
 def corner_setup(folder, corner, source):
@@ -380,7 +439,8 @@ def corner_bench(corner, work):
     snapshot(source, schematic_sources())
     folder = work / corner
     includes, vdd = corner_setup(folder, corner, source)
-    return run_pool(lambda pool: measure(folder, includes, vdd, pool))
+    prefix = varactor_prefix((source / "netlist" / "vco_core.spice").read_text())
+    return run_pool(lambda pool: measure(folder, includes, vdd, pool, prefix))
 
 
 def netlist_revision():

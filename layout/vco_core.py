@@ -1,47 +1,53 @@
 # Kohtune drawn core vco_core, kit PCells placed and wired by hand (klayout -zz -r)
 import math
-import os
 
 import klayout.db as db
 
-# Device sizes by the netlists' instance names, in um
+# Device sizes by the netlists' instance names, in um; resistors name their kit model
 SIZES = {
     # colpitts_pair
     "XQ1": dict(Nx=8), "XQ2": dict(Nx=8),
-    "XC1P": dict(w=17.9, l=17.9), "XC1N": dict(w=17.9, l=17.9),
-    "XC2": dict(w=16.3, l=16.3),
+    "XC1P": dict(w=19.4, l=19.4), "XC1N": dict(w=19.4, l=19.4),
+    "XC2": dict(w=17.55, l=17.55),
     # varactor bias generator, string and tap filters
-    "XMsink": dict(w=4, l=0.2, ng=1),
-    "XRSINK": dict(w=0.5, l=80),
-    "XMpd": dict(w=4, l=2, ng=1), "XMpo": dict(w=4, l=2, ng=1),
-    "XRS_TOP": dict(w=0.5, l=221), "XRS_MIDDLE": dict(w=0.5, l=221), "XRS_LOW": dict(w=0.5, l=400),
-    "XCS_TOP": dict(w=36.5, l=36.5),
-    "XRF_HIGH": dict(w=0.5, l=368), "XRF_MIDDLE": dict(w=0.5, l=368), "XRF_LOW": dict(w=0.5, l=368),
-    "XCF_HIGH": dict(w=81.6, l=81.6), "XCF_MIDDLE": dict(w=81.6, l=81.6), "XCF_LOW": dict(w=81.6, l=81.6),
-    # varactor gate groups
-    "XCP_HIGH": dict(w=13, l=13), "XCN_HIGH": dict(w=13, l=13),
-    "XRFP_HIGH": dict(w=1, l=3.6), "XRFN_HIGH": dict(w=1, l=3.6),
-    "XMP_HIGH": dict(w=54, l=0.25, ng=18), "XMN_HIGH": dict(w=54, l=0.25, ng=18),
-    "XCP_MIDDLE": dict(w=15.6, l=15.6), "XCN_MIDDLE": dict(w=15.6, l=15.6),
-    "XRFP_MIDDLE": dict(w=1, l=3.6), "XRFN_MIDDLE": dict(w=1, l=3.6),
-    "XMP_MIDDLE": dict(w=36, l=0.25, ng=12), "XMN_MIDDLE": dict(w=36, l=0.25, ng=12),
-    "XCP_LOW": dict(w=12.25, l=12.25), "XCN_LOW": dict(w=12.25, l=12.25),
-    "XRFP_LOW": dict(w=1, l=3.6), "XRFN_LOW": dict(w=1, l=3.6),
-    "XMP_LOW": dict(w=48, l=0.25, ng=16), "XMN_LOW": dict(w=48, l=0.25, ng=16),
+    "XMcascode": dict(w=8, l=1, ng=1),
+    "XMsink": dict(w=8, l=0.2, ng=2),
+    "XRSINK": dict(w=0.5, l=150, model="rhigh"),
+    "XMpd": dict(w=12, l=6, ng=2), "XMpo": dict(w=12, l=6, ng=2),
+    "XRS_TOP": dict(w=0.5, l=144, model="rhigh"), "XRS_HIGH": dict(w=0.5, l=144, model="rhigh"),
+    "XRS_MIDDLE": dict(w=0.5, l=146, model="rhigh"), "XRS_LOW": dict(w=0.5, l=592, model="rhigh"),
+    "XCS_TOP": dict(w=57.7, l=57.7),
+    "XRF_TOP": dict(w=0.5, l=368, model="rhigh"), "XCF_TOP": dict(w=89.4, l=89.4),
+    "XRF_HIGH": dict(w=0.5, l=368, model="rhigh"), "XCF_HIGH": dict(w=89.4, l=89.4),
+    "XRF_MIDDLE": dict(w=0.5, l=368, model="rhigh"), "XCF_MIDDLE": dict(w=89.4, l=89.4),
+    "XRF_LOW": dict(w=0.5, l=368, model="rhigh"), "XCF_LOW": dict(w=89.4, l=89.4),
+    # varactor gate groups, in tuning order
+    "XCP_TOP": dict(w=11.8, l=11.8), "XCN_TOP": dict(w=11.8, l=11.8),
+    "XRFP_TOP": dict(w=1, l=7.5, model="rppd"), "XRFN_TOP": dict(w=1, l=7.5, model="rppd"),
+    "XMP_TOP": dict(w=30, l=0.25, ng=10), "XMN_TOP": dict(w=30, l=0.25, ng=10),
+    "XCP_HIGH": dict(w=11.3, l=11.3), "XCN_HIGH": dict(w=11.3, l=11.3),
+    "XRFP_HIGH": dict(w=1, l=7.5, model="rppd"), "XRFN_HIGH": dict(w=1, l=7.5, model="rppd"),
+    "XMP_HIGH": dict(w=27, l=0.25, ng=9), "XMN_HIGH": dict(w=27, l=0.25, ng=9),
+    "XCP_MIDDLE": dict(w=11.3, l=11.3), "XCN_MIDDLE": dict(w=11.3, l=11.3),
+    "XRFP_MIDDLE": dict(w=1, l=7.5, model="rppd"), "XRFN_MIDDLE": dict(w=1, l=7.5, model="rppd"),
+    "XMP_MIDDLE": dict(w=24, l=0.25, ng=8), "XMN_MIDDLE": dict(w=24, l=0.25, ng=8),
+    "XCP_LOW": dict(w=10.4, l=10.4), "XCN_LOW": dict(w=10.4, l=10.4),
+    "XRFP_LOW": dict(w=1, l=7.5, model="rppd"), "XRFN_LOW": dict(w=1, l=7.5, model="rppd"),
+    "XMP_LOW": dict(w=27, l=0.25, ng=9), "XMN_LOW": dict(w=27, l=0.25, ng=9),
     # band_switch
-    "XCP": dict(w=8, l=8), "XCN": dict(w=8, l=8),
+    "XCP": dict(w=8.4, l=8.4), "XCN": dict(w=8.4, l=8.4),
     "XM": dict(w=36, l=0.13, ng=4),
-    "XRP": dict(w=0.5, l=39), "XRN": dict(w=0.5, l=39),
-    "XRT": dict(w=0.5, l=78.5), "XRB": dict(w=0.5, l=78.5),
+    "XRP": dict(w=0.5, l=39, model="rppd"), "XRN": dict(w=0.5, l=39, model="rppd"),
+    "XRT": dict(w=0.5, l=78.5, model="rppd"), "XRB": dict(w=0.5, l=78.5, model="rppd"),
     "XMfoot": dict(w=1, l=0.13, ng=1),
     # tail_mirror
-    "XMref": dict(w=28, l=0.2, ng=4),
+    "XMref": dict(w=28, l=0.2, ng=4), "XRSTACK": dict(w=2, l=9.35, model="rppd"),
     "XMen": dict(w=8, l=0.13, ng=2), "XMoff": dict(w=2, l=0.13, ng=1),
     "XMtailp": dict(w=245, l=0.2, ng=35), "XMtailn": dict(w=245, l=0.2, ng=35),
     "XMbufp": dict(w=140, l=0.2, ng=20), "XMbufn": dict(w=140, l=0.2, ng=20),
     "XMct": dict(w=28, l=0.2, ng=4),
     # centre tap
-    "XRCM": dict(w=10, l=1.6), "XRDROP": dict(w=4, l=4.8), "XCCT": dict(w=36, l=36),
+    "XRCM": dict(w=10, l=1.6, model="rppd"), "XRDROP": dict(w=4, l=4.8, model="rppd"), "XCCT": dict(w=36, l=36),
 }
 
 GRID = 0.005
@@ -100,6 +106,15 @@ def stack(low, high, x1, y1, x2, y2):
         metal(level, x1, y1, x2, y2)
         if level > low:
             cuts(level, x1, y1, x2, y2)
+
+
+def wire(level, points, width=0.4):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        metal(level, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+def via(low, high, x, y, size=0.4):
+    stack(low, high, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def label(level, text, x, y):
@@ -174,9 +189,9 @@ class Mim:
 class Resistor:
     """A straight rppd or rhigh, folded into equal segments; ends are M1 boxes."""
 
-    def __init__(self, name, x, y, kind="rppd", segment_max=SEGMENT_MAX):
-        w, l = SIZES[name]["w"], SIZES[name]["l"]
-        self.segments = max(1, math.ceil(l / segment_max - 1e-9))
+    def __init__(self, name, x, y, segment_max=SEGMENT_MAX, segments=None):
+        w, l, kind = SIZES[name]["w"], SIZES[name]["l"], SIZES[name]["model"]
+        self.segments = segments or max(1, math.ceil(l / segment_max - 1e-9))
         self.length = snap(l / self.segments)
         self.pitch = w + 1.0
         params = dict(w=um(w), l=um(self.length), b=0)
@@ -194,9 +209,9 @@ class Resistor:
         self.height = self.length
 
     @staticmethod
-    def size(name, segment_max=SEGMENT_MAX):
+    def size(name, segment_max=SEGMENT_MAX, segments=None):
         w, l = SIZES[name]["w"], SIZES[name]["l"]
-        segments = max(1, math.ceil(l / segment_max - 1e-9))
+        segments = segments or max(1, math.ceil(l / segment_max - 1e-9))
         return (segments - 1) * (w + 1.0) + w, snap(l / segments)
 
 
@@ -238,7 +253,8 @@ class Fingers:
     def via(self, k, y_center, high=M2):
         cx = self.column(k)
         metal(M1, cx - 0.145, y_center - 0.145, cx + 0.145, y_center + 0.145)
-        stack(M1, high, cx - 0.145, y_center - 0.145, cx + 0.145, y_center + 0.145)
+        cuts(M2, cx - 0.145, y_center - 0.145, cx + 0.145, y_center + 0.145)
+        stack(M2, high, cx - 0.2, y_center - 0.2, cx + 0.2, y_center + 0.2)
 
 
 def hbt(name, x_center, y, mirror_x):
@@ -259,14 +275,22 @@ def hbt(name, x_center, y, mirror_x):
     emitter = local(-0.925, -0.77, span + 0.925, 0.785)
     collector = local(-0.975, -1.46, span + 0.975, -1.02)
     metal(M1, base[0], y + 1.02, base[2], y + 1.72)
+    cuts(M2, *base)
     stack(M2, M5, *base)
     metal(TM1, base[0], y + 0.75, base[2], y + 2.01)
     cuts(TM1, *base)
     return base, emitter, collector
 
 
-def mirrored(x1, x2):
-    return -x2, -x1
+def centre(end):
+    return (end[0] + end[2]) / 2, (end[1] + end[3]) / 2
+
+
+def gate_riser(strip):
+    """A short M1 riser above a gate strip, clear of the columns; returns its via point."""
+    x = (strip[0] + strip[2]) / 2
+    metal(M1, x - 0.2, strip[1], x + 0.2, strip[3] + 0.9)
+    return x, strip[3] + 0.7
 
 
 # floor plan: x = 0 is the differential axis, y = 0 the top edge, tank side p on the left
@@ -276,7 +300,8 @@ GAP = 2.0
 BAND_X = 3.0
 
 # top row of tank MIMs, from the axis outwards
-row_names = ["XCP", "XC1P", "XCP_HIGH", "XCP_MIDDLE", "XCP_LOW"]
+GROUPS = [name[4:] for name in SIZES if name.startswith("XCP_")]
+row_names = ["XCP", "XC1P"] + [f"XCP_{group}" for group in GROUPS]
 row_x = {}
 x = BAND_X
 for name in row_names:
@@ -284,7 +309,7 @@ for name in row_names:
     x += Mim.width(name) + GAP
 half_width = x
 
-twin = {"XCP": "XCN", "XC1P": "XC1N", "XCP_HIGH": "XCN_HIGH", "XCP_MIDDLE": "XCN_MIDDLE", "XCP_LOW": "XCN_LOW"}
+twin = {name: name.replace("XCP", "XCN").replace("XC1P", "XC1N") for name in row_names}
 tank_mims = {}
 for name in row_names:
     x1, x2 = row_x[name]
@@ -371,15 +396,14 @@ rp_width, _ = Resistor.size("XRP", 13.5)
 band_feeds = {}
 for side, name in ((-1, "XRP"), (1, "XRN")):
     x = -strip_x - 2.4 - rp_width if side < 0 else strip_x + 2.4
-    feed = Resistor(name, x, y_band - 4.5, segment_max=13.5)
+    feed = Resistor(name, x, y_band - 3.5, segment_max=13.5)
     band_feeds[side] = feed
     bx1, by1, bx2, by2 = band_stacks[side]
-    metal(M1, min(feed.b[0], bx1), feed.b[1], max(feed.b[2], bx2), by2)
-    metal(M1, feed.b[0], feed.b[1], feed.b[2], by2)
+    metal(M1, feed.b[0], by2 - 0.4, feed.b[2], feed.b[3])
+    metal(M1, min(feed.b[0], bx1), by2 - 0.4, max(feed.b[2], bx2), by2)
 
 # varactor gate groups under their coupling MIMs, feeds on the outer side
-Y_VAR = -25.5
-GROUPS = ("HIGH", "MIDDLE", "LOW")
+Y_VAR = y_hbt - 1.2
 vtune_rails = []
 quiet_stubs = {}
 for group in GROUPS:
@@ -397,7 +421,7 @@ for group in GROUPS:
             mos.down(k, Y_VAR - 0.9)
         vtune_rails.append((mos.x, mos.right))
         feed_x = mos.x - 2.0 if side < 0 else mos.right + 1.0
-        feed = Resistor(f"XRF{suffix}_{group}", feed_x, Y_VAR + 0.3)
+        feed = Resistor(f"XRF{suffix}_{group}", feed_x, Y_VAR + 1.3)
         metal(M1, feed.b[0], strip[1], feed.b[2], feed.b[3])
         metal(M1, min(feed.b[0], strip[0]), strip[1], max(feed.b[2], strip[2]), strip[3])
         stack(M1, M3, feed.a[0], feed.a[1], feed.a[2], feed.a[3])
@@ -411,7 +435,7 @@ metal(M2, -vtune_x, Y_VAR - 1.5, vtune_x, Y_VAR - 0.9)
 
 # tail mirror: one strip of unit fingers, the reference in the centre, halves mirrored with p and n swapped
 MIRROR = {"P": "XMtailp", "N": "XMtailn", "BP": "XMbufp", "BN": "XMbufn", "C": "XMct", "R": "XMref"}
-DRAIN = {"P": "tailp", "N": "tailn", "BP": "bufp", "BN": "bufn", "C": "ctsink", "R": "iref"}
+DRAIN = {"P": "tailp", "N": "tailn", "BP": "bufp", "BN": "bufn", "C": "ctsink", "R": "ref"}
 SWAP = {"P": "N", "N": "P", "BP": "BN", "BN": "BP", "C": "C", "R": "R"}
 unit_w = {SIZES[n]["w"] / SIZES[n]["ng"] for n in MIRROR.values()}
 unit_l = {SIZES[n]["l"] for n in MIRROR.values()}
@@ -422,17 +446,16 @@ pairs = {key: SIZES[name]["ng"] // 2 for key, name in MIRROR.items()}
 single = SIZES["XMtailp"]["ng"] % 2
 assert all(SIZES[MIRROR[key]]["ng"] % 2 == 0 for key in ("BP", "BN", "C", "R"))
 left_counts = {"P": (pairs["P"] + 1) // 2, "N": pairs["N"] // 2, "BP": (pairs["BP"] + 1) // 2, "BN": pairs["BN"] // 2}
-spread = sorted((key for key in left_counts for _ in range(left_counts[key])),
-                key=lambda key: 0)
 order = []
 for key, count in left_counts.items():
     order += [((i + 0.5) / count, key) for i in range(count)]
 left = [key for _, key in sorted(order)] + ["C"] * (pairs["C"] // 2) + ["R"] * (pairs["R"] // 2)
 units = left + [SWAP[key] for key in reversed(left)]
 fingers = len(units) * 2 + 2 * single
-Y_MIRROR = -56.0
+quiet_top = c2.y1 - 2.1
+Y_MIRROR = snap(quiet_top - 1.2 * len(GROUPS) - 2.0 - WF - 1.2)
 x_strip = -snap((fingers * PITCH + 0.3) / 2)
-tracks = ["tailp", "tailn", "bufp", "bufn", "ctsink", "iref"]
+tracks = ["tailp", "tailn", "bufp", "bufn", "ctsink", "ref"]
 track_pitch = (WF - 0.5) / len(tracks)
 track_y = {net: Y_MIRROR + 0.25 + i * track_pitch for i, net in enumerate(tracks)}
 
@@ -450,7 +473,7 @@ if single:
 for key in units:
     Fingers("nmos", column_x(column) - 0.15, Y_MIRROR, 2 * WF, LF, 2)
     drain_net[column + 1] = DRAIN[key]
-    finger_gate += ["iref" if key == "R" else "gate"] * 2
+    finger_gate += ["ref" if key == "R" else "gate"] * 2
     column += 2
 if single:
     Fingers("nmos", column_x(column) - 0.15, Y_MIRROR, WF, LF, 1)
@@ -492,7 +515,7 @@ for first, last, net in runs:
         if net == "gate":
             metal(M2, xv - 0.145, y_gate_bar + 0.075, xv + 0.145, y_gate_line + 0.4)
         else:
-            metal(M2, xv - 0.145, track_y["iref"], xv + 0.145, y_gate_bar + 0.365)
+            metal(M2, xv - 0.145, track_y["ref"], xv + 0.145, y_gate_bar + 0.365)
 metal(M2, x_strip - 1.5, y_gate_line, x_strip_end + 1.5, y_gate_line + 0.4)
 
 # dummies at both ends, every terminal on the rail
@@ -506,4 +529,346 @@ for dx in (x_strip - 1.09, x_strip_end + 0.21):
 mirror_x1, mirror_x2 = x_strip - 1.5, x_strip_end + 1.5
 ptap(mirror_x1, Y_MIRROR - 1.5, mirror_x2, Y_MIRROR - 0.9)
 
-layout.write(out)
+# enable switches above the gate line, right of the tailn riser
+y_switch = y_gate_line + 1.2
+men = Fingers("nmos", 20.0, y_switch, SIZES["XMen"]["w"], SIZES["XMen"]["l"], SIZES["XMen"]["ng"])
+moff = Fingers("nmos", 23.5, y_switch, SIZES["XMoff"]["w"], SIZES["XMoff"]["l"], SIZES["XMoff"]["ng"])
+en_strip = men.gate_bar(0, SIZES["XMen"]["ng"] - 1)
+enb_strip = moff.gate_bar(0, 0)
+for k in (0, 2):
+    cx = men.column(k)
+    metal(M1, cx - 0.145, y_gate_line, cx + 0.145, y_switch + 0.1)
+    cuts(M2, cx - 0.145, y_gate_line + 0.05, cx + 0.145, y_gate_line + 0.35)
+cx = moff.column(0)
+metal(M1, cx - 0.145, y_gate_line, cx + 0.145, y_switch + 0.1)
+cuts(M2, cx - 0.145, y_gate_line + 0.05, cx + 0.145, y_gate_line + 0.35)
+ref_x = men.column(1)
+men.via(1, y_switch + 1.0, M3)
+wire(M3, [(ref_x, y_switch + 1.0), (ref_x, track_y["ref"] + 0.25)])
+via(M2, M3, ref_x, track_y["ref"] + 0.25)
+off_tap = (moff.right + 0.5, y_switch, moff.right + 1.1, y_switch + 2.0)
+ptap(*off_tap)
+metal(M1, moff.column(1) - 0.08, y_switch - 0.4, off_tap[2], y_switch - 0.1)
+metal(M1, moff.column(1) - 0.08, y_switch - 0.4, moff.column(1) + 0.08, y_switch + 0.1)
+metal(M1, off_tap[0], y_switch - 0.4, off_tap[2], off_tap[1] + 0.1)
+xo = (off_tap[0] + off_tap[2]) / 2
+via(M1, M3, xo, off_tap[1] + 1.0)
+wire(M3, [(xo, off_tap[1] + 1.0), (xo, Y_MIRROR - 1.2)])
+via(M1, M3, xo, Y_MIRROR - 1.2)
+
+# reference lift resistor beside the enable switches, ref below and iref above
+rstack = Resistor("XRSTACK", off_tap[2] + 2.5, y_switch)
+xs, ys = centre(rstack.a)
+via(M1, M3, xs, ys)
+wire(M3, [(xs, ys), (xs, track_y["ref"] + 0.25)])
+via(M2, M3, xs, track_y["ref"] + 0.25)
+xs, ys = centre(rstack.b)
+via(M1, M2, xs, ys)
+stack_iref = (x_strip_end + 2.6, ys)
+wire(M2, [(xs, ys), stack_iref], 0.4)
+
+# tail risers to the emitter stacks, centre-tap sink onto ctbias
+for side in (-1, 1):
+    x = side * (stack_outer + 1.2)
+    net = "tailp" if side < 0 else "tailn"
+    via(M2, M3, x, track_y[net] + 0.25)
+    wire(M3, [(x, track_y[net] + 0.25), (x, y_hbt)], 0.8)
+    metal(M3, min(x, side * stack_outer), y_emit1, max(x, side * stack_outer), y_emit2)
+via(M2, M3, 0, track_y["ctsink"] + 0.25)
+
+
+# filter rows: four tap filters in two rows, then the string bypass and centre-tap bypass
+CF_NAMES = [f"XCF_{group}" for group in GROUPS]
+CF_W = max(Mim.width(name) for name in CF_NAMES)
+X_EDGE = snap(max(half_width + 2.0, CF_W + 2.0 + 3.3) + 2.5)
+VDD_X = X_EDGE - 0.6
+Y_L1 = Y_MIRROR - 6.0
+rows = [CF_NAMES[i:i + 2] for i in range(0, len(CF_NAMES), 2)]
+filters, y_row = {}, Y_L1
+for row in rows:
+    for name, side in zip(row, (-1, 1)):
+        filters[name] = Mim(name, -2.0 - Mim.width(name) if side < 0 else 2.0, y_row)
+    y_row = min(filters[name].y1 for name in row) - 7.0
+Y_L3 = y_row
+cs_top = Mim("XCS_TOP", -2.0 - Mim.width("XCS_TOP"), Y_L3)
+cct = Mim("XCCT", 2.0, Y_L3)
+y_bottom = cs_top.y1 - 2.6
+
+# vss: plates bridged, a strip along the bottom, risers from the substrate line above
+first_row, last_row = [filters[n] for n in rows[0]], [filters[n] for n in rows[-1]]
+metal(M5, -1.5, first_row[0].y1, 1.5, first_row[0].y1 + 4.0)
+for upper, lower in zip(rows, rows[1:] + [None]):
+    for side in (-1, 1):
+        top_plate = filters[upper[0 if side < 0 else 1]]
+        bottom_y = filters[lower[0 if side < 0 else 1]].y2 if lower else (cs_top if side < 0 else cct).y2
+        x = side * 40.0 if lower else side * 25.0
+        metal(M5, x - 2.0, bottom_y, x + 2.0, top_plate.y1)
+metal(M5, -X_EDGE + 3.0, y_bottom, X_EDGE - 3.0, y_bottom + 2.0)
+metal(M5, 23.0, y_bottom, 27.0, cct.y1)
+port(M5, "vss", -10.0, y_bottom, -6.0, y_bottom + 2.0)
+for x in (-31.0, 31.0):
+    via(M2, M3, x, Y_VAR - 2.35)
+    wire(M3, [(x, Y_VAR - 2.35), (x, Y_L1 - 2.0)])
+    via(M1, M3, x, Y_MIRROR - 1.2)
+    via(M3, M5, x, Y_L1 - 2.0)
+
+# substrate line under the varactor groups; HBT ring ties land on it
+for x1, x2 in vtune_rails:
+    cuts(M2, x1, Y_VAR - 2.6, x2, Y_VAR - 2.1)
+metal(M2, -vtune_x, Y_VAR - 2.6, vtune_x, Y_VAR - 2.1)
+for collector, side in ((coll_p, -1), (coll_n, 1)):
+    cx1, cy1, cx2, cy2 = collector
+    ring_y = y_hbt - 3.58
+    ptap(cx1 - 1.5, ring_y, cx2 + 1.5, ring_y + 0.5)
+    for x in (cx1 + 1.0, (cx1 + cx2) / 2, cx2 - 1.0):
+        via(M1, M2, x, Y_VAR - 2.35)
+    metal(M2, cx1, cy1, cx2, cy2 - 0.03)
+    cuts(M2, cx1, cy1, cx2, cy2)
+    outer = cx1 if side < 0 else cx2
+    wire(M2, [(outer, (cy1 + cy2) / 2), (side * (X_EDGE - 1.5), (cy1 + cy2) / 2)], 0.43)
+    via(M2, M4, side * (X_EDGE - 1.5), (cy1 + cy2) / 2, 0.6)
+    wire(M4, [(side * (X_EDGE - 1.5), (cy1 + cy2) / 2), (side * VDD_X, (cy1 + cy2) / 2)], 0.8)
+for x in band_tap[0] + 0.3, band_tap[2] - 0.3:
+    via(M1, M3, x, (band_tap[1] + band_tap[3]) / 2)
+    wire(M3, [(x, (band_tap[1] + band_tap[3]) / 2), (x, Y_VAR - 2.35)])
+    via(M2, M3, x, Y_VAR - 2.35)
+
+
+
+def top_tap(mim, x1, x2, low=M3):
+    """TopMetal1 tab out of a MIM's top edge onto a stack beyond its bottom plate; returns the stack."""
+    metal(TM1, x1, mim.y2 - 2.5, x2, mim.y2 + 3.3)
+    tap = (x1, mim.y2 + 1.3, x2, mim.y2 + 3.3)
+    stack(low, TM1, *tap)
+    return tap
+
+
+def side_tap(mim, side, low=M4):
+    """TopMetal1 tab out of a MIM's side, near its top; returns the stack."""
+    edge = mim.x1 if side < 0 else mim.x2
+    metal(TM1, edge + side * 3.3, mim.y2 - 2.5, edge - side * 0.5, mim.y2 - 0.5)
+    tap = (min(edge + side * 3.3, edge + side * 1.3), mim.y2 - 2.5, max(edge + side * 3.3, edge + side * 1.3), mim.y2 - 0.5)
+    stack(low, TM1, *tap)
+    return tap
+
+
+# quiet lines: one tap per filter plate, risers at the edges, Metal4 lines across the varactor area.
+# Lines whose risers sit outermost run highest, so that no riser crosses another line.
+taps, risers = {}, {}
+for name in CF_NAMES:
+    group, mim = name[4:], filters[name]
+    side = -1 if mim.x2 < 0 else 1
+    first = name in rows[0]
+    if first:
+        x1 = mim.x1 + 0.5 if side < 0 else mim.x2 - 2.5
+        taps[group] = top_tap(mim, x1, x1 + 2.0, M4)
+    else:
+        taps[group] = side_tap(mim, side)
+    risers[group] = (taps[group][0] + taps[group][2]) / 2
+order = sorted(GROUPS, key=lambda group: -abs(risers[group]))
+quiet_y = {group: quiet_top - 1.2 * i for i, group in enumerate(order)}
+for group in GROUPS:
+    y = quiet_y[group]
+    xs = [risers[group]] + [centre(quiet_stubs[(group, s)])[0] for s in (-1, 1)]
+    metal(M4, min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
+    wire(M4, [(risers[group], y), (risers[group], taps[group][1])], 1.0)
+    for s in (-1, 1):
+        xa, ya = centre(quiet_stubs[(group, s)])
+        wire(M3, [(xa, ya), (xa, y)])
+        via(M3, M4, xa, y)
+
+# tap filter resistors under their plates; the string under the first row, ends towards the bus gap
+bus_gap = filters[rows[0][0]].y1 - 0.6
+taps_bus = [f"tap{i}" for i in range(len(GROUPS))]
+bus_y = {net: bus_gap - 1.2 - 0.8 * i for i, net in enumerate(taps_bus)}
+bus_x = CF_W
+for net, y in bus_y.items():
+    metal(M2, -bus_x, y - 0.2, bus_x, y + 0.2)
+
+
+def to_bus(point, net, level=M1):
+    x, y = point
+    if level == M1:
+        wire(M1, [(x, y), (x, bus_y[net])], 0.3)
+        via(M1, M2, x, bus_y[net])
+    else:
+        via(M1, M3, x, y)
+        wire(M3, [(x, y), (x, bus_y[net])])
+        via(M2, M3, x, bus_y[net])
+
+
+rf_w, _ = Resistor.size("XRF_TOP", segments=7)
+for i, name in enumerate(CF_NAMES):
+    group, mim = name[4:], filters[name]
+    side = -1 if mim.x2 < 0 else 1
+    x = mim.x1 + 4.0 if side < 0 else mim.x2 - 4.0 - rf_w
+    first = name in rows[0]
+    if first:
+        rf = Resistor(f"XRF_{group}", x, mim.y1 + 3.0, segments=7)
+        bias_end, quiet_end = rf.a, rf.b
+        to_bus(centre(bias_end), taps_bus[i])
+    else:
+        rf = Resistor(f"XRF_{group}", x, mim.y2 - 4.0 - rf.length, segments=7)
+        bias_end, quiet_end = rf.b, rf.a
+        to_bus(centre(bias_end), taps_bus[i], M3)
+    xq, yq = centre(quiet_end)
+    via(M1, M4, xq, yq)
+    xt = (taps[group][0] + taps[group][2]) / 2
+    yt = taps[group][3] + 0.6 if first else taps[group][1] - 0.6
+    wire(M4, [(xq, yq), (xq, yt), (xt, yt), (xt, (taps[group][1] + taps[group][3]) / 2)], 0.6)
+
+string = [name for name in SIZES if name.startswith("XRS_")]
+x = -60.0
+for i, name in enumerate(string):
+    segments = 2 * max(1, math.ceil(SIZES[name]["l"] / 2 / SEGMENT_MAX - 1e-9))
+    width, _ = Resistor.size(name, segments=segments)
+    if x < 10.0 and x + width > -stack_outer - 4.5:
+        x = 10.0
+    resistor = Resistor(name, x, filters[rows[0][0]].y1 + 3.0, segments=segments)
+    to_bus(centre(resistor.a), taps_bus[i])
+    if i + 1 < len(string):
+        to_bus(centre(resistor.b), taps_bus[i + 1])
+    else:
+        xb, yb = centre(resistor.b)
+        stack(M1, M5, xb - 0.25, yb - 0.15, xb + 0.25, yb + 0.6)
+    x += resistor.width + 3.0
+
+# string bypass on the first tap, centre-tap bypass and drop resistor
+tap_cs = top_tap(cs_top, cs_top.x2 - 3.0, cs_top.x2 - 1.0)
+xc = (tap_cs[0] + tap_cs[2]) / 2
+wire(M3, [(xc, tap_cs[3]), (xc, bus_y["tap0"])])
+via(M2, M3, xc, bus_y["tap0"])
+tap_cct = top_tap(cct, cct.x1 + 2.0, cct.x1 + 4.0, M4)
+y_l3_gap = tap_cct[3] + 0.8
+wire(M3, [(0, rcm.a[1]), (0, y_l3_gap)], 0.6)
+via(M3, M4, 0, y_l3_gap, 0.6)
+rdrop = Resistor("XRDROP", cct.x2 + 3.0, cct.y2 - 10.0)
+xd, yd = centre(rdrop.b)
+via(M1, M4, xd, yd, 0.6)
+wire(M4, [(0, y_l3_gap), (xd, y_l3_gap), (xd, yd)], 0.6)
+wire(M4, [((tap_cct[0] + tap_cct[2]) / 2, y_l3_gap), ((tap_cct[0] + tap_cct[2]) / 2, tap_cct[3])], 0.6)
+xd, yd = centre(rdrop.a)
+via(M1, M4, xd, yd, 0.6)
+wire(M4, [(xd, yd), (VDD_X, yd)], 0.6)
+
+# bias generator under the centre-tap bypass: long pMOS mirror in its own well, cascoded sink
+Y_GEN = cct.y1 - 12.0
+mpd = Fingers("pmos", 4.0, Y_GEN, SIZES["XMpd"]["w"], SIZES["XMpd"]["l"], SIZES["XMpd"]["ng"])
+mpo = Fingers("pmos", mpd.right + 1.5, Y_GEN, SIZES["XMpo"]["w"], SIZES["XMpo"]["l"], SIZES["XMpo"]["ng"])
+mcas = Fingers("nmos", 40.0, Y_GEN, SIZES["XMcascode"]["w"], SIZES["XMcascode"]["l"], SIZES["XMcascode"]["ng"])
+msink = Fingers("nmos", mcas.right + 1.5, Y_GEN, SIZES["XMsink"]["w"], SIZES["XMsink"]["l"], SIZES["XMsink"]["ng"])
+box(NWELL, mpd.x - 1.0, Y_GEN - 2.6, mpo.right + 1.0, Y_GEN + mpd.wf + 0.9)
+ntap(mpd.x, Y_GEN - 2.0, mpo.right, Y_GEN - 1.4)
+pd_strip = mpd.gate_bar(0, mpd.ng - 1)
+po_strip = mpo.gate_bar(0, mpo.ng - 1)
+for mos in (mpd, mpo):
+    for k in range(0, mos.ng + 1, 2):
+        metal(M1, mos.column(k) - 0.08, Y_GEN - 1.5, mos.column(k) + 0.08, Y_GEN + 0.1)
+metal(M1, pd_strip[0], pd_strip[1], po_strip[2], pd_strip[3])
+for k in range(1, mpd.ng + 1, 2):
+    mpd.via(k, Y_GEN + 1.0)
+    mpo.via(k, Y_GEN + 2.0, M3)
+mcas.via(0, Y_GEN + 1.0)
+wire(M2, [(mpd.column(1), Y_GEN + 1.0), (mcas.column(0), Y_GEN + 1.0)], 0.29)
+gx, gy = gate_riser(pd_strip)
+via(M1, M2, gx, gy)
+wire(M2, [(gx, gy), (gx, Y_GEN + 1.0)], 0.29)
+wire(M3, [(mpo.column(1), Y_GEN + 2.0), (mpo.column(mpo.ng - 1), Y_GEN + 2.0)])
+wire(M3, [(mpo.column(1), Y_GEN + 2.0), (mpo.column(1), bus_y["tap0"])])
+via(M2, M3, mpo.column(1), bus_y["tap0"])
+cas_strip = mcas.gate_bar(0, 0)
+sink_strip = msink.gate_bar(0, msink.ng - 1)
+mcas.via(1, Y_GEN + 2.0)
+for k in range(msink.ng + 1):
+    msink.via(k, Y_GEN + (2.0 if k % 2 else 3.0))
+wire(M2, [(mcas.column(1), Y_GEN + 2.0), (msink.column(msink.ng - 1 + msink.ng % 2), Y_GEN + 2.0)], 0.29)
+ptap(mcas.x - 0.5, Y_GEN - 2.0, msink.right + 0.5, Y_GEN - 1.4)
+rsink = Resistor("XRSINK", msink.right + 2.0, y_bottom + 4.0, segments=2)
+xa, ya = centre(rsink.a)
+wire(M2, [(msink.column(0), Y_GEN + 3.0), (xa, Y_GEN + 3.0), (xa, ya)], 0.29)
+via(M1, M2, xa, ya)
+xb, yb = centre(rsink.b)
+stack(M1, M5, xb - 0.25, y_bottom + 0.5, xb + 0.25, yb + 0.15)
+
+# band switch bias divider and foot
+rt = Resistor("XRT", rsink.x + rsink.width + 3.0, y_bottom + 4.0, segments=2)
+rb = Resistor("XRB", rt.x + rt.width + 2.0, y_bottom + 4.0, segments=2)
+mfoot = Fingers("nmos", rb.x + rb.width + 3.0, Y_GEN, SIZES["XMfoot"]["w"], SIZES["XMfoot"]["l"], SIZES["XMfoot"]["ng"])
+foot_strip = mfoot.gate_bar(0, 0)
+ptap(mfoot.x - 0.3, Y_GEN - 2.0, mfoot.right + 0.3, Y_GEN - 1.4)
+mfoot.down(0, Y_GEN - 1.5)
+for x in (mcas.x - 0.3, mfoot.x - 0.1):
+    via(M1, M2, x, Y_GEN - 1.7)
+    wire(M2, [(x, Y_GEN - 1.7), (x, y_bottom + 1.0)])
+    via(M2, M5, x, y_bottom + 1.0)
+xa, ya = centre(band_feeds[-1].a)
+xb, yb = centre(band_feeds[1].a)
+via(M1, M2, xa, ya)
+via(M1, M2, xb, yb)
+wire(M2, [(xa, ya), (xb, yb)], 0.3)
+via(M2, M3, 1.0, yb)
+wire(M3, [(1.0, yb), (1.0, Y_GEN - 6.0)])
+via(M3, M4, 1.0, Y_GEN - 6.0)
+for end in (rt.b, rb.a):
+    x, y = centre(end)
+    via(M1, M4, x, y)
+    wire(M4, [(x, y), (x, Y_GEN - 6.0)])
+wire(M4, [(1.0, Y_GEN - 6.0), (centre(rb.a)[0], Y_GEN - 6.0)])
+mfoot.via(1, Y_GEN + 0.3)
+x, y = centre(rb.b)
+via(M1, M2, x, y)
+wire(M2, [(x, y), (x, Y_GEN + 0.3), (mfoot.column(1), Y_GEN + 0.3)], 0.29)
+
+# supplies: edge risers joined along the bottom, the pMOS well to the right riser
+for side in (-1, 1):
+    wire(M4, [(side * VDD_X, coll_p[1] + 0.2), (side * VDD_X, y_bottom - 1.0)], 0.8)
+wire(M4, [(-VDD_X, y_bottom - 1.0), (VDD_X, y_bottom - 1.0)], 0.8)
+port(M4, "vdd", 20.0, y_bottom - 1.4, 24.0, y_bottom - 0.6)
+via(M1, M4, mpd.x + 0.6, Y_GEN - 1.7, 0.4)
+wire(M4, [(mpd.x + 0.6, Y_GEN - 1.7), (mpd.x + 0.6, Y_GEN + mpd.wf + 2.0), (-VDD_X, Y_GEN + mpd.wf + 2.0)])
+
+# control and bias ports along the bottom edge, outputs on the sides
+Y_PORT = y_bottom - 3.0
+x, y = centre(rt.a)
+via(M1, M3, x, y)
+wire(M3, [(x, y), (x, Y_PORT)])
+port(M3, "band_off", x - 0.2, Y_PORT - 0.5, x + 0.2, Y_PORT)
+via(M1, M3, -1.2, (gate_strips[0][1] + gate_strips[0][3]) / 2)
+wire(M3, [(-1.2, (gate_strips[0][1] + gate_strips[0][3]) / 2), (-1.2, Y_PORT)])
+port(M3, "band_on", -1.4, Y_PORT - 0.5, -1.0, Y_PORT)
+vx = -stack_outer - 2.4
+via(M2, M3, vx, Y_VAR - 1.2)
+wire(M3, [(vx, Y_VAR - 1.2), (vx, Y_PORT)])
+port(M3, "vtune", vx - 0.2, Y_PORT - 0.5, vx + 0.2, Y_PORT)
+ix = x_strip_end + 1.0
+via(M2, M3, ix, track_y["ref"] + 0.25)
+gx, gy = gate_riser(sink_strip)
+via(M1, M4, gx, gy)
+y_ref = Y_GEN + max(mpd.wf, msink.wf, mcas.wf) + 4.0
+wire(M3, [(ix, track_y["ref"] + 0.25), (ix, y_ref)])
+via(M3, M4, ix, y_ref)
+wire(M4, [(ix, y_ref), (gx, y_ref), (gx, gy)])
+ix2 = stack_iref[0]
+wire(M3, [(ix2, stack_iref[1]), (ix2, Y_PORT)])
+via(M2, M3, ix2, stack_iref[1])
+port(M3, "iref", ix2 - 0.2, Y_PORT - 0.5, ix2 + 0.2, Y_PORT)
+cx, cy = gate_riser(cas_strip)
+via(M1, M3, cx, cy)
+wire(M3, [(ix2, cy), (cx, cy)])
+for strip, x, name in ((en_strip, X_EDGE - 3.0, "en_hv"), (enb_strip, X_EDGE - 4.5, "en_hvb")):
+    y = (strip[1] + strip[3]) / 2
+    via(M1, M2, strip[2] - 0.2, y, 0.3)
+    wire(M2, [(strip[2] - 0.2, y), (x, y)], 0.3)
+    via(M2, M3, x, y)
+    wire(M3, [(x, y), (x, Y_PORT)])
+    port(M3, name, x - 0.2, Y_PORT - 0.5, x + 0.2, Y_PORT)
+fx, fy = gate_riser(foot_strip)
+via(M1, M4, fx, fy)
+wire(M4, [(fx, fy), (fx, Y_GEN + 4.0), (X_EDGE - 3.0, Y_GEN + 4.0)])
+via(M3, M4, X_EDGE - 3.0, Y_GEN + 4.0)
+for net, side, name in (("bufp", -1, "outp"), ("bufn", 1, "outn")):
+    y = track_y[net]
+    metal(M2, min(side * X_EDGE, x_strip), y, max(side * X_EDGE, x_strip_end), y + 0.5)
+    port(M2, name, side * X_EDGE - (0 if side < 0 else 1.0), y, side * X_EDGE + (1.0 if side < 0 else 0), y + 0.5)
+
+layout.write(globals().get("out", "build/layout/vco_core.gds"))

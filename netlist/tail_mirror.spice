@@ -1,5 +1,5 @@
 * Kohtune tail mirror: 200 uA reference to the core tails, buffer tails and centre-tap sink
-.subckt tail_mirror iref en enb tailp tailn bufp bufn ctsink vss
+.subckt tail_mirror iref ref en enb tailp tailn bufp bufn ctsink vss
 
 * The unit finger is W = 7 um, L = 0.2 um at 50 uA, which puts Vdsat just under 0.15 V.
 * We keep L short because the drain overlap sets the tail capacitance on the emitters and the
@@ -8,12 +8,14 @@
 
 * reference
 * The reference stays on while en is low. The varactor bias copies it, so its filters never
-* have to settle after en, and the PLL's generator stays in compliance.
-XMref iref iref vss vss sg13_lv_nmos w=28u l=0.2u ng=4       ; 4 fingers, 200 uA
+* have to settle after en, and the PLL's generator stays in compliance. The resistor lifts the
+* pin 0.25 V above the gate line, a quiet, ground-referred gate for the varactor bias cascode.
+XMref ref ref vss vss sg13_lv_nmos w=28u l=0.2u ng=4         ; 4 fingers, 200 uA
+XRSTACK iref ref vss rppd w=2u l=9.35u b=0 $ 1.25 kohm
 
 * enable
 * The series switch carries no DC current, so the gate line sits exactly at the reference.
-XMen iref en gate vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMen ref en gate vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMoff gate enb vss vss sg13_lv_nmos w=2u l=0.13u             ; discharges the gate line
 
 * core tails, 1 : 8.75, about 2 mA each at tt with DIBL

@@ -8,11 +8,11 @@
 
 * oscillator
 XPAIR tankp tankn emitp emitn vdd vss colpitts_pair
-XVAR tankp tankn vtune iref vdd vss varactor
+XVAR tankp tankn vtune ref iref vdd vss varactor
 XBAND tankp tankn band_on band_off en_hv vss band_switch
 
 * core tails on the emitters, buffer tails on outp and outn
-XMIRROR iref en_hv en_hvb emitp emitn outp outn ctbias vss tail_mirror
+XMIRROR iref ref en_hv en_hvb emitp emitn outp outn ctbias vss tail_mirror
 
 * centre tap
 * The 50 ohm damps the common mode into a bypassed node. The mirror's 200 uA through XRDROP

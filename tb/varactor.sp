@@ -8,9 +8,10 @@ Vtankp tankp 0 dc {vdd - 0.1} ac 0.5 sin({vdd - 0.1} 0.25 10g 0 0 0)
 Vtankn tankn 0 dc {vdd - 0.1} ac -0.5 sin({vdd - 0.1} 0.25 10g 0 0 180)
 
 * reference diode as in the tail mirror, fed by an ideal 200 uA
-Iref 0 ref dc 200u
+Iref 0 pin dc 200u
 XMref ref ref 0 0 sg13_lv_nmos w=28u l=0.2u ng=4
-Xdut tankp tankn vtune ref vdd 0 varactor
+XRSTACK pin ref 0 rppd w=2u l=9.35u b=0
+Xdut tankp tankn vtune ref pin vdd 0 varactor
 
 * frequency noise sum
 * The gains are set to each gate's frequency sensitivity before the noise run, so the stacked

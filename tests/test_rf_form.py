@@ -1,7 +1,7 @@
 import pytest
 
 from kohtune import rf_form
-from kohtune.rf_form import RfFormError, bench_deck, choose, expand, log_faults, rf_netlist
+from kohtune.rf_form import RfFormError, bench_deck, expand, log_faults, rf_netlist, schematic_counts
 
 SCHEMATIC = """\
 * The cells of bench tuning
@@ -16,7 +16,7 @@ XMP_LOW vtune gatep_low vtune vss sg13_lv_nmos w=48u l=0.25u
 
 .subckt band_switch tankp tankn on onb en vss
 XCP tankp swp cap_cmim w=8u l=8u $ 97 fF
-XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ rfmode=0 in a comment stays
+XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ rfmode=0 kept
 XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u
 .ends band_switch
 
@@ -30,7 +30,7 @@ XMtrim vtune en_hv vtune vss sg13_lv_pmos w=1u l=1u
 EXTRACTED = """\
 * vco_core, extracted
 .subckt vco_core tankp tankn ct vtune band_on band_off en_hv en_hvb iref vdd vss
-X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p as=1.4p pd=60u ps=62u
+X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p
 X1 vtune xvar_gaten_high vtune vss sg13_lv_nmos
 + w = 54u l = 0.25u ng = 18
 X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4
@@ -51,7 +51,8 @@ def changed(before, after):
 
 def test_schematic_rewrite_is_known():
     text, chosen = rf_netlist(SCHEMATIC, SCHEMATIC_COUNTS)
-    assert [choice.path for choice in chosen] == ["xvar_xmp_high", "xvar_xmn_high", "xvar_xmp_low", "xband_xm"]
+    assert [choice.path for choice in chosen] == [
+        "xvar_xmp_high", "xvar_xmn_high", "xvar_xmp_low", "xband_xm"]
     assert chosen[-1].nets == ("xband_swp", "band_on", "xband_swn", "vss")
     assert changed(SCHEMATIC, text) == [
         ("XMP_HIGH vtune gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18",
@@ -59,8 +60,8 @@ def test_schematic_rewrite_is_known():
         ("XMN_HIGH vtune gaten_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18",
          "XMN_HIGH vtune gaten_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 rfmode=1"),
         ("+ ng=16", "+ ng=16 rfmode=1"),
-        ("XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ rfmode=0 in a comment stays",
-         "XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1 $ rfmode=0 in a comment stays"),
+        ("XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ rfmode=0 kept",
+         "XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1 $ rfmode=0 kept"),
     ]
     assert len(text.split("\n")) == len(SCHEMATIC.split("\n"))
 
@@ -70,8 +71,8 @@ def test_extracted_rewrite_is_known():
     assert [(choice.role, choice.path) for choice in chosen] == [
         ("varactor gate", "x0"), ("varactor gate", "x1"), ("band switch", "x2")]
     assert changed(EXTRACTED, text) == [
-        ("X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p as=1.4p pd=60u ps=62u",
-         "X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p as=1.4p pd=60u ps=62u rfmode=1"),
+        ("X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p",
+         "X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p rfmode=1"),
         ("+ w = 54u l = 0.25u ng = 18", "+ w = 54u l = 0.25u ng = 18 rfmode=1"),
         ("X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4",
          "X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1"),
@@ -84,16 +85,34 @@ def test_rewrite_is_idempotent():
     assert twice == once
 
 
-def test_project_schematic_has_six_gates_and_one_switch():
-    text = "\n".join(expand(rf_form.ROOT / "netlist/vco_core.spice", rf_form.ROOT))
-    chosen = choose(text, {"varactor gate": 6, "band switch": 1})
-    assert sorted(choice.path for choice in chosen if choice.role == "band switch") == ["xband_xm"]
+def test_project_schematic_pairs_its_gates_and_has_one_switch():
+    counts = schematic_counts()
+    assert counts["varactor gate"] >= 6 and counts["varactor gate"] % 2 == 0
+    assert counts["band switch"] == 1
+
+
+def test_schematic_counts_are_the_default(tmp_path, monkeypatch):
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "vco_core.spice").write_text(SCHEMATIC)
+    monkeypatch.setattr(rf_form, "ROOT", tmp_path)
+    assert schematic_counts() == SCHEMATIC_COUNTS
+    assert len(rf_netlist(SCHEMATIC)[1]) == 4
+    with pytest.raises(RfFormError, match="found 2 varactor gate devices"):
+        rf_netlist(EXTRACTED)
+
+
+def test_a_core_without_a_switch_is_refused(tmp_path):
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "vco_core.spice").write_text(SCHEMATIC.replace("XBAND ", "* XBAND "))
+    with pytest.raises(RfFormError, match="is not the core"):
+        schematic_counts(tmp_path)
 
 
 @pytest.mark.parametrize("text, counts, message", [
     (SCHEMATIC, {"varactor gate": 6, "band switch": 1}, "found 3 varactor gate devices"),
     (SCHEMATIC, {"varactor gate": 3, "band switch": 2}, "found 1 band switch devices"),
-    (SCHEMATIC.replace("vtune vss sg13_lv_nmos", "vtunex vss sg13_lv_nmos"), SCHEMATIC_COUNTS, r"found 0 varactor gate devices \(none\)"),
+    (SCHEMATIC.replace("vtune vss sg13_lv_nmos", "vtunex vss sg13_lv_nmos"), SCHEMATIC_COUNTS,
+     r"found 0 varactor gate devices \(none\)"),
     ("", SCHEMATIC_COUNTS, "found 0"),
 ])
 def test_wrong_counts_fail(text, counts, message):
@@ -108,7 +127,7 @@ def test_wrong_counts_fail(text, counts, message):
     (".subckt a d g\n.subckt b d\n.ends\n.ends\n", "inside a"),
     (".subckt\n.ends\n", "without a name"),
     (SCHEMATIC.replace("XVAR tankp tankn vtune iref", "XVAR tankp tankn vtune"), "which has 6 ports"),
-    (SCHEMATIC.replace("XMP_HIGH vtune gatep_high vtune vss", "XMP_HIGH vtune gatep_high vtune"), "not drain, gate"),
+    (SCHEMATIC.replace("gatep_high vtune vss sg13", "gatep_high vtune sg13"), "not drain, gate"),
     (SCHEMATIC.replace("XMfoot foot en vss vss sg13_lv_nmos", "XMfoot"), "no nodes"),
     (SCHEMATIC.replace("ng=4 rfmode=0", "ng=4 rfmode=0 rfmode=0"), "rfmode 2 times"),
 ])
@@ -118,14 +137,15 @@ def test_garbled_netlist_fails(text, message):
 
 
 def test_shared_subcircuit_with_one_use_on_vtune_fails():
-    text = SCHEMATIC.replace("XVAR tankp tankn vtune iref vdd vss varactor",
-                             "XVAR tankp tankn vtune iref vdd vss varactor\nXSPARE tankp tankn en_hv iref vdd vss varactor")
+    spare = "XSPARE tankp tankn en_hv iref vdd vss varactor"
+    text = SCHEMATIC.replace("XBAND ", f"{spare}\nXBAND ")
     with pytest.raises(RfFormError, match="is used as"):
         rf_netlist(text, SCHEMATIC_COUNTS)
 
 
 def test_second_definition_is_left_alone():
-    text = SCHEMATIC + ".subckt varactor tankp tankn vtune ref vdd vss\nXMP vtune g vtune vss sg13_lv_nmos\n.ends\n"
+    again = ".subckt varactor tankp tankn vtune ref vdd vss\nXMP vtune g vtune vss sg13_lv_nmos\n"
+    text = SCHEMATIC + again + ".ends\n"
     rewritten, _ = rf_netlist(text, SCHEMATIC_COUNTS)
     assert rewritten.endswith("XMP vtune g vtune vss sg13_lv_nmos\n.ends\n")
 
@@ -139,7 +159,7 @@ def test_deck_is_assembled_as_signoff_does(tmp_path):
         "Title of the deck\n.include netlist/top.spice\n.include fixture.sp\nX1 in out top\n"
         ".ic v(in)=1\n* $ROOT/data\n.end\n")
     header = tmp_path / "header.spice"
-    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.5\n.param vddd=1.2\n")
+    header.write_text("* tt\n.lib /kit/x.lib mos_tt\n.temp 27\n.param vdd=1.5\n.param vddd=1.2\n")
     deck = bench_deck("tb/deck.sp", header, tmp_path / "cells_rf.spice", tmp_path)
     assert deck.endswith(".end\n")
     assert [line for line in deck.split("\n") if line] == [
@@ -188,8 +208,9 @@ def test_log_faults(text, fault):
 def signoff_folder(tmp_path, monkeypatch, netlist):
     (tmp_path / "cells.spice").write_text(netlist)
     (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.5\n")
-    for name, path in (("DIR", tmp_path), ("NETLIST", tmp_path / "cells.spice"), ("HEADER", tmp_path / "header.spice")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
 
 
 def test_main_prints_edges_and_figures(tmp_path, monkeypatch, capsys):

@@ -6,8 +6,9 @@ import pytest
 from kohtune import tuning_gain
 from kohtune.spice import SpiceError
 from kohtune.tuning_gain import (
-    GainError, band_gain, bias_noise_dbc_hz, check_resistor_noise, frequency, main, push_rails,
-    pushing, read_values, step_gains, tuning_inputs, worst_band,
+    GainError, band_gain, check_resistor_noise, frequency, frequency_noise, gate_gain, main,
+    phase_noise_dbc_hz, push_rails, pushing, read_values, resistor_noise, step_gains,
+    tuning_inputs, varactor_prefix, worst_band,
 )
 
 
@@ -73,18 +74,43 @@ def test_pushing_of_a_known_pair_in_either_order():
     assert pushing(10.0e9, 10.01e9, step=0.025) == pytest.approx(400e6)
 
 
-def test_bias_noise_of_a_known_case():
-    # 1 GHz/V on 10 nV/rtHz is 10 Hz/rtHz, so 100 / (2 * 1e12) at 1 MHz
-    assert bias_noise_dbc_hz(1e9, [5e-9, 10e-9, 2e-9]) == pytest.approx(-103.0103, abs=1e-4)
-    assert bias_noise_dbc_hz(2e9, [10e-9]) == pytest.approx(-96.9897, abs=1e-4)
-    assert bias_noise_dbc_hz(1e9, [10e-9], offset=2e6) == pytest.approx(-109.0309, abs=1e-4)
+def test_phase_noise_of_a_known_frequency_noise():
+    # 10 Hz/rtHz is 100 / (2 * 1e12) at 1 MHz
+    assert phase_noise_dbc_hz(10.0) == pytest.approx(-103.0103, abs=1e-4)
+    assert phase_noise_dbc_hz(20.0) == pytest.approx(-96.9897, abs=1e-4)
+    assert phase_noise_dbc_hz(10.0, offset=2e6) == pytest.approx(-109.0309, abs=1e-4)
 
 
-def test_bias_noise_without_a_density_fails():
+def test_phase_noise_without_a_density_fails():
     with pytest.raises(GainError):
-        bias_noise_dbc_hz(1e9, [])
-    with pytest.raises(GainError):
-        bias_noise_dbc_hz(1e9, [0.0])
+        phase_noise_dbc_hz(0.0)
+
+
+def test_gate_gain_keeps_its_sign():
+    # the bias rose 20 mV and the tank fell 20 MHz
+    assert gate_gain(10.00e9, 9.98e9, 1.000, 1.020) == pytest.approx(-1e9)
+    assert gate_gain(10.00e9, 10.02e9, 1.020, 1.000) == pytest.approx(-1e9)
+
+
+def test_gate_gain_of_an_unmoved_bias_fails():
+    with pytest.raises(GainError, match="moved the gate bias"):
+        gate_gain(10.0e9, 10.0e9, 1.0, 1.0)
+
+
+def test_frequency_noise_weights_each_gate_by_half_its_gain():
+    lines, node = frequency_noise("xvco.xcore.xvar.", {"top": -2e9, "high": 1e9,
+                                                       "middle": 0.5e9, "low": 0.0})
+    assert node == "fsum_n_low"
+    assert "Ep_top fsum_p_top 0 xvco.xcore.xvar.gatep_top 0 -1e+09" in lines
+    assert "En_top fsum_n_top fsum_p_top xvco.xcore.xvar.gaten_top 0 -1e+09" in lines
+    assert "Ep_middle fsum_p_middle fsum_n_high xvco.xcore.xvar.gatep_middle 0 250000000" in lines
+
+
+def test_varactor_nets_of_the_schematic_and_the_extracted_core():
+    assert varactor_prefix("XVAR tankp tankn vtune ref iref vdd vss varactor\n") == \
+        "xvco.xcore.xvar."
+    assert varactor_prefix("X5 xvar_gaten_high xvar_quiet_high vss rppd\n"
+                           "X9 xvar_quiet_top vss cap_cmim\n") == "xvco.xcore.xvar_"
 
 
 @pytest.mark.parametrize("values, worst", [
@@ -125,28 +151,59 @@ def test_missing_or_garbled_output_fails(text, message):
         read_values(text, ["span_s"], "sweep_b0_00.sp")
 
 
-def test_silent_poly_resistor_fails():
-    values = {"noise_xrfp_high": 1.9e-9, "noise_xrfn_high": 1.9e-9, "noise_xrf_high": 0.0}
-    with pytest.raises(GainError, match="xrf_high adds no noise"):
-        check_resistor_noise(values, "high")
+NOISE_LOG = """\
+frequency_noise = 5.0e+00
+onoise_spectrum = 5.0e+00
+onoise_n.xvco.xcore.xvar.xrfp_top.nr1 = 2.1e+00
+onoise_n.xvco.xcore.xvar.xrfn_top.nr1 = 2.1e+00
+onoise_n.xvco.xcore.xvar.xrf_top.nr1 = 0.0e+00
+onoise_n.xvco.xcore.xmirror.xmref.nsg13_lv_nmos = 1.0e-02
+"""
+
+
+def test_resistor_noise_reads_the_poly_bodies_only():
+    found = resistor_noise(NOISE_LOG)
+    assert found == {"xvco.xcore.xvar.xrfp_top.nr1": 2.1, "xvco.xcore.xvar.xrfn_top.nr1": 2.1,
+                     "xvco.xcore.xvar.xrf_top.nr1": 0.0}
+
+
+def test_silent_poly_resistors_fail():
+    with pytest.raises(GainError, match="only 2 poly resistors add noise"):
+        check_resistor_noise(resistor_noise(NOISE_LOG), 3)
+    check_resistor_noise(resistor_noise(NOISE_LOG), 2)
+
+
+def test_garbled_resistor_noise_fails():
+    with pytest.raises(GainError, match="not a number"):
+        resistor_noise("onoise_n.x.xrf_top.nr1 = lots\n")
 
 
 # The bench against a stand-in for ngspice
 
-DENSITIES = {"high": 3e-9, "middle": 4e-9, "low": 2e-9}
+GATE_GAINS = {"top": -0.4e9, "high": -1.2e9, "middle": -0.8e9, "low": -0.2e9}
+BIAS = {"top": 1.15, "high": 0.99, "middle": 0.83, "low": 0.66}
+BIAS_SHIFT = 0.02
 EXTRA_SLOPE = {0: 0.9e9, 1: 1.4e9}
 PUSH_SLOPE = {0: -200e6, 1: 300e6}
 
 
-def synthetic_frequency(band, vtune, rail):
-    """0.6 GHz/V with a steeper step from 0.75 to 0.88 V, and a linear supply term."""
+def synthetic_frequency(band, vtune, rail, moved=None):
+    """0.6 GHz/V with a steeper step from 0.75 to 0.88 V, a linear supply term and gate gains."""
     return (9.0e9 + 0.5e9 * band + 0.6e9 * vtune
             + EXTRA_SLOPE[band] * min(max(vtune - 0.75, 0.0), 0.13)
-            + PUSH_SLOPE[band] * (rail - 1.5))
+            + PUSH_SLOPE[band] * (rail - 1.5)
+            + (GATE_GAINS[moved] * BIAS_SHIFT if moved else 0.0))
 
 
 def deck_value(pattern, text):
     return float(re.search(pattern, text, re.MULTILINE).group(1))
+
+
+def synthetic_noise(text):
+    """Each gate gets 3 nV/rtHz of its own, so the weighted sum is known in closed form."""
+    weights = [float(value) for value in re.findall(r"^E[pn]_\w+ .* 0 (\S+)$", text, re.M)]
+    density = math.sqrt(sum((weight * 3e-9) ** 2 for weight in weights))
+    return density, len(weights)
 
 
 class FakeSpice:
@@ -166,22 +223,30 @@ class FakeSpice:
         band = int(deck_value(r"^VBANDSRC band_src 0 \{(\d) \* vddd\}$", text))
         vtune = deck_value(r"^VTUNESRC vtune_src 0 dc (\S+)", text)
         if name.startswith("noise"):
-            lines = []
-            for group, density in DENSITIES.items():
-                lines.append(f"density_{group} = {density:.15e}")
+            density, gates = synthetic_noise(text)
+            lines = [f"frequency_noise = {density:.15e}", f"onoise_spectrum = {density:.15e}"]
+            for group in BIAS:
                 for resistor in (f"xrfp_{group}", f"xrfn_{group}", f"xrf_{group}"):
-                    value = 0.0 if resistor == self.silent else 1.5e-9
-                    lines.append(f"noise_{resistor} = {value:.15e}")
+                    value = 0.0 if resistor == self.silent else 1.5
+                    lines.append(f"onoise_n.xvco.xcore.xvar.{resistor}.nr1 = {value:.15e}")
             return "\n".join(lines) + "\n"
+        moved = re.search(r"^IINJECT 0 xvco\.xcore\.xvar\.quiet_(\w+) dc", text, re.M)
+        moved = moved.group(1) if moved else None
         cycles = int(deck_value(r"targ vout val=0 rise=(\d+)", text)) - 1
-        span = cycles / synthetic_frequency(band, vtune, rail)
-        return f"span = {span:.6e} targ= 1e-08 trig= 7e-09\nspan_s = {span:.15e}\n"
+        span = cycles / synthetic_frequency(band, vtune, rail, moved)
+        lines = [f"span = {span:.6e} targ= 1e-08 trig= 7e-09", f"span_s = {span:.15e}"]
+        if name.startswith("gain"):
+            for group, value in BIAS.items():
+                lines.append(f"bias_{group} = {value + (BIAS_SHIFT if group == moved else 0):.15e}")
+        return "\n".join(lines) + "\n"
 
 
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("XVAR tankp tankn vtune ref iref vdd vss varactor\n")
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
-                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.5")):
+                        ("SIGNOFF_NETLIST", str(cells)), ("SIGNOFF_VDD", "1.5")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(tuning_gain, "write_spiceinit", lambda folder: None)
 
@@ -217,28 +282,35 @@ def test_bench_figures_of_a_known_macro(signoff_run, capsys):
     assert values["pushing_mhz_v_b0"] == pytest.approx(200, rel=1e-3)
     assert values["pushing_mhz_v_b1"] == pytest.approx(300, rel=1e-3)
     assert values["pushing_mhz_v"] == pytest.approx(300, rel=1e-3)
-    assert values["gate_noise_nv_middle_b1"] == pytest.approx(4.0)
-    # 1.5 and 2 GHz/V on 4 nV/rtHz at 1 MHz
-    assert values["bias_noise_dbc_hz_b0"] == pytest.approx(-107.447, abs=2e-3)
-    assert values["bias_noise_dbc_hz_b1"] == pytest.approx(-104.949, abs=2e-3)
-    assert values["bias_noise_dbc_hz"] == values["bias_noise_dbc_hz_b1"]
+    assert values["gate_gain_ghz_v_high_b1"] == pytest.approx(-1.2, rel=1e-4)
+    assert values["gate_gain_ghz_v_low_b0"] == pytest.approx(-0.2, rel=1e-3)
+    # half of 0.4, 1.2, 0.8 and 0.2 GHz/V on each of two gates, 3 nV/rtHz apiece
+    density = 3e-9 * 1e9 * math.sqrt(2 * (0.2 ** 2 + 0.6 ** 2 + 0.4 ** 2 + 0.1 ** 2))
+    assert values["frequency_noise_hz_b0"] == pytest.approx(density, rel=1e-3)
+    assert values["bias_noise_dbc_hz_b0"] == pytest.approx(
+        10 * math.log10(density ** 2 / 2e12), abs=2e-3)
+    # 3.2 Hz/rtHz in both bands
+    assert values["bias_noise_dbc_hz"] == pytest.approx(-112.90, abs=0.01)
 
 
 def test_bench_decks_follow_the_tuning_point_bench(signoff_run, capsys):
     fake = FakeSpice()
     assert signoff_run(fake) == 0
-    assert len(fake.decks) == 22 + 4 + 2
+    assert len(fake.decks) == 22 + 4 + 10 + 2
     sweep = fake.decks["sweep_b0_05"]
-    assert sweep.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+    assert sweep.splitlines()[1] == ".include header.spice"
+    assert sweep.splitlines()[2].endswith("cells.spice")
     assert "tran 1p 12n 0 1p" in sweep
     assert "rise=1 td=7n targ vout val=0 rise=41 td=7n" in sweep
     assert ".ic v(xvco.tankp)={rail - 0.05} v(xvco.tankn)={rail - 0.25}" in sweep
     assert "VTUNESRC vtune_src 0 dc 0.75\n" in sweep
     assert ".param rail = 1.55" in fake.decks["push_b1_1550mv"]
     assert "rise=51 td=7n" in fake.decks["push_b1_1550mv"]
+    assert "IINJECT 0 xvco.xcore.xvar.quiet_middle dc 5e-09" in fake.decks["gain_b1_middle"]
+    assert "IINJECT" not in fake.decks["gain_b1_base"]
     noise = fake.decks["noise_b1"]
     assert "VTUNESRC vtune_src 0 dc 0.815 ac 1" in noise
-    assert "En_low cm_low half_low xvco.xcore.xvar.gaten_low 0 0.5" in noise
+    assert re.search(r"^En_low fsum_n_low fsum_p_low xvco.xcore.xvar.gaten_low 0 -1", noise, re.M)
     assert "sparse" in noise
 
 
@@ -254,7 +326,8 @@ def test_pushing_pair_steps_down_at_the_top_of_the_rail(signoff_run, monkeypatch
     (FakeSpice(broken="sweep_b1_03"), "sweep_b1_03.sp: no value for span_s"),
     (FakeSpice(broken="push_b0_1550mv"), "push_b0_1550mv.sp: no value for span_s"),
     (FakeSpice(failing="noise_b1"), "noise_b1.sp: ngspice exited"),
-    (FakeSpice(silent="xrfn_middle"), "xrfn_middle adds no noise"),
+    (FakeSpice(broken="gain_b0_top"), "gain_b0_top.sp: no value for span_s"),
+    (FakeSpice(silent="xrfn_middle"), "only 11 poly resistors add noise"),
 ])
 def test_failed_simulation_fails_the_bench(signoff_run, capsys, fake, message):
     assert signoff_run(fake) == 1

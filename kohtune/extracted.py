@@ -1,0 +1,162 @@
+"""Reduction of the extracted core before it is simulated: fingers merged, tiny couplings dropped.
+
+Magic extracts every gate finger as its own transistor and hangs hundreds of capacitors under
+0.1 fF on the short nets between resistor segments. Both are exact to leave out in the sense
+that matters here: parallel fingers with the same nets and length are one transistor, and the
+dropped capacitors add up to well under 1 % of the total. Without the reduction the extracted
+core simulated 6 times slower than the schematic, which the sign-off's transient benches cannot
+afford.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SMALLEST = 0.1e-15
+DROPPED_LIMIT = 0.01
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$",
+                    re.IGNORECASE)
+
+
+class ReductionError(ValueError):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ReductionError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+
+
+def parameters(fields):
+    found = {}
+    for field in fields:
+        if "=" in field:
+            name, text = field.split("=", 1)
+            found[name.lower()] = text
+    return found
+
+
+def merge_key(nets, model, found):
+    drain, gate, source, body = nets
+    return frozenset((drain, source)), gate, body, model, value(found["l"])
+
+
+class Merged:
+    def __init__(self, name, nets, model, found):
+        self.name = name
+        self.drain, self.gate, self.source, self.body = nets
+        self.model = model
+        self.length = found["l"]
+        self.width = 0.0
+        self.fingers = 0
+        self.areas = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        self.count = 0
+
+    def add(self, nets, found):
+        flipped = nets[0] != self.drain
+        self.width += value(found["w"])
+        self.fingers += int(value(found.get("ng", "1")))
+        for drain_side, source_side in (("ad", "as"), ("pd", "ps")):
+            here = value(found.get(drain_side, "0"))
+            there = value(found.get(source_side, "0"))
+            if flipped:
+                here, there = there, here
+            self.areas[drain_side] += here
+            self.areas[source_side] += there
+        self.count += 1
+
+    def line(self):
+        sizes = " ".join(f"{name}={amount:.6g}" for name, amount in self.areas.items())
+        return (f"{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
+                f"w={self.width * 1e6:.6g}u l={self.length} ng={self.fingers} {sizes}")
+
+
+def reduce(text, cell="vco_core", smallest=SMALLEST):
+    """The netlist with the cell's fingers merged and its capacitors under smallest dropped."""
+    lines = text.splitlines()
+    out = []
+    inside = False
+    found_cell = False
+    merged = {}
+    kept = dropped = 0.0
+    fingers = capacitors = 0
+
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside = found_cell = True
+        elif head == ".ends":
+            inside = False
+        if not inside or not fields or head.startswith(("*", ".")):
+            out.append(line)
+            continue
+
+        if head.startswith("x") and set(fields) & set(TRANSISTORS):
+            nets = [field for field in fields[1:] if "=" not in field]
+            if len(nets) != 5 or nets[4] not in TRANSISTORS or "w" not in parameters(fields):
+                raise ReductionError(f"line {number}: cannot read transistor {line.strip()!r}")
+            found = parameters(fields)
+            key = merge_key(nets[:4], nets[4], found)
+            if key not in merged:
+                merged[key] = Merged(fields[0], nets[:4], nets[4], found)
+                out.append(key)
+            merged[key].add(nets[:4], found)
+            fingers += 1
+            continue
+
+        if head.startswith("c"):
+            if len(fields) < 4:
+                raise ReductionError(f"line {number}: cannot read capacitor {line.strip()!r}")
+            capacitance = value(fields[3])
+            capacitors += 1
+            if capacitance < smallest:
+                dropped += capacitance
+                continue
+            kept += capacitance
+        out.append(line)
+
+    if not found_cell:
+        raise ReductionError(f"no subcircuit {cell} in the netlist")
+    if not capacitors:
+        raise ReductionError(f"{cell} holds no capacitors, so it is not an extracted netlist")
+    share = dropped / (kept + dropped)
+    if share > DROPPED_LIMIT:
+        raise ReductionError(f"capacitors under {smallest * 1e15:g} fF hold {share:.1%} of the "
+                             f"total, more than the {DROPPED_LIMIT:.0%} that may be dropped")
+
+    body = [merged[item].line() if isinstance(item, tuple) else item for item in out]
+    summary = (f"* reduced by kohtune.extracted: {fingers} transistor fingers merged into "
+               f"{len(merged)} devices, capacitors under {smallest * 1e15:g} fF dropped "
+               f"({dropped * 1e15:.2f} of {(kept + dropped) * 1e15:.1f} fF, {share:.2%})")
+    return "\n".join([summary, *body]) + "\n", share
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("source", type=Path, help="netlist written by signoff extract")
+    parser.add_argument("target", type=Path, help="reduced netlist to simulate")
+    parser.add_argument("--cell", default="vco_core")
+    arguments = parser.parse_args(argv)
+    try:
+        text, share = reduce(arguments.source.read_text(), arguments.cell)
+    except OSError as error:
+        print(f"extracted: {error}", file=sys.stderr)
+        return 1
+    except ReductionError as error:
+        print(f"extracted: {arguments.source}: {error}", file=sys.stderr)
+        return 1
+    arguments.target.parent.mkdir(parents=True, exist_ok=True)
+    arguments.target.write_text(text)
+    print(text.splitlines()[0][2:])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
