@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy
+
 from kohtune.spice import CORNERS, ROOT, SpiceError, kit_header, run_deck, write_spiceinit
 
 BANDS = (0, 1)
@@ -28,6 +30,8 @@ OFFSET = 1e6
 INJECTION = 5e-9
 WORKERS = 3
 
+# the varactor brings its gate and bias nets out to the core, so both views share these names
+CORE = "xvco.xcore."
 CELLS = ("vco_core", "vco_controls", "vco_buffer", "tank_inductor")
 FIXTURES = ("netlist/kohtune_vco.spice", "tb/bench_fixture.sp", "tb/iref_source.sp",
             "tb/divider_input.sp")
@@ -96,12 +100,23 @@ def pushing(f_lower_rail, f_upper_rail, step=PUSH_STEP):
     return abs(f_upper_rail - f_lower_rail) / step
 
 
-def gate_gain(f_base, f_moved, v_base, v_moved):
-    """Large-signal gain of one gate group (Hz/V) from a steady run with its bias moved."""
-    shift = v_moved - v_base
-    if not abs(shift) > 1e-4:
-        raise GainError(f"the injected current moved the gate bias by only {shift * 1e3:.3g} mV")
-    return (f_moved - f_base) / shift
+def gate_gains(f_base, v_base, moved):
+    """Large-signal gain of each gate group (Hz/V) from steady runs with one bias moved at a time.
+
+    A current into one group's filter moves its tap most, but the string shares it, so every tap
+    moves a little. Each run gives f - f_base = sum over groups of gain * (v - v_base), and the
+    runs together are solved for the gains.
+    """
+    groups = list(v_base)
+    shifts = numpy.array([[run[1][group] - v_base[group] for group in groups] for run in moved])
+    changes = numpy.array([run[0] - f_base for run in moved])
+    if shifts.shape != (len(groups), len(groups)):
+        raise GainError(f"{len(moved)} moved runs for {len(groups)} gate groups")
+    if not all(abs(shifts[index, index]) > 1e-4 for index in range(len(groups))):
+        raise GainError("an injected current moved its own gate bias by less than 0.1 mV")
+    if numpy.linalg.cond(shifts) > 1e3:
+        raise GainError("the moved runs do not separate the gate groups")
+    return dict(zip(groups, numpy.linalg.solve(shifts, changes)))
 
 
 def phase_noise_dbc_hz(density, offset=OFFSET):
@@ -165,13 +180,6 @@ def check_resistor_noise(found, expected, source="noise run"):
                         f"the varactor alone has {expected}")
 
 
-def varactor_prefix(netlist_text):
-    """Hierarchical path of the varactor's nets in the schematic, flat names when extracted."""
-    if re.search(r"\bxvar_quiet_top\b", netlist_text):
-        return "xvco.xcore.xvar_"
-    return "xvco.xcore.xvar."
-
-
 # Decks
 
 def deck(title, includes, rail, band, vtune, control, extra=()):
@@ -215,31 +223,31 @@ def deck(title, includes, rail, band, vtune, control, extra=()):
     return "\n".join(lines + [""] + control + [".end", ""])
 
 
-def injection(prefix, group, current=INJECTION):
+def injection(group, current=INJECTION):
     """A small DC current into one group's filtered bias, which moves it by tens of mV."""
     return [f"* {group} group bias moved by a small current",
-            f"IINJECT 0 {prefix}quiet_{group} dc {current:g}", ""]
+            f"IINJECT 0 {CORE}quiet_{group} dc {current:g}", ""]
 
 
-def frequency_noise(prefix, gains):
+def frequency_noise(gains):
     """Each gate moves only its own side, so it carries half its group's gain."""
     lines = ["* frequency noise: every gate weighted by half its group's gain (Hz/V)"]
     node = "0"
     for group in GROUPS:
         for side in ("p", "n"):
             upper = f"fsum_{side}_{group}"
-            lines.append(f"E{side}_{group} {upper} {node} {prefix}gate{side}_{group} 0 "
+            lines.append(f"E{side}_{group} {upper} {node} {CORE}gate{side}_{group} 0 "
                          f"{gains[group] / 2:.9g}")
             node = upper
     lines += [f"RFSUM {node} 0 1meg", ""]
     return lines, node
 
 
-def transient_control(cycles, stop, prefix=None):
+def transient_control(cycles, stop, biases=False):
     lines = [".control"]
-    if prefix is not None:
+    if biases:
         lines += ["op"]
-        lines += [f"let bias_{group} = v({prefix}quiet_{group})" for group in GROUPS]
+        lines += [f"let bias_{group} = v({CORE}quiet_{group})" for group in GROUPS]
         lines += ["print " + " ".join(f"bias_{group}" for group in GROUPS)]
     lines += [
         "save v(outp) v(outn)",
@@ -313,7 +321,7 @@ def sweep_frequencies(tune, jobs):
                    for index in range(len(tune))] for band in BANDS}
 
 
-def measure(folder, includes, vdd, pool, prefix):
+def measure(folder, includes, vdd, pool):
     """Every figure of one corner, in the order they are printed."""
     tune, jobs = sweep_jobs(pool, folder, includes, vdd)
     freq = sweep_frequencies(tune, jobs)
@@ -332,12 +340,12 @@ def measure(folder, includes, vdd, pool, prefix):
                         f"vtune {vtune:.3f} V", includes, rail, band, vtune, control))
             for rail in rails
         ]
-        control = transient_control(PUSH_CYCLES, PUSH_STOP, prefix)
+        control = transient_control(PUSH_CYCLES, PUSH_STOP, biases=True)
         moved[band] = {
             group: submit(pool, folder, f"gain_b{band}_{group or 'base'}",
                           deck(f"Kohtune gate gain, band {band}, vtune {vtune:.3f} V, "
                                f"{group or 'no'} group moved", includes, vdd, band, vtune,
-                               control, injection(prefix, group) if group else ()))
+                               control, injection(group) if group else ()))
             for group in (None, *GROUPS)
         }
 
@@ -365,14 +373,16 @@ def measure(folder, includes, vdd, pool, prefix):
     noise = {}
     for band in BANDS:
         base = collect(moved[band][None], ["span_s", *biases])
-        f_base = frequency(base["span_s"], PUSH_CYCLES)
-        group_gains = {}
+        runs = []
         for group in GROUPS:
             values = collect(moved[band][group], ["span_s", *biases])
-            group_gains[group] = gate_gain(f_base, frequency(values["span_s"], PUSH_CYCLES),
-                                           base[f"bias_{group}"], values[f"bias_{group}"])
+            runs.append((frequency(values["span_s"], PUSH_CYCLES),
+                         {name: values[f"bias_{name}"] for name in GROUPS}))
+        group_gains = gate_gains(frequency(base["span_s"], PUSH_CYCLES),
+                                 {name: base[f"bias_{name}"] for name in GROUPS}, runs)
+        for group in GROUPS:
             figures[f"gate_gain_ghz_v_{group}_b{band}"] = group_gains[group] / 1e9
-        extra, node = frequency_noise(prefix, group_gains)
+        extra, node = frequency_noise(group_gains)
         noise[band] = submit(pool, folder, f"noise_b{band}",
                              deck(f"Kohtune gate-bias noise, band {band}, "
                                   f"vtune {gains[band].steep_vtune:.3f} V",
@@ -416,12 +426,8 @@ def signoff_bench():
         raise GainError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
     snapshot(folder / "source", FIXTURES)
     includes = [header, netlist, *(folder / "source" / path for path in FIXTURES)]
-    try:
-        prefix = varactor_prefix(Path(netlist).read_text())
-    except OSError as error:
-        raise GainError(f"cannot read the netlist: {error}") from None
     write_spiceinit(folder)
-    return run_pool(lambda pool: measure(folder, includes, vdd, pool, prefix))
+    return run_pool(lambda pool: measure(folder, includes, vdd, pool))
 
 
 def corner_setup(folder, corner, source):
@@ -439,8 +445,7 @@ def corner_bench(corner, work):
     snapshot(source, schematic_sources())
     folder = work / corner
     includes, vdd = corner_setup(folder, corner, source)
-    prefix = varactor_prefix((source / "netlist" / "vco_core.spice").read_text())
-    return run_pool(lambda pool: measure(folder, includes, vdd, pool, prefix))
+    return run_pool(lambda pool: measure(folder, includes, vdd, pool))
 
 
 def netlist_revision():

@@ -1,5 +1,9 @@
-* Kohtune varactor, three MIM-coupled nMOS gate groups per tank node on a ground-referred bias
+* Kohtune varactor, four MIM-coupled nMOS gate groups per tank node on a ground-referred bias
+* The gate and filtered bias nets are ports, so that testbenches reach them by one name in
+* the schematic and in the extracted core.
 .subckt varactor tankp tankn vtune ref cascode vdd vss
++ gatep_top gaten_top gatep_high gaten_high gatep_middle gaten_middle gatep_low gaten_low
++ quiet_top quiet_high quiet_middle quiet_low
 
 * bias current
 * The sink is degenerated, so its current is the difference of two gate voltages over an rhigh

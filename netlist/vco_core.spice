@@ -8,7 +8,9 @@
 
 * oscillator
 XPAIR tankp tankn emitp emitn vdd vss colpitts_pair
-XVAR tankp tankn vtune ref iref vdd vss varactor
+XVAR tankp tankn vtune ref iref vdd vss
++ gatep_top gaten_top gatep_high gaten_high gatep_middle gaten_middle gatep_low gaten_low
++ quiet_top quiet_high quiet_middle quiet_low varactor
 XBAND tankp tankn band_on band_off en_hv vss band_switch
 
 * core tails on the emitters, buffer tails on outp and outn

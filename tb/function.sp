@@ -42,7 +42,7 @@ alter i.xvco.xcoil.ikick acmag=0
 alterparam kick_sigma = $kick_value
 reset
 save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
-save v(xvco.xcore.xvar.gatep_top) v(xvco.xcore.xvar.gaten_top) v(xvco.xcore.xvar.gatep_high) v(xvco.xcore.xvar.gaten_high) v(xvco.xcore.xvar.gatep_middle) v(xvco.xcore.xvar.gaten_middle) v(xvco.xcore.xvar.gatep_low) v(xvco.xcore.xvar.gaten_low)
+save v(xvco.xcore.gatep_top) v(xvco.xcore.gaten_top) v(xvco.xcore.gatep_high) v(xvco.xcore.gaten_high) v(xvco.xcore.gatep_middle) v(xvco.xcore.gaten_middle) v(xvco.xcore.gatep_low) v(xvco.xcore.gaten_low)
 
 tran 1p 25n 0 1p
 let vout = v(outp) - v(outn)
@@ -59,14 +59,14 @@ meas tran period trig vout val=0 rise=1 td=23n targ vout val=0 rise=11 td=23n
 meas tran p_avg avg p_macro from=23n to=25n
 
 * stress in steady oscillation: every varactor gate to substrate, HBT bases above their collectors
-let gates = v(xvco.xcore.xvar.gatep_top)
-let gates = (gates + v(xvco.xcore.xvar.gaten_top) + abs(gates - v(xvco.xcore.xvar.gaten_top))) / 2
-let gates = (gates + v(xvco.xcore.xvar.gatep_high) + abs(gates - v(xvco.xcore.xvar.gatep_high))) / 2
-let gates = (gates + v(xvco.xcore.xvar.gaten_high) + abs(gates - v(xvco.xcore.xvar.gaten_high))) / 2
-let gates = (gates + v(xvco.xcore.xvar.gatep_middle) + abs(gates - v(xvco.xcore.xvar.gatep_middle))) / 2
-let gates = (gates + v(xvco.xcore.xvar.gaten_middle) + abs(gates - v(xvco.xcore.xvar.gaten_middle))) / 2
-let gates = (gates + v(xvco.xcore.xvar.gatep_low) + abs(gates - v(xvco.xcore.xvar.gatep_low))) / 2
-let gates = (gates + v(xvco.xcore.xvar.gaten_low) + abs(gates - v(xvco.xcore.xvar.gaten_low))) / 2
+let gates = v(xvco.xcore.gatep_top)
+let gates = (gates + v(xvco.xcore.gaten_top) + abs(gates - v(xvco.xcore.gaten_top))) / 2
+let gates = (gates + v(xvco.xcore.gatep_high) + abs(gates - v(xvco.xcore.gatep_high))) / 2
+let gates = (gates + v(xvco.xcore.gaten_high) + abs(gates - v(xvco.xcore.gaten_high))) / 2
+let gates = (gates + v(xvco.xcore.gatep_middle) + abs(gates - v(xvco.xcore.gatep_middle))) / 2
+let gates = (gates + v(xvco.xcore.gaten_middle) + abs(gates - v(xvco.xcore.gaten_middle))) / 2
+let gates = (gates + v(xvco.xcore.gatep_low) + abs(gates - v(xvco.xcore.gatep_low))) / 2
+let gates = (gates + v(xvco.xcore.gaten_low) + abs(gates - v(xvco.xcore.gaten_low))) / 2
 let bases = (v(xvco.tankp) + v(xvco.tankn) + abs(v(xvco.tankp) - v(xvco.tankn))) / 2
 let out_common = (v(outp) + v(outn)) / 2
 meas tran gate_max max gates from=23n to=25n

@@ -36,10 +36,10 @@ XDIV outp outn vload 0 divider_input
 alterparam en_on = 1
 reset
 op
-let final_top = v(xvco.xcore.xvar.quiet_top)
-let final_high = v(xvco.xcore.xvar.quiet_high)
-let final_middle = v(xvco.xcore.xvar.quiet_middle)
-let final_low = v(xvco.xcore.xvar.quiet_low)
+let final_top = v(xvco.xcore.quiet_top)
+let final_high = v(xvco.xcore.quiet_high)
+let final_middle = v(xvco.xcore.quiet_middle)
+let final_low = v(xvco.xcore.quiet_low)
 set bias_top = "$&final_top"
 set bias_high = "$&final_high"
 set bias_middle = "$&final_middle"
@@ -58,7 +58,7 @@ alter i.xvco.xcoil.ikick acmag=0
 alterparam kick_sigma = $kick_value
 reset
 save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(iref) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
-save v(xvco.xcore.xvar.quiet_top) v(xvco.xcore.xvar.quiet_high) v(xvco.xcore.xvar.quiet_middle) v(xvco.xcore.xvar.quiet_low)
+save v(xvco.xcore.quiet_top) v(xvco.xcore.quiet_high) v(xvco.xcore.quiet_middle) v(xvco.xcore.quiet_low)
 
 tran 1p 32.2n 0 1p
 let vout = v(outp) - v(outn)
@@ -83,10 +83,10 @@ meas tran period trig vout val=0 rise=1 td=31n targ vout val=0 rise=6 td=31n
 meas tran t_200 when vout_abs=0.2 rise=1
 
 * gate bias 10 ns after en against its final value
-meas tran bias_top_10 find v(xvco.xcore.xvar.quiet_top) at=12n
-meas tran bias_high_10 find v(xvco.xcore.xvar.quiet_high) at=12n
-meas tran bias_middle_10 find v(xvco.xcore.xvar.quiet_middle) at=12n
-meas tran bias_low_10 find v(xvco.xcore.xvar.quiet_low) at=12n
+meas tran bias_top_10 find v(xvco.xcore.quiet_top) at=12n
+meas tran bias_high_10 find v(xvco.xcore.quiet_high) at=12n
+meas tran bias_middle_10 find v(xvco.xcore.quiet_middle) at=12n
+meas tran bias_low_10 find v(xvco.xcore.quiet_low) at=12n
 let bias_err = abs(bias_top_10 - $bias_top)
 let bias_err = (bias_err + abs(bias_high_10 - $bias_high) + abs(bias_err - abs(bias_high_10 - $bias_high))) / 2
 let bias_err = (bias_err + abs(bias_middle_10 - $bias_middle) + abs(bias_err - abs(bias_middle_10 - $bias_middle))) / 2

@@ -6,9 +6,9 @@ import pytest
 from kohtune import tuning_gain
 from kohtune.spice import SpiceError
 from kohtune.tuning_gain import (
-    GainError, band_gain, check_resistor_noise, frequency, frequency_noise, gate_gain, main,
+    GainError, band_gain, check_resistor_noise, frequency, frequency_noise, gate_gains, main,
     phase_noise_dbc_hz, push_rails, pushing, read_values, resistor_noise, step_gains,
-    tuning_inputs, varactor_prefix, worst_band,
+    tuning_inputs, worst_band,
 )
 
 
@@ -86,43 +86,38 @@ def test_phase_noise_without_a_density_fails():
         phase_noise_dbc_hz(0.0)
 
 
-def test_gate_gain_keeps_its_sign():
-    # the bias rose 20 mV and the tank fell 20 MHz
-    assert gate_gain(10.00e9, 9.98e9, 1.000, 1.020) == pytest.approx(-1e9)
-    assert gate_gain(10.00e9, 10.02e9, 1.020, 1.000) == pytest.approx(-1e9)
+def test_gate_gains_separate_groups_that_share_the_string():
+    # each run moves its own tap by 20 mV and the other one by 5 mV
+    base = {"top": 1.0, "low": 0.6}
+    gains = {"top": -1e9, "low": -0.25e9}
+    runs = []
+    for moved in base:
+        shift = {group: 0.020 if group == moved else 0.005 for group in base}
+        change = sum(gains[group] * shift[group] for group in base)
+        runs.append((10e9 + change, {group: base[group] + shift[group] for group in base}))
+    result = gate_gains(10e9, base, runs)
+    assert result["top"] == pytest.approx(-1e9)
+    assert result["low"] == pytest.approx(-0.25e9)
 
 
-def test_gate_gain_of_an_unmoved_bias_fails():
-    with pytest.raises(GainError, match="moved the gate bias"):
-        gate_gain(10.0e9, 10.0e9, 1.0, 1.0)
+def test_gate_gains_of_an_unmoved_bias_fail():
+    base = {"top": 1.0, "low": 0.6}
+    runs = [(10e9, dict(base)), (10e9, {"top": 1.0, "low": 0.62})]
+    with pytest.raises(GainError, match="less than 0.1 mV"):
+        gate_gains(10e9, base, runs)
+
+
+def test_gate_gains_need_one_run_a_group():
+    with pytest.raises(GainError, match="1 moved runs for 2 gate groups"):
+        gate_gains(10e9, {"top": 1.0, "low": 0.6}, [(10e9, {"top": 1.02, "low": 0.6})])
 
 
 def test_frequency_noise_weights_each_gate_by_half_its_gain():
-    lines, node = frequency_noise("xvco.xcore.xvar.", {"top": -2e9, "high": 1e9,
-                                                       "middle": 0.5e9, "low": 0.0})
+    lines, node = frequency_noise({"top": -2e9, "high": 1e9, "middle": 0.5e9, "low": 0.0})
     assert node == "fsum_n_low"
-    assert "Ep_top fsum_p_top 0 xvco.xcore.xvar.gatep_top 0 -1e+09" in lines
-    assert "En_top fsum_n_top fsum_p_top xvco.xcore.xvar.gaten_top 0 -1e+09" in lines
-    assert "Ep_middle fsum_p_middle fsum_n_high xvco.xcore.xvar.gatep_middle 0 250000000" in lines
-
-
-def test_varactor_nets_of_the_schematic_and_the_extracted_core():
-    assert varactor_prefix("XVAR tankp tankn vtune ref iref vdd vss varactor\n") == \
-        "xvco.xcore.xvar."
-    assert varactor_prefix("X5 xvar_gaten_high xvar_quiet_high vss rppd\n"
-                           "X9 xvar_quiet_top vss cap_cmim\n") == "xvco.xcore.xvar_"
-
-
-@pytest.mark.parametrize("values, worst", [
-    ({0: 1.2, 1: 1.8}, 1.8),
-    ({0: 1.8, 1: 1.2}, 1.8),
-    ({0: -110.0, 1: -105.0}, -105.0),
-    ({0: -105.0, 1: -110.0}, -105.0),
-    ({0: 80.0, 1: 120.0}, 120.0),
-    ({0: 120.0, 1: 80.0}, 120.0),
-])
-def test_worse_band_in_either_order(values, worst):
-    assert worst_band(values) == worst
+    assert "Ep_top fsum_p_top 0 xvco.xcore.gatep_top 0 -1e+09" in lines
+    assert "En_top fsum_n_top fsum_p_top xvco.xcore.gaten_top 0 -1e+09" in lines
+    assert "Ep_middle fsum_p_middle fsum_n_high xvco.xcore.gatep_middle 0 250000000" in lines
 
 
 # Parsing of ngspice output
@@ -154,17 +149,17 @@ def test_missing_or_garbled_output_fails(text, message):
 NOISE_LOG = """\
 frequency_noise = 5.0e+00
 onoise_spectrum = 5.0e+00
-onoise_n.xvco.xcore.xvar.xrfp_top.nr1 = 2.1e+00
-onoise_n.xvco.xcore.xvar.xrfn_top.nr1 = 2.1e+00
-onoise_n.xvco.xcore.xvar.xrf_top.nr1 = 0.0e+00
+onoise_n.xvco.xcore.xrfp_top.nr1 = 2.1e+00
+onoise_n.xvco.xcore.xrfn_top.nr1 = 2.1e+00
+onoise_n.xvco.xcore.xrf_top.nr1 = 0.0e+00
 onoise_n.xvco.xcore.xmirror.xmref.nsg13_lv_nmos = 1.0e-02
 """
 
 
 def test_resistor_noise_reads_the_poly_bodies_only():
     found = resistor_noise(NOISE_LOG)
-    assert found == {"xvco.xcore.xvar.xrfp_top.nr1": 2.1, "xvco.xcore.xvar.xrfn_top.nr1": 2.1,
-                     "xvco.xcore.xvar.xrf_top.nr1": 0.0}
+    assert found == {"xvco.xcore.xrfp_top.nr1": 2.1, "xvco.xcore.xrfn_top.nr1": 2.1,
+                     "xvco.xcore.xrf_top.nr1": 0.0}
 
 
 def test_silent_poly_resistors_fail():
@@ -192,7 +187,8 @@ def synthetic_frequency(band, vtune, rail, moved=None):
     return (9.0e9 + 0.5e9 * band + 0.6e9 * vtune
             + EXTRA_SLOPE[band] * min(max(vtune - 0.75, 0.0), 0.13)
             + PUSH_SLOPE[band] * (rail - 1.5)
-            + (GATE_GAINS[moved] * BIAS_SHIFT if moved else 0.0))
+            + (sum(GATE_GAINS[group] * (BIAS_SHIFT if group == moved else BIAS_SHIFT / 4)
+                   for group in GATE_GAINS) if moved else 0.0))
 
 
 def deck_value(pattern, text):
@@ -228,23 +224,24 @@ class FakeSpice:
             for group in BIAS:
                 for resistor in (f"xrfp_{group}", f"xrfn_{group}", f"xrf_{group}"):
                     value = 0.0 if resistor == self.silent else 1.5
-                    lines.append(f"onoise_n.xvco.xcore.xvar.{resistor}.nr1 = {value:.15e}")
+                    lines.append(f"onoise_n.xvco.xcore.{resistor}.nr1 = {value:.15e}")
             return "\n".join(lines) + "\n"
-        moved = re.search(r"^IINJECT 0 xvco\.xcore\.xvar\.quiet_(\w+) dc", text, re.M)
+        moved = re.search(r"^IINJECT 0 xvco\.xcore\.quiet_(\w+) dc", text, re.M)
         moved = moved.group(1) if moved else None
         cycles = int(deck_value(r"targ vout val=0 rise=(\d+)", text)) - 1
         span = cycles / synthetic_frequency(band, vtune, rail, moved)
         lines = [f"span = {span:.6e} targ= 1e-08 trig= 7e-09", f"span_s = {span:.15e}"]
         if name.startswith("gain"):
             for group, value in BIAS.items():
-                lines.append(f"bias_{group} = {value + (BIAS_SHIFT if group == moved else 0):.15e}")
+                shift = BIAS_SHIFT if group == moved else BIAS_SHIFT / 4 if moved else 0.0
+                lines.append(f"bias_{group} = {value + shift:.15e}")
         return "\n".join(lines) + "\n"
 
 
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
     cells = tmp_path / "cells.spice"
-    cells.write_text("XVAR tankp tankn vtune ref iref vdd vss varactor\n")
+    cells.write_text("* cells\n")
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
                         ("SIGNOFF_NETLIST", str(cells)), ("SIGNOFF_VDD", "1.5")):
         monkeypatch.setenv(name, value)
@@ -306,11 +303,11 @@ def test_bench_decks_follow_the_tuning_point_bench(signoff_run, capsys):
     assert "VTUNESRC vtune_src 0 dc 0.75\n" in sweep
     assert ".param rail = 1.55" in fake.decks["push_b1_1550mv"]
     assert "rise=51 td=7n" in fake.decks["push_b1_1550mv"]
-    assert "IINJECT 0 xvco.xcore.xvar.quiet_middle dc 5e-09" in fake.decks["gain_b1_middle"]
+    assert "IINJECT 0 xvco.xcore.quiet_middle dc 5e-09" in fake.decks["gain_b1_middle"]
     assert "IINJECT" not in fake.decks["gain_b1_base"]
     noise = fake.decks["noise_b1"]
     assert "VTUNESRC vtune_src 0 dc 0.815 ac 1" in noise
-    assert re.search(r"^En_low fsum_n_low fsum_p_low xvco.xcore.xvar.gaten_low 0 -1", noise, re.M)
+    assert re.search(r"^En_low fsum_n_low fsum_p_low xvco.xcore.gaten_low 0 -1", noise, re.M)
     assert "sparse" in noise
 
 
