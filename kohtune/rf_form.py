@@ -1,4 +1,4 @@
-"""Tuning bench with the varactor gates and the band switch in the kit's RF form (rfmode=1)."""
+"""Band edges with the varactor gates and the band switch in the kit's RF form (rfmode=1)."""
 
 import argparse
 import dataclasses
@@ -7,13 +7,18 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kohtune.spice import write_spiceinit
-from kohtune.tuning_figures import EDGES, TuningError, band_figures, read_edges
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = "tb/tuning.sp"
+DECK = "tb/tuning_point.sp"
+# The RF form's channel model makes a transient several times slower, so only the two points
+# that the coverage rows judge are run, side by side: the low band's bottom and the high
+# band's top.
+EDGES = {"f_min_ghz": (0, 0.0), "f_max_ghz": (1, 1.0)}
+FREQUENCY = re.compile(r"(?m)^f_ghz = (\S+)\s*$")
 CORE = "netlist/vco_core.spice"
 MOS = "sg13_lv_nmos"
 ROLES = ("varactor gate", "band switch")
@@ -265,7 +270,7 @@ def expand(path, root, parents=()):
     return lines
 
 
-def bench_deck(deck, header, netlist, root=ROOT):
+def bench_deck(deck, header, netlist, root=ROOT, settings=()):
     """The deck as signoff builds it. The header's parameters come again at the end, where they win."""
     lines = expand(Path(root, deck), root)
     title, body = lines[0], [line for line in lines[1:] if line.strip().lower() != ".end"]
@@ -275,7 +280,7 @@ def bench_deck(deck, header, netlist, root=ROOT):
     # unless more follow
     spares = ".param " + " ".join(f"signoff_spare{number}=0" for number in range(100))
     lines = [f"{title} (RF form)", f'.include "{header}"', f'.include "{netlist}"',
-             *body, *parameters, spares, ".end"]
+             *body, *parameters, *settings, spares, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -324,8 +329,13 @@ def main(argv=None):
         text, chosen = rf_netlist(netlist.read_text(), expected)
         cells_rf = folder / "cells_rf.spice"
         cells_rf.write_text(text)
-        deck = folder / "rf_tuning.sp"
-        deck.write_text(bench_deck(DECK, header.resolve(), cells_rf.resolve()))
+        decks = {}
+        for name, (band, tune) in EDGES.items():
+            deck = folder / f"rf_{name}.sp"
+            deck.write_text(bench_deck(DECK, header.resolve(), cells_rf.resolve(),
+                                       settings=[f".param band_sel={band}",
+                                                 f".param tune_sel={tune}"]))
+            decks[name] = deck
     except (OSError, RfFormError) as error:
         print(f"rf_form: {error}", file=sys.stderr)
         return 1
@@ -334,23 +344,34 @@ def main(argv=None):
               file=sys.stderr)
 
     start = time.monotonic()
-    code, log = run_ngspice(folder, deck.name, "rf_tuning.log")
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {name: pool.submit(run_ngspice, folder, deck.name, f"{deck.stem}.log")
+                for name, deck in decks.items()}
+        runs = {name: future.result() for name, future in runs.items()}
     print(f"rf_form: ngspice took {time.monotonic() - start:.0f} s", file=sys.stderr)
-    faults = log_faults(log) + [f"ngspice exit code {code}"] * (code != 0)
-    if faults:
-        print(f"rf_form: {deck}: {', '.join(faults[:3])}", file=sys.stderr)
+
+    values = {}
+    for name, (code, log) in runs.items():
+        faults = log_faults(log) + [f"ngspice exit code {code}"] * (code != 0)
+        found = FREQUENCY.findall(log)
+        if not faults and len(found) != 1:
+            faults.append(f"f_ghz printed {len(found)} times")
+        if faults:
+            print(f"rf_form: {decks[name]}: {', '.join(faults[:3])}", file=sys.stderr)
+            return 1
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            print(f"rf_form: {decks[name]}: f_ghz = {found[0]!r} is not a number",
+                  file=sys.stderr)
+            return 1
+    if not values["f_max_ghz"] > values["f_min_ghz"] > 0:
+        print(f"rf_form: the high band's top ({values['f_max_ghz']} GHz) is not above the low "
+              f"band's bottom ({values['f_min_ghz']} GHz)", file=sys.stderr)
         return 1
 
-    try:
-        edges = read_edges(log)
-        values = band_figures(*(edges[name] for name in EDGES))
-    except TuningError as error:
-        print(f"rf_form: {folder / 'rf_tuning.log'}: {error}", file=sys.stderr)
-        return 1
     print(f"rf_varactor_gates = {sum(choice.role == 'varactor gate' for choice in chosen)}")
     print(f"rf_band_switches = {sum(choice.role == 'band switch' for choice in chosen)}")
-    for name in EDGES:
-        print(f"{name} = {edges[name]:.6g}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

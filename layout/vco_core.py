@@ -53,6 +53,14 @@ SIZES = {
 GRID = 0.005
 MIM_AREA_MAX = 5600.0  # MIM.g allows 5625 um2 per device
 SEGMENT_MAX = 48.0     # longest straight resistor segment
+SEGMENT_GAP = 1.0
+STRING_LEG_MAX = 75.0  # the bias string stands under the first filter plate
+
+# bent poly resistors, as the kit's model and Magic's centre line see them
+KAPPA = 1.85
+BEND_SPACE = 0.18
+W_EFF = {"rhigh": lambda w: w - 0.04, "rppd": lambda w: w + 0.006}
+BEND_TOLERANCE = 0.009  # LVS holds a resistor's length to 1 %
 
 M1, M2, M3, M4, M5, TM1, TM2 = 1, 2, 3, 4, 5, 6, 7
 METAL = {M1: (8, 0), M2: (10, 0), M3: (30, 0), M4: (50, 0), M5: (67, 0), TM1: (126, 0), TM2: (134, 0)}
@@ -172,7 +180,6 @@ class Mim:
             x = x1 + i * (self.w + gap)
             pcell("cmim", x, y2 - l, w=um(self.w), l=um(l))
             self.boxes.append(db.DBox(snap(x), snap(y2 - l), snap(x + self.w), snap(y2)))
-            box(METAL[TM1], x + 0.13, y2 - l + 0.13, x + self.w - 0.13, y2 - 0.13)
         self.x1, self.y1 = snap(x1), snap(y2 - l)
         self.x2, self.y2 = self.boxes[-1].right, snap(y2)
         if self.pieces > 1:
@@ -186,33 +193,58 @@ class Mim:
         return snap(w / pieces) * pieces + 2.0 * (pieces - 1)
 
 
+def bend_excess(kind, w):
+    """How much longer Magic reads a bent resistor than the kit's model counts it, per bend."""
+    return (2 * w + BEND_SPACE) - (2 * W_EFF[kind](w) / KAPPA + BEND_SPACE)
+
+
 class Resistor:
-    """A straight rppd or rhigh, folded into equal segments; ends are M1 boxes."""
+    """A rppd or rhigh in parallel stripes, ends on M1 boxes.
+
+    The stripes are one bent PCell where LVS allows it, else serial segments, which each add a
+    net to the extracted netlist. The PCell's l is the stripe length at which the kit's model,
+    bends included, gives the schematic's resistance. Magic reads the centre line instead, which
+    is longer by bend_excess() for each bend, so BEND_TOLERANCE limits the bends.
+    """
 
     def __init__(self, name, x, y, segment_max=SEGMENT_MAX, segments=None):
         w, l, kind = SIZES[name]["w"], SIZES[name]["l"], SIZES[name]["model"]
         self.segments = segments or max(1, math.ceil(l / segment_max - 1e-9))
-        self.length = snap(l / self.segments)
-        self.pitch = w + 1.0
-        params = dict(w=um(w), l=um(self.length), b=0)
-        if self.segments > 1:
-            params.update(NumberOfSegments=self.segments, SegmentConnection="Serial", SegmentSpacing=um(self.pitch))
-        pcell(kind, x, y, **params)
-        self.x, self.y, self.w = snap(x), snap(y), w
-        last = x + (self.segments - 1) * self.pitch
-        self.a = (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13)
-        if self.segments % 2:
-            self.b = (last + 0.02, y + self.length + 0.13, last + w - 0.02, y + self.length + 0.43)
+        if Resistor.bendable(name, self.segments):
+            bends = self.segments - 1
+            self.length = (l - bends * (2 * W_EFF[kind](w) / KAPPA + BEND_SPACE)) / self.segments
+            cell = pcell(kind, x, y, w=um(w), l=um(self.length), b=bends)
+            pins = sorted((pin.dbox.left, pin.dbox.bottom, pin.dbox.right, pin.dbox.top)
+                          for pin in cell.shapes(layout.layer(8, 2)).each())
+            self.a = tuple(snap(v + o) for v, o in zip(pins[0], (x, y, x, y)))
+            self.b = tuple(snap(v + o) for v, o in zip(pins[-1], (x, y, x, y)))
         else:
-            self.b = (last + 0.02, y - 0.43, last + w - 0.02, y - 0.13)
-        self.width = (self.segments - 1) * self.pitch + w
-        self.height = self.length
+            self.length = snap(l / self.segments)
+            params = dict(w=um(w), l=um(self.length), b=0)
+            if self.segments > 1:
+                params.update(NumberOfSegments=self.segments, SegmentConnection="Serial",
+                              SegmentSpacing=um(w + SEGMENT_GAP))
+            pcell(kind, x, y, **params)
+            last = x + (self.segments - 1) * (w + SEGMENT_GAP)
+            self.a = (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13)
+            if self.segments % 2:
+                self.b = (last + 0.02, y + self.length + 0.13, last + w - 0.02, y + self.length + 0.43)
+            else:
+                self.b = (last + 0.02, y - 0.43, last + w - 0.02, y - 0.13)
+        self.x, self.y, self.w = snap(x), snap(y), w
+        self.width, self.height = Resistor.size(name, segments=self.segments)
+
+    @staticmethod
+    def bendable(name, segments):
+        w, l, kind = SIZES[name]["w"], SIZES[name]["l"], SIZES[name]["model"]
+        return segments > 1 and (segments - 1) * bend_excess(kind, w) <= BEND_TOLERANCE * l
 
     @staticmethod
     def size(name, segment_max=SEGMENT_MAX, segments=None):
         w, l = SIZES[name]["w"], SIZES[name]["l"]
         segments = segments or max(1, math.ceil(l / segment_max - 1e-9))
-        return (segments - 1) * (w + 1.0) + w, snap(l / segments)
+        pitch = w + (BEND_SPACE if Resistor.bendable(name, segments) else SEGMENT_GAP)
+        return (segments - 1) * pitch + w, snap(l / segments)
 
 
 class Fingers:
@@ -316,17 +348,21 @@ for name in row_names:
     tank_mims[name] = Mim(name, -x2, TANK_TOP)
     tank_mims[twin[name]] = Mim(twin[name], x1, TANK_TOP)
 
-# tank bars on TopMetal2, joined to every top plate in the row
-for side, names in ((-1, row_names), (1, [twin[n] for n in row_names])):
-    x_inner, x_outer = BAND_X, half_width - GAP
-    metal(TM2, side * x_inner, -7.0, side * x_outer, 0)
-    for name in names:
-        m = tank_mims[name]
-        for b in m.boxes:
-            metal(TM1, b.left + 0.13, -7.0, b.right - 0.13, b.top - 0.13)
-            cuts(TM2, b.left + 0.13, -7.0, b.right - 0.13, b.top - 0.13)
-port(TM2, "tankp", -BAND_X - 6, -3, -BAND_X - 2, 0)
-port(TM2, "tankn", BAND_X + 2, -3, BAND_X + 6, 0)
+# tank rows: the top plates are bridged on TopMetal1 across each gap, and only the port tabs
+# reach the top edge. A TopMetal2 bar over the row would add about 3.5 fF on each tank node,
+# because Magic counts TopMetal1 and TopMetal2 over a MIM as if the bottom plate were not there.
+BRIDGE = 2.0
+bridge_y1, bridge_y2 = TANK_TOP - 0.23 - BRIDGE, TANK_TOP - 0.23
+for names in (row_names, [twin[n] for n in row_names]):
+    plates = sorted((b for name in names for b in tank_mims[name].boxes), key=lambda b: b.left)
+    for left, right in zip(plates, plates[1:]):
+        metal(TM1, left.right - 1.0, bridge_y1, right.left + 1.0, bridge_y2)
+for side, name in ((-1, "tankp"), (1, "tankn")):
+    x1, x2 = sorted((side * (BAND_X + 1), side * (BAND_X + 5)))
+    metal(TM1, x1, bridge_y1, x2, 0)
+    metal(TM2, x1, bridge_y1, x2, 0)
+    cuts(TM2, x1, bridge_y1, x2, 0)
+    label(TM2, name, (x1 + x2) / 2, -1.0)
 
 # pair: each HBT under its C1, base up, emitter strip towards the axis
 c1p, c1n = tank_mims["XC1P"], tank_mims["XC1N"]
@@ -402,7 +438,8 @@ for side, name in ((-1, "XRP"), (1, "XRN")):
     metal(M1, feed.b[0], by2 - 0.4, feed.b[2], feed.b[3])
     metal(M1, min(feed.b[0], bx1), by2 - 0.4, max(feed.b[2], bx2), by2)
 
-# varactor gate groups under their coupling MIMs, feeds on the outer side
+# varactor gate groups just under their coupling MIMs, feeds beside them with the gate end on top.
+# The vtune columns run down to the rail instead, because every um of gate wiring loads the tank.
 Y_VAR = y_hbt - 1.2
 vtune_rails = []
 quiet_stubs = {}
@@ -413,17 +450,17 @@ for group in GROUPS:
         wf = size["w"] / size["ng"]
         width = 0.3 + size["ng"] * (size["l"] + 0.38)
         cx = (mim.x1 + mim.x2) / 2
-        mos = Fingers("nmos", cx - width / 2, Y_VAR, size["w"], size["l"], size["ng"])
+        mos = Fingers("nmos", cx - width / 2, snap(mim.y1 - 1.6 - wf - 0.53), size["w"], size["l"], size["ng"])
         strip = mos.gate_bar(0, size["ng"] - 1)
-        stack(M1, M5, cx - 1.0, strip[1], cx + 1.0, strip[1] + 0.83)
-        metal(M5, cx - 1.0, strip[1], cx + 1.0, mim.y1 - 0.3)
+        stack(M1, M5, cx - 0.5, strip[1], cx + 0.5, strip[1] + 0.83)
+        metal(M5, cx - 0.5, strip[1], cx + 0.5, mim.y1 - 0.3)
         for k in range(size["ng"] + 1):
             mos.down(k, Y_VAR - 0.9)
         vtune_rails.append((mos.x, mos.right))
+        name = f"XRF{suffix}_{group}"
         feed_x = mos.x - 2.0 if side < 0 else mos.right + 1.0
-        feed = Resistor(f"XRF{suffix}_{group}", feed_x, Y_VAR + 1.3)
-        metal(M1, feed.b[0], strip[1], feed.b[2], feed.b[3])
-        metal(M1, min(feed.b[0], strip[0]), strip[1], max(feed.b[2], strip[2]), strip[3])
+        feed = Resistor(name, feed_x, strip[3] - Resistor.size(name)[1] - 0.43)
+        metal(M1, min(feed.b[0], strip[0]), min(feed.b[1], strip[1]), max(feed.b[2], strip[2]), strip[3])
         stack(M1, M3, feed.a[0], feed.a[1], feed.a[2], feed.a[3])
         quiet_stubs[(group, side)] = feed.a
         ptap(mos.x, Y_VAR - 2.6, mos.right, Y_VAR - 2.1)
@@ -433,29 +470,31 @@ for x1, x2 in vtune_rails:
 vtune_x = max(x2 for x1, x2 in vtune_rails)
 metal(M2, -vtune_x, Y_VAR - 1.5, vtune_x, Y_VAR - 0.9)
 
-# tail mirror: one strip of unit fingers, the reference in the centre, halves mirrored with p and n swapped
-MIRROR = {"P": "XMtailp", "N": "XMtailn", "BP": "XMbufp", "BN": "XMbufn", "C": "XMct", "R": "XMref"}
-DRAIN = {"P": "tailp", "N": "tailn", "BP": "bufp", "BN": "bufn", "C": "ctsink", "R": "ref"}
-SWAP = {"P": "N", "N": "P", "BP": "BN", "BN": "BP", "C": "C", "R": "R"}
-unit_w = {SIZES[n]["w"] / SIZES[n]["ng"] for n in MIRROR.values()}
-unit_l = {SIZES[n]["l"] for n in MIRROR.values()}
+# tail mirror: one strip of unit fingers, the reference in the centre, halves mirrored with p and n swapped.
+# The core tails stand under their own HBTs instead (below). Their tracks across the strip put
+# about 6 fF more on each emitter and coupled emitn to outp.
+MIRROR = {"BP": "XMbufp", "BN": "XMbufn", "C": "XMct", "R": "XMref"}
+TAILS = {-1: "XMtailp", 1: "XMtailn"}
+DRAIN = {"BP": "bufp", "BN": "bufn", "C": "ctsink", "R": "ref"}
+SWAP = {"BP": "BN", "BN": "BP", "C": "C", "R": "R"}
+unit_w = {SIZES[n]["w"] / SIZES[n]["ng"] for n in [*MIRROR.values(), *TAILS.values()]}
+unit_l = {SIZES[n]["l"] for n in [*MIRROR.values(), *TAILS.values()]}
 assert len(unit_w) == 1 and len(unit_l) == 1, "mirror fingers must share one size"
 WF, LF = unit_w.pop(), unit_l.pop()
 PITCH = LF + 0.38
+assert all(SIZES[name]["ng"] % 2 == 0 for name in MIRROR.values())
 pairs = {key: SIZES[name]["ng"] // 2 for key, name in MIRROR.items()}
-single = SIZES["XMtailp"]["ng"] % 2
-assert all(SIZES[MIRROR[key]]["ng"] % 2 == 0 for key in ("BP", "BN", "C", "R"))
-left_counts = {"P": (pairs["P"] + 1) // 2, "N": pairs["N"] // 2, "BP": (pairs["BP"] + 1) // 2, "BN": pairs["BN"] // 2}
+left_counts = {"BP": (pairs["BP"] + 1) // 2, "BN": pairs["BN"] // 2}
 order = []
 for key, count in left_counts.items():
     order += [((i + 0.5) / count, key) for i in range(count)]
 left = [key for _, key in sorted(order)] + ["C"] * (pairs["C"] // 2) + ["R"] * (pairs["R"] // 2)
 units = left + [SWAP[key] for key in reversed(left)]
-fingers = len(units) * 2 + 2 * single
+fingers = len(units) * 2
 quiet_top = c2.y1 - 2.1
 Y_MIRROR = snap(quiet_top - 1.2 * len(GROUPS) - 2.0 - WF - 1.2)
 x_strip = -snap((fingers * PITCH + 0.3) / 2)
-tracks = ["tailp", "tailn", "bufp", "bufn", "ctsink", "ref"]
+tracks = ["bufp", "bufn", "ctsink", "ref"]
 track_pitch = (WF - 0.5) / len(tracks)
 track_y = {net: Y_MIRROR + 0.25 + i * track_pitch for i, net in enumerate(tracks)}
 
@@ -464,22 +503,22 @@ def column_x(k):
     return x_strip + 0.15 + k * PITCH
 
 
+def dummy(x, y):
+    """A single finger with every terminal on the rail below."""
+    Fingers("nmos", x, y, WF, LF, 1)
+    metal(M1, x + 0.07, y - 0.9, x + 0.81, y)
+    gc = x + 0.34 + LF / 2
+    box(GATPOLY, gc - 0.15, y - 0.62, gc + 0.15, y - 0.18)
+    box(GATPOLY, x + 0.34, y - 0.2, x + 0.34 + LF, y)
+    box(CONT, gc - 0.08, y - 0.48, gc + 0.08, y - 0.32)
+
+
 finger_gate, drain_net, column = [], {}, 0
-if single:
-    Fingers("nmos", x_strip, Y_MIRROR, WF, LF, 1)
-    drain_net[0] = "tailp"
-    finger_gate.append("gate")
-    column = 1
 for key in units:
     Fingers("nmos", column_x(column) - 0.15, Y_MIRROR, 2 * WF, LF, 2)
     drain_net[column + 1] = DRAIN[key]
     finger_gate += ["ref" if key == "R" else "gate"] * 2
     column += 2
-if single:
-    Fingers("nmos", column_x(column) - 0.15, Y_MIRROR, WF, LF, 1)
-    drain_net[column + 1] = "tailn"
-    finger_gate.append("gate")
-    column += 1
 x_strip_end = x_strip + 0.3 + column * PITCH
 
 # drains onto their tracks, sources down to the rail
@@ -516,25 +555,58 @@ for first, last, net in runs:
             metal(M2, xv - 0.145, y_gate_bar + 0.075, xv + 0.145, y_gate_line + 0.4)
         else:
             metal(M2, xv - 0.145, track_y["ref"], xv + 0.145, y_gate_bar + 0.365)
-metal(M2, x_strip - 1.5, y_gate_line, x_strip_end + 1.5, y_gate_line + 0.4)
 
-# dummies at both ends, every terminal on the rail
+# dummies at both ends
 for dx in (x_strip - 1.09, x_strip_end + 0.21):
-    Fingers("nmos", dx, Y_MIRROR, WF, LF, 1)
-    metal(M1, dx + 0.07, Y_MIRROR - 0.9, dx + 0.81, Y_MIRROR)
-    gc = dx + 0.34 + LF / 2
-    box(GATPOLY, gc - 0.15, Y_MIRROR - 0.62, gc + 0.15, Y_MIRROR - 0.18)
-    box(GATPOLY, dx + 0.34, Y_MIRROR - 0.2, dx + 0.34 + LF, Y_MIRROR)
-    box(CONT, gc - 0.08, Y_MIRROR - 0.48, gc + 0.08, Y_MIRROR - 0.32)
+    dummy(dx, Y_MIRROR)
 mirror_x1, mirror_x2 = x_strip - 1.5, x_strip_end + 1.5
 ptap(mirror_x1, Y_MIRROR - 1.5, mirror_x2, Y_MIRROR - 0.9)
 
-# enable switches above the gate line, right of the tailn riser
+# core tails: one array under each HBT, mirrored about the axis, a dummy at each end.
+# Drains join on a Metal3 strap near the top of the fingers and rise straight to the emitter
+# strip; the gate bar sits just below the substrate line and its link runs down the inner end.
+HBT_X = (c1n.x1 + c1n.x2) / 2
+RISER_STEP = 6.0
+LINK_X = c2_half + 2.4
+VSS_X = c2_half + 1.5
+Y_TAIL = snap(Y_VAR - 2.6 - 0.6 - 0.62 - WF)
+y_drain = Y_TAIL + WF - 0.6
+tail_outer = {}
+for side, name in TAILS.items():
+    ng = SIZES[name]["ng"]
+    width = 0.3 + ng * PITCH
+    tail = Fingers("nmos", side * HBT_X - width / 2, Y_TAIL, SIZES[name]["w"], LF, ng)
+    drains = range(1 if side < 0 else 1 - ng % 2, ng + 1, 2)
+    sources = range(0 if side < 0 else ng % 2, ng + 1, 2)
+    for k in drains:
+        tail.via(k, y_drain, M3)
+    for k in sources:
+        tail.down(k, Y_TAIL - 0.9)
+    metal(M3, tail.column(drains[0]) - 0.2, y_drain - 0.25, tail.column(drains[-1]) + 0.2, y_drain + 0.25)
+    for offset in (-RISER_STEP, 0.0, RISER_STEP):
+        x = side * (HBT_X + offset)
+        wire(M3, [(x, y_drain), (x, y_emit2 - 0.4)], 0.8)
+        cuts(M3, x - 0.4, y_emit1, x + 0.4, y_emit2)
+    for dx in (tail.x - 1.09, tail.right + 0.21):
+        dummy(dx, Y_TAIL)
+    x1, x2 = tail.x - 1.5, tail.right + 1.5
+    tail_outer[side] = x1 if side < 0 else x2
+    rail = sorted((x1, x2, side * (VSS_X - 0.3)))
+    ptap(rail[0], Y_TAIL - 1.5, rail[-1], Y_TAIL - 0.9)
+    strip = tail.gate_bar(0, ng - 1)
+    xg = strip[2] - 0.3 if side < 0 else strip[0] + 0.3
+    yg = (strip[1] + strip[3]) / 2
+    via(M1, M2, xg, yg, 0.29)
+    wire(M2, [(xg, yg), (side * LINK_X, yg), (side * LINK_X, y_gate_line + 0.2)])
+metal(M2, x_strip - 1.5, y_gate_line, x_strip_end + 1.5, y_gate_line + 0.4)
+
+# enable switches above the gate line, right of the strip
 y_switch = y_gate_line + 1.2
 men = Fingers("nmos", 20.0, y_switch, SIZES["XMen"]["w"], SIZES["XMen"]["l"], SIZES["XMen"]["ng"])
 moff = Fingers("nmos", 23.5, y_switch, SIZES["XMoff"]["w"], SIZES["XMoff"]["l"], SIZES["XMoff"]["ng"])
 en_strip = men.gate_bar(0, SIZES["XMen"]["ng"] - 1)
 enb_strip = moff.gate_bar(0, 0)
+metal(M2, x_strip_end, y_gate_line, moff.column(0) + 0.3, y_gate_line + 0.4)
 for k in (0, 2):
     cx = men.column(k)
     metal(M1, cx - 0.145, y_gate_line, cx + 0.145, y_switch + 0.1)
@@ -555,25 +627,23 @@ xo = (off_tap[0] + off_tap[2]) / 2
 via(M1, M3, xo, off_tap[1] + 1.0)
 wire(M3, [(xo, off_tap[1] + 1.0), (xo, Y_MIRROR - 1.2)])
 via(M1, M3, xo, Y_MIRROR - 1.2)
+metal(M1, mirror_x2, Y_MIRROR - 1.5, xo + 0.4, Y_MIRROR - 0.9)
 
-# reference lift resistor beside the enable switches, ref below and iref above
+# reference lift resistor beside the enable switches, ref below and iref above;
+# the reference and iref risers drop just outside the n-side tail array
+ix, ix2 = tail_outer[1] + 0.9, tail_outer[1] + 2.5
 rstack = Resistor("XRSTACK", off_tap[2] + 2.5, y_switch)
 xs, ys = centre(rstack.a)
 via(M1, M3, xs, ys)
 wire(M3, [(xs, ys), (xs, track_y["ref"] + 0.25)])
 via(M2, M3, xs, track_y["ref"] + 0.25)
+metal(M2, x_strip_end, track_y["ref"], ix + 0.3, track_y["ref"] + 0.5)
 xs, ys = centre(rstack.b)
 via(M1, M2, xs, ys)
-stack_iref = (x_strip_end + 2.6, ys)
+stack_iref = (ix2, ys)
 wire(M2, [(xs, ys), stack_iref], 0.4)
 
-# tail risers to the emitter stacks, centre-tap sink onto ctbias
-for side in (-1, 1):
-    x = side * (stack_outer + 1.2)
-    net = "tailp" if side < 0 else "tailn"
-    via(M2, M3, x, track_y[net] + 0.25)
-    wire(M3, [(x, track_y[net] + 0.25), (x, y_hbt)], 0.8)
-    metal(M3, min(x, side * stack_outer), y_emit1, max(x, side * stack_outer), y_emit2)
+# centre-tap sink onto ctbias
 via(M2, M3, 0, track_y["ctsink"] + 0.25)
 
 
@@ -606,9 +676,10 @@ for upper, lower in zip(rows, rows[1:] + [None]):
 metal(M5, -X_EDGE + 3.0, y_bottom, X_EDGE - 3.0, y_bottom + 2.0)
 metal(M5, 23.0, y_bottom, 27.0, cct.y1)
 port(M5, "vss", -10.0, y_bottom, -6.0, y_bottom + 2.0)
-for x in (-31.0, 31.0):
+for x in (-VSS_X, VSS_X):
     via(M2, M3, x, Y_VAR - 2.35)
-    wire(M3, [(x, Y_VAR - 2.35), (x, Y_L1 - 2.0)])
+    wire(M3, [(x, Y_VAR - 2.35), (x, Y_L1 - 2.0)], 0.6)
+    via(M1, M3, x, Y_TAIL - 1.2)
     via(M1, M3, x, Y_MIRROR - 1.2)
     via(M3, M5, x, Y_L1 - 2.0)
 
@@ -720,7 +791,7 @@ for i, name in enumerate(CF_NAMES):
 string = [name for name in SIZES if name.startswith("XRS_")]
 x = -60.0
 for i, name in enumerate(string):
-    segments = 2 * max(1, math.ceil(SIZES[name]["l"] / 2 / SEGMENT_MAX - 1e-9))
+    segments = 2 * max(1, math.ceil(SIZES[name]["l"] / 2 / STRING_LEG_MAX - 1e-9))
     width, _ = Resistor.size(name, segments=segments)
     if x < 10.0 and x + width > -stack_outer - 4.5:
         x = 10.0
@@ -836,11 +907,15 @@ port(M3, "band_off", x - 0.2, Y_PORT - 0.5, x + 0.2, Y_PORT)
 via(M1, M3, -1.2, (gate_strips[0][1] + gate_strips[0][3]) / 2)
 wire(M3, [(-1.2, (gate_strips[0][1] + gate_strips[0][3]) / 2), (-1.2, Y_PORT)])
 port(M3, "band_on", -1.4, Y_PORT - 0.5, -1.0, Y_PORT)
-vx = -stack_outer - 2.4
-via(M2, M3, vx, Y_VAR - 1.2)
-wire(M3, [(vx, Y_VAR - 1.2), (vx, Y_PORT)])
+# vtune leaves its rail outside the p-side tail array and jogs back under it on Metal4
+vx, vx_rail, y_jog = -stack_outer - 2.4, tail_outer[-1] - 2.5, Y_TAIL - 3.0
+via(M2, M3, vx_rail, Y_VAR - 1.2)
+wire(M3, [(vx_rail, Y_VAR - 1.2), (vx_rail, y_jog)])
+via(M3, M4, vx_rail, y_jog)
+wire(M4, [(vx_rail, y_jog), (vx, y_jog)])
+via(M3, M4, vx, y_jog)
+wire(M3, [(vx, y_jog), (vx, Y_PORT)])
 port(M3, "vtune", vx - 0.2, Y_PORT - 0.5, vx + 0.2, Y_PORT)
-ix = x_strip_end + 1.0
 via(M2, M3, ix, track_y["ref"] + 0.25)
 gx, gy = gate_riser(sink_strip)
 via(M1, M4, gx, gy)
@@ -848,7 +923,6 @@ y_ref = Y_GEN + max(mpd.wf, msink.wf, mcas.wf) + 4.0
 wire(M3, [(ix, track_y["ref"] + 0.25), (ix, y_ref)])
 via(M3, M4, ix, y_ref)
 wire(M4, [(ix, y_ref), (gx, y_ref), (gx, gy)])
-ix2 = stack_iref[0]
 wire(M3, [(ix2, stack_iref[1]), (ix2, Y_PORT)])
 via(M2, M3, ix2, stack_iref[1])
 port(M3, "iref", ix2 - 0.2, Y_PORT - 0.5, ix2 + 0.2, Y_PORT)

@@ -31,7 +31,7 @@ XDIV outp outn vload 0 divider_input
 .ic v(xvco.tankp)={vdd - 0.05} v(xvco.tankn)={vdd - 0.25}
 .options method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(xvco.ct) v(vdd) v(vtune) v(xvco.xcore.xvar.gatep_high) v(xvco.xcore.xvar.gatep_middle) v(xvco.xcore.xvar.gatep_low)
+save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(xvco.ct) v(vdd) v(vtune) v(xvco.xcore.gatep_high) v(xvco.xcore.gatep_middle) v(xvco.xcore.gatep_low)
 tran 1p 12n 0 1p
 let vout = v(outp) - v(outn)
 meas tran period trig vout val=0 rise=1 td=7n targ vout val=0 rise=41 td=7n
@@ -39,9 +39,9 @@ meas tran out_max max vout from=10n to=12n
 meas tran out_min min vout from=10n to=12n
 meas tran tank_max max v(xvco.tankp) from=10n to=12n
 meas tran tank_min min v(xvco.tankp) from=10n to=12n
-meas tran gate_high max v(xvco.xcore.xvar.gatep_high) from=10n to=12n
-meas tran gate_middle max v(xvco.xcore.xvar.gatep_middle) from=10n to=12n
-meas tran gate_low max v(xvco.xcore.xvar.gatep_low) from=10n to=12n
+meas tran gate_high max v(xvco.xcore.gatep_high) from=10n to=12n
+meas tran gate_middle max v(xvco.xcore.gatep_middle) from=10n to=12n
+meas tran gate_low max v(xvco.xcore.gatep_low) from=10n to=12n
 meas tran vtune_dc avg v(vtune) from=10n to=12n
 let f_ghz = 40 / period / 1e9
 let swing_mv = 500 * (out_max - out_min)

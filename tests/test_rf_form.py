@@ -185,12 +185,12 @@ def test_deck_with_its_own_models_or_a_missing_file_fails(tmp_path):
 
 
 LOG = """\
-Circuit: Kohtune tuning (RF form)
-f_low_min_ghz = 9.20
-f_low_max_ghz = 10.10
-f_high_min_ghz = 9.70
-f_high_max_ghz = 10.80
+Circuit: Kohtune tuning point (RF form)
+period = 4.0e-09 targ= 1.1e-08 trig= 7e-09
+f_ghz = 9.20
+swing_mv = 300
 """
+LOGS = {"rf_f_min_ghz.sp": LOG, "rf_f_max_ghz.sp": LOG.replace("f_ghz = 9.20", "f_ghz = 10.80")}
 
 
 @pytest.mark.parametrize("text, fault", [
@@ -213,26 +213,35 @@ def signoff_folder(tmp_path, monkeypatch, netlist):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
 
 
-def test_main_prints_edges_and_figures(tmp_path, monkeypatch, capsys):
+def test_main_prints_both_edges(tmp_path, monkeypatch, capsys):
     signoff_folder(tmp_path, monkeypatch, EXTRACTED)
-    monkeypatch.setattr(rf_form, "run_ngspice", lambda folder, deck, log: (0, LOG))
+    monkeypatch.setattr(rf_form, "run_ngspice", lambda folder, deck, log: (0, LOGS[deck]))
     assert rf_form.main(["--varactor-gates", "2"]) == 0
     printed = capsys.readouterr().out
-    assert "f_high_min_ghz = 9.7\n" in printed
-    assert "overlap_mhz = 400\n" in printed
+    assert "f_min_ghz = 9.2\n" in printed
+    assert "f_max_ghz = 10.8\n" in printed
     assert "rf_varactor_gates = 2\n" in printed
     assert "rfmode=1" in (tmp_path / "cells_rf.spice").read_text()
+    low = (tmp_path / "rf_f_min_ghz.sp").read_text()
+    assert ".param band_sel=0\n.param tune_sel=0.0\n" in low
+    assert ".param band_sel=1\n.param tune_sel=1.0\n" in (tmp_path / "rf_f_max_ghz.sp").read_text()
 
 
-@pytest.mark.parametrize("netlist, log, counts", [
-    (EXTRACTED, LOG, []),
-    (EXTRACTED, LOG, ["--varactor-gates", "2", "--band-switches", "0"]),
-    (EXTRACTED, LOG + "meas tran period failed!\n", ["--varactor-gates", "2"]),
-    (EXTRACTED, LOG.replace("f_high_max_ghz = 10.80\n", ""), ["--varactor-gates", "2"]),
+@pytest.mark.parametrize("netlist, logs, counts", [
+    (EXTRACTED, LOGS, []),
+    (EXTRACTED, LOGS, ["--varactor-gates", "2", "--band-switches", "0"]),
+    (EXTRACTED, {**LOGS, "rf_f_max_ghz.sp": LOG + "meas tran period failed!\n"},
+     ["--varactor-gates", "2"]),
+    (EXTRACTED, {**LOGS, "rf_f_min_ghz.sp": LOG.replace("f_ghz = 9.20\n", "")},
+     ["--varactor-gates", "2"]),
+    (EXTRACTED, {**LOGS, "rf_f_min_ghz.sp": LOG + "f_ghz = 9.3\n"}, ["--varactor-gates", "2"]),
+    (EXTRACTED, {**LOGS, "rf_f_min_ghz.sp": LOG.replace("9.20", "nine")}, ["--varactor-gates", "2"]),
+    (EXTRACTED, {"rf_f_min_ghz.sp": LOGS["rf_f_max_ghz.sp"], "rf_f_max_ghz.sp": LOG},
+     ["--varactor-gates", "2"]),
 ])
-def test_main_fails_on_a_bad_netlist_or_run(tmp_path, monkeypatch, netlist, log, counts):
+def test_main_fails_on_a_bad_netlist_or_run(tmp_path, monkeypatch, netlist, logs, counts):
     signoff_folder(tmp_path, monkeypatch, netlist)
-    monkeypatch.setattr(rf_form, "run_ngspice", lambda folder, deck, name: (0, log))
+    monkeypatch.setattr(rf_form, "run_ngspice", lambda folder, deck, name: (0, logs[deck]))
     assert rf_form.main(counts) == 1
 
 
