@@ -46,35 +46,35 @@ XCF_LOW quiet_low vss cap_cmim w=89.4u l=89.4u
 * macro transients about five times slower.
 
 * top group
-XCP_TOP tankp gatep_top cap_cmim w=11.8u l=11.8u
-XCN_TOP tankn gaten_top cap_cmim w=11.8u l=11.8u
+XCP_TOP tankp gatep_top cap_cmim w=12.65u l=12.65u
+XCN_TOP tankn gaten_top cap_cmim w=12.65u l=12.65u
 XRFP_TOP gatep_top quiet_top vss rppd w=1u l=7.5u b=0 $ 2 kohm, feeds set both the gate noise and the varactor Q
 XRFN_TOP gaten_top quiet_top vss rppd w=1u l=7.5u b=0
-XMP_TOP vtune gatep_top vtune vss sg13_lv_nmos w=30u l=0.25u ng=10
-XMN_TOP vtune gaten_top vtune vss sg13_lv_nmos w=30u l=0.25u ng=10
+XMP_TOP vtune gatep_top vtune vss sg13_lv_nmos w=36u l=0.25u ng=12
+XMN_TOP vtune gaten_top vtune vss sg13_lv_nmos w=36u l=0.25u ng=12
 
 * high group
-XCP_HIGH tankp gatep_high cap_cmim w=11.3u l=11.3u
-XCN_HIGH tankn gaten_high cap_cmim w=11.3u l=11.3u
+XCP_HIGH tankp gatep_high cap_cmim w=12.1u l=12.1u
+XCN_HIGH tankn gaten_high cap_cmim w=12.1u l=12.1u
 XRFP_HIGH gatep_high quiet_high vss rppd w=1u l=7.5u b=0
 XRFN_HIGH gaten_high quiet_high vss rppd w=1u l=7.5u b=0
-XMP_HIGH vtune gatep_high vtune vss sg13_lv_nmos w=27u l=0.25u ng=9
-XMN_HIGH vtune gaten_high vtune vss sg13_lv_nmos w=27u l=0.25u ng=9
+XMP_HIGH vtune gatep_high vtune vss sg13_lv_nmos w=30u l=0.25u ng=10
+XMN_HIGH vtune gaten_high vtune vss sg13_lv_nmos w=30u l=0.25u ng=10
 
 * middle group
-XCP_MIDDLE tankp gatep_middle cap_cmim w=11.3u l=11.3u
-XCN_MIDDLE tankn gaten_middle cap_cmim w=11.3u l=11.3u
+XCP_MIDDLE tankp gatep_middle cap_cmim w=12.1u l=12.1u
+XCN_MIDDLE tankn gaten_middle cap_cmim w=12.1u l=12.1u
 XRFP_MIDDLE gatep_middle quiet_middle vss rppd w=1u l=7.5u b=0
 XRFN_MIDDLE gaten_middle quiet_middle vss rppd w=1u l=7.5u b=0
-XMP_MIDDLE vtune gatep_middle vtune vss sg13_lv_nmos w=24u l=0.25u ng=8
-XMN_MIDDLE vtune gaten_middle vtune vss sg13_lv_nmos w=24u l=0.25u ng=8
+XMP_MIDDLE vtune gatep_middle vtune vss sg13_lv_nmos w=27u l=0.25u ng=9
+XMN_MIDDLE vtune gaten_middle vtune vss sg13_lv_nmos w=27u l=0.25u ng=9
 
 * low group
-XCP_LOW tankp gatep_low cap_cmim w=10.4u l=10.4u
-XCN_LOW tankn gaten_low cap_cmim w=10.4u l=10.4u
+XCP_LOW tankp gatep_low cap_cmim w=11.15u l=11.15u
+XCN_LOW tankn gaten_low cap_cmim w=11.15u l=11.15u
 XRFP_LOW gatep_low quiet_low vss rppd w=1u l=7.5u b=0
 XRFN_LOW gaten_low quiet_low vss rppd w=1u l=7.5u b=0
-XMP_LOW vtune gatep_low vtune vss sg13_lv_nmos w=27u l=0.25u ng=9
-XMN_LOW vtune gaten_low vtune vss sg13_lv_nmos w=27u l=0.25u ng=9
+XMP_LOW vtune gatep_low vtune vss sg13_lv_nmos w=30u l=0.25u ng=10
+XMN_LOW vtune gaten_low vtune vss sg13_lv_nmos w=30u l=0.25u ng=10
 
 .ends varactor
