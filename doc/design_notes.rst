@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures
-name the bench and corner that printed them, all on the schematic.
+Each entry is a failure met while building the macro, with its cause and the fix. Figures name
+the bench and corner that printed them, and say whether they come from the schematic or the
+extracted core.
 
 Choice of n
 -----------
@@ -113,3 +114,115 @@ ngspice drops vectors made before a new analysis, so values that must survive on
 which the sign-off command reads as a figure too. Measures that can fail on a stopped
 oscillator (period, the 200 mV crossing) start from zero and their figures print only when
 they succeed.
+
+Choice of n under the junction bound
+------------------------------------
+
+The first cut's tank swung 0.55 to 0.69 V per side, clamped by the pair's own base-collector
+junctions, so the bases rose well above the collectors. With the swing bounded near 0.4 V per
+side, eq. 32 is no longer minimised at n = 0.4: at a fixed amplitude the loop gain goes as
+n (1 - n) while the tank amplitude goes as (1 - n), so a larger n reaches the same base-emitter
+drive with a smaller tank swing. Eq. 32 evaluated at 2 to 2.5 mA with the amplitude held to
+0.4 V is best between n = 0.5 and 0.6 (-108.0 to -108.5 dBc/Hz, against -107 at n = 0.4). The
+pair now uses n near 0.6 (C1 and C2 swapped in size), which also halves the emitter swing and
+so the tail's headroom need. A centre-tap network holds the tank 0.1 V under vdd.
+
+Bias taps followed vdd
+----------------------
+
+The first ground-referred bias drew its string current from a pMOS mirror whose input was a
+short nMOS sink. Both sides' output conductance moved the current by 0.9 % for 50 mV of vdd,
+the taps by 10 mV, and the tank by 13 MHz: 220 to 250 MHz/V of pushing at tt (tuning_gain
+bench on the schematic). Holding the mirror on a fixed supply in a scratch run gave 38 MHz/V,
+which showed where it came from. The sink is now cascoded from the reference stack (the iref
+pin sits 0.25 V above the gate line through an rppd) and the mirror has 6 um channels. The tap
+shift fell to 1.5 mV and pushing to 29 MHz/V at tt.
+
+Taps followed the resistor corner
+---------------------------------
+
+A fixed current through rppd moves every tap by the resistor corner, 10 % high at ss, which
+adds varactor capacitance exactly where the band is already lowest. The string current is now
+the difference of two gate voltages over an rhigh resistor, and the string is rhigh too, so the
+corner cancels. The difference rises with temperature, which puts the taps 5 % lower at ss and
+0 C and 4 % higher at ff and 85 C, in the direction that narrows the corner spread.
+
+Standby current at ff and 85 C
+------------------------------
+
+With a 2.8 uA string the standby current was 12.4 uA at ff and 85 C (startup bench), over the
+10 uA of the row. The tail fingers leak 5.8 uA there with their gates at 0 V, and longer fingers
+leak more on this kit (51 nA per 7 um finger at L = 0.2 um, 113 nA at 0.4 um). The string now
+runs on about 0.7 uA at tt and 1.2 uA at ff, and the macro draws 7 to 8 uA at ff and 85 C.
+
+Gate leakage through the tap filters
+------------------------------------
+
+The varactor gates leak about 30 nA per tap at ff and 85 C, which drops about 30 mV across a
+1 Mohm filter resistor (operating point of the startup bench, schematic). The filter resistor
+cannot grow much beyond 1 Mohm for that reason, so the filter capacitors are 12 pF.
+
+Feed resistors between noise and Q
+----------------------------------
+
+The gate feeds set both the gate-bias noise and the varactor's loss. With 1.2 kohm feeds the
+varactor's parallel resistance fell to 390 ohm per side and its Q to 2.4 at the top of the
+range (varactor bench, tt), and the tank's start-up ratio to 1.8 at ff. Noise and loss trade
+one for one once the feed is well above the gate's reactance, so the only other lever is the
+tuning gain itself. The feeds are 2 kohm, which leaves the bias noise about 4 dB under its
+row at tt.
+
+Gate gains from a shared string
+-------------------------------
+
+The first bias-noise figure bounded the sum by the peak vtune gain times the noisiest group,
+and a later one moved each group's tap by a small injected current. Both overstated the
+noise: a current into one filter moves every tap, because they share the string, so each
+moved run carried the gain of all four groups (about 1 GHz/V each instead of 0.6, 0.6, 0.1 and
+0.0 GHz/V at the steepest point). The tuning_gain bench now solves the four moved runs together
+for the four gains.
+
+Extracted core simulated 18 times slower
+----------------------------------------
+
+Magic extracts every gate finger as a transistor and put about 900 capacitors on the core,
+half of them under 0.1 fF on the short nets between resistor segments. One tuning transient
+took 128 s against 10 s on the schematic. Merging the parallel fingers brought it to 48 s and
+leaving out the capacitors under 0.1 fF (0.7 % of the total) to 20 s. ``make extracted`` writes
+that reduced netlist with ``kohtune.extracted``, and the sign-off simulates it. The redrawn core
+draws its long resistors as single bent cells, which took the internal nets from 130 to 32.
+
+Probes inside the drawn core
+----------------------------
+
+The sign-off renames a probe such as ``v(xdut.x1.n)`` to the extracted ``xdut.x1_n`` only where
+the drawn cell is instantiated in the deck itself. Our decks instantiate the top level, and the
+core sits one level down, so ``xvco.xcore.xvar.gatep_top`` was found on the schematic and not on
+the extracted core. The varactor now brings its gate and filtered bias nets out as ports, and
+the decks probe ``xvco.xcore.gatep_top``, a name that both views share.
+
+Core parasitics
+---------------
+
+The first drawn core put 37 fF on each emitter, 13 fF on each tank node and 5 fF on each gate
+node, which cost about 3 % of frequency and a quarter of the tuning range (tuning bench, tt,
+extracted against schematic). Moving the tail fingers under the emitters and bridging the
+tank MIMs on TopMetal1 brought them to 32 to 35, 10 and 4 fF. About 21 fF per emitter is the
+tail transistors' own drain metal, so it stays. The band plan was then centred on the extracted
+core with larger gate groups, a larger band step and 0.366 nH per coil half.
+
+Hand-wired core and MIM sizes
+-----------------------------
+
+The core's wiring follows the device table, but a band-switch MIM grown from 8.9 to 9.4 um, or
+C1 and C2 shrunk by 8 %, moved the pair's plates off their emitter wiring and LVS failed. The
+frequency was moved with the coil's inductance instead, which the core does not draw.
+
+RF form raised the frequency
+----------------------------
+
+The kit's RF form reads 4 % more varactor capacitance at 10 GHz but a much lower Q (varactor
+bench at tt: rp 247 against 392 ohm per side with 1.2 kohm feeds). In the macro the lower Q
+wins: with a lossy series branch the effective parallel capacitance falls, and the band edges
+rose by 0.6 % (bottom) and 0.3 % (top) at tt on the extracted core. The RF-form bench runs the
+two band edges that its rows judge, side by side, because one RF transient takes about 7 minutes.

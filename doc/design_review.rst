@@ -72,3 +72,74 @@ shows it. A case marked open still fails or is not yet covered.
        in through their own sensitivities.
      - ``pn_bias_dbc_hz`` of the varactor bench. Open: the model and its noise sources are on
        the pending list.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, with function, startup and tuning runs at tt
+and ff and a sweep of the tuning input. The cases below were each reproduced before the design
+changed, and the last column names what now shows them. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At the top of the tuning range the high gate group stayed depleted and followed the tank,
+       up to 1763 mV gate to substrate at tt and 1.60 V. The oxide row was judged at mid-tune
+       only.
+     - high
+     - The tank swings less (n near 0.6, see the design notes) and the gate biases are fixed
+       voltages under 1.25 V at tt. The row is judged at both tuning ends and both rail ends.
+     - ``varactor_oxide`` at every corner, both bands, both tuning ends, 1.40 and 1.60 V.
+   * - The bases sat at vdd and swung 0.63 to 0.69 V above the collectors, so the pair's and the
+       buffer's base-collector junctions conducted on every peak and the output common mode was
+       vdd - 0.64 V.
+     - medium
+     - The tank's DC level is held about 0.1 V below vdd by the centre-tap network (200 uA from
+       the mirror through 330 ohm, bypassed), and the swing is smaller. The buffer bench is
+       driven with the macro's real swing and level.
+     - ``junction_forward`` at every corner, both bands, both tuning ends, both rail ends.
+   * - The gate taps were fixed fractions of vdd behind 4 kohm feeds: the bias noise alone was
+       near -98 dBc/Hz and rail noise reached the gates.
+     - high
+     - The taps are a mirrored current times rhigh, referred to ground, each filtered by
+       1 Mohm and 12 pF. The current source is cascoded from the reference stack and has long
+       channels.
+     - ``bias_noise`` and ``pushing`` at every corner from the ``tuning_gain`` bench.
+   * - The tuning gain peaked at 1.35 to 1.53 GHz/V near vtune 0.4 V and fell under 0.25 GHz/V
+       above 1.0 V.
+     - medium
+     - Four gate groups on taps 0.16 V apart share the gain.
+     - ``gain_ratio`` at tt; ``make tuning-curve``.
+   * - The coverage margins (174 and 185 MHz) were less than the core's own wiring and MIM
+       bottom plates would take.
+     - medium
+     - The core is drawn and every row is judged on its extraction. The band plan was centred
+       on the extracted core.
+     - ``coverage_low`` and ``coverage_high`` on the extracted core.
+   * - With en low the macro drew 0.41 mA, nearly all the varactor divider.
+     - low
+     - The bias string now draws under 1.3 uA, and the band switch divider's foot opens with en.
+     - ``standby`` at every corner, both bands, 1.60 V.
+   * - The startup row ran at each corner's own rail, not at the lowest supply.
+     - medium
+     - The locked row now runs at 1.40 V at every corner.
+     - ``startup``.
+   * - The tuning figures took the band order for granted, so a swapped band pin read a wide
+       overlap.
+     - low
+     - A high band whose centre is not above the low band's is refused.
+     - The tuning figures' tests, with the bands in both orders.
+   * - The RF model form of the varactor reads more capacitance and a lower Q, and the sign-off
+       rested on the standard form alone.
+     - high
+     - Coverage is judged in the RF form too, on the same extracted netlist.
+     - ``coverage_low_rf`` and ``coverage_high_rf`` at every corner.
+   * - The band switch's bias divider drew about 20 uA in the high band whatever en was.
+     - low
+     - The divider's foot is an nMOS switched by en.
+     - ``standby``.

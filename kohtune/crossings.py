@@ -16,8 +16,11 @@ SIGNOFF_CONFIG = "signoff/kohtune.toml"
 # conditions of each bench, as signoff sim --at options
 BENCHES = {
     "startup": {"band": ["0", "1"], "tune": ["0", "1"]},
-    "function": {"band": ["0", "1"]},
+    "function": {"band": ["0", "1"], "tune_mid": ["0", "1"]},
     "tuning": {},
+    "pair": {},
+    "mirror": {},
+    "varactor": {},
 }
 
 FIGURES = re.compile(r"^\w+=\S+(, \w+=\S+)*( and \d+ more)?$")
@@ -30,7 +33,7 @@ class CrossingError(RuntimeError):
 def same_benches(config, reference):
     """The crossings of the configuration, once its [library] and benches match the reference."""
     ours, theirs = (tomllib.loads(Path(path).read_text()) for path in (config, reference))
-    for key in ("library", "bench"):
+    for key in ("library", "cell", "bench"):
         if ours.get(key) != theirs.get(key):
             raise CrossingError(f"{config}: [{key}] differs from {reference}, copy it over")
     return [corner["name"] for corner in ours.get("corner", [])]

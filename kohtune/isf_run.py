@@ -12,7 +12,7 @@ from kohtune import isf
 from kohtune.spice import ROOT, SpiceError, figures, kit_header, run_deck
 from kohtune.waveform import read_wrdata
 
-DIFFERENTIAL_INDUCTANCE = 0.40e-9
+DIFFERENTIAL_INDUCTANCE = 0.366e-9
 PULSE_WIDTH = 2e-12
 MAX_STEP = 0.2e-12
 START = 8e-9
@@ -24,6 +24,7 @@ LINEARITY_TOLERANCE = 0.10
 
 ASSEMBLY = """\
 .include netlist/vco_core.spice
+.include netlist/vco_controls.spice
 .include netlist/tank_inductor.spice
 .include netlist/vco_buffer.spice
 .include netlist/kohtune_vco.spice
@@ -41,17 +42,13 @@ VBAND band 0 {band_level}
 VTUNESRC vtune_src 0 {{0.1 + 0.5 * (vdd - 0.2)}}
 XFILTER vtune_src vtune 0 loop_filter
 
-* the macro's top level, opened so that the impulses reach the tank
-XCORE tankp tankn ct outp outn vtune band en iref vdd vddd 0 vco_core
-XCOIL tankp tankn ct 0 tank_inductor
-XBUF tankp tankn outp outn vdd 0 vco_buffer
-XWIRE tankp tankn ct outp outn vtune iref 0 kohtune_wires
+XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco
 XDIV outp outn vload 0 divider_input
 
-* differential charge into tankp, out of tankn
-IIMP tankn tankp pwl({pwl})
+* differential charge into the tank's p side, out of its n side
+IIMP xvco.tankn xvco.tankp pwl({pwl})
 
-.ic v(tankp)={{vdd + 0.15}} v(tankn)={{vdd - 0.15}}
+.ic v(xvco.tankp)={{vdd - 0.05}} v(xvco.tankn)={{vdd - 0.25}}
 .options method=gear reltol=1e-4
 """
 
@@ -85,9 +82,9 @@ def pulse_train(times, charges):
 def deck(title, header, band, times, charges, stop, wrdata=None):
     stop = on_grid(stop)
     body = ASSEMBLY.format(band_level=f"{{{band} * vddd}}", pwl=pulse_train(times, charges))
-    control = [".control", "save v(tankp) v(tankn)",
+    control = [".control", "save v(xvco.tankp) v(xvco.tankn)",
                f"tran {MAX_STEP:.3e} {stop!r} 0 {MAX_STEP:.3e}",
-               "let vd = v(tankp) - v(tankn)"]
+               "let vd = v(xvco.tankp) - v(xvco.tankn)"]
     if wrdata:
         control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wrdata} vd"]
     else:

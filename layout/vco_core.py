@@ -14,8 +14,8 @@ SIZES = {
     "XMsink": dict(w=8, l=0.2, ng=2),
     "XRSINK": dict(w=0.5, l=150, model="rhigh"),
     "XMpd": dict(w=12, l=6, ng=2), "XMpo": dict(w=12, l=6, ng=2),
-    "XRS_TOP": dict(w=0.5, l=144, model="rhigh"), "XRS_HIGH": dict(w=0.5, l=144, model="rhigh"),
-    "XRS_MIDDLE": dict(w=0.5, l=146, model="rhigh"), "XRS_LOW": dict(w=0.5, l=592, model="rhigh"),
+    "XRS_TOP": dict(w=0.5, l=100, model="rhigh"), "XRS_HIGH": dict(w=0.5, l=144, model="rhigh"),
+    "XRS_MIDDLE": dict(w=0.5, l=71, model="rhigh"), "XRS_LOW": dict(w=0.5, l=667, model="rhigh"),
     "XCS_TOP": dict(w=57.7, l=57.7),
     "XRF_TOP": dict(w=0.5, l=368, model="rhigh"), "XCF_TOP": dict(w=89.4, l=89.4),
     "XRF_HIGH": dict(w=0.5, l=368, model="rhigh"), "XCF_HIGH": dict(w=89.4, l=89.4),
@@ -35,7 +35,7 @@ SIZES = {
     "XRFP_LOW": dict(w=1, l=7.5, model="rppd"), "XRFN_LOW": dict(w=1, l=7.5, model="rppd"),
     "XMP_LOW": dict(w=30, l=0.25, ng=10), "XMN_LOW": dict(w=30, l=0.25, ng=10),
     # band_switch
-    "XCP": dict(w=8.9, l=8.9), "XCN": dict(w=8.9, l=8.9),
+    "XCP": dict(w=9.4, l=9.4), "XCN": dict(w=9.4, l=9.4),
     "XM": dict(w=36, l=0.13, ng=4),
     "XRP": dict(w=0.5, l=39, model="rppd"), "XRN": dict(w=0.5, l=39, model="rppd"),
     "XRT": dict(w=0.5, l=78.5, model="rppd"), "XRB": dict(w=0.5, l=78.5, model="rppd"),
@@ -384,6 +384,9 @@ for side, emitter, m in ((-1, emit_p, c1p), (1, emit_n, c1n)):
     metal(M2, min(ex1, sx1), y_emit1, max(ex2, sx2), y_emit2)
     stack(M2, M5, sx1, y_emit1, sx2, y_emit2)
     metal(M5, sx1, y_emit1, sx2, m.y1 - 0.3)
+    # a Metal5 jog under the row reaches C1's bottom plate once a larger band MIM pushes C1 out
+    inner = m.x1 + 1.0 if side > 0 else m.x2 - 1.0
+    metal(M5, min(sx1, inner), m.y1 - 1.3, max(sx2, inner), m.y1 - 0.3)
 # emitp reaches C2's top plate on TopMetal1; emitn joins its bottom plate on Metal5
 sx1, sx2 = -stack_outer, -stack_inner
 cuts(TM1, sx1, y_emit1, sx2, y_emit2)

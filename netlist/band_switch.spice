@@ -2,8 +2,8 @@
 .subckt band_switch tankp tankn on onb en vss
 
 * switched capacitors
-XCP tankp swp cap_cmim w=8.9u l=8.9u $ 119 fF
-XCN tankn swn cap_cmim w=8.9u l=8.9u
+XCP tankp swp cap_cmim w=9.4u l=9.4u $ 133 fF
+XCN tankn swn cap_cmim w=9.4u l=9.4u
 
 * switch between the two sides
 * The switch sits on the differential virtual ground, so each side sees half its on-resistance.

@@ -25,5 +25,5 @@ def test_pulse_corners_sit_on_the_binary_grid():
 
 
 def test_tank_capacitance_of_the_plan():
-    # 0.40 nH per side resonates with 0.633 pF at 10 GHz
-    assert tank_capacitance(1e-10) == pytest.approx(0.633e-12, rel=0.002, abs=0)
+    # 0.366 nH per side resonates with 0.692 pF at 10 GHz
+    assert tank_capacitance(1e-10) == pytest.approx(0.692e-12, rel=0.002, abs=0)
