@@ -19,11 +19,11 @@ XRSINK sink vss vss rhigh w=0.5u l=150u b=0 $ 490 kohm
 XMpd mirror mirror vdd vdd sg13_lv_pmos w=12u l=6u ng=2
 XMpo bias_top mirror vdd vdd sg13_lv_pmos w=12u l=6u ng=2
 
-* string, taps near 1.19, 1.02, 0.86 and 0.78 V at tt
-XRS_TOP bias_top bias_high vss rhigh w=0.5u l=100u b=0 $ 470 kohm
+* string, taps near 1.24, 1.02, 0.86 and 0.69 V at tt
+XRS_TOP bias_top bias_high vss rhigh w=0.5u l=159u b=0 $ 520 kohm
 XRS_HIGH bias_high bias_middle vss rhigh w=0.5u l=144u b=0
-XRS_MIDDLE bias_middle bias_low vss rhigh w=0.5u l=71u b=0
-XRS_LOW bias_low vss vss rhigh w=0.5u l=667u b=0 $ 1.9 Mohm
+XRS_MIDDLE bias_middle bias_low vss rhigh w=0.5u l=146u b=0
+XRS_LOW bias_low vss vss rhigh w=0.5u l=592u b=0 $ 1.9 Mohm
 XCS_TOP bias_top vss cap_cmim w=57.7u l=57.7u $ 5 pF, takes the mirror's noise current off the string
 
 * tap filters
