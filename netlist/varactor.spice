@@ -7,7 +7,7 @@
 
 * bias current
 * The sink is degenerated, so its current is the difference of two gate voltages over an rhigh
-* resistor, near 0.4 uA, and the pMOS mirror copies it into the string. The taps are that
+* resistor, near 0.37 uA, and the pMOS mirror copies it into the string. The taps are that
 * current times rhigh, a ratio of two rhigh resistors times that difference, so they do not
 * follow the resistor corner. The short sink makes the difference rise with temperature, which
 * offsets part of the tank's drift. The sink is cascoded from the reference stack and the
@@ -40,7 +40,7 @@ XRF_LOW bias_low quiet_low vss rhigh w=0.5u l=368u b=0
 XCF_LOW quiet_low vss cap_cmim w=89.4u l=89.4u
 
 * The LV nMOS sits in the grounded p-substrate and has no n-well form, so each group tunes
-* between inversion (low vtune) and depletion (high vtune). Four groups on taps 0.16 V apart
+* between inversion (low vtune) and depletion (high vtune). Four groups on taps 0.16 to 0.22 V apart
 * overlap, so the gain at any tuning point is shared and the feeds' noise adds in power. The
 * gates use the kit's standard model form (rfmode=0) because the RF form's NQS channel makes the
 * macro transients about five times slower.
