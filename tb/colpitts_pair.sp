@@ -22,7 +22,7 @@ VPP basep 0 dc {vdd - 0.1} ac 0.5
 VPN basen 0 dc {vdd - 0.1} ac {mode > 0.5 ? -0.5 : 0.5}
 XIREF iref vdd 0 iref_source
 XPAIR basep basen emitp emitn vdd 0 colpitts_pair
-XMIR iref en enb emitp emitn bufp bufn ctbias 0 tail_mirror
+XMIR iref ref en enb emitp emitn bufp bufn ctbias 0 tail_mirror
 VBUFP bufp 0 {vdd - 0.9}
 VBUFN bufn 0 {vdd - 0.9}
 
@@ -37,7 +37,9 @@ XCOIL tankp tankn ct 0 tank_inductor
 XRCM ct ctbias 0 rppd w=10u l=1.6u b=0
 XRDROP vdd ctbias 0 rppd w=4u l=4.8u b=0
 XCCT ctbias 0 cap_cmim w=36u l=36u
-XVAR tankp tankn vtune iref vdd 0 varactor
+XVAR tankp tankn vtune ref iref vdd 0
++ gatep_top gaten_top gatep_high gaten_high gatep_middle gaten_middle gatep_low gaten_low
++ quiet_top quiet_high quiet_middle quiet_low varactor
 XBAND tankp tankn on off en 0 band_switch
 XBUF tankp tankn outp outn vdd 0 vco_buffer
 XWIRE tankp tankn ct outp outn vtune iref_pin 0 kohtune_wires

@@ -26,7 +26,7 @@ Vbufp bufp 0 dc 0.4
 Vbufn bufn 0 dc 0.4
 
 Vct ctsink 0 dc {vdd-0.15}
-Xdut iref en enb tailp tailn bufp bufn ctsink 0 tail_mirror
+Xdut iref ref en enb tailp tailn bufp bufn ctsink 0 tail_mirror
 
 * copy with an ideal 200 uA and a static enable, for the small-signal capacitances
 Iac 0 iref2 dc 200u ac 1
@@ -36,7 +36,7 @@ Vtailn2 tailn2 0 dc {vdd-1.0}
 Vbufp2 bufp2 0 dc {vdd-1.0}
 Vbufn2 bufn2 0 dc {vdd-1.0}
 Vct2 ctsink2 0 dc {vdd-0.15}
-Xcap iref2 en2 0 tailp2 tailn2 bufp2 bufn2 ctsink2 0 tail_mirror
+Xcap iref2 ref2 en2 0 tailp2 tailn2 bufp2 bufn2 ctsink2 0 tail_mirror
 
 .control
 * enabled operating point, drains at 0.4 V
