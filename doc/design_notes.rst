@@ -215,8 +215,10 @@ Hand-wired core and MIM sizes
 -----------------------------
 
 The core's wiring follows the device table, but a band-switch MIM grown from 8.9 to 9.4 um, or
-C1 and C2 shrunk by 8 %, moved the pair's plates off their emitter wiring and LVS failed. The
-frequency was moved with the coil's inductance instead, which the core does not draw.
+C1 and C2 shrunk by 8 %, moved the pair's plates off their emitter wiring and LVS failed. A
+Metal5 jog under the MIM row now reaches C1's bottom plate wherever C1 sits, which let the band
+MIM grow. C1 and C2 were left as they are, and the band plan was moved up with the coil's
+inductance instead (0.40 to 0.366 nH per half), which the core does not draw.
 
 RF form raised the frequency
 ----------------------------
@@ -226,3 +228,13 @@ bench at tt: rp 247 against 392 ohm per side with 1.2 kohm feeds). In the macro 
 wins: with a lossy series branch the effective parallel capacitance falls, and the band edges
 rose by 0.6 % (bottom) and 0.3 % (top) at tt on the extracted core. The RF-form bench runs the
 two band edges that its rows judge, side by side, because one RF transient takes about 7 minutes.
+
+Swing at the low band
+---------------------
+
+With 2 kohm feeds and the band switch on, the tank swings only 0.17 to 0.19 V per side in the
+low band (tuning_point bench on the extracted core, tt, ss and ff), against 0.22 to 0.25 V in the
+high band. Eq. 32 with those swings is -103.2 dBc/Hz at ff in the low band, 5.2 dB under the
+specification's -98, where the swing repair aimed for 6 dB. More tail current would raise the
+swing, but the top gate group's oxide (1575 mV at ff and 1.60 V) leaves little room. This is left
+for the phase-noise model, which will show the real balance of the noise sources.
