@@ -238,3 +238,19 @@ high band. Eq. 32 with those swings is -103.2 dBc/Hz at ff in the low band, 5.2 
 specification's -98, where the swing repair aimed for 6 dB. More tail current would raise the
 swing, but the top gate group's oxide (1575 mV at ff and 1.60 V) leaves little room. This is left
 for the phase-noise model, which will show the real balance of the noise sources.
+
+Oscillation in the RF form
+--------------------------
+
+The function bench was run once at ss and ff with the varactor gates and the band switch in
+the kit's RF form (the reduced extracted core of commit 0ada9a1 rewritten by
+``kohtune.rf_form``, every combination of the oxide and junction rows). At mid-tune it
+oscillates with 201 to 264 mV at the output, the lowest at ss in the low band. At the bottom of
+the tuning range (vtune 0.1 V) it does not: 0.02 mV and below after 25 ns at ff in both bands at
+1.40 V and in the low band at 1.60 V, 181 mV in the high band at ff and 1.60 V, and 96 and
+160 mV at ss and 1.40 V, still growing. One run (ss, low band, top of vtune, 1.60 V) stopped at
+its first step with "timestep too small". The core's small-signal start-up ratio at 10 GHz in
+the same form is still 1.69 to 1.75 at ff and 2.15 to 2.18 at tt (core bench on the raw
+extraction), so the transient and the AC view disagree. The cause is not found yet, and the RF
+coverage bench, which starts the tank from a differential initial condition, reads the
+frequency of a decaying tank at that point. It is on the pending list.

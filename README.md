@@ -79,6 +79,11 @@ on the extracted core. On the extracted core the coverage margins are 189 MHz at
 and 105 MHz at the ss top in the standard model form, and 47 and 134 MHz in the RF form. The
 worst mismatch sample of `startup_mismatch` is sample 1 of the fixed-seed draw.
 
+In the kit's RF model form the macro stops oscillating at the bottom of the tuning range at ff
+(function bench run once at ss and ff in that form, see the design notes), although the core's
+small-signal start-up ratio there stays near 1.7. The RF coverage rows at that point read the
+frequency of a decaying tank. This is open and on the pending list.
+
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The model that gives it comes next and is on
 the pending list. Eq. 32 of "Phase noise of a common-collector Colpitts VCO by the impulse
