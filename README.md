@@ -163,7 +163,8 @@ folder beside it, took 1061 s on 8 cores, against the 30 minutes that CI aims at
 of `signoff/kohtune.toml` took 998 s of it, so about 12 minutes remain for the model's bench.
 It ran pytest (185 passed, 1 expected failure), then `signoff run` on `signoff/kohtune.toml` and `signoff/vco_core.toml`.
 The first ended SIGNOFF OPEN: 18 of its 20 binding rows are met and the two that need the model
-are on the pending list. The second ended SIGNOFF PASS.
+are on the pending list. The second ended SIGNOFF PASS. A second clean-clone run of commit
+d058cd3, which adds only docs and a pending row, took 1003 s and gave the same table.
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
