@@ -79,6 +79,16 @@ def pulse_train(times, charges):
     return " ".join(f"{t!r} {i!r}" for t, i in points)
 
 
+def pulse_centroids(times):
+    """Charge centroid of each pulse of pulse_train, which is the time the ISF is read at.
+
+    Reading at the pulse's start instead puts 1 ps of a 2 ps pulse, 0.066 rad at 10.5 GHz,
+    into every phase.
+    """
+    width = on_grid(PULSE_WIDTH)
+    return np.array([on_grid(time) + width / 2 for time in np.atleast_1d(times)])
+
+
 def deck(title, header, band, times, charges, stop, wrdata=None):
     stop = on_grid(stop)
     body = ASSEMBLY.format(band_level=f"{{{band} * vddd}}", pwl=pulse_train(times, charges))
@@ -152,7 +162,7 @@ def band_isf(folder, header, band, phases, settled):
     reference, impulse = run_pair(folder, header, band, f"band{band}", times,
                                   [dq] * phases, stop)
     result = isf.extract_isf(reference.scale, reference["vd"], impulse.scale, impulse["vd"],
-                             times, dq, q_max, SETTLE, GUARD, spacing=spacing)
+                             pulse_centroids(times), dq, q_max, SETTLE, GUARD, spacing=spacing)
     return dict(band=band, frequency=frequency, amplitude=amplitude, capacitance=capacitance,
                 q_max=q_max, dq=dq, result=result)
 
@@ -172,7 +182,8 @@ def linearity_run(folder, header, band, at_phase, settled):
     reference, impulse = run_pair(folder, header, band, "linearity", times,
                                   [dq, -dq, 2 * dq], stop)
     result = isf.extract_isf(reference.scale, reference["vd"], impulse.scale, impulse["vd"],
-                             times, dq, capacitance * amplitude, SETTLE, GUARD, spacing=spacing)
+                             pulse_centroids(times), dq, capacitance * amplitude, SETTLE, GUARD,
+                             spacing=spacing)
     return result
 
 

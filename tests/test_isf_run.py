@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kohtune.isf_run import GRID, pulse_train, tank_capacitance
+from kohtune.isf_run import GRID, pulse_centroids, pulse_train, tank_capacitance
 
 
 def points(text):
@@ -27,3 +27,18 @@ def test_pulse_corners_sit_on_the_binary_grid():
 def test_tank_capacitance_of_the_plan():
     # 0.366 nH per side resonates with 0.692 pF at 10 GHz
     assert tank_capacitance(1e-10) == pytest.approx(0.692e-12, rel=0.002, abs=0)
+
+
+def test_impulse_time_is_the_charge_centroid():
+    starts = [1.0e-8, 1.23456789e-8]
+    times, current = points(pulse_train(starts, [3e-15, 3e-15]))
+    centroids = pulse_centroids(starts)
+    for start, centroid in zip(starts, centroids):
+        inside = (times >= start - 1e-12) & (times <= start + 4e-12)
+        t, i = times[inside], current[inside]
+        weight = 0.5 * (i[1:] + i[:-1]) * np.diff(t)
+        # each trapezoid segment's own centroid, weighted by its charge
+        first_moment = np.sum(np.diff(t) * (t[:-1] * (2 * i[:-1] + i[1:])
+                                            + t[1:] * (i[:-1] + 2 * i[1:])) / 6)
+        assert first_moment / np.sum(weight) == pytest.approx(centroid, rel=0, abs=1e-16)
+        assert centroid - start == pytest.approx(1e-12, rel=0.01)
