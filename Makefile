@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_CORES ?= 2
 CROSSING_ARGS ?=
 
-.PHONY: setup check test signoff pending isf isf64 n-choice tuning-curve crossings layout extracted layout-png clean
+.PHONY: setup check test signoff pending isf isf64 n-choice tuning-curve model crossings layout extracted layout-png clean
 
 setup: $(VENV)/.done
 
@@ -46,6 +46,11 @@ n-choice: setup
 # Tuning curves of both bands at tt, ss and ff on the extracted core; writes doc/tuning_curve.*
 tuning-curve: setup extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.tuning_gain --curve --out doc \
+	  --extracted build/layout/vco_core_reduced.spice
+
+# The model at tt, ss and ff on the extracted core; writes doc/model.txt and the datasheet's plots
+model: setup extracted
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.model_bench --datasheet --out doc \
 	  --extracted build/layout/vco_core_reduced.spice
 
 # Startup, function and tuning at each crossing, tabled in doc/crossings.txt even when a run fails

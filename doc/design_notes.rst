@@ -254,3 +254,75 @@ the same form is still 1.69 to 1.75 at ff and 2.15 to 2.18 at tt (core bench on 
 extraction), so the transient and the AC view disagree. The cause is not found yet, and the RF
 coverage bench, which starts the tank from a differential initial condition, reads the
 frequency of a decaying tank at that point. It is on the pending list.
+
+The start kick never fired
+--------------------------
+
+In ngspice 45 a ``trrandom`` source with a non-zero delay gives no output at all (a 2 uA source
+with a delay of half a sample read 0 rms over 2 ns, the same source with no delay 1.92 uA). The
+coil's kick had half a sample of delay, so every function and startup transient so far started
+from the few nanovolts of asymmetry that the extracted core leaves at the enable edge, not from
+the coil's noise. The delay is now 0. The startup rows met their limits from that smaller start,
+and their figures in the README come from it.
+
+Gate resistance of the RF form at the bottom of the tuning range
+-----------------------------------------------------------------
+
+The transient and the AC view of the RF form never disagreed. They were run on different
+netlists. The kit's RF form puts a fixed 40 ohm gate resistance on every MOS instance, whatever
+its finger count. The start-up ratio of 1.69 to 1.75 at ff came from the raw extraction, where
+each finger is its own instance, and the macro benches use the reduced extraction, which merges
+each gate group into one instance with the whole 40 ohm in series. On the reduced core the core
+bench reads 1.20 at the bottom of the tuning range, and an AC run of the whole macro at its own
+resonance reads 1.04 at ff, 1.40 V, low band, vtune 0.1 V (1.62 in the standard form). One low
+group at ff and 9.7 GHz has a Q of 4.4 as one ng=10 instance and 12.1 as ten single-finger
+instances, against 14 to 16 in the standard form. The drawn core has one PCell per group too, so
+the small margin is real.
+
+The fix is in the layout and is not built. Each gate group would be drawn as three or four
+PCells of three or four fingers with their own gate contacts (13 instances a side instead of 4),
+and ``kohtune.extracted`` would merge fingers only within one PCell. In runs of the rewritten
+reduced core the RF form then keeps oscillating at ff and vtune 0.1 V with 190 to 303 mV at the
+output. In the standard form the split lowers the band edges by 0.3 % at the bottom and 0.6 % at
+the top (tt), which leaves only 43 MHz over the coverage row at the ss top, so the band plan would
+need a small upward trim as well. These figures come from a diagnosis on the side, with decks
+that are not part of the project, and the item stays on the pending list.
+
+Impulses read at the pulse start
+--------------------------------
+
+The first impulse runs read each impulse at the start of its 2 ps pulse. The charge arrives
+1 ps later on average, which is 0.066 rad at 10.5 GHz, so every ISF sample sat that much early.
+The extraction now reads each impulse at its pulse's charge centroid
+(``kohtune.isf_run.pulse_centroids``).
+
+C-V of the tank with the pair on
+--------------------------------
+
+An AC run of the whole macro at its operating point sees the pair as an emitter follower, which
+carries C1 along with the base, so the tank read 311 fF differential in the low band at tt
+(schematic) where the oscillator, whose transistors conduct only in a short pulse, sees C1 in
+series with C2. The model's C-V runs therefore feed each emitter a DC current 5 % above its
+tail's, which holds the pair just off and leaves its junction capacitances in place. The tank
+then reads 346 fF, and the resonance with the coil falls within 2 % of the transistors.
+
+The pair's current pulse and the tank ISF
+-----------------------------------------
+
+The letter's eq. 19 puts the collector current's peak at the tank's peak, where the ideal ISF
+is zero. In the extracted core at tt the current peaks 0.40 rad before the tank's positive peak
+in the low band and 0.33 rad in the high band (reference runs of the model bench), and the
+measured tank ISF leads the ideal one by about the same angle, so the pulse sits near the ISF's
+zero after all. With eq. 19's cosine the base-resistance term read 1.7 dB too high. The model
+folds the transistor's own collector current from the reference run onto the cycle instead.
+
+Mean of the emitter ISF
+-----------------------
+
+Read from the impulses, the mean of the emitter ISF at tt in the low band was -2.1e11 rad/C, and
+with the tail mirror's noise at 1 MHz (mostly the flicker noise of the reference device, which
+the 1 : 8.75 mirror multiplies) it made the largest contribution, -100.7 dBc/Hz. The same mean
+follows from the static frequency shift for a small current into both emitters, and two steady
+runs with 20 uA in and out gave -2.5e10 Hz/A, a mean of 2.7 times less (-8.6 dB). The impulses
+read the mean poorly, because an error that every step shares adds straight into it, so the model
+takes the mean from the two steady runs and the harmonics from the impulses.

@@ -1,0 +1,857 @@
+"""The Kohtune model's simulations at one corner, and the tuning curves and phase noise it gives.
+
+Each band is simulated at mid-tune: an operating point of the whole macro, a C-V sweep of the
+tank with the pair held off, .noise runs that refer every source to the tank or to an emitter,
+one impulse transient that carries tank and emitter impulses in turn against one reference
+transient, and a .noise run of the varactor gates weighted by their large-signal gains. The
+figures then come from kohtune.model.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from kohtune import isf, model
+from kohtune.isf_run import pulse_centroids, pulse_train
+from kohtune.rf_form import RfFormError, read_netlist
+from kohtune.spice import CORNERS, ROOT, SpiceError, run_deck, write_spiceinit
+from kohtune.tuning_gain import (FIXTURES, GROUPS, check_resistor_noise, corner_setup,
+                                 resistor_noise, schematic_sources, snapshot, tuning_inputs)
+from kohtune.waveform import read_wrdata
+
+BANDS = (0, 1)
+OFFSET = 1e6
+OFFSETS = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7)
+HARMONICS = 4
+# gate offsets at mid-tune, wide enough for the tuning span and the swing on top of it
+GATE_OFFSETS = tuple(round(0.1 * step, 1) for step in range(-10, 11) if step)
+CV_FREQUENCY = 10e9
+COIL_FREQUENCY = 1e9
+PAIR_OFF = 1.05
+WORKERS = 6
+
+# impulse runs
+MAX_STEP = 0.2e-12
+START = 3e-9
+PHASES = 12
+SETTLE = 0.6e-9
+WINDOW_PERIODS = 3.5
+GUARD = 0.1e-9
+CHARGE_SHARE = 0.01
+MEASURE = 3e-9
+
+# steady runs with a small current into both emitters, for the emitter ISF's mean
+PUSH_SHARE = 0.01
+PUSH_STEP = 0.5e-12
+PUSH_STOP = 12e-9
+PUSH_FROM = 6e-9
+PUSH_CYCLES = 50
+
+CORE = "xvco.xcore."
+NOISE_LINE = re.compile(r"^\s*onoise_(\S.*?)\s*=\s*(\S+)\s*$")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+MARK = "@@"
+SUPPLIES = {"vdd", "vss", "0", "gnd"}
+# the bench's own loop filter stands for the PLL's, whose noise belongs to the PLL, and the
+# summing resistors are the bench's
+LEFT_OUT = ("xfilter.", "rcm", "rfsum")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Reading ngspice output
+
+def values(text, names, source):
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"{source}: {match.group(1)} is printed more than once")
+            try:
+                number = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{source}: {line.strip()!r} is not a number") from None
+            if not math.isfinite(number):
+                raise BenchError(f"{source}: {line.strip()!r} is not finite")
+            found[match.group(1)] = number
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise BenchError(f"{source}: no value for {', '.join(missing[:6])}"
+                         + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
+    return found
+
+
+def blocks(text, source):
+    """The output between marker lines '@@ name', by name."""
+    found, name = {}, None
+    for line in text.splitlines():
+        if line.startswith(MARK):
+            name = line[len(MARK):].strip()
+            if name == "end":
+                name = None
+                continue
+            if name in found:
+                raise BenchError(f"{source}: block {name} appears twice")
+            found[name] = []
+        elif name is not None:
+            found[name].append(line)
+    return {name: "\n".join(lines) for name, lines in found.items()}
+
+
+def device_noise(text, source):
+    """Each noise generator's output density (V/rtHz) in one .noise block, devices only.
+
+    ngspice prints a device's total and then its parts under the total's name and a suffix,
+    so a name that extends another by '_' is a part and is dropped.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = NOISE_LINE.match(line)
+        if not match or match.group(1) == "spectrum":
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{source}: {line.strip()!r} is not a number") from None
+    if not found:
+        raise BenchError(f"{source}: the noise run printed no sources")
+    names = sorted(found)
+    parts = {name for name in names for other in names if name.startswith(other + "_")}
+    return {name: value for name, value in found.items() if name not in parts}
+
+
+def instance_of(source):
+    """Instance path of a noise generator: 'n.xvco.xcore.x8.nsg13_lv_nmos' -> 'xvco.xcore.x8'."""
+    kind, _, rest = source.partition(".")
+    if not rest:
+        return source
+    return rest.rsplit(".", 1)[0] if "." in rest else rest
+
+
+# The core's devices by connection, the same in the schematic and the extracted view
+
+@dataclass
+class Roles:
+    pair: str
+    tail: list
+    tail_p: list
+    mirror: list
+    pair_all: list = field(default_factory=list)
+
+    def role(self, path):
+        if any(path == device or path.startswith(device + ".") for device in self.pair_all):
+            return "pair"
+        if path in self.tail:
+            return "tail"
+        if path in self.mirror or path.startswith("xiref."):
+            return "mirror"
+        if path.startswith(LEFT_OUT):
+            return "left out"
+        return "tank"
+
+
+def core_devices(text):
+    """(path, model, nets) of every kit device inside vco_core, nets named at the core's level."""
+    try:
+        cells = read_netlist(text)
+    except RfFormError as error:
+        raise BenchError(f"netlist: {error}") from None
+    if "vco_core" not in cells:
+        raise BenchError("the netlist has no vco_core")
+    found = []
+
+    def walk(name, nets, prefix, depth):
+        if depth > 20:
+            raise BenchError(f"subcircuit {name} nests too deep")
+        for instance in cells[name][1]:
+            local = [nets.get(node, node if node in SUPPLIES else prefix + node)
+                     for node in instance.nodes]
+            path = prefix + instance.name
+            if instance.model in cells:
+                ports = cells[instance.model][0]
+                if len(ports) != len(local):
+                    raise BenchError(f"{path} gives {len(local)} nodes to {instance.model}")
+                walk(instance.model, dict(zip(ports, local)), path + ".", depth + 1)
+            else:
+                found.append((path, instance.model, local))
+
+    ports = cells["vco_core"][0]
+    walk("vco_core", {port: port for port in ports}, "", 0)
+    return [(CORE + path, model_name, [net.replace(".", "/") for net in nets])
+            for path, model_name, nets in found]
+
+
+def roles(text):
+    devices = core_devices(text)
+    pairs = [(path, nets) for path, kind, nets in devices
+             if kind == "npn13g2" and nets[1] in ("tankp", "tankn") and nets[2] in ("emitp", "emitn")]
+    if sorted(nets[1] for _, nets in pairs) != ["tankn", "tankp"]:
+        raise BenchError(f"found {len(pairs)} pair transistors on the tank and emitters, not 2")
+    tails = [(path, nets) for path, kind, nets in devices
+             if kind == "sg13_lv_nmos" and {nets[0], nets[2]} & {"emitp", "emitn"}]
+    if not tails:
+        raise BenchError("no tail transistor on the emitters")
+    gates = {nets[1] for _, nets in tails}
+
+    # the reference side: devices that reach the tails' gate other than by their own gate
+    reached, mirror = set(gates), set()
+    stop = SUPPLIES | {"emitp", "emitn", "tankp", "tankn", "outp", "outn", "ct", "vtune"}
+    tail_paths = {path for path, _ in tails}
+    changed = True
+    while changed:
+        changed = False
+        for path, kind, nets in devices:
+            if path in mirror or path in tail_paths:
+                continue
+            terminals = [nets[0], nets[2]] if kind.startswith("sg13_") and "mos" in kind else nets
+            if set(terminals) & reached:
+                mirror.add(path)
+                reached |= set(terminals) - stop
+                changed = True
+    pair_p = next(path for path, nets in pairs if nets[1] == "tankp")
+    return Roles(pair=pair_p, tail=sorted(tail_paths),
+                 tail_p=[path for path, nets in tails if "emitp" in (nets[0], nets[2])],
+                 mirror=sorted(mirror), pair_all=[path for path, _ in pairs])
+
+
+# Decks
+
+def assembly(title, includes, rail, band, vtune, extra, options, start=False):
+    lines = [title, *(f".include {path}" for path in includes), "",
+             f".param rail = {rail:.6g}",
+             "VDD vdd 0 {rail}", "VBIAS vbias 0 {rail}", "VLOAD vload 0 {rail}",
+             "VDDD vddd 0 {vddd}", "VDRV vdrv 0 {vddd}", "",
+             "* controls through the fixture's drivers and loop filter, enabled from the start",
+             "VENSRC en_src 0 {vddd}", "XENDRV en_src en vdrv 0 logic_driver",
+             f"VBANDSRC band_src 0 {{{band} * vddd}}", "XBANDDRV band_src band vdrv 0 logic_driver",
+             f"VTUNESRC vtune_src 0 dc {vtune:.12g} ac 0", "XFILTER vtune_src vtune 0 loop_filter",
+             "XIREF iref vbias 0 iref_source", "",
+             "XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco",
+             "XDIV outp outn vload 0 divider_input", "", *extra, ""]
+    if start:
+        lines.append(".ic v(xvco.tankp)={rail - 0.05} v(xvco.tankn)={rail - 0.25}")
+    lines.append(f".options {options}")
+    return "\n".join(lines) + "\n"
+
+
+def pair_name(path):
+    return f"q.{path}.qnpn13g2"
+
+
+def operating_deck(title, includes, rail, band, vtune, roles_):
+    q = pair_name(roles_.pair)
+    control = [".control", "op",
+               f"let i_c = @{q}[ic]", f"let i_b = @{q}[ib]", f"let g_m = @{q}[gm]",
+               f"let g_x = @{q}[gx]"]
+    control += [f"let bias_{group} = v({CORE}quiet_{group})" for group in GROUPS]
+    for name in ("i_c", "i_b", "g_m", "g_x", *(f"bias_{group}" for group in GROUPS)):
+        control.append(f'echo "{name} = $&{name}"')
+    control += [f"showmod {q} : rbx re", ".endc", ".end"]
+    return assembly(title, includes, rail, band, vtune, [], "method=gear reltol=1e-4") \
+        + "\n".join(control) + "\n"
+
+
+def pair_off(current):
+    """DC currents into the emitters equal to the tails', so that the pair carries almost none."""
+    return ["* the pair held just off: its tails are fed from ideal sources, open to AC",
+            f"IOFFP 0 {CORE}emitp dc {current:.9g}", f"IOFFN 0 {CORE}emitn dc {current:.9g}"]
+
+
+def capacitance_deck(title, includes, rail, band, tune, biases, current):
+    extra = pair_off(current) + ["* differential drive across the tank",
+                                 "ICV xvco.tankn xvco.tankp dc 0 ac 1"]
+    extra += [f"VQ{group} {CORE}quiet_{group} 0 dc {biases[group]:.9g}" for group in GROUPS]
+    control = [".control", "* the coil out of the way: 1 H per winding is open at 10 GHz",
+               "alter l.xvco.xcoil.l1 = 1", "alter l.xvco.xcoil.l2 = 1"]
+
+    def point(name):
+        return ["op", f"ac lin 1 {CV_FREQUENCY:g} {CV_FREQUENCY:g}",
+                "let y = 1 / (v(xvco.tankp) - v(xvco.tankn))",
+                f"let {name} = imag(y) / (2 * pi * {CV_FREQUENCY:g})",
+                f'echo "{name} = $&{name}"', "destroy all"]
+
+    for index, vtune in enumerate(tune):
+        control.append(f"alter vtunesrc dc = {vtune:.9g}")
+        control += point(f"c_{index}_base")
+    control.append(f"alter vtunesrc dc = {tune[len(tune) // 2]:.9g}")
+    for group in GROUPS:
+        for step, offset in enumerate(GATE_OFFSETS):
+            control.append(f"alter vq{group} dc = {biases[group] + offset:.9g}")
+            control += point(f"c_{group}_{step}")
+        control.append(f"alter vq{group} dc = {biases[group]:.9g}")
+    control += ["destroy all", ".endc", ".end"]
+    return assembly(title, includes, rail, band, tune[0], extra, "method=gear reltol=1e-4") \
+        + "\n".join(control) + "\n"
+
+
+def coil_deck(title, includes):
+    body = [title, *(f".include {path}" for path in includes), "",
+            "XCOIL tankp tankn ct 0 tank_inductor", "VCT ct 0 0",
+            "IDRIVE tankn tankp dc 0 ac 1", ".options method=gear reltol=1e-4", ".control",
+            f"ac lin 1 {COIL_FREQUENCY:g} {COIL_FREQUENCY:g}", "let z = v(tankp) - v(tankn)",
+            "let coil_r = real(z)", f"let coil_l = imag(z) / (2 * pi * {COIL_FREQUENCY:g})",
+            'echo "coil_r = $&coil_r"', 'echo "coil_l = $&coil_l"', ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def noise_frequencies(frequency):
+    return {**{f"o{index}": offset for index, offset in enumerate(OFFSETS)},
+            **{f"h{m}": m * frequency for m in range(1, HARMONICS + 1)}}
+
+
+def referral_deck(title, includes, rail, band, vtune, current, frequency):
+    """Every source's density referred to the tank's p node, to the p emitter and to both emitters."""
+    extra = pair_off(current) + [
+        "* reference injections: the tank's p node, the p emitter, both emitters",
+        "ITANK 0 xvco.tankp dc 0 ac 0", f"IEMP 0 {CORE}emitp dc 0 ac 0",
+        f"IEMN 0 {CORE}emitn dc 0 ac 0",
+        "* the emitters' common mode", f"ECMP cmhalf 0 {CORE}emitp 0 0.5",
+        f"ECMN cm cmhalf {CORE}emitn 0 0.5", "RCM cm 0 1meg"]
+    control = [".control"]
+    for name, f in noise_frequencies(frequency).items():
+        sweep = f"lin 1 {f:.9g} {f:.9g}"
+        for where, source, output, other in (
+                ("tank", "itank", "v(xvco.tankp, xvco.tankn)", None),
+                ("emitter", "iemp", f"v({CORE}emitp)", None),
+                ("common", "iemp", "v(cm)", "iemn")):
+            control += [f"alter {source} ac = 1"]
+            control += [f"alter {other} ac = 1"] if other else []
+            control += [f"ac {sweep}", f"let transfer = mag({output})",
+                        f'echo "g_{where}_{name} = $&transfer"',
+                        f"noise {output} {source} {sweep} 1", f"echo {MARK} {where} {name}",
+                        "print all", f"echo {MARK} end", f"alter {source} ac = 0"]
+            control += [f"alter {other} ac = 0"] if other else []
+            control += ["destroy all"]
+    control += [".endc", ".end"]
+    return assembly(title, includes, rail, band, vtune, extra,
+                    "method=gear reltol=1e-4 sparse") + "\n".join(control) + "\n"
+
+
+def frequency_noise_deck(title, includes, rail, band, vtune, gains):
+    """Each gate weighted by half its group's gain (Hz/V), since each moves only its own side."""
+    extra, node = ["* frequency noise of the gate biases"], "0"
+    for group in GROUPS:
+        for side in ("p", "n"):
+            upper = f"fsum_{side}_{group}"
+            extra.append(f"E{side}_{group} {upper} {node} {CORE}gate{side}_{group} 0 "
+                         f"{gains[group] / 2:.9g}")
+            node = upper
+    extra.append(f"RFSUM {node} 0 1meg")
+    control = [".control", "alter vtunesrc ac = 1"]
+    for index, offset in enumerate(OFFSETS):
+        control += [f"noise v({node}) vtunesrc lin 1 {offset:.9g} {offset:.9g} 1",
+                    f"echo {MARK} fm o{index}", "print all", "destroy all"]
+    control += [f"echo {MARK} end", ".endc", ".end"]
+    return assembly(title, includes, rail, band, vtune, extra,
+                    "method=gear reltol=1e-4 sparse") + "\n".join(control) + "\n"
+
+
+def current_push_deck(title, includes, rail, band, vtune, current):
+    """A steady run with the same DC current into both emitters, less tail current in effect."""
+    extra = ["* a small current into both emitters",
+             f"IPUSHP 0 {CORE}emitp dc {current:.9g}", f"IPUSHN 0 {CORE}emitn dc {current:.9g}"]
+    control = [".control", "save v(xvco.tankp) v(xvco.tankn)",
+               f"tran {PUSH_STEP:.3e} {PUSH_STOP:.3e} 0 {PUSH_STEP:.3e}",
+               "let vd = v(xvco.tankp) - v(xvco.tankn)",
+               f"meas tran span trig vd val=0 rise=1 td={PUSH_FROM:.3e} targ vd val=0 "
+               f"rise={PUSH_CYCLES + 1} td={PUSH_FROM:.3e}", 'echo "span_s = $&span"', ".endc", ".end"]
+    return assembly(title, includes, rail, band, vtune, extra, "method=gear reltol=1e-4 klu",
+                    start=True) + "\n".join(control) + "\n"
+
+
+def impulse_deck(title, includes, rail, band, vtune, times, charges, stop, probes, wrdata):
+    times = [float(time) for time in times]
+    charges = [float(charge) for charge in charges]
+    stop = float(stop)
+    tank = pulse_train(times[0::2], charges[0::2])
+    emitter = pulse_train(times[1::2], charges[1::2])
+    extra = ["* charge into the tank's p node and into the p emitter, in turn",
+             f"IIMPT 0 xvco.tankp pwl({tank})", f"IIMPE 0 {CORE}emitp pwl({emitter})"]
+    control = [".control", "save " + " ".join(probes),
+               f"tran {MAX_STEP:.3e} {stop!r} 0 {MAX_STEP:.3e}",
+               "let vd = v(xvco.tankp) - v(xvco.tankn)", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {wrdata} vd " + " ".join(probes), ".endc", ".end"]
+    # KLU runs this transient about 1.5 times faster than the sparse solver
+    return assembly(title, includes, rail, band, vtune, extra, "method=gear reltol=1e-4 klu",
+                    start=True) + "\n".join(control) + "\n"
+
+
+# Waveforms
+
+def fundamental(t, v, start, stop, frequency):
+    """Complex amplitude of the fundamental over whole periods inside [start, stop]."""
+    period = 1 / frequency
+    cycles = math.floor((stop - start) / period)
+    if cycles < 3:
+        raise BenchError(f"fewer than 3 periods in [{start:.4g}, {stop:.4g}] s")
+    grid = np.linspace(stop - cycles * period, stop, cycles * 64, endpoint=False)
+    samples = np.interp(grid, t, v)
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+
+
+def settle_figures(wave, stop):
+    t, vd = wave.scale, wave["vd"]
+    start = stop - 1.5e-9
+    crossings = isf.rising_crossings(t[t >= start], vd[t >= start])
+    if crossings.size < 4:
+        raise BenchError(f"the settling run has {crossings.size} rising crossings in its last 1.5 ns")
+    period = (crossings[-1] - crossings[0]) / (crossings.size - 1)
+    amplitude = abs(fundamental(t, wave["v(xvco.tankp)"], start, stop, 1 / period))
+    return period, amplitude
+
+
+# One band
+
+@dataclass
+class Band:
+    band: int
+    figures: dict
+    isf_tank: object
+    isf_emitter: object
+    densities: dict
+    sources: list
+    tuning: list
+    current: object
+
+
+def submit(pool, folder, name, text):
+    return pool.submit(run_deck, folder, name, text, None)
+
+
+def measure_band(pool, folder, includes, rail, temp, band, roles_, coil):
+    tune = tuning_inputs(rail)
+    vtune = tune[len(tune) // 2]
+    title = f"Kohtune model, band {band}"
+    tag = f"b{band}"
+
+    # operating point with the pair on
+    text = submit(pool, folder, f"op_{tag}", operating_deck(
+        f"{title}: operating point", includes, rail, band, vtune, roles_)).result()
+    names = ["i_c", "i_b", "g_m", "g_x", *(f"bias_{group}" for group in GROUPS)]
+    op = values(text, names, f"op_{tag}")
+    model_params = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in ("rbx", "re"):
+            model_params[words[0]] = float(words[1])
+    if set(model_params) != {"rbx", "re"}:
+        raise BenchError(f"op_{tag}: showmod printed no rbx or re for {roles_.pair}")
+    current = PAIR_OFF * (op["i_c"] + op["i_b"])
+    biases = {group: op[f"bias_{group}"] for group in GROUPS}
+
+    # settling run, C-V sweep
+    settle_probes = ["v(xvco.tankp)", "v(xvco.tankn)"]
+    settle = submit(pool, folder, f"settle_{tag}", impulse_deck(
+        f"{title}: settling", includes, rail, band, vtune, [], [], START, settle_probes,
+        f"settle_{tag}.dat"))
+    cv = submit(pool, folder, f"cv_{tag}", capacitance_deck(
+        f"{title}: C-V with the pair held off", includes, rail, band, tune, biases, current))
+    settle.result()
+    wave = read_wrdata(Path(folder) / f"settle_{tag}.dat", required=("vd", *settle_probes))
+    period, settle_amplitude = settle_figures(wave, START)
+
+    # impulse and reference runs, tank and emitter referral
+    cv_names = [f"c_{i}_base" for i in range(len(tune))] + [
+        f"c_{group}_{step}" for group in GROUPS for step in range(len(GATE_OFFSETS))]
+    cv_values = values(cv.result(), cv_names, f"cv_{tag}")
+    middle = len(tune) // 2
+    charge = CHARGE_SHARE * 2 * cv_values[f"c_{middle}_base"] * settle_amplitude
+    # whole periods that leave each window 3.5 periods after the settling time, then a step
+    # of 1 / (2 PHASES) period, so that each family's impulses walk the cycle in PHASES steps
+    whole = math.ceil((SETTLE + GUARD) / period + WINDOW_PERIODS)
+    spacing = whole * period + period / (2 * PHASES)
+    times = START + spacing * np.arange(1, 2 * PHASES + 1)
+    stop = times[-1] + spacing
+    collector = f"@{pair_name(roles_.pair)}[ic]"
+    probes = ["v(xvco.tankp)", "v(xvco.tankn)", f"v({CORE}emitp)", collector,
+              *(f"v({CORE}gatep_{group})" for group in GROUPS)]
+    runs = {}
+    for kind, charges in (("reference", [0.0] * times.size), ("impulse", [charge] * times.size)):
+        runs[kind] = submit(pool, folder, f"{kind}_{tag}", impulse_deck(
+            f"{title}: {kind} run", includes, rail, band, vtune, times, charges, stop, probes,
+            f"{kind}_{tag}.dat"))
+    push_current = PUSH_SHARE * (op["i_c"] + op["i_b"])
+    pushes = {sign: submit(pool, folder, f"push_{tag}_{name}", current_push_deck(
+        f"{title}: {sign * push_current * 1e6:+.1f} uA into both emitters", includes, rail, band,
+        vtune, sign * push_current)) for sign, name in ((1, "up"), (-1, "down"))}
+    referral = submit(pool, folder, f"referral_{tag}", referral_deck(
+        f"{title}: sources referred to the tank and emitters", includes, rail, band, vtune,
+        current, 1 / period))
+    for job in runs.values():
+        job.result()
+    reference = read_wrdata(Path(folder) / f"reference_{tag}.dat", required=("vd", *probes))
+    impulse = read_wrdata(Path(folder) / f"impulse_{tag}.dat", required=("vd",))
+
+    # the steady state at the end of the reference run
+    t = reference.scale
+    window = t >= stop - MEASURE
+    crossings = isf.rising_crossings(t[window], reference["vd"][window])
+    f_tran = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    tank = fundamental(t, reference["v(xvco.tankp)"], stop - MEASURE, stop, f_tran)
+    emitter = fundamental(t, reference[f"v({CORE}emitp)"], stop - MEASURE, stop, f_tran)
+    swing = {group: abs(fundamental(t, reference[f"v({CORE}gatep_{group})"], stop - MEASURE,
+                                    stop, f_tran)) for group in GROUPS}
+    amplitude = abs(tank)
+    junction = abs(tank - emitter)
+    n = junction / amplitude
+
+    # the p transistor's collector current over the cycle, x from the tank's positive peak
+    ahead = fundamental(t, reference["vd"], stop - MEASURE, stop, f_tran)
+    x = 2 * np.pi * f_tran * t[window] + np.angle(ahead)
+    current = model.measured_current(x, reference[collector][window])
+    grid = model.phases()
+
+    # ISF, every impulse read at its charge centroid, in rad/C
+    result = isf.extract_isf(t, reference["vd"], impulse.scale, impulse["vd"],
+                             pulse_centroids(times), charge, 1.0, SETTLE, GUARD, spacing=spacing)
+    isf_tank = isf.isf_fourier(result.phases[0::2], result.gamma[0::2], HARMONICS)
+    isf_emitter = isf.isf_fourier(result.phases[1::2], result.gamma[1::2], HARMONICS)
+
+    # The impulses read the ISF's mean poorly, because any error common to every step adds to
+    # it, so the emitter's mean comes from the static frequency shift: a current i into both
+    # emitters moves the frequency by K i, which is 2 * h0 / (2 pi) per emitter.
+    spans = {sign: values(job.result(), ["span_s"], f"push_{tag}")["span_s"]
+             for sign, job in pushes.items()}
+    push_gain = (PUSH_CYCLES / spans[1] - PUSH_CYCLES / spans[-1]) / (2 * push_current)
+    impulse_mean = isf_emitter.dc
+    isf_emitter = model.with_mean(isf_emitter, math.pi * push_gain)
+
+    # large-signal tuning curve
+    base = cv_values[f"c_{middle}_base"]
+    offsets = np.array(sorted((*GATE_OFFSETS, 0.0)))
+    groups = {}
+    for group in GROUPS:
+        caps = {0.0: 0.0, **{offset: cv_values[f"c_{group}_{step}"] - base
+                             for step, offset in enumerate(GATE_OFFSETS)}}
+        groups[group] = model.GateGroup(offsets, np.array([caps[offset] for offset in offsets]),
+                                        swing[group])
+    tuning = [(vtune_point, model.tuning_frequency(coil["l"], coil["r"],
+                                                   cv_values[f"c_{index}_base"], groups,
+                                                   vtune - vtune_point))
+              for index, vtune_point in enumerate(tune)]
+    f_model = tuning[middle][1]
+    gains = model.gate_gains(coil["l"], coil["r"], base, groups)
+
+    fm = submit(pool, folder, f"fm_{tag}", frequency_noise_deck(
+        f"{title}: gate-bias frequency noise", includes, rail, band, vtune, gains))
+
+    # densities referred to the tank node, the p emitter and both emitters
+    text = referral.result()
+    parts = blocks(text, f"referral_{tag}")
+    freqs = noise_frequencies(1 / period)
+    gain_names = [f"g_{where}_{name}" for where in ("tank", "emitter", "common") for name in freqs]
+    gain = values(text, gain_names, f"referral_{tag}")
+    densities = {"tank": {}, "tail": {}, "mirror": {}}
+    sources = []
+    for name in freqs:
+        for where, role in (("tank", "tank"), ("emitter", "tail"), ("common", "mirror")):
+            block = f"{where} {name}"
+            if block not in parts:
+                raise BenchError(f"referral_{tag}: the {block} noise block is missing")
+            noise = device_noise(parts[block], f"referral_{tag} ({block})")
+            transfer = gain[f"g_{where}_{name}"]
+            if not transfer > 0:
+                raise BenchError(f"referral_{tag}: no transfer from the {where} injection at {name}")
+            total = 0.0
+            for source, density in noise.items():
+                path = instance_of(source)
+                if roles_.role(path) != role or where == "emitter" and path not in roles_.tail_p:
+                    continue
+                referred = density ** 2 / transfer ** 2
+                total += referred
+                if where == "tank" and name == "h1":
+                    sources.append((source, referred))
+            densities[role][name] = total
+
+    text = fm.result()
+    fm_parts = blocks(text, f"fm_{tag}")
+    fm_density = {}
+    for index, offset in enumerate(OFFSETS):
+        block = fm_parts.get(f"fm o{index}")
+        if block is None:
+            raise BenchError(f"fm_{tag}: the noise block at {offset:g} Hz is missing")
+        noise = device_noise(block, f"fm_{tag}")
+        fm_density[offset] = math.sqrt(sum(value ** 2 for source, value in noise.items()
+                                           if not instance_of(source).startswith(LEFT_OUT)))
+        if offset == OFFSET:
+            check_resistor_noise(resistor_noise(block, f"fm_{tag}"), 3 * len(GROUPS), f"fm_{tag}")
+
+    figures = dict(
+        f_model_ghz=f_model / 1e9, f_tran_ghz=f_tran / 1e9,
+        freq_error_pct=model.frequency_error_pct(f_model, f_tran),
+        amplitude_v=amplitude, n=n, a_e=junction / model.thermal_voltage(temp),
+        i_bias_ma=op["i_c"] * 1e3, r_base_ohm=model_params["rbx"] + 1 / op["g_x"],
+        r_emitter_ohm=model_params["re"], gm_ratio=op["g_m"] / op["i_c"],
+        r_tank_ohm=model.tank_resistance(densities["tank"]["h1"], temp),
+        coil_l_nh=coil["l"] * 1e9, coil_r_ohm=coil["r"], settle_period_ps=period * 1e12,
+        charge_fc=charge * 1e15, isf_tank_rms=isf_tank.rms, isf_emitter_rms=isf_emitter.rms,
+        eq17_ratio=isf_emitter.rms / isf_tank.rms, current_push_ghz_a=push_gain / 1e9,
+        isf_emitter_mean_impulse=impulse_mean, isf_emitter_mean_static=isf_emitter.dc,
+        **{f"gate_swing_v_{group}": swing[group] for group in GROUPS},
+        **{f"gate_gain_ghz_v_{group}": gains[group] / 1e9 for group in GROUPS})
+    try:
+        figures["amplitude_eq1_v"] = model.tank_amplitude(n, op["i_c"], figures["r_tank_ohm"], temp)
+    except ValueError as error:
+        raise BenchError(f"band {band}: eq. 1 gives no amplitude: {error}") from None
+    figures["fm_density_hz"] = fm_density[OFFSET]
+    figures["i_mean_ma"] = float(np.mean(current(grid))) * 1e3
+    figures["pulse_phase_rad"] = float(np.angle(np.exp(1j * grid[np.argmax(current(grid))])))
+    return Band(band, figures, isf_tank, isf_emitter,
+                {**densities, "fm": fm_density}, sources, tuning, current)
+
+
+def contributions(band, temp, offset):
+    """Each named contribution at the offset, as a power ratio per hertz."""
+    f = band.figures
+    index = OFFSETS.index(offset)
+
+    def at(role):
+        density = band.densities[role]
+        return {0: density[f"o{index}"], **{m: density[f"h{m}"] for m in range(1, HARMONICS + 1)}}
+
+    n = f["n"]
+    return {
+        "tank": model.stationary(band.isf_tank, at("tank"), offset),
+        "collector_shot": model.collector_shot(band.isf_tank, n, band.current, offset),
+        "base_resistance": model.series_resistance_noise(
+            band.isf_tank, n, band.current, f["r_base_ohm"], temp, offset, f["gm_ratio"]),
+        "emitter_resistance": model.series_resistance_noise(
+            band.isf_tank, n, band.current, f["r_emitter_ohm"], temp, offset, f["gm_ratio"]),
+        "tail": 2 * model.stationary(band.isf_emitter, at("tail"), offset),
+        "mirror": model.stationary(model.scaled(model.even_part(band.isf_emitter), 2),
+                                   at("mirror"), offset),
+        "gate_bias": model.frequency_modulation(band.densities["fm"][offset], offset),
+    }
+
+
+# A corner
+
+def coil_values(folder, includes, pool):
+    text = submit(pool, folder, "coil", coil_deck("Kohtune model: the coil alone", includes)).result()
+    found = values(text, ["coil_r", "coil_l"], "coil")
+    if not (found["coil_l"] > 0 and found["coil_r"] > 0):
+        raise BenchError(f"coil: L {found['coil_l']} and R {found['coil_r']} must be positive")
+    return {"l": found["coil_l"], "r": found["coil_r"]}
+
+
+def measure_corner(folder, includes, netlist_text, rail, temp_celsius):
+    temp = model.kelvin(temp_celsius)
+    roles_ = roles(netlist_text)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            coil = coil_values(folder, includes, pool)
+            with ThreadPoolExecutor(max_workers=2) as bands_pool:
+                futures = [bands_pool.submit(measure_band, pool, folder, includes, rail, temp,
+                                             band, roles_, coil) for band in BANDS]
+                bands = [future.result() for future in futures]
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
+    return bands, temp
+
+
+def figures_of(bands, temp):
+    printed = {}
+    totals, errors = {}, {}
+    for band in bands:
+        parts = contributions(band, temp, OFFSET)
+        total = sum(parts.values())
+        totals[band.band] = float(model.dbc(total))
+        errors[band.band] = band.figures["freq_error_pct"]
+        printed[f"pn_b{band.band}_dbc_hz"] = totals[band.band]
+        for name, value in parts.items():
+            printed[f"pn_b{band.band}_{name}_dbc_hz"] = float(model.dbc(value))
+        for name, value in band.figures.items():
+            printed[f"{name}_b{band.band}"] = value
+    printed = {"pn_dbc_hz": model.worst_band(totals),
+               "freq_error_pct": model.worst_band(errors), **printed}
+    return printed
+
+
+def breakdown(bands, temp, corner):
+    """The named breakdown: every contribution against offset, and the loudest tank sources."""
+    lines = [f"corner {corner}"]
+    for band in bands:
+        lines.append(f"band {band.band}")
+        lines.append("offset_hz  total  " + "  ".join(contributions(band, temp, OFFSET)))
+        for offset in OFFSETS:
+            parts = contributions(band, temp, offset)
+            lines.append(f"{offset:9.3g}  {float(model.dbc(sum(parts.values()))):7.2f}  "
+                         + "  ".join(f"{float(model.dbc(value)):7.2f}" for value in parts.values()))
+        loudest = max(value for _, value in band.sources)
+        lines.append("tank sources at f0 within 10 dB of the loudest, A^2/Hz at the p node")
+        for source, value in sorted(band.sources, key=lambda item: -item[1]):
+            if value >= loudest / 10:
+                lines.append(f"  {source}  {value:.3e}  {10 * math.log10(value / loudest):6.1f} dB")
+        lines.append("vtune_v  f_model_ghz")
+        lines += [f"{vtune:7.3f}  {frequency / 1e9:8.4f}" for vtune, frequency in band.tuning]
+    return "\n".join(lines) + "\n"
+
+
+INCLUDE = re.compile(r"""(?im)^\s*\.include\s+['"]?([^'"\s]+)""")
+
+
+def netlist_text(paths, seen=None):
+    """The files' text with their relative .include files read in, each once."""
+    seen = set() if seen is None else seen
+    parts = []
+    for path in map(Path, paths):
+        if path.resolve() in seen:
+            continue
+        seen.add(path.resolve())
+        text = path.read_text()
+        parts.append(text)
+        inner = [path.parent / name for name in INCLUDE.findall(text) if not Path(name).is_absolute()]
+        parts.append(netlist_text([name for name in inner if name.exists()], seen))
+    return "\n".join(parts)
+
+
+def signoff_bench():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        rail = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set: run under signoff, or give --corner") \
+            from None
+    except ValueError as error:
+        raise BenchError(f"corner settings: {error}") from None
+    snapshot(folder / "source", FIXTURES)
+    includes = [header, netlist, *(folder / "source" / path for path in FIXTURES)]
+    write_spiceinit(folder)
+    text = netlist_text([netlist, *(folder / "source" / path for path in FIXTURES)])
+    bands, temp_kelvin = measure_corner(folder, includes, text, rail, temp)
+    (folder / "model.txt").write_text(breakdown(bands, temp_kelvin, corner))
+    return figures_of(bands, temp_kelvin)
+
+
+def prepare(work, extracted=None):
+    """Copy the netlists under work/source once; returns the core to use, or None for the schematic."""
+    source = work / "source"
+    sources = schematic_sources()
+    core = None
+    if extracted is not None:
+        relative = str(Path(extracted).resolve().relative_to(ROOT))
+        sources.append(relative)
+        core = source / relative
+    snapshot(source, sources)
+    return source, core
+
+
+def corner_run(corner, work, prepared):
+    source, core = prepared
+    folder = work / corner
+    includes, rail = corner_setup(folder, corner, source, core)
+    text = netlist_text(includes[1:])
+    return measure_corner(folder, includes, text, rail, CORNERS[corner]["temp"])
+
+
+def datasheet_plots(results, out):
+    """Model tuning curves of both bands at every corner, and phase noise against offset at tt."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    colors = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, (bands, _) in results.items():
+        for band in bands:
+            tune, freq = zip(*band.tuning)
+            axes.plot(tune, [value / 1e9 for value in freq], marker="o", markersize=3,
+                      color=colors.get(corner), linestyle="-" if band.band == 0 else "--",
+                      label=f"{corner}, band {band.band}")
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency from the model (GHz)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize="small", ncol=2, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(out / "model_tuning.png")
+    plt.close(figure)
+
+    bands, temp = results["tt"]
+    figure, axes = plt.subplots(1, len(bands), figsize=(9, 4), dpi=100, sharey=True)
+    for axis, band in zip(np.atleast_1d(axes), bands):
+        parts = {name: [] for name in contributions(band, temp, OFFSET)}
+        totals = []
+        for offset in OFFSETS:
+            values_at = contributions(band, temp, offset)
+            totals.append(float(model.dbc(sum(values_at.values()))))
+            for name, value in values_at.items():
+                parts[name].append(float(model.dbc(value)))
+        axis.semilogx(OFFSETS, totals, color="black", linewidth=2, label="total")
+        for name, curve in parts.items():
+            axis.semilogx(OFFSETS, curve, linewidth=1, label=name.replace("_", " "))
+        axis.set_title(f"tt, band {band.band}, mid-tune")
+        axis.set_xlabel("offset (Hz)")
+        axis.grid(alpha=0.3, which="both")
+    np.atleast_1d(axes)[0].set_ylabel("L (dBc/Hz), model estimate")
+    np.atleast_1d(axes)[0].set_ylim(-160, -70)
+    np.atleast_1d(axes)[-1].legend(fontsize="x-small", loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out / "model_phase_noise.png")
+    plt.close(figure)
+
+
+def datasheet(work, out, extracted):
+    """Every corner side by side, then doc/model.txt and the two plots."""
+    corners = ("tt", "ss", "ff")
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        prepared = prepare(work, extracted)
+        futures = {corner: pool.submit(corner_run, corner, work, prepared) for corner in corners}
+        results = {corner: future.result() for corner, future in futures.items()}
+    view = f"the extracted core ({extracted})" if extracted else "the schematic"
+    lines = [f"# generated by make model (python3 -m kohtune.model_bench --datasheet) on {view}; "
+             "phase noise is an estimate from .noise through the ISF"]
+    for corner, (bands, temp) in results.items():
+        lines.append("")
+        lines += [f"{name} = {value:.6g}" for name, value in figures_of(bands, temp).items()]
+        lines.append(breakdown(bands, temp, corner))
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "model.txt").write_text("\n".join(lines) + "\n")
+    datasheet_plots(results, out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--corner", choices=list(CORNERS),
+                      help="one corner outside signoff, on the schematic unless --extracted")
+    mode.add_argument("--datasheet", action="store_true",
+                      help="tt, ss and ff side by side, writing model.txt and the plots to --out")
+    parser.add_argument("--extracted", help="the core's extracted netlist")
+    parser.add_argument("--work", default="build/model")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    try:
+        if args.datasheet:
+            datasheet(ROOT / args.work, ROOT / args.out, args.extracted)
+            return 0
+        if args.corner:
+            bands, temp = corner_run(args.corner, ROOT / args.work,
+                                     prepare(ROOT / args.work, args.extracted))
+            print(breakdown(bands, temp, args.corner), end="")
+            printed = figures_of(bands, temp)
+        else:
+            printed = signoff_bench()
+    except (SpiceError, BenchError, model.ModelError, isf.IsfError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
