@@ -76,7 +76,7 @@ def pulse_train(times, charges):
             (start - edge, 0.0), (start, current),
             (start + width, current), (start + width + edge, 0.0),
         ]
-    return " ".join(f"{t!r} {i!r}" for t, i in points)
+    return " ".join(f"{float(t)!r} {float(i)!r}" for t, i in points)
 
 
 def pulse_centroids(times):

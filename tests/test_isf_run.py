@@ -18,6 +18,14 @@ def test_pulses_carry_their_charge_in_either_sign():
     assert charge[-1] - first == pytest.approx(-6e-15, rel=0.002, abs=0)
 
 
+def test_pulses_from_numpy_values_write_plain_numbers():
+    # numpy 2 writes np.float64(...) for repr(), which ngspice cannot read
+    text = pulse_train(np.array([1.0e-8]), np.array([3e-15]))
+    assert "np." not in text
+    times, current = points(text)
+    assert np.all(np.isfinite(times)) and np.all(np.isfinite(current))
+
+
 def test_pulse_corners_sit_on_the_binary_grid():
     times, _ = points(pulse_train([1.23456789e-8], [3e-15]))
     assert np.all(np.diff(times) > 0)
