@@ -260,10 +260,13 @@ The start kick never fired
 
 In ngspice 45 a ``trrandom`` source with a non-zero delay gives no output at all (a 2 uA source
 with a delay of half a sample read 0 rms over 2 ns, the same source with no delay 1.92 uA). The
-coil's kick had half a sample of delay, so every function and startup transient so far started
+coil's kick has half a sample of delay, so every function and startup transient so far started
 from the few nanovolts of asymmetry that the extracted core leaves at the enable edge, not from
-the coil's noise. The delay is now 0. The startup rows met their limits from that smaller start,
-and their figures in the README come from it.
+the coil's noise. That start is smaller than the noise, so the startup rows were met from a
+later start than the macro will see. With the delay set to 0 the kick fires, but its breakpoints,
+every 2^-37 s from time zero, stopped the model bench's first transient at tt with "timestep too
+small" at 21.8 ps (three samples in). The delay is back as it was, the kick stays silent, and a
+kick that fires without stopping a transient is on the pending list.
 
 Gate resistance of the RF form at the bottom of the tuning range
 -----------------------------------------------------------------
@@ -326,3 +329,56 @@ follows from the static frequency shift for a small current into both emitters, 
 runs with 20 uA in and out gave -2.5e10 Hz/A, a mean of 2.7 times less (-8.6 dB). The impulses
 read the mean poorly, because an error that every step shares adds straight into it, so the model
 takes the mean from the two steady runs and the harmonics from the impulses.
+
+ISF lead and rms at the tank
+----------------------------
+
+The ISF that the impulse runs extract at the tank leads the ideal tank's -sin(x), and its rms
+per half is above the ideal 0.354. Both are real. They come from amplitude-to-phase conversion
+in the Colpitts pair, not from the extraction. The pair reaches the tank through C1 and C2, so
+it acts as a negative resistance in series with them rather than across the tank. When an
+impulse raises the amplitude, the pair's large-signal gain falls, and the branch then puts
+more capacitance across the tank as well as less negative conductance. The tank runs slow
+until the amplitude has settled, which takes about ten cycles, and the phase lost meanwhile
+adds a term -K cos(x) to the ISF. Read one cycle after each impulse, the first cut's ISF leads
+by only 0.12 rad. Read from 1.2 ns on, as ``make isf`` does, it leads by 0.64 rad with
+K = 0.70. Settle times of 0.6 and 1.6 ns give the same lead within 0.01 rad, so the window
+reads the settled phase.
+
+We ruled out the other suspects with runs at tt on the schematic (table below, 16 phases,
+band 0 unless noted), made with copies of ``kohtune.isf_run`` whose benches were changed
+outside the project; the two rows of the current design are the product's own ``make isf``
+(``doc/isf_tt_16.txt``). Reading each impulse at its pulse's start added 0.06 rad to the old
+record. Raising the pair's collectors 0.5 V above vdd keeps the base-collector junction off at
+the top of the swing and moves the lead by less than 0.01 rad. The differential tank voltage
+carries 1 % of third harmonic and its fundamental peaks within 0.01 rad of x = 0, so reading x
+from the crossings costs nothing. The pair's collector current pulse sits 0.16 to 0.31 rad
+before the tank's peak in every run, but its position does not follow the lead (it is earliest
+in the current design, which has the smaller lead). The reading of q_max from the period only
+scales the ISF and cannot shift it, and the sine part reads 0.94 to 0.95 of the ideal.
+
+Part of the lead comes from the varactor's large-signal C-V. With fixed gate capacitors in its
+place the first cut leads by 0.47 rad, and at a lower swing (iref 120 uA, 0.30 V per side) by
+0.49 rad. The rest belongs to the pair. An idealised Colpitts half (ideal L, C and R, and a BJT
+without capacitances) leads by 0.56 rad at R_T = 230 ohm, with 17 % more rms than the ideal
+tank. Its lead grows as R_T omega C_s falls, to 0.84 rad at 150 ohm, and is 0.37 rad at 400 ohm
+with the collector raised by 1 V. With the collector at vdd the base-collector junction clamps
+that 400 ohm swing instead of the pair, and the lead disappears.
+
+===============================================  ==========  ============
+Run                                              Lead (rad)  rms per half
+===============================================  ==========  ============
+first cut, old record (read at pulse start)      0.70        0.414
+first cut                                        0.64        0.414
+first cut, read one cycle after each impulse     0.12        0.340
+first cut, collectors 0.5 V above vdd            0.64        0.413
+first cut, iref 120 uA (0.30 V per side)         0.49        0.381
+first cut, fixed varactor gate capacitors        0.47        0.375
+current design, band 0                           0.47        0.374
+current design, band 1                           0.42        0.370
+ideal tank                                       0           0.354
+===============================================  ==========  ============
+
+The phase-noise model uses the extracted ISF and not the ideal tank's, because noise
+accumulates the settled phase. Against the ideal tank the excess costs 1.4 dB on the first cut
+and 0.4 to 0.5 dB on the current design.

@@ -15,8 +15,9 @@ R2 ct sn 1.913 tc1=3.9e-3
 * and leaves it at 0 elsewhere. A current source keeps every node voltage continuous at the
 * sample steps; a series voltage source stopped the transient with "timestep too small" at
 * its breakpoints. The sample time is 2^-37 s, so that the breakpoints are exact in binary.
-* The delay must stay 0: ngspice 45 gives no output at all from a trrandom source with a delay.
-IKICK tankp tankn dc 0 trrandom(2 7.275957614183426e-12 0 {kick})
+* Note that ngspice 45 gives no output from a trrandom source with a delay, so this kick does
+* not fire (design notes, "The start kick never fired").
+IKICK tankp tankn dc 0 trrandom(2 7.275957614183426e-12 3.637978807091713e-12 {kick})
 
 * Winding capacitance
 C1 tankp vss 15f
