@@ -322,13 +322,17 @@ folds the transistor's own collector current from the reference run onto the cyc
 Mean of the emitter ISF
 -----------------------
 
-Read from the impulses, the mean of the emitter ISF at tt in the low band was -2.1e11 rad/C, and
-with the tail mirror's noise at 1 MHz (mostly the flicker noise of the reference device, which
-the 1 : 8.75 mirror multiplies) it made the largest contribution, -100.7 dBc/Hz. The same mean
-follows from the static frequency shift for a small current into both emitters, and two steady
-runs with 20 uA in and out gave -2.5e10 Hz/A, a mean of 2.7 times less (-8.6 dB). The impulses
-read the mean poorly, because an error that every step shares adds straight into it, so the model
-takes the mean from the two steady runs and the harmonics from the impulses.
+Read from the impulses, the mean of the emitter ISF at tt in the low band is -1.90e11 rad/C
+(``make model`` at commit 9ab948a, extracted core). With the tail mirror's noise at 1 MHz, which
+is mostly the flicker noise of the reference device multiplied by the 1 : 8.75 mirror, that mean
+makes the mirror the largest contribution, about -101.6 dBc/Hz. The same mean follows from the
+static frequency shift for a small current into both emitters. Two steady runs of the same bench
+with 1 % of the tail current in and out give -25.2 GHz/A, a mean of pi K = -7.9e10 rad/C, which
+is 2.4 times less (-7.6 dB on the mirror term). The impulses read the mean poorly, because an
+error that every step shares adds straight into it, so the model takes the mean from the two
+steady runs and the harmonics from the impulses. At ff in the low band, where the row is
+closest to its limit, the steady runs at 1 % and 5 % of the tail current and at 0.5 and 0.25 ps
+steps agree within 0.2 % (-35.1 to -35.2 GHz/A).
 
 ISF lead and rms at the tank
 ----------------------------
@@ -382,3 +386,14 @@ ideal tank                                       0           0.354
 The phase-noise model uses the extracted ISF and not the ideal tank's, because noise
 accumulates the settled phase. Against the ideal tank the excess costs 1.4 dB on the first cut
 and 0.4 to 0.5 dB on the current design.
+
+A planted fault that left a node floating
+-----------------------------------------
+
+The first version of the model's planted fault left the two upper tap filters' capacitors
+unconnected, their top plates on nets of their own. In the fault's copy every operating point
+then met a node with nothing but a capacitor on it, failed dynamic gmin stepping and fell back to
+true gmin stepping, so the model's C-V runs had not finished after 30 minutes (the CI run of
+commit 9ab948a, stopped there). The fault now leaves the two capacitors out of both views, the
+layout drawing only the Metal5 under them, so no node floats and the core still passes LVS in the
+fault's copy.

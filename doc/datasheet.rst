@@ -1,0 +1,351 @@
+Kohtune 10 GHz VCO macro
+========================
+
+Kohtune is a differential LC voltage-controlled oscillator for the clock PLL of an accelerator
+chip, built as a hard macro in IHP SG13G2. Its two bands together cover at least 9.7 to
+10.3 GHz at every corner of a 1.40 to 1.60 V analog rail and 0 to 85 C, and its frequency is set
+by a tuning voltage from the PLL's loop filter and a band bit. A common-collector Colpitts pair on npn13G2 drives a tank whose inductor
+sits off the drawn core, MOS varactors tune within a band, a switched MIM capacitor selects the
+band, a tail mirror copies the PLL's 200 uA reference, and emitter followers drive the divider.
+
+Block diagram
+-------------
+
+::
+
+                      vdd
+                       |
+          330 ohm, 1.9 pF bypass, 50 ohm damping (centre tap, ct)
+                       |
+        +---- coil: coupled halves, 0.366 nH per half, Q 12 ----+
+        |                                                       |
+  tankp +--- varactor: four gate groups on a filtered bias -----+ tankn
+        +--- band switch: MIM + nMOS, on in band 0 -------------+
+        |                                                       |
+     Q1 (C1 base-emitter) ---- one C2 between emitters ---- Q2 (C1)
+        |  emitp                                         emitn  |
+     tail mirror: iref -> core tails (1 : 8.75), buffer tails, ct sink
+        |
+     emitter followers on tankp, tankn -> outp, outn -> divider
+
+The drawn core (``vco_core``) holds the pair with C1 and C2, the varactor and its bias network,
+the band switch, the tail mirror and the centre-tap network. The coil is a lumped model
+(``tank_inductor``), and the level shifters and the buffer are schematics with estimated wire
+loads.
+
+.. image:: vco_core.png
+   :width: 300px
+
+The drawn core, 198 um by 322 um (``make layout-png``, from ``layout/vco_core.py``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - vdd
+     - supply
+     - 1.40 to 1.60 V
+     - analog rail
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - core-logic rail of the two control inputs
+   * - en
+     - input, vddd CMOS
+     - 0 or vddd
+     - 1 runs the oscillator and the buffer, 0 stops their currents
+   * - band
+     - input, vddd CMOS
+     - 0 or vddd
+     - 0 selects the low band, 1 the high band
+   * - vtune
+     - analog input
+     - 0.1 V to vdd - 0.1 V
+     - frequency rises with vtune
+   * - iref
+     - current input
+     - 200 uA sunk, pin at 0.58 to 0.77 V
+     - reference from the PLL, drawn with en high or low
+   * - outp, outn
+     - output
+     - see the electrical table
+     - differential output into the divider
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Analog rail vdd
+     - 1.40 to 1.60 V
+   * - Logic rail vddd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 85 C
+   * - Reference current
+     - 200 uA into iref
+   * - Tuning input
+     - 0.1 V to vdd - 0.1 V, from a loop filter whose output resistance is about 2 kohm
+   * - Load
+     - the divider's input (the bench model ``tb/divider_input.sp``)
+
+The figures below are given at three corners: tt (typical models, 1.50 V, 27 C), ss (slow
+models and passives, 1.40 V, 0 C) and ff (fast models and passives, 1.60 V, 85 C).
+
+Electrical characteristics
+--------------------------
+
+X: the transistors, with the core extracted and the rest schematic, from the sign-off run in CI
+(``bash .ci/run`` on a clean clone of commit 9ab948a, benches ``tuning``, ``tuning_gain``,
+``function`` and ``startup``). M: the model (``make model`` at commit 9ab948a, on the same
+extracted core), whose mid-tune frequencies are compared with the transistors in the same bench
+(the specification's agreement row holds the low band's 1.8 % at tt within 2 %). The start-up
+figures come from a start smaller than the coil's noise (see the notes), so they are
+conservative. The gate-bias row is the ``tuning_gain`` bench's figure at the steepest step of
+vtune; the model's own gate-bias term at mid-tune is in the phase-noise table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 6 16 16 16
+
+   * - Figure
+     - From
+     - tt
+     - ss
+     - ff
+   * - Low band, vtune 0.1 V to vdd - 0.1 V (GHz)
+     - X
+     - 9.145 to 10.01
+     - 8.853 to 9.621
+     - 9.511 to 10.46
+   * - High band, vtune 0.1 V to vdd - 0.1 V (GHz)
+     - X
+     - 9.718 to 10.78
+     - 9.452 to 10.41
+     - 10.06 to 11.21
+   * - Average tuning gain, low / high band (GHz/V)
+     - X
+     - 0.664 / 0.819
+     - 0.642 / 0.797
+     - 0.680 / 0.827
+   * - Peak tuning gain over 11 steps, low / high band (GHz/V)
+     - X
+     - 1.25 / 1.55
+     - 1.23 / 1.54
+     - 1.26 / 1.53
+   * - Supply pushing at the steepest step, low / high band (MHz/V)
+     - X
+     - 37 / 40
+     - 57 / 59
+     - 24 / 46
+   * - Output swing, peak differential at mid-tune, low / high band (mV)
+     - X
+     - 299 / 331
+     - 249 / 277
+     - 323 / 376
+   * - Output common mode, low / high band (mV)
+     - X
+     - 532 / 559
+     - 402 / 427
+     - 679 / 703
+   * - Start-up at 1.40 V, both bands and tuning ends: output 30 ns after en, least (mV)
+     - X
+     - 264
+     - 246
+     - 253
+   * - Start-up at 1.40 V: time from en to 200 mV, longest (ns)
+     - X
+     - 11.4
+     - 11.6
+     - 13.1
+   * - Power at mid-tune, low / high band (mW)
+     - X
+     - 10.1 / 10.3
+     - 8.1 / 8.2
+     - 12.5 / 12.8
+   * - Standby current with en low, vdd and vddd, 1.60 V (uA)
+     - X
+     - 0.95
+     - 0.70
+     - 7.9
+   * - Tank swing per side at mid-tune, low / high band (V)
+     - M
+     - 0.189 / 0.243
+     - 0.165 / 0.219
+     - 0.190 / 0.247
+   * - Mid-tune frequency, low band, model / transistors (GHz)
+     - M
+     - 9.628 / 9.802
+     - 9.387 / 9.522
+     - 9.850 / 10.098
+   * - Mid-tune frequency, high band, model / transistors (GHz)
+     - M
+     - 10.390 / 10.520
+     - 10.172 / 10.269
+     - 10.569 / 10.761
+   * - Phase noise at 1 MHz, mid-tune, low / high band (dBc/Hz)
+     - M
+     - -100.2 / -101.9
+     - -100.7 / -101.8
+     - -98.6 / -100.7
+   * - Phase noise from the varactor gate bias alone, steepest step, low / high band (dBc/Hz)
+     - X
+     - -113.3 / -111.5
+     - -113.3 / -112.2
+     - -112.5 / -110.3
+
+Tuning curves and phase noise
+-----------------------------
+
+.. image:: model_tuning.png
+   :width: 480px
+
+Both bands at tt, ss and ff from the model (``make model``, ``doc/model.txt``): the large-signal
+capacitance of the tank against vtune with the coil's inductance and loss.
+
+.. image:: model_phase_noise.png
+   :width: 640px
+
+Phase noise against offset at tt and mid-tune, from the model, with each contribution.
+
+The model gives -100.2, -100.7 and -98.6 dBc/Hz at 1 MHz in the worse band (the low band) at
+tt, ss and ff, against the specification's -98 dBc/Hz, and -101.9, -101.8 and -100.7 dBc/Hz in
+the high band. It misses the stretch figure of -104 dBc/Hz at tt by 3.8 dB. The low band is
+worse because the band switch's loss lowers the tank resistance (171 against 201 ohm per side
+at tt) and with it the swing (0.19 against 0.24 V per side). The largest single contribution at
+every corner is the pair's base-resistance noise, followed by the tank's own loss, and at ff in
+the low band the tail mirror's reference noise comes third (-105.7 dBc/Hz).
+
+.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (``make model``, commit 9ab948a, extracted core)
+   :header-rows: 1
+
+   * - Contribution
+     - tt, band 0
+     - tt, band 1
+     - ss, band 0
+     - ss, band 1
+     - ff, band 0
+     - ff, band 1
+   * - tank loss (coil, varactor, switch, buffer input)
+     - -107.1
+     - -109.3
+     - -107.0
+     - -109.2
+     - -105.0
+     - -107.6
+   * - pair, collector shot noise
+     - -109.7
+     - -111.6
+     - -109.8
+     - -111.6
+     - -107.8
+     - -110.0
+   * - pair, base resistance
+     - -105.3
+     - -106.6
+     - -105.2
+     - -106.2
+     - -104.6
+     - -106.1
+   * - pair, emitter resistance
+     - -110.8
+     - -112.1
+     - -110.1
+     - -111.1
+     - -110.8
+     - -112.3
+   * - core tails, own noise
+     - -110.2
+     - -111.2
+     - -110.4
+     - -111.4
+     - -108.7
+     - -110.1
+   * - tail mirror reference, both tails together
+     - -109.2
+     - -117.0
+     - -117.8
+     - -117.5
+     - -105.7
+     - -110.2
+   * - varactor gate bias
+     - -112.2
+     - -110.9
+     - -113.3
+     - -112.3
+     - -112.5
+     - -111.0
+   * - **total**
+     - **-100.2**
+     - **-101.9**
+     - **-100.7**
+     - **-101.8**
+     - **-98.6**
+     - **-100.7**
+
+Notes for the PLL designer
+--------------------------
+
+**Phase noise is an estimate.** ngspice has no periodic noise analysis and its devices make no
+noise in a transient, so the model refers each source's ``.noise`` density to the tank's node or
+to an emitter at the oscillation frequency, its harmonics and the offset, and weights it with the
+impulse sensitivity function measured by charge impulses in a transient of the whole macro at
+mid-tune. The pair's collector shot noise and base and emitter resistance follow eq. 18 to 31 of
+"Phase noise of a common-collector Colpitts VCO by the impulse sensitivity function" (section 3)
+with the measured tank ISF and the transistor's own collector current over the cycle. The
+varactor gate bias enters as frequency modulation through its large-signal tuning gain. The mean
+of the emitter ISF, which converts the tails' low-frequency noise, is taken from the static
+frequency shift of two steady runs, and the rest of the ISF from the impulses. Every input at a
+corner comes from simulations at that corner on the extracted core, with the varactor and band
+switch in the kit's standard model form. As in the letter, the pair's transconductance over the
+cycle is not degenerated by its emitter resistance, and the eq. 17 relation is used although the
+emitter's own ISF would give 0.5 to 0.7 dB less; both make the figures pessimistic. The pair's
+own flicker and base shot noise are left out (estimated far below the mirror's at 1 MHz, not
+simulated). The design review lists these. The pass at ff is 0.6 dB inside the limit and rests on
+the static shift, which was checked there against a larger current and a smaller step.
+
+**What is left out.** The loop filter's own noise on vtune belongs to the PLL and is not in the
+figures. The noise of the 200 uA reference is in them, through the bench's model of the PLL's
+generator (a long-channel pMOS mirror, ``tb/iref_source.sp``), and a noisier reference raises
+the mirror's contribution in proportion. The model is read at mid-tune of each band only.
+
+**Tuning gain.** The gain is the large-signal one, from the C-V of the tank averaged over the
+gate swing that the transient measures, and it peaks at about twice its average over the band
+(``gain_ratio``). The model's tuning curves run 1 to 2 % below the transistors' (at mid-tune,
+1.8 % in the low band and 1.2 % in the high band at tt, which is the specification's agreement
+row), because the pair held off in the C-V runs shows somewhat more junction capacitance than it
+does on average while it oscillates.
+
+**Varactor.** The specification's MOS varactor is the kit's LV nMOS with source and drain on
+vtune. The kit has no accumulation-mode LV form, so the device tunes between depletion and
+inversion, and the frequency rises with vtune. Each gate is AC-coupled to the tank and biased
+from a filtered, ground-referred tap, so supply noise does not reach it.
+
+**Estimated and extracted.** The core is extracted from its layout (capacitances only, fingers
+merged, couplings under 0.1 fF dropped). The coil is a lumped model with a Q of 12 at 10 GHz and
+is not extracted. The level shifters and the buffer are schematics with estimated wire loads.
+Figures from the model, from the transistors of the extracted core and from the schematic are
+marked as such in the tables.
+
+**Open items.** In the kit's RF model form of the varactor and band switch the macro has little
+start-up margin at the bottom of the tuning range at ff (a start-up ratio of 1.04 at 1.40 V in
+the low band). The coil's start kick in the benches does not fire, so the start-up figures come
+from a start smaller than the coil's noise. Both are on the pending list.
+
+**Start-up and standby.** After power-up the varactor bias needs about 60 us, from its 1 Mohm and
+12 pF filters (estimated, not simulated), before the first enable. With en low the reference
+diode keeps drawing the PLL's 200 uA through iref, so the bias is ready at the enable edge, and
+the macro draws only leakage from vdd and vddd.

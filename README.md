@@ -38,11 +38,19 @@ difference of two gate voltages over an rhigh resistor, so the taps follow neith
 resistor corner, and the current source is cascoded so that supply pushing stays small. The
 bias stays up while en is low, so the gates are at their final bias when the oscillator starts.
 
+Phase noise comes from a model (`kohtune/model.py`, run by the command bench
+`kohtune/model_bench.py`) that simulates the macro at each corner: the tank's C-V with the pair
+held off, `.noise` runs that refer every source to the tank or to an emitter, and one transient
+per band carrying charge impulses on the tank and on an emitter, from which it reads the impulse
+sensitivity function (ISF). The datasheet, `doc/datasheet.rst`, gives the macro's figures per
+corner and the model's breakdown.
+
 ## Results
 
-Figures from two runs of the same netlists (commits 0616528 and 7e38c9f differ only in docs and
-records). The extracted column is from `signoff run signoff/kohtune.toml` in `bash .ci/run` on a
-clean clone of 7e38c9f (the core extracted, the rest schematic). The schematic column is from
+Figures from two runs of the same circuit (the netlists of commits 0616528 and 9ab948a differ
+only in a comment). The extracted column is from `signoff run signoff/kohtune.toml` in
+`bash .ci/run` on a clean clone of 9ab948a (the core extracted, the rest schematic), which also
+ran the model. The schematic column is from
 `signoff sim signoff/kohtune.toml function startup tuning tuning_gain tuning_rf --schematic` on
 0616528 (every block a schematic, the same corners and samples). Each figure is the worst over
 both bands, both tuning ends and both rail ends where the row asks for them, and over the
@@ -59,8 +67,8 @@ corners of the row, and the last column says where the extracted figure fell.
 | band_tuning | at least 5 % | 9.05 % | 8.31 % | ss |
 | band_overlap | at least 150 MHz | 162 MHz | 170 MHz | ss |
 | power | at most 19 mW | 10.4 mW | 10.3 mW | tt, band 1 |
-| phase_noise | at most -98 dBc/Hz | not measured, the model is not built | | |
-| model_agreement | at most 2 % | not measured, the model is not built | | |
+| phase_noise, from the model | at most -98 dBc/Hz | not run | -98.6 dBc/Hz | ff, band 0 |
+| model_agreement | at most 2 % | not run | 1.78 % | tt, band 0 |
 | varactor_oxide (own) | at most 1650 mV | 1621 mV | 1575 mV | ff, band 1, top of vtune, 1.60 V |
 | junction_forward (own) | at most 500 mV | 240 mV | 199 mV | tt, band 1, top of vtune, 1.60 V |
 | standby (own) | at most 10 uA | 7.9 uA | 7.9 uA | ff, 1.60 V |
@@ -71,7 +79,7 @@ corners of the row, and the last column says where the extracted figure fell.
 | coverage_low_rf (own) | at most 9.7 GHz | 9.885 GHz, missed | 9.653 GHz | ff |
 | coverage_high_rf (own) | at least 10.3 GHz | 10.864 GHz | 10.434 GHz | ss |
 | startup_1v35 (stretch) | at least 200 mV | 259 mV | 230 mV | ss, band 0, vtune 0.1 V |
-| phase_noise_stretch (stretch) | at most -104 dBc/Hz | not measured | | |
+| phase_noise_stretch (stretch) | at most -104 dBc/Hz | not run | -100.2 dBc/Hz, missed | tt, band 0 |
 
 The band plan is centred on the extracted core, which runs 2 to 5 % lower in frequency than the
 schematic, so the two coverage rows that the schematic misses are expected there and are judged
@@ -79,17 +87,20 @@ on the extracted core. On the extracted core the coverage margins are 189 MHz at
 and 105 MHz at the ss top in the standard model form, and 47 and 134 MHz in the RF form. The
 worst mismatch sample of `startup_mismatch` is sample 1 of the fixed-seed draw.
 
-In the kit's RF model form the macro stops oscillating at the bottom of the tuning range at ff
-(function bench run once at ss and ff in that form, see the design notes), although the core's
-small-signal start-up ratio there stays near 1.7. The RF coverage rows at that point read the
-frequency of a decaying tank. This is open and on the pending list.
+In the kit's RF model form the macro has little start-up margin at the bottom of the tuning
+range at ff, because the RF form puts 40 ohm of gate resistance on each instance and each gate
+group is one PCell. An AC run of the macro there gives a start-up ratio of 1.04 at 1.40 V in the
+low band, and from a differential start the tank settles near 60 mV. The RF coverage rows read the
+frequency of a decaying tank at that point. The fix (each group split into three or four PCells,
+and a small trim of the band plan) is designed in the design notes but not built, and the item
+is on the pending list.
 
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The model that gives it comes next and is on
-the pending list. Eq. 32 of "Phase noise of a common-collector Colpitts VCO by the impulse
-sensitivity function" (section 3), evaluated with the measured tank swing, tank resistance and
-tail current, gives -103.2 dBc/Hz at the worst corner (ff, low band), which is 5.2 dB under the
-specification's limit (details under Verification).
+analysis and its devices are silent in transient. The model gives -100.2, -100.7 and
+-98.6 dBc/Hz at 1 MHz in the worse band (the low band, mid-tune) at tt, ss and ff, and misses the
+stretch figure of -104 dBc/Hz by 3.8 dB. The pair's base-resistance noise and the tank's loss
+lead the breakdown (`doc/datasheet.rst`, `doc/model.txt`). The model's mid-tune frequency runs
+1.8 % (low band) and 1.2 % (high band) below the transistors' at tt.
 
 ## Ports
 
@@ -136,6 +147,7 @@ before the sign-off runs. Other targets:
 | `make tuning-curve` | both bands in 11 steps of vtune at tt, ss and ff on the extracted core; writes `doc/tuning_curve.*` |
 | `make crossings` | startup, function, tuning and the pair, mirror and varactor benches at the corner crossings; writes `doc/crossings.txt` |
 | `make n-choice` | eq. 32 against n, free and with the swing bound; writes `doc/n_choice.png` |
+| `make model` | the model at tt, ss and ff on the extracted core; writes `doc/model.txt` and the datasheet's plots |
 | `make isf`, `make isf64` | impulse runs at tt on the schematic, 16 or 64 phases a band |
 | `signoff sim signoff/kohtune.toml BENCH --corner tt` | one bench at one corner, while designing |
 
@@ -150,31 +162,35 @@ them.
 | `netlist/` | one hand-written SPICE subcircuit a block, and the top level `kohtune_vco` |
 | `layout/` | the klayout.db script of the drawn core and its PNG writer |
 | `tb/` | ngspice benches and the bench fixtures (drivers, loop filter, bias generator, divider input) |
-| `kohtune/` | Python: ISF extraction, eq. 32, the impulse runs, the tuning figures, the gain, pushing and bias-noise bench, the RF-form bench, the extraction reduction, the crossing runs |
+| `kohtune/` | Python: the phase-noise model and its bench, ISF extraction, eq. 32, the impulse runs, the tuning figures, the gain, pushing and bias-noise bench, the RF-form bench, the extraction reduction, the crossing runs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, kept out of `signoff/` |
-| `tests/` | pytest tests, and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, generated plots and records |
+| `tests/` | pytest tests, their ngspice deck in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, generated plots and records |
 
 ## Verification
 
-`bash .ci/run` on a clean clone of commit 7e38c9f with an empty HOME, with a copy of the shared
-folder beside it, took 1061 s on 8 cores, against the 30 minutes that CI aims at. The spec check
-of `signoff/kohtune.toml` took 998 s of it, so about 12 minutes remain for the model's bench.
-It ran pytest (185 passed, 1 expected failure), then `signoff run` on `signoff/kohtune.toml` and `signoff/vco_core.toml`.
-The first ended SIGNOFF OPEN: 18 of its 20 binding rows are met and the two that need the model
-are on the pending list. The second ended SIGNOFF PASS. A second clean-clone run of commit
-d058cd3, which adds only docs and a pending row, took 1003 s and gave the same table.
+`bash .ci/run` on a clean clone of commit 9ab948a, with an empty HOME and a copy of the shared
+folder beside it, ran pytest (225 passed,
+1 expected failure) and the spec check of `signoff/kohtune.toml` (all 20 binding rows met, 2716 s
+on 8 cores, of which the model bench took 988 to 1044 s a corner, side by side with the other
+benches). Its transistor figures are the README's and the datasheet's. Its planted-fault check
+caught the enable fault, but the model's fault of that commit left a node floating and its runs
+had not finished after 30 minutes, so the run was stopped before the faults and the drawn core's
+configuration were done (design notes, "A planted fault that left a node floating").
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
 the extracted core's negative conductance against the coil's loss at 10 GHz in the low band at
 both tuning ends, at least 1.5: 2.30 and 2.20 at tt, 2.43 and 2.34 at ss, 1.84 and 1.74 at ff.
 
-Two planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
+Three planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
 shifted enable and its complement onto each other's nets in the controls leaf and must turn
-`function_tt` from met to missed. `tests/faults/tail_riser_on_tailp.patch` draws the n-side tail
-risers onto the p-side strap in the layout script and must fail LVS. Both were caught in the run above.
+`function_tt` from met to missed. `tests/faults/left_out_filter_caps.patch` leaves the two upper
+tap filters' capacitors out of the varactor bias, in the schematic and the layout, and is built
+with `make extracted`; it must turn `phase_noise` from met to missed, because the gates then carry
+the filter resistors' noise. `tests/faults/tail_riser_on_tailp.patch` draws the n-side tail
+risers onto the p-side strap in the layout script and must fail LVS.
 
 ### Block benches
 
@@ -197,16 +213,27 @@ commit 0616528 (schematic blocks; the pair at mid-tune of the high band).
 The band switch's gate sits at vdd while the switch is on, so its oxide sees up to 1616 mV at ff
 and 1.60 V. That is under the kit's 1650 mV, and no row holds it.
 
-### Phase noise estimate
+### Phase noise and the model
 
-Eq. 32 with n = 0.6, the pair bench's tank resistance (202, 220 and 175 ohm per side at tt, ss
-and ff), the mirror's tail current at the emitters and the tank swing per side from the
-`tuning_point` bench on the extracted core (0.19 to 0.25 V) gives -104.3 and -105.1 dBc/Hz at tt
-(low and high band), -104.2 and -105.1 at ss, and -103.2 and -104.1 at ff. The worst is 5.2 dB
-under the specification's -98 dBc/Hz, short of the 6 dB that the swing repair aimed to keep,
-because the low band's swing at ff is only 0.19 V per side. The gate-bias noise alone adds
--109.8 dBc/Hz at the worst corner (`bias_noise`). The model that sums every source is the next
-step.
+`make model` (commit 9ab948a, extracted core, `doc/model.txt`, `doc/model_tuning.png`,
+`doc/model_phase_noise.png`) and the model bench in the CI run of the same commit gave the same
+figures. At 1 MHz and mid-tune the model gives, in the low and high band, -100.2 and
+-101.9 dBc/Hz at tt, -100.7 and -101.8 at ss, and -98.6 and -100.7 at ff. The largest
+contribution at every corner is the pair's base-resistance noise (-104.6 to -106.6 dBc/Hz),
+followed by the tank's loss (-105.0 to -109.3). The tail mirror's reference noise, which the
+tails carry into the emitters in common mode and which moves the frequency through the static
+shift of -35 GHz/A, is third at ff in the low band (-105.7). Its mean sensitivity was checked
+there at a larger current and a smaller step (design review). The design review of the model
+lists what it leaves out and which simplifications make it pessimistic. The mid-tune frequency
+of the model is 1.8 % (low band) and 1.2 % (high band) below the transistors at tt, 1.4 and
+0.9 % at ss and 2.5 and 1.8 % at ff; only tt is a row.
+
+Eq. 32 alone, with the measured swing, the pair bench's tank resistance and the tail current,
+had given -103.2 dBc/Hz at the worst corner (ff, low band). The model's figure is 4.6 dB worse
+there. Its tank, collector-shot and base-resistance terms together read -100.8 dBc/Hz, 2.4 dB
+above eq. 32, with the measured ISF and a tank resistance of 154 ohm per side from the `.noise`
+referral against 175 ohm from the pair bench. The tails, the mirror, the emitter resistance and
+the gate bias add the other 2.2 dB.
 
 ### Crossings and tuning curves
 
@@ -224,16 +251,20 @@ which is also its steady swing (203.8 mV in the function bench). The pair's star
 core) gives a peak-to-average gain of 1.88 and 1.90 at tt, 1.92 and 1.93 at ss and 1.85 and
 1.85 at ff (low and high band).
 
-### Records from the first cut
+### Records
 
-The ISF record (`doc/isf_tt_16.txt` and `doc/isf_tt_16.png`) comes from `make isf` on the first
-cut's schematic and was not rerun on this design. It gave an rms of the extracted ISF per tank
-half of 0.414 (low band) and 0.415 (high band), against 0.354 for the ideal tank's sin/N. The
-impulse deck now instantiates the macro's top level and reaches the tank nodes from outside.
+The ISF record (`doc/isf_tt_16.txt` and `doc/isf_tt_16.png`) comes from `python3 -m
+kohtune.isf_run --phases 16` (what `make isf` runs) on the schematic at tt at commit 5209008,
+with the impulses read at their charge centroid. The rms of the extracted ISF per tank half is
+0.374 (low band) and 0.370 (high band), against 0.354 for the ideal tank's sin/N, and it leads
+the ideal tank by 0.47 and 0.42 rad. The design notes explain both from runs (amplitude-to-phase
+conversion while the amplitude settles after each impulse). The impulse pipeline is tested end
+to end in ngspice on a van der Pol LC tank whose ISF is known in closed form
+(`tests/test_isf_closed_form.py`, deck `tests/cases/isf_lc_oscillator.sp`).
 
 Known misses among the tests: `test_letter_example_optimum_near_the_letter_value` is marked as an
 expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own example, not the
 0.3 of its figure.
 
-Open items are in `signoff/pending`, which CI prints: the phase-noise model, its two rows, its
-noise sources, its planted fault and the datasheet.
+Open items are in `signoff/pending`, which CI prints: the RF form's start-up margin at the bottom
+of the tuning range, and the coil's start kick, which does not fire (design notes).
