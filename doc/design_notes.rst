@@ -397,3 +397,15 @@ true gmin stepping, so the model's C-V runs had not finished after 30 minutes (t
 commit 9ab948a, stopped there). The fault now leaves the two capacitors out of both views, the
 layout drawing only the Metal5 under them, so no node floats and the core still passes LVS in the
 fault's copy.
+
+Impulses bunched by a drifting period
+-------------------------------------
+
+Each family of impulses (tank or emitter) stepped one twelfth of a cycle per impulse, with the
+step set from the settling run's period. In the planted fault's copy the period kept falling
+0.14 % after the 3 ns settling run, which over the 22 periods between a family's impulses took
+0.03 of a cycle off every step, and the twelve tank impulses bunched into half the cycle (the
+extraction refused a gap of 3.49 rad; model bench at tt on the fault's extraction). A family now
+steps five twelfths of a cycle per impulse, which still visits every phase once and keeps the
+largest gap under a quarter cycle for a drift of 0.3 % (tested). The impulse times changed, so the
+model's figures moved slightly from those of ``make model`` at commit 9ab948a.

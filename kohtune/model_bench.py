@@ -41,6 +41,7 @@ WORKERS = 6
 MAX_STEP = 0.2e-12
 START = 3e-9
 PHASES = 12
+STRIDE = 5
 SETTLE = 0.6e-9
 WINDOW_PERIODS = 3.5
 GUARD = 0.1e-9
@@ -356,6 +357,21 @@ def frequency_noise_deck(title, includes, rail, band, vtune, gains):
                     "method=gear reltol=1e-4 sparse") + "\n".join(control) + "\n"
 
 
+def impulse_spacing(period, phases=PHASES, stride=STRIDE):
+    """Impulse spacing: whole periods that leave each window 3.5 periods after its settling
+    time, then stride / (2 phases) of a period more, so that each family (every second impulse)
+    steps stride / phases of a cycle and visits every phase once in phases impulses.
+
+    A stride coprime with the phase count and near its middle keeps the phases spread when the
+    period drifts after the settling run: with a step of one phase, a drift of 0.14 % over 22
+    periods between a family's impulses bunched them into half the cycle.
+    """
+    if math.gcd(stride, phases) != 1:
+        raise BenchError(f"stride {stride} shares a factor with {phases} phases")
+    whole = math.ceil((SETTLE + GUARD) / period + WINDOW_PERIODS)
+    return whole * period + period * stride / (2 * phases)
+
+
 def current_push_deck(title, includes, rail, band, vtune, current):
     """A steady run with the same DC current into both emitters, less tail current in effect."""
     extra = ["* a small current into both emitters",
@@ -466,10 +482,7 @@ def measure_band(pool, folder, includes, rail, temp, band, roles_, coil):
     cv_values = values(cv.result(), cv_names, f"cv_{tag}")
     middle = len(tune) // 2
     charge = CHARGE_SHARE * 2 * cv_values[f"c_{middle}_base"] * settle_amplitude
-    # whole periods that leave each window 3.5 periods after the settling time, then a step
-    # of 1 / (2 PHASES) period, so that each family's impulses walk the cycle in PHASES steps
-    whole = math.ceil((SETTLE + GUARD) / period + WINDOW_PERIODS)
-    spacing = whole * period + period / (2 * PHASES)
+    spacing = impulse_spacing(period)
     times = START + spacing * np.arange(1, 2 * PHASES + 1)
     stop = times[-1] + spacing
     collector = f"@{pair_name(roles_.pair)}[ic]"

@@ -103,3 +103,30 @@ def test_fundamental_of_a_known_sine():
     value = bench.fundamental(t, v, 0.5e-9, 3e-9, 1e10)
     assert abs(value) == pytest.approx(0.2, rel=1e-3)
     assert np.angle(value) == pytest.approx(0.3, abs=2e-3)
+
+
+def family_phases(spacing, period, count):
+    """Phase of each impulse of one family, in cycles, when the run's period is period."""
+    times = 2 * spacing * np.arange(count)
+    return np.sort(np.mod(times / period, 1.0))
+
+
+@pytest.mark.parametrize("drift", [0.0, 0.0014, -0.0014, 0.003])
+def test_each_family_spreads_around_the_cycle_when_the_period_drifts(drift):
+    period = 102e-12
+    spacing = bench.impulse_spacing(period)
+    phases = family_phases(spacing, period * (1 + drift), bench.PHASES)
+    gaps = np.diff(np.concatenate((phases, [phases[0] + 1.0])))
+    # the extraction refuses a gap of half a cycle; keep well clear of it
+    assert gaps.max() < 0.25
+
+
+def test_without_drift_every_phase_is_visited_once():
+    period = 95e-12
+    phases = family_phases(bench.impulse_spacing(period), period, bench.PHASES)
+    assert np.allclose(np.diff(phases), 1.0 / bench.PHASES, atol=1e-9)
+
+
+def test_a_stride_sharing_a_factor_with_the_phases_is_refused():
+    with pytest.raises(bench.BenchError):
+        bench.impulse_spacing(100e-12, phases=12, stride=4)
