@@ -170,6 +170,17 @@ them.
 
 ## Verification
 
+`bash .ci/run` on a clean clone of commit 3359e79, with an empty HOME and a copy of the shared
+folder beside it, took 3558 s on 8 cores, about twice the 30 minutes that CI aims at. pytest:
+231 passed, 1 expected failure. `signoff/kohtune.toml`: SIGNOFF PASS, all 20 binding rows met
+(spec 2718 s, of which the model bench ran its three corners side by side), both planted faults
+caught (754 s, the model's fault rerunning the model at three corners after `make extracted`).
+`signoff/vco_core.toml`: SIGNOFF PASS. With the impulse schedule of that commit the model reads
+-100.05, -100.55 and -98.51 dBc/Hz (tt, ss, ff, low band) and 1.78 % at tt; the tables of the
+datasheet and `doc/model.txt` come from the earlier schedule (commit 9ab948a) and differ from
+these by at most 0.14 dB. The CI time is open: the model bench's impulse runs and the model fault's
+rerun take most of the excess.
+
 `bash .ci/run` on a clean clone of commit 9ab948a, with an empty HOME and a copy of the shared
 folder beside it, ran pytest (225 passed,
 1 expected failure) and the spec check of `signoff/kohtune.toml` (all 20 binding rows met, 2716 s
