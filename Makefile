@@ -22,12 +22,20 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole; only SIGNOFF PASS is signed off
+# Every configuration in signoff/, whole and side by side; only SIGNOFF PASS is signed off
 signoff: setup extracted pending
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $$config > build/logs/$$name.log 2>&1 & \
+	  eval "pid_$$name=$$!"; \
+	done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  eval "wait \$$pid_$$name" || status=1; \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -409,3 +409,47 @@ extraction refused a gap of 3.49 rad; model bench at tt on the fault's extractio
 steps five twelfths of a cycle per impulse, which still visits every phase once and keeps the
 largest gap under a quarter cycle for a drift of 0.3 % (tested). The impulse times changed, so the
 model's figures moved slightly from those of ``make model`` at commit 9ab948a.
+
+Swing bound and the phase-noise margin
+--------------------------------------
+
+The swing repair cost about 7 dB against the first cut, and a larger swing was the obvious way
+back. The bounds were read from the function bench on the extracted core of commit aad0038,
+every band, tuning end and rail end, with the tank and the top gate probed as well. The varactor
+oxide binds at ff only. There the top gate group reaches 1575 mV at the top of the high band at
+1.60 V, 75 mV under the 1650 mV row, because its tap sits at 1.32 V at 85 C (1.22 V at tt, 1.15 V
+at ss, a temperature rise we keep on purpose for the tuning drift) and the gate follows 83 % of
+the tank there, where the channel is depleted. At tt and ss the oxide peaks at 1498 and 1423 mV
+and the base-collector junction at 199 and 182 mV, so neither binds. The low band is the weak one
+at mid-tune, 0.17 to 0.19 V per side at every corner against 0.23 to 0.25 V in the high band,
+because its tank resistance is about 20 % lower (the coil's and the gates' parallel resistance
+both fall with frequency squared, and the band switch adds its own loss).
+
+Three changes were run through the model bench on the schematic, against the same bench on the
+unchanged schematic (-100.03 dBc/Hz at tt and -98.37 at ff, low band):
+
+=============================================================  =======  =======
+Change (schematic, model bench at 1 MHz, worse band)           tt       ff
+=============================================================  =======  =======
+unchanged                                                      -100.03  -98.37
+1. core tails 35 to 41 fingers, 17 % more current               -100.80  -99.11
+2. as 1, pair Nx 8 to 10 with C1 trimmed to keep n              -100.77
+3. as 1, two Nx = 8 HBTs a side with C1 trimmed                 -100.50
+=============================================================  =======  =======
+
+Change 1 takes the swing to the oxide bound at ff (1673 mV on the schematic, which reads about
+45 mV above the extracted core) and raises the low band's swing at tt from 0.199 to 0.235 V per
+side. It gains only 0.8 dB, because the largest term, the pair's base resistance, barely moves
+with current. Eq. 31 puts that term at r_b I_BIAS / A^2, so it falls only as fast as the swing
+grows beyond the current. Changes 2 and 3 attack r_b itself (10.2 and 6.4 ohm against 12.5).
+The base-resistance term fell by 0.6 and 2.0 dB, but the mirror's term rose by 2.2 and 5.8 dB,
+because the larger devices raise the frequency's static sensitivity to the emitter current
+(-13.8 GHz/A in change 1, -17.9 and -27.0 GHz/A in changes 2 and 3), and change 3's extra base-collector capacitance
+also lowered the swing. The coil alone, at Q = 12, holds the tank term near -108 dBc/Hz at this
+swing.
+
+Within the oxide bound at ff none of the three reaches the stretch row's -104 dBc/Hz at tt or our
+own -101 dBc/Hz at ff, and both stay open with their best figures. Reaching them needs a swing
+well beyond what the top gate group allows at ff, so the next design step is in the varactor
+bias (a top tap without its temperature rise at ff, or a thick-oxide top group), not in the core's
+current. Change 1 is built, because it is the best of the three and keeps every row.
