@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kohtune import model_bench
 from kohtune.isf import extract_isf, isf_fourier, largest_phase_gap
 from kohtune.isf_run import (
     CHARGE_SHARE, GUARD, MAX_STEP, PULSE_WIDTH, SETTLE, SPACING_TARGET, on_grid,
@@ -51,32 +52,37 @@ VDP_LEAD = 3 * EPSILON / 8
 VDP_THIRD = 3 * EPSILON / 8
 KICK_SECOND = CHARGE_SHARE / 2
 
-# On top of that we allow 5 mrad (80 fs, under half the 0.2 ps step) for the simulator and
-# the crossing reading, and 2 % in magnitude and rms for the pulse charge and amplitude.
+# On top of that we allow 5 mrad (80 fs, under half the 0.2 ps step of make isf) for the
+# simulator and the crossing reading, and 2 % in magnitude and rms for the pulse charge and
+# amplitude.
 TIMING_ALLOWANCE = 5e-3
 PHASE_TOLERANCE = VDP_LEAD + TIMING_ALLOWANCE
 SAMPLE_TOLERANCE = VDP_LEAD + VDP_THIRD + KICK_SECOND + TIMING_ALLOWANCE
 MAGNITUDE_TOLERANCE = 0.02
 RMS_TOLERANCE = 0.02
 
+# the steps of make isf and of the model bench; at 0.4 ps the simulated period runs long enough
+# that the impulses leave a hole in the cycle
+STEPS = sorted({MAX_STEP, model_bench.MAX_STEP})
 
-def deck(charge, wrdata):
+
+def deck(charge, wrdata, step):
     # the coil starts with the limiter's current at the peak, so dv/dt starts at zero
     return DECK.read_text().format(
         inductance=INDUCTANCE, capacitance=CAPACITANCE, amplitude=AMPLITUDE,
         inductor_current=-G1 * AMPLITUDE / 3, g1=G1, g3=G3,
-        pwl=pulse_train(TIMES, [charge] * PHASES), step=MAX_STEP, stop=on_grid(STOP),
+        pwl=pulse_train(TIMES, [charge] * PHASES), step=step, stop=on_grid(STOP),
         wrdata=wrdata,
     )
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+@pytest.fixture(scope="module", params=STEPS, ids=lambda step: f"{step * 1e12:g}ps")
+def runs(request, tmp_path_factory):
     """Reference and impulse runs, with the amplitude the reference settles to."""
     folder = tmp_path_factory.mktemp("isf_closed_form")
     waveforms = {}
     for kind, charge in (("reference", 0.0), ("impulse", DQ)):
-        run_deck(folder, kind, deck(charge, f"{kind}.dat"))
+        run_deck(folder, kind, deck(charge, f"{kind}.dat", request.param))
         waveforms[kind] = read_wrdata(folder / f"{kind}.dat", required=("vt",))
 
     reference = waveforms["reference"]
