@@ -103,26 +103,40 @@ class GateGroup:
         return (self.describing(step) - self.describing(-step)) / (2 * step)
 
 
-def tank_capacitance(base, groups, shift=0.0):
-    """Large-signal differential capacitance: the small-signal one with every group averaged."""
-    capacitance = base + sum(group.large_signal(shift) for group in groups.values())
+def tank_capacitance(base, groups, shift=0.0, pair=0.0):
+    """Large-signal differential capacitance: the small-signal one with every group averaged,
+    plus what the running pair adds (pair, usually negative)."""
+    capacitance = base + pair + sum(group.large_signal(shift) for group in groups.values())
     _positive(differential_capacitance=capacitance)
     return capacitance
 
 
-def tuning_frequency(inductance, series_resistance, base, groups, shift=0.0):
+def tuning_frequency(inductance, series_resistance, base, groups, shift=0.0, pair=0.0):
     """Resonance of the differential coil with the large-signal differential capacitance."""
-    return resonance(inductance, tank_capacitance(base, groups, shift), series_resistance)
+    return resonance(inductance, tank_capacitance(base, groups, shift, pair), series_resistance)
 
 
-def gate_gains(inductance, series_resistance, base, groups):
+def gate_gains(inductance, series_resistance, base, groups, pair=0.0):
     """Large-signal tuning gain of each group's bias at mid-tune (Hz/V), both gates moved.
 
     f = 1 / (2 pi sqrt(L C)), so df = -f / (2 C) dC.
     """
-    frequency = tuning_frequency(inductance, series_resistance, base, groups)
-    capacitance = tank_capacitance(base, groups)
+    frequency = tuning_frequency(inductance, series_resistance, base, groups, pair=pair)
+    capacitance = tank_capacitance(base, groups, pair=pair)
     return {name: -frequency / (2 * capacitance) * group.slope() for name, group in groups.items()}
+
+
+def pair_capacitance(admittance, frequency, base, groups):
+    """What the running pair adds to the tank's differential capacitance.
+
+    admittance is the core's differential admittance at the frequency with the tank driven at
+    its amplitude and the pair running, and the rest is the same core's C-V with the pair off
+    and the groups averaged over their swing. In a Colpitts core the pair's transconductance
+    acts as a negative resistance in series with C1 and C2, which lowers their effective
+    capacitance.
+    """
+    _positive(frequency=frequency)
+    return float(np.imag(admittance)) / (2 * np.pi * frequency) - tank_capacitance(base, groups)
 
 
 # Amplitude, the letter's section 2

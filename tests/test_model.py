@@ -56,6 +56,13 @@ def test_a_swing_past_the_sweep_is_refused():
         group.large_signal()
 
 
+def test_pair_capacitance_is_what_the_drive_adds_to_the_sweep():
+    groups = {"top": model.GateGroup(np.array([-0.5, 0.0, 0.5]), np.zeros(3), 0.1)}
+    f = 9.8e9
+    admittance = complex(-2e-3, 2 * np.pi * f * 3.57e-13)
+    assert model.pair_capacitance(admittance, f, 3.7e-13, groups) == pytest.approx(-1.3e-14)
+
+
 # phase noise, against hand calculations
 
 def test_stationary_white_source_through_a_sine_isf():
