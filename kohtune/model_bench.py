@@ -2,9 +2,10 @@
 
 Each band is simulated at mid-tune: an operating point of the whole macro, a C-V sweep of the
 tank with the pair held off, .noise runs that refer every source to the tank or to an emitter,
-one impulse transient that carries tank and emitter impulses in turn against one reference
-transient, and a .noise run of the varactor gates weighted by their large-signal gains. The
-figures then come from kohtune.model.
+impulse transients into the tank and into an emitter against one reference transient, a run
+with the tank driven at its amplitude that gives the running pair's share of the capacitance,
+and a .noise run of the varactor gates weighted by their large-signal gains. The figures then
+come from kohtune.model.
 """
 
 import argparse
@@ -35,10 +36,10 @@ GATE_OFFSETS = tuple(round(0.1 * step, 1) for step in range(-10, 11) if step)
 CV_FREQUENCY = 10e9
 COIL_FREQUENCY = 1e9
 PAIR_OFF = 1.05
-WORKERS = 6
+WORKERS = 3
 
 # impulse runs
-MAX_STEP = 0.2e-12
+MAX_STEP = 0.3e-12
 START = 3e-9
 PHASES = 12
 STRIDE = 5
@@ -47,12 +48,18 @@ WINDOW_PERIODS = 3.5
 GUARD = 0.1e-9
 CHARGE_SHARE = 0.01
 MEASURE = 3e-9
+TARGETS = ("tank", "emitter")
+
+# the tank driven at its amplitude with the pair running
+DRIVE_STEP = 0.2e-12
+DRIVE_STOP = 3e-9
+DRIVE_CYCLES = 10
 
 # steady runs with a small current into both emitters, for the emitter ISF's mean
 PUSH_SHARE = 0.01
 PUSH_STEP = 0.5e-12
-PUSH_STOP = 12e-9
-PUSH_FROM = 6e-9
+PUSH_STOP = 10e-9
+PUSH_FROM = 4e-9
 PUSH_CYCLES = 50
 
 CORE = "xvco.xcore."
@@ -62,7 +69,7 @@ MARK = "@@"
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
 # the bench's own loop filter stands for the PLL's, whose noise belongs to the PLL, and the
 # summing resistors are the bench's
-LEFT_OUT = ("xfilter.", "rcm", "rfsum")
+LEFT_OUT = ("xfilter", "rcm", "rfsum")
 
 
 class BenchError(RuntimeError):
@@ -139,6 +146,12 @@ def instance_of(source):
     return rest.rsplit(".", 1)[0] if "." in rest else rest
 
 
+def left_out(path):
+    """The bench's own devices, matched on the top instance: a resistor directly inside the
+    loop filter has the instance path 'xfilter' alone."""
+    return path.split(".", 1)[0] in LEFT_OUT
+
+
 # The core's devices by connection, the same in the schematic and the extracted view
 
 @dataclass
@@ -156,7 +169,7 @@ class Roles:
             return "tail"
         if path in self.mirror or path.startswith("xiref."):
             return "mirror"
-        if path.startswith(LEFT_OUT):
+        if left_out(path):
             return "left out"
         return "tank"
 
@@ -276,7 +289,7 @@ def capacitance_deck(title, includes, rail, band, tune, biases, current):
                "alter l.xvco.xcoil.l1 = 1", "alter l.xvco.xcoil.l2 = 1"]
 
     def point(name):
-        return ["op", f"ac lin 1 {CV_FREQUENCY:g} {CV_FREQUENCY:g}",
+        return [f"ac lin 1 {CV_FREQUENCY:g} {CV_FREQUENCY:g}",
                 "let y = 1 / (v(xvco.tankp) - v(xvco.tankn))",
                 f"let {name} = imag(y) / (2 * pi * {CV_FREQUENCY:g})",
                 f'echo "{name} = $&{name}"', "destroy all"]
@@ -358,18 +371,18 @@ def frequency_noise_deck(title, includes, rail, band, vtune, gains):
 
 
 def impulse_spacing(period, phases=PHASES, stride=STRIDE):
-    """Impulse spacing: whole periods that leave each window 3.5 periods after its settling
-    time, then stride / (2 phases) of a period more, so that each family (every second impulse)
-    steps stride / phases of a cycle and visits every phase once in phases impulses.
+    """Impulse spacing: whole periods that leave each window WINDOW_PERIODS after its settling
+    time, then a fraction of a period, so that each target's impulses step stride / phases of a
+    cycle and visit every phase once.
 
-    A stride coprime with the phase count and near its middle keeps the phases spread when the
-    period drifts after the settling run: with a step of one phase, a drift of 0.14 % over 22
-    periods between a family's impulses bunched them into half the cycle.
+    The stride keeps the phases spread when the period drifts after the settling run: with a
+    step of one phase, a drift of 0.14 % over 22 periods between a target's impulses bunched
+    them into half the cycle.
     """
     if math.gcd(stride, phases) != 1:
         raise BenchError(f"stride {stride} shares a factor with {phases} phases")
     whole = math.ceil((SETTLE + GUARD) / period + WINDOW_PERIODS)
-    return whole * period + period * stride / (2 * phases)
+    return whole * period + period * stride / (len(TARGETS) * phases)
 
 
 def current_push_deck(title, includes, rail, band, vtune, current):
@@ -386,12 +399,13 @@ def current_push_deck(title, includes, rail, band, vtune, current):
 
 
 def impulse_deck(title, includes, rail, band, vtune, times, charges, stop, probes, wrdata):
+    """Pulses into the tank's p node and the p emitter at the same times, charges given by
+    target. Every run of a band carries both sources, so all of them take the same breakpoints."""
     times = [float(time) for time in times]
-    charges = [float(charge) for charge in charges]
     stop = float(stop)
-    tank = pulse_train(times[0::2], charges[0::2])
-    emitter = pulse_train(times[1::2], charges[1::2])
-    extra = ["* charge into the tank's p node and into the p emitter, in turn",
+    tank = pulse_train(times, [float(charge) for charge in charges["tank"]])
+    emitter = pulse_train(times, [float(charge) for charge in charges["emitter"]])
+    extra = ["* charge into the tank's p node and into the p emitter",
              f"IIMPT 0 xvco.tankp pwl({tank})", f"IIMPE 0 {CORE}emitp pwl({emitter})"]
     control = [".control", "save " + " ".join(probes),
                f"tran {MAX_STEP:.3e} {stop!r} 0 {MAX_STEP:.3e}",
@@ -402,12 +416,27 @@ def impulse_deck(title, includes, rail, band, vtune, times, charges, stop, probe
                     start=True) + "\n".join(control) + "\n"
 
 
+def drive_deck(title, includes, rail, band, vtune, amplitude, frequency, wrdata):
+    """The tank held to a differential sine of the given amplitude per side, the pair running."""
+    sine = f"sin(0 {amplitude:.9g} {frequency:.9g})"
+    extra = ["* a sine across the tank, its common mode left to the circuit",
+             f"VDRIVEP xvco.tankp drivemid dc 0 {sine}", f"VDRIVEN drivemid xvco.tankn dc 0 {sine}"]
+    control = [".control", "* the coil out of the way, as in the C-V",
+               "alter l.xvco.xcoil.l1 = 1", "alter l.xvco.xcoil.l2 = 1",
+               "save v(xvco.tankp) v(xvco.tankn) i(vdrivep)",
+               f"tran {DRIVE_STEP:.3e} {DRIVE_STOP:.3e} 0 {DRIVE_STEP:.3e}",
+               "let vd = v(xvco.tankp) - v(xvco.tankn)", "let id = -i(vdrivep)",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {wrdata} vd id", ".endc", ".end"]
+    return assembly(title, includes, rail, band, vtune, extra, "method=gear reltol=1e-4 klu") \
+        + "\n".join(control) + "\n"
+
+
 # Waveforms
 
 def fundamental(t, v, start, stop, frequency):
     """Complex amplitude of the fundamental over whole periods inside [start, stop]."""
     period = 1 / frequency
-    cycles = math.floor((stop - start) / period)
+    cycles = math.floor((stop - start) / period * (1 + 1e-9))
     if cycles < 3:
         raise BenchError(f"fewer than 3 periods in [{start:.4g}, {stop:.4g}] s")
     grid = np.linspace(stop - cycles * period, stop, cycles * 64, endpoint=False)
@@ -426,7 +455,355 @@ def settle_figures(wave, stop):
     return period, amplitude
 
 
-# One band
+def core_admittance(wave, frequency, stop=None):
+    """The core's differential admittance from a drive run: the fundamental of the current into
+    the p side over that of the differential voltage, over the last DRIVE_CYCLES periods."""
+    stop = wave.scale[-1] if stop is None else stop
+    start = stop - DRIVE_CYCLES / frequency
+    voltage = fundamental(wave.scale, wave["vd"], start, stop, frequency)
+    if not abs(voltage) > 0:
+        raise BenchError("the drive run shows no voltage across the tank")
+    return complex(fundamental(wave.scale, wave["id"], start, stop, frequency) / voltage)
+
+
+# One band at mid-tune, step by step
+
+@dataclass(frozen=True)
+class Point:
+    band: int
+    tune: tuple
+
+    @property
+    def middle(self):
+        return len(self.tune) // 2
+
+    @property
+    def vtune(self):
+        return self.tune[self.middle]
+
+    @property
+    def tag(self):
+        return f"b{self.band}"
+
+    @property
+    def title(self):
+        return f"Kohtune model, band {self.band}"
+
+
+@dataclass
+class Bench:
+    pool: object
+    folder: Path
+    includes: list
+    rail: float
+    roles: Roles
+
+    def run(self, name, text, read=None):
+        """Queue one ngspice run; its future gives read(log), or the log itself."""
+        def job():
+            log = run_deck(self.folder, name, text, None)
+            return read(log) if read else log
+        return self.pool.submit(job)
+
+    def wave(self, name, text, required):
+        return self.run(name, text, lambda _: read_wrdata(self.folder / f"{name}.dat",
+                                                          required=required))
+
+    def args(self, point):
+        """A deck's includes, rail, band and tuning input at the point."""
+        return self.includes, self.rail, point.band, point.vtune
+
+
+# operating point
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    i_c: float
+    i_b: float
+    g_m: float
+    g_x: float
+    rbx: float
+    re: float
+    biases: dict
+
+    @property
+    def pair_current(self):
+        return self.i_c + self.i_b
+
+
+def read_operating_point(text, source):
+    names = ["i_c", "i_b", "g_m", "g_x", *(f"bias_{group}" for group in GROUPS)]
+    found = values(text, names, source)
+    params = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in ("rbx", "re"):
+            params[words[0]] = float(words[1])
+    if set(params) != {"rbx", "re"}:
+        raise BenchError(f"{source}: showmod printed no rbx or re for the pair")
+    return OperatingPoint(found["i_c"], found["i_b"], found["g_m"], found["g_x"], params["rbx"],
+                          params["re"], {group: found[f"bias_{group}"] for group in GROUPS})
+
+
+def start_operating_point(bench, point):
+    name = f"op_{point.tag}"
+    deck = operating_deck(f"{point.title}: operating point", *bench.args(point), bench.roles)
+    return bench.run(name, deck, lambda text: read_operating_point(text, name))
+
+
+# C-V with the pair held off
+
+@dataclass(frozen=True)
+class Sweep:
+    """The differential C at every tuning input, and with each group's bias moved by the gate
+    offsets at mid-tune."""
+    base: tuple
+    groups: dict
+
+    def gate_groups(self, middle, swing):
+        offsets = np.array(sorted((*GATE_OFFSETS, 0.0)))
+        groups = {}
+        for group, caps in self.groups.items():
+            shares = {0.0: 0.0, **{offset: cap - self.base[middle]
+                                   for offset, cap in zip(GATE_OFFSETS, caps)}}
+            capacitance = np.array([shares[offset] for offset in offsets])
+            groups[group] = model.GateGroup(offsets, capacitance, swing[group])
+        return groups
+
+
+def read_sweep(text, points, source):
+    names = [f"c_{index}_base" for index in range(points)] + [
+        f"c_{group}_{step}" for group in GROUPS for step in range(len(GATE_OFFSETS))]
+    found = values(text, names, source)
+    return Sweep(tuple(found[f"c_{index}_base"] for index in range(points)),
+                 {group: tuple(found[f"c_{group}_{step}"] for step in range(len(GATE_OFFSETS)))
+                  for group in GROUPS})
+
+
+def start_sweep(bench, point, op):
+    name = f"cv_{point.tag}"
+    deck = capacitance_deck(f"{point.title}: C-V with the pair held off", bench.includes,
+                            bench.rail, point.band, point.tune, op.biases,
+                            PAIR_OFF * op.pair_current)
+    return bench.run(name, deck, lambda text: read_sweep(text, len(point.tune), name))
+
+
+def tuning_curve(sweep, tune, groups, coil, pair):
+    middle = len(tune) // 2
+    return [(vtune, model.tuning_frequency(coil["l"], coil["r"], sweep.base[index], groups,
+                                           tune[middle] - vtune, pair))
+            for index, vtune in enumerate(tune)]
+
+
+# settling run
+
+def start_settle(bench, point):
+    probes = ["v(xvco.tankp)", "v(xvco.tankn)"]
+    name = f"settle_{point.tag}"
+    deck = impulse_deck(f"{point.title}: settling", *bench.args(point), [],
+                        {target: [] for target in TARGETS}, START, probes, f"{name}.dat")
+    return bench.run(name, deck, lambda _: settle_figures(
+        read_wrdata(bench.folder / f"{name}.dat", required=("vd", *probes)), START))
+
+
+# impulse runs
+
+@dataclass(frozen=True)
+class Schedule:
+    times: np.ndarray
+    spacing: float
+    stop: float
+    charge: float
+
+
+def impulse_schedule(period, charge, phases=PHASES):
+    """Impulses into the targets in turn, phases of each."""
+    spacing = impulse_spacing(period, phases)
+    times = START + spacing * np.arange(1, len(TARGETS) * phases + 1)
+    return Schedule(times, spacing, float(times[-1] + spacing), charge)
+
+
+def reference_probes(roles_):
+    return ["v(xvco.tankp)", "v(xvco.tankn)", f"v({CORE}emitp)", f"@{pair_name(roles_.pair)}[ic]",
+            *(f"v({CORE}gatep_{group})" for group in GROUPS)]
+
+
+def start_impulses(bench, point, schedule):
+    """The impulse run, every target's impulses in turn, and its reference run."""
+    count = schedule.times.size
+    silent = {target: [0.0] * count for target in TARGETS}
+    loud = {target: [schedule.charge if index % len(TARGETS) == number else 0.0
+                     for index in range(count)] for number, target in enumerate(TARGETS)}
+    runs = {"reference": (silent, reference_probes(bench.roles)),
+            "impulse": (loud, ["v(xvco.tankp)", "v(xvco.tankn)"])}
+    jobs = {}
+    for kind, (charges, probes) in runs.items():
+        name = f"{kind}_{point.tag}"
+        deck = impulse_deck(f"{point.title}: {kind} run", *bench.args(point), schedule.times,
+                            charges, schedule.stop, probes, f"{name}.dat")
+        jobs[kind] = bench.wave(name, deck, ("vd", *probes))
+    return jobs
+
+
+@dataclass(frozen=True)
+class Steady:
+    frequency: float
+    amplitude: float
+    n: float
+    junction: float
+    swing: dict
+    current: object
+
+
+def steady_state(reference, stop, roles_):
+    """Frequency, swing and the p transistor's collector current over the cycle, from the end of
+    the reference run, with x measured from the tank's positive peak."""
+    t = reference.scale
+    window = t >= stop - MEASURE
+    crossings = isf.rising_crossings(t[window], reference["vd"][window])
+    if crossings.size < 3:
+        raise BenchError(f"the reference run has {crossings.size} rising crossings at its end")
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+    def amplitude_of(probe):
+        return fundamental(t, reference[probe], stop - MEASURE, stop, frequency)
+
+    tank = amplitude_of("v(xvco.tankp)")
+    emitter = amplitude_of(f"v({CORE}emitp)")
+    swing = {group: abs(amplitude_of(f"v({CORE}gatep_{group})")) for group in GROUPS}
+    x = 2 * np.pi * frequency * t[window] + np.angle(amplitude_of("vd"))
+    current = model.measured_current(x, reference[f"@{pair_name(roles_.pair)}[ic]"][window])
+    junction = abs(tank - emitter)
+    return Steady(frequency, abs(tank), junction / abs(tank), junction, swing, current)
+
+
+def read_isf(waves, schedule):
+    """Tank and emitter ISF in rad/C, every impulse read at its charge centroid."""
+    reference, impulse = waves["reference"], waves["impulse"]
+    result = isf.extract_isf(reference.scale, reference["vd"], impulse.scale, impulse["vd"],
+                             pulse_centroids(schedule.times), schedule.charge, 1.0, SETTLE, GUARD,
+                             spacing=schedule.spacing)
+    step = len(TARGETS)
+    return tuple(isf.isf_fourier(result.phases[number::step], result.gamma[number::step], HARMONICS)
+                 for number, _ in enumerate(TARGETS))
+
+
+# steady runs with a small current into both emitters
+
+def start_pushes(bench, point, op):
+    current = PUSH_SHARE * op.pair_current
+    jobs = {}
+    for sign, kind in ((1, "up"), (-1, "down")):
+        name = f"push_{point.tag}_{kind}"
+        title = f"{point.title}: {sign * current * 1e6:+.1f} uA into both emitters"
+        deck = current_push_deck(title, *bench.args(point), sign * current)
+        jobs[sign] = bench.run(name, deck,
+                               lambda text, name=name: values(text, ["span_s"], name)["span_s"])
+    return current, jobs
+
+
+def push_gain(spans, current):
+    """df / di for a current into both emitters, from the spans of PUSH_CYCLES periods."""
+    if not (spans[1] > 0 and spans[-1] > 0 and current > 0):
+        raise BenchError(f"push runs: spans {spans} and current {current} must be positive")
+    return (PUSH_CYCLES / spans[1] - PUSH_CYCLES / spans[-1]) / (2 * current)
+
+
+# densities referred to the tank node, the p emitter and both emitters
+
+def start_referral(bench, point, op, period):
+    name = f"referral_{point.tag}"
+    deck = referral_deck(f"{point.title}: sources referred to the tank and emitters",
+                         *bench.args(point), PAIR_OFF * op.pair_current, 1 / period)
+    frequencies = noise_frequencies(1 / period)
+    return bench.run(name, deck,
+                     lambda text: referred_densities(text, frequencies, bench.roles, name))
+
+
+def referred_densities(text, frequencies, roles_, source):
+    """Each role's current density (A^2/Hz) at every noise frequency, and the tank's sources
+    at f0."""
+    parts = blocks(text, source)
+    gain_names = [f"g_{where}_{name}" for where in ("tank", "emitter", "common")
+                  for name in frequencies]
+    gain = values(text, gain_names, source)
+    densities = {"tank": {}, "tail": {}, "mirror": {}}
+    sources = []
+    for name in frequencies:
+        for where, role in (("tank", "tank"), ("emitter", "tail"), ("common", "mirror")):
+            block = f"{where} {name}"
+            if block not in parts:
+                raise BenchError(f"{source}: the {block} noise block is missing")
+            noise = device_noise(parts[block], f"{source} ({block})")
+            transfer = gain[f"g_{where}_{name}"]
+            if not transfer > 0:
+                raise BenchError(f"{source}: no transfer from the {where} injection at {name}")
+            total = 0.0
+            for generator, density in noise.items():
+                path = instance_of(generator)
+                if roles_.role(path) != role or where == "emitter" and path not in roles_.tail_p:
+                    continue
+                referred = density ** 2 / transfer ** 2
+                total += referred
+                if where == "tank" and name == "h1":
+                    sources.append((generator, referred))
+            densities[role][name] = total
+    return densities, sources
+
+
+# gate-bias frequency noise
+
+def start_fm(bench, point, gains):
+    name = f"fm_{point.tag}"
+    deck = frequency_noise_deck(f"{point.title}: gate-bias frequency noise", *bench.args(point),
+                                gains)
+    return bench.run(name, deck, lambda text: fm_densities(text, name))
+
+
+def fm_densities(text, source):
+    """Frequency noise (Hz/rtHz) at every offset, the bench's own sources left out."""
+    parts = blocks(text, source)
+    density = {}
+    for index, offset in enumerate(OFFSETS):
+        block = parts.get(f"fm o{index}")
+        if block is None:
+            raise BenchError(f"{source}: the noise block at {offset:g} Hz is missing")
+        noise = device_noise(block, source)
+        density[offset] = math.sqrt(sum(value ** 2 for generator, value in noise.items()
+                                        if not left_out(instance_of(generator))))
+        if offset == OFFSET:
+            check_resistor_noise(resistor_noise(block, source), 3 * len(GROUPS), source)
+    return density
+
+
+# the pair's share of the tank capacitance
+
+def start_drive(bench, point, amplitude, frequency):
+    name = f"drive_{point.tag}"
+    deck = drive_deck(f"{point.title}: tank driven at its amplitude", *bench.args(point),
+                      amplitude, frequency, f"{name}.dat")
+    return bench.run(name, deck, lambda _: core_admittance(
+        read_wrdata(bench.folder / f"{name}.dat", required=("vd", "id")), frequency))
+
+
+# A band's figures
+
+@dataclass
+class BandRun:
+    """What a band's runs have given so far."""
+    point: Point
+    op: OperatingPoint = None
+    sweep: Sweep = None
+    period: float = None
+    schedule: Schedule = None
+    steady: Steady = None
+    isf_tank: object = None
+    isf_emitter: object = None
+    groups: dict = None
+    admittance: complex = None
+    pair: float = None
+    gains: dict = None
+
 
 @dataclass
 class Band:
@@ -440,187 +817,40 @@ class Band:
     current: object
 
 
-def submit(pool, folder, name, text):
-    return pool.submit(run_deck, folder, name, text, None)
-
-
-def measure_band(pool, folder, includes, rail, temp, band, roles_, coil):
-    tune = tuning_inputs(rail)
-    vtune = tune[len(tune) // 2]
-    title = f"Kohtune model, band {band}"
-    tag = f"b{band}"
-
-    # operating point with the pair on
-    text = submit(pool, folder, f"op_{tag}", operating_deck(
-        f"{title}: operating point", includes, rail, band, vtune, roles_)).result()
-    names = ["i_c", "i_b", "g_m", "g_x", *(f"bias_{group}" for group in GROUPS)]
-    op = values(text, names, f"op_{tag}")
-    model_params = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] in ("rbx", "re"):
-            model_params[words[0]] = float(words[1])
-    if set(model_params) != {"rbx", "re"}:
-        raise BenchError(f"op_{tag}: showmod printed no rbx or re for {roles_.pair}")
-    current = PAIR_OFF * (op["i_c"] + op["i_b"])
-    biases = {group: op[f"bias_{group}"] for group in GROUPS}
-
-    # settling run, C-V sweep
-    settle_probes = ["v(xvco.tankp)", "v(xvco.tankn)"]
-    settle = submit(pool, folder, f"settle_{tag}", impulse_deck(
-        f"{title}: settling", includes, rail, band, vtune, [], [], START, settle_probes,
-        f"settle_{tag}.dat"))
-    cv = submit(pool, folder, f"cv_{tag}", capacitance_deck(
-        f"{title}: C-V with the pair held off", includes, rail, band, tune, biases, current))
-    settle.result()
-    wave = read_wrdata(Path(folder) / f"settle_{tag}.dat", required=("vd", *settle_probes))
-    period, settle_amplitude = settle_figures(wave, START)
-
-    # impulse and reference runs, tank and emitter referral
-    cv_names = [f"c_{i}_base" for i in range(len(tune))] + [
-        f"c_{group}_{step}" for group in GROUPS for step in range(len(GATE_OFFSETS))]
-    cv_values = values(cv.result(), cv_names, f"cv_{tag}")
-    middle = len(tune) // 2
-    charge = CHARGE_SHARE * 2 * cv_values[f"c_{middle}_base"] * settle_amplitude
-    spacing = impulse_spacing(period)
-    times = START + spacing * np.arange(1, 2 * PHASES + 1)
-    stop = times[-1] + spacing
-    collector = f"@{pair_name(roles_.pair)}[ic]"
-    probes = ["v(xvco.tankp)", "v(xvco.tankn)", f"v({CORE}emitp)", collector,
-              *(f"v({CORE}gatep_{group})" for group in GROUPS)]
-    runs = {}
-    for kind, charges in (("reference", [0.0] * times.size), ("impulse", [charge] * times.size)):
-        runs[kind] = submit(pool, folder, f"{kind}_{tag}", impulse_deck(
-            f"{title}: {kind} run", includes, rail, band, vtune, times, charges, stop, probes,
-            f"{kind}_{tag}.dat"))
-    push_current = PUSH_SHARE * (op["i_c"] + op["i_b"])
-    pushes = {sign: submit(pool, folder, f"push_{tag}_{name}", current_push_deck(
-        f"{title}: {sign * push_current * 1e6:+.1f} uA into both emitters", includes, rail, band,
-        vtune, sign * push_current)) for sign, name in ((1, "up"), (-1, "down"))}
-    referral = submit(pool, folder, f"referral_{tag}", referral_deck(
-        f"{title}: sources referred to the tank and emitters", includes, rail, band, vtune,
-        current, 1 / period))
-    for job in runs.values():
-        job.result()
-    reference = read_wrdata(Path(folder) / f"reference_{tag}.dat", required=("vd", *probes))
-    impulse = read_wrdata(Path(folder) / f"impulse_{tag}.dat", required=("vd",))
-
-    # the steady state at the end of the reference run
-    t = reference.scale
-    window = t >= stop - MEASURE
-    crossings = isf.rising_crossings(t[window], reference["vd"][window])
-    f_tran = (crossings.size - 1) / (crossings[-1] - crossings[0])
-    tank = fundamental(t, reference["v(xvco.tankp)"], stop - MEASURE, stop, f_tran)
-    emitter = fundamental(t, reference[f"v({CORE}emitp)"], stop - MEASURE, stop, f_tran)
-    swing = {group: abs(fundamental(t, reference[f"v({CORE}gatep_{group})"], stop - MEASURE,
-                                    stop, f_tran)) for group in GROUPS}
-    amplitude = abs(tank)
-    junction = abs(tank - emitter)
-    n = junction / amplitude
-
-    # the p transistor's collector current over the cycle, x from the tank's positive peak
-    ahead = fundamental(t, reference["vd"], stop - MEASURE, stop, f_tran)
-    x = 2 * np.pi * f_tran * t[window] + np.angle(ahead)
-    current = model.measured_current(x, reference[collector][window])
-    grid = model.phases()
-
-    # ISF, every impulse read at its charge centroid, in rad/C
-    result = isf.extract_isf(t, reference["vd"], impulse.scale, impulse["vd"],
-                             pulse_centroids(times), charge, 1.0, SETTLE, GUARD, spacing=spacing)
-    isf_tank = isf.isf_fourier(result.phases[0::2], result.gamma[0::2], HARMONICS)
-    isf_emitter = isf.isf_fourier(result.phases[1::2], result.gamma[1::2], HARMONICS)
-
+def band_result(run, coil, push, referral, fm, temp):
+    point, op, steady = run.point, run.op, run.steady
+    densities, sources = referral
+    tuning = tuning_curve(run.sweep, point.tune, run.groups, coil, run.pair)
+    f_model = tuning[point.middle][1]
     # The impulses read the ISF's mean poorly, because any error common to every step adds to
     # it, so the emitter's mean comes from the static frequency shift: a current i into both
     # emitters moves the frequency by K i, which is 2 * h0 / (2 pi) per emitter.
-    spans = {sign: values(job.result(), ["span_s"], f"push_{tag}")["span_s"]
-             for sign, job in pushes.items()}
-    push_gain = (PUSH_CYCLES / spans[1] - PUSH_CYCLES / spans[-1]) / (2 * push_current)
-    impulse_mean = isf_emitter.dc
-    isf_emitter = model.with_mean(isf_emitter, math.pi * push_gain)
-
-    # large-signal tuning curve
-    base = cv_values[f"c_{middle}_base"]
-    offsets = np.array(sorted((*GATE_OFFSETS, 0.0)))
-    groups = {}
-    for group in GROUPS:
-        caps = {0.0: 0.0, **{offset: cv_values[f"c_{group}_{step}"] - base
-                             for step, offset in enumerate(GATE_OFFSETS)}}
-        groups[group] = model.GateGroup(offsets, np.array([caps[offset] for offset in offsets]),
-                                        swing[group])
-    tuning = [(vtune_point, model.tuning_frequency(coil["l"], coil["r"],
-                                                   cv_values[f"c_{index}_base"], groups,
-                                                   vtune - vtune_point))
-              for index, vtune_point in enumerate(tune)]
-    f_model = tuning[middle][1]
-    gains = model.gate_gains(coil["l"], coil["r"], base, groups)
-
-    fm = submit(pool, folder, f"fm_{tag}", frequency_noise_deck(
-        f"{title}: gate-bias frequency noise", includes, rail, band, vtune, gains))
-
-    # densities referred to the tank node, the p emitter and both emitters
-    text = referral.result()
-    parts = blocks(text, f"referral_{tag}")
-    freqs = noise_frequencies(1 / period)
-    gain_names = [f"g_{where}_{name}" for where in ("tank", "emitter", "common") for name in freqs]
-    gain = values(text, gain_names, f"referral_{tag}")
-    densities = {"tank": {}, "tail": {}, "mirror": {}}
-    sources = []
-    for name in freqs:
-        for where, role in (("tank", "tank"), ("emitter", "tail"), ("common", "mirror")):
-            block = f"{where} {name}"
-            if block not in parts:
-                raise BenchError(f"referral_{tag}: the {block} noise block is missing")
-            noise = device_noise(parts[block], f"referral_{tag} ({block})")
-            transfer = gain[f"g_{where}_{name}"]
-            if not transfer > 0:
-                raise BenchError(f"referral_{tag}: no transfer from the {where} injection at {name}")
-            total = 0.0
-            for source, density in noise.items():
-                path = instance_of(source)
-                if roles_.role(path) != role or where == "emitter" and path not in roles_.tail_p:
-                    continue
-                referred = density ** 2 / transfer ** 2
-                total += referred
-                if where == "tank" and name == "h1":
-                    sources.append((source, referred))
-            densities[role][name] = total
-
-    text = fm.result()
-    fm_parts = blocks(text, f"fm_{tag}")
-    fm_density = {}
-    for index, offset in enumerate(OFFSETS):
-        block = fm_parts.get(f"fm o{index}")
-        if block is None:
-            raise BenchError(f"fm_{tag}: the noise block at {offset:g} Hz is missing")
-        noise = device_noise(block, f"fm_{tag}")
-        fm_density[offset] = math.sqrt(sum(value ** 2 for source, value in noise.items()
-                                           if not instance_of(source).startswith(LEFT_OUT)))
-        if offset == OFFSET:
-            check_resistor_noise(resistor_noise(block, f"fm_{tag}"), 3 * len(GROUPS), f"fm_{tag}")
-
+    isf_emitter = model.with_mean(run.isf_emitter, math.pi * push)
+    grid = model.phases()
     figures = dict(
-        f_model_ghz=f_model / 1e9, f_tran_ghz=f_tran / 1e9,
-        freq_error_pct=model.frequency_error_pct(f_model, f_tran),
-        amplitude_v=amplitude, n=n, a_e=junction / model.thermal_voltage(temp),
-        i_bias_ma=op["i_c"] * 1e3, r_base_ohm=model_params["rbx"] + 1 / op["g_x"],
-        r_emitter_ohm=model_params["re"], gm_ratio=op["g_m"] / op["i_c"],
-        r_tank_ohm=model.tank_resistance(densities["tank"]["h1"], temp),
-        coil_l_nh=coil["l"] * 1e9, coil_r_ohm=coil["r"], settle_period_ps=period * 1e12,
-        charge_fc=charge * 1e15, isf_tank_rms=isf_tank.rms, isf_emitter_rms=isf_emitter.rms,
-        eq17_ratio=isf_emitter.rms / isf_tank.rms, current_push_ghz_a=push_gain / 1e9,
-        isf_emitter_mean_impulse=impulse_mean, isf_emitter_mean_static=isf_emitter.dc,
-        **{f"gate_swing_v_{group}": swing[group] for group in GROUPS},
-        **{f"gate_gain_ghz_v_{group}": gains[group] / 1e9 for group in GROUPS})
+        f_model_ghz=f_model / 1e9, f_tran_ghz=steady.frequency / 1e9,
+        freq_error_pct=model.frequency_error_pct(f_model, steady.frequency),
+        pair_capacitance_ff=run.pair * 1e15, drive_conductance_ms=run.admittance.real * 1e3,
+        amplitude_v=steady.amplitude, n=steady.n, a_e=steady.junction / model.thermal_voltage(temp),
+        i_bias_ma=op.i_c * 1e3, r_base_ohm=op.rbx + 1 / op.g_x, r_emitter_ohm=op.re,
+        gm_ratio=op.g_m / op.i_c, r_tank_ohm=model.tank_resistance(densities["tank"]["h1"], temp),
+        coil_l_nh=coil["l"] * 1e9, coil_r_ohm=coil["r"], settle_period_ps=run.period * 1e12,
+        charge_fc=run.schedule.charge * 1e15, isf_tank_rms=run.isf_tank.rms,
+        isf_emitter_rms=isf_emitter.rms, eq17_ratio=isf_emitter.rms / run.isf_tank.rms,
+        current_push_ghz_a=push / 1e9, isf_emitter_mean_impulse=run.isf_emitter.dc,
+        isf_emitter_mean_static=isf_emitter.dc,
+        **{f"gate_swing_v_{group}": steady.swing[group] for group in GROUPS},
+        **{f"gate_gain_ghz_v_{group}": run.gains[group] / 1e9 for group in GROUPS})
     try:
-        figures["amplitude_eq1_v"] = model.tank_amplitude(n, op["i_c"], figures["r_tank_ohm"], temp)
+        figures["amplitude_eq1_v"] = model.tank_amplitude(steady.n, op.i_c, figures["r_tank_ohm"],
+                                                          temp)
     except ValueError as error:
-        raise BenchError(f"band {band}: eq. 1 gives no amplitude: {error}") from None
-    figures["fm_density_hz"] = fm_density[OFFSET]
-    figures["i_mean_ma"] = float(np.mean(current(grid))) * 1e3
-    figures["pulse_phase_rad"] = float(np.angle(np.exp(1j * grid[np.argmax(current(grid))])))
-    return Band(band, figures, isf_tank, isf_emitter,
-                {**densities, "fm": fm_density}, sources, tuning, current)
+        raise BenchError(f"band {point.band}: eq. 1 gives no amplitude: {error}") from None
+    figures["fm_density_hz"] = fm[OFFSET]
+    figures["i_mean_ma"] = float(np.mean(steady.current(grid))) * 1e3
+    figures["pulse_phase_rad"] = float(np.angle(np.exp(1j * grid[np.argmax(steady.current(grid))])))
+    return Band(point.band, figures, run.isf_tank, isf_emitter, {**densities, "fm": fm}, sources,
+                tuning, steady.current)
 
 
 def contributions(band, temp, offset):
@@ -649,12 +879,67 @@ def contributions(band, temp, offset):
 
 # A corner
 
-def coil_values(folder, includes, pool):
-    text = submit(pool, folder, "coil", coil_deck("Kohtune model: the coil alone", includes)).result()
+def start_coil(bench):
+    deck = coil_deck("Kohtune model: the coil alone", bench.includes)
+    return bench.run("coil", deck, read_coil)
+
+
+def read_coil(text):
     found = values(text, ["coil_r", "coil_l"], "coil")
     if not (found["coil_l"] > 0 and found["coil_r"] > 0):
         raise BenchError(f"coil: L {found['coil_l']} and R {found['coil_r']} must be positive")
     return {"l": found["coil_l"], "r": found["coil_r"]}
+
+
+def measure_bands(bench, temp):
+    """Both bands' runs, queued so that the six impulse runs start as early as they can."""
+    tune = tuple(tuning_inputs(bench.rail))
+    runs = [BandRun(Point(band, tune)) for band in BANDS]
+
+    # settling, operating point, C-V
+    settles = [start_settle(bench, run.point) for run in runs]
+    ops = [start_operating_point(bench, run.point) for run in runs]
+    coil_job = start_coil(bench)
+    for run, job in zip(runs, ops):
+        run.op = job.result()
+    sweeps = [start_sweep(bench, run.point, run.op) for run in runs]
+    for run, settle, sweep in zip(runs, settles, sweeps):
+        run.period, amplitude = settle.result()
+        run.sweep = sweep.result()
+        charge = CHARGE_SHARE * 2 * run.sweep.base[run.point.middle] * amplitude
+        run.schedule = impulse_schedule(run.period, charge)
+
+    # impulse runs first, then the short runs behind them
+    impulses = [start_impulses(bench, run.point, run.schedule) for run in runs]
+    pushes = [start_pushes(bench, run.point, run.op) for run in runs]
+    referrals = [start_referral(bench, run.point, run.op, run.period) for run in runs]
+    coil = coil_job.result()
+
+    # ISF and steady state; the drive runs at the model's own frequency
+    drives = []
+    for run, jobs in zip(runs, impulses):
+        waves = {kind: job.result() for kind, job in jobs.items()}
+        run.steady = steady_state(waves["reference"], run.schedule.stop, bench.roles)
+        run.isf_tank, run.isf_emitter = read_isf(waves, run.schedule)
+        run.groups = run.sweep.gate_groups(run.point.middle, run.steady.swing)
+        base = run.sweep.base[run.point.middle]
+        frequency = model.tuning_frequency(coil["l"], coil["r"], base, run.groups)
+        drives.append((frequency, start_drive(bench, run.point, run.steady.amplitude, frequency)))
+
+    # the pair's share of the capacitance, then the gate-bias noise at the gains it gives
+    fms = []
+    for run, (frequency, job) in zip(runs, drives):
+        run.admittance = job.result()
+        base = run.sweep.base[run.point.middle]
+        run.pair = model.pair_capacitance(run.admittance, frequency, base, run.groups)
+        run.gains = model.gate_gains(coil["l"], coil["r"], base, run.groups, run.pair)
+        fms.append(start_fm(bench, run.point, run.gains))
+
+    bands = []
+    for run, (current, push_jobs), referral, fm in zip(runs, pushes, referrals, fms):
+        push = push_gain({sign: job.result() for sign, job in push_jobs.items()}, current)
+        bands.append(band_result(run, coil, push, referral.result(), fm.result(), temp))
+    return bands
 
 
 def measure_corner(folder, includes, netlist_text, rail, temp_celsius):
@@ -662,11 +947,7 @@ def measure_corner(folder, includes, netlist_text, rail, temp_celsius):
     roles_ = roles(netlist_text)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            coil = coil_values(folder, includes, pool)
-            with ThreadPoolExecutor(max_workers=2) as bands_pool:
-                futures = [bands_pool.submit(measure_band, pool, folder, includes, rail, temp,
-                                             band, roles_, coil) for band in BANDS]
-                bands = [future.result() for future in futures]
+            bands = measure_bands(Bench(pool, Path(folder), includes, rail, roles_), temp)
         finally:
             pool.shutdown(wait=True, cancel_futures=True)
     return bands, temp

@@ -106,8 +106,8 @@ def test_fundamental_of_a_known_sine():
 
 
 def family_phases(spacing, period, count):
-    """Phase of each impulse of one family, in cycles, when the run's period is period."""
-    times = 2 * spacing * np.arange(count)
+    """Phase of each impulse of one target, in cycles, when the run's period is period."""
+    times = len(bench.TARGETS) * spacing * np.arange(count)
     return np.sort(np.mod(times / period, 1.0))
 
 
@@ -130,3 +130,143 @@ def test_without_drift_every_phase_is_visited_once():
 def test_a_stride_sharing_a_factor_with_the_phases_is_refused():
     with pytest.raises(bench.BenchError):
         bench.impulse_spacing(100e-12, phases=12, stride=4)
+
+
+# steps of a band
+
+def wave(columns):
+    from kohtune.waveform import Waveform
+    names = tuple(columns)
+    return Waveform(None, names, {name: np.asarray(value) for name, value in columns.items()})
+
+
+def test_operating_point_reads_the_pair_and_its_parameters():
+    text = "\n".join(["i_c = 1.9e-3", "i_b = 2e-5", "g_m = 0.067", "g_x = 0.1",
+                      *(f"bias_{group} = {1 - 0.1 * k}" for k, group in enumerate(bench.GROUPS)),
+                      " rbx 2.5", " re 3.565"])
+    op = bench.read_operating_point(text, "op")
+    assert op.pair_current == pytest.approx(1.92e-3)
+    assert (op.rbx, op.re) == (2.5, 3.565)
+    assert op.biases[bench.GROUPS[0]] == 1.0
+    with pytest.raises(bench.BenchError, match="showmod"):
+        bench.read_operating_point(text.replace(" re 3.565", ""), "op")
+
+
+def sweep_text(points, slope):
+    lines = [f"c_{index}_base = {3e-13 + 1e-15 * index}" for index in range(points)]
+    middle = 3e-13 + 1e-15 * (points // 2)
+    for group in bench.GROUPS:
+        lines += [f"c_{group}_{step} = {middle + slope * offset}"
+                  for step, offset in enumerate(bench.GATE_OFFSETS)]
+    return "\n".join(lines)
+
+
+def test_sweep_gives_each_group_its_share_against_the_gate_offset():
+    sweep = bench.read_sweep(sweep_text(11, 2e-15), 11, "cv")
+    assert sweep.base[5] == pytest.approx(3.05e-13)
+    groups = sweep.gate_groups(5, {group: 0.1 for group in bench.GROUPS})
+    top = groups[bench.GROUPS[0]]
+    assert float(top.at(0.0)) == 0.0
+    assert float(top.at(0.5)) == pytest.approx(1e-15)
+    # a straight C-V averages to itself
+    assert top.large_signal() == pytest.approx(0.0, abs=1e-20)
+
+
+def test_tuning_curve_takes_the_pair_at_every_point():
+    tune = tuple(0.1 + 0.13 * k for k in range(11))
+    sweep = bench.read_sweep(sweep_text(11, 0.0), 11, "cv")
+    groups = sweep.gate_groups(5, {group: 0.1 for group in bench.GROUPS})
+    coil = {"l": 0.73e-9, "r": 3.8}
+    plain = bench.tuning_curve(sweep, tune, groups, coil, 0.0)
+    lowered = bench.tuning_curve(sweep, tune, groups, coil, -1e-14)
+    for (vtune, f), (_, g), base in zip(plain, lowered, sweep.base):
+        assert f == pytest.approx(bench.model.resonance(0.73e-9, base, 3.8))
+        assert g == pytest.approx(bench.model.resonance(0.73e-9, base - 1e-14, 3.8))
+
+
+def test_impulse_schedule_ends_one_spacing_after_the_last_impulse():
+    schedule = bench.impulse_schedule(100e-12, 1e-15)
+    assert schedule.times.size == len(bench.TARGETS) * bench.PHASES
+    assert schedule.times[0] == pytest.approx(bench.START + schedule.spacing)
+    assert schedule.stop == pytest.approx(schedule.times[-1] + schedule.spacing)
+    assert np.allclose(np.diff(schedule.times), schedule.spacing)
+
+
+def test_steady_state_of_a_made_up_reference_run():
+    roles = bench.roles(CORE)
+    f, amplitude, n = 1e10, 0.2, 0.6
+    t = np.arange(0, 10e-9, 0.25e-12)
+    x = 2 * np.pi * f * t
+    columns = {"time": t, "vd": 2 * amplitude * np.cos(x),
+               "v(xvco.tankp)": 1.4 + amplitude * np.cos(x),
+               "v(xvco.xcore.emitp)": 0.6 + (1 - n) * amplitude * np.cos(x),
+               "@q.xvco.xcore.xq1.qnpn13g2[ic]": 2e-3 * (1 + np.cos(x))}
+    columns.update({f"v(xvco.xcore.gatep_{group})": 1.0 + 0.15 * np.cos(x)
+                    for group in bench.GROUPS})
+    steady = bench.steady_state(wave(columns), t[-1], roles)
+    assert steady.frequency == pytest.approx(f, rel=1e-4)
+    assert steady.amplitude == pytest.approx(amplitude, rel=1e-3)
+    assert steady.n == pytest.approx(n, rel=1e-3)
+    assert steady.swing[bench.GROUPS[0]] == pytest.approx(0.15, rel=1e-3)
+    # the current peaks with the tank
+    assert steady.current(0.0) == pytest.approx(4e-3, rel=1e-2)
+
+
+def test_push_gain_from_the_spans():
+    cycles = bench.PUSH_CYCLES
+    spans = {1: cycles / (10e9 - 1e6), -1: cycles / (10e9 + 1e6)}
+    assert bench.push_gain(spans, 20e-6) == pytest.approx(-2e6 / 40e-6, rel=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.push_gain({1: 0.0, -1: 1e-9}, 20e-6)
+
+
+def referral_text(frequencies):
+    lines = []
+    for where, transfer in (("tank", 50.0), ("emitter", 10.0), ("common", 5.0)):
+        for name in frequencies:
+            lines += [f"g_{where}_{name} = {transfer}", f"@@ {where} {name}",
+                      "onoise_r.xvco.xcoil.r1 = 1.0e-09",
+                      "onoise_n.xvco.xcore.xt1.nsg13_lv_nmos = 2.0e-09",
+                      "onoise_n.xvco.xcore.xt2.nsg13_lv_nmos = 2.0e-09",
+                      "onoise_n.xvco.xcore.xref.nsg13_lv_nmos = 3.0e-09",
+                      "onoise_q.xvco.xcore.xq1.qnpn13g2 = 9.0e-09", "@@ end"]
+    return "\n".join(lines)
+
+
+def test_referral_gives_each_role_its_own_sources():
+    frequencies = bench.noise_frequencies(1e10)
+    densities, sources = bench.referred_densities(referral_text(frequencies), frequencies,
+                                                  bench.roles(CORE), "referral")
+    # the pair is the model's own term, the coil is the tank's, one tail at the p emitter
+    assert densities["tank"]["h1"] == pytest.approx(1e-18 / 50 ** 2)
+    assert densities["tail"]["o3"] == pytest.approx(4e-18 / 10 ** 2)
+    assert densities["mirror"]["h2"] == pytest.approx(9e-18 / 5 ** 2)
+    assert [name for name, _ in sources] == ["r.xvco.xcoil.r1"]
+
+
+def test_referral_refuses_a_missing_block():
+    frequencies = bench.noise_frequencies(1e10)
+    text = referral_text(frequencies).replace("@@ common h4", "@@ common h5")
+    with pytest.raises(bench.BenchError, match="common h4"):
+        bench.referred_densities(text, frequencies, bench.roles(CORE), "referral")
+
+
+def test_frequency_noise_sums_the_gates_and_leaves_the_bench_out():
+    blocks = []
+    for index, _ in enumerate(bench.OFFSETS):
+        blocks += [f"@@ fm o{index}", "onoise_r.xfilter.rser = 5.0",
+                   *(f"onoise_n.xvco.xcore.x{k}.nr1 = 1.0" for k in range(3 * len(bench.GROUPS))),
+                   "onoise_n.xvco.xcore.x99.nsg13_lv_nmos = 2.0"]
+    density = bench.fm_densities("\n".join(blocks + ["@@ end"]), "fm")
+    assert density[bench.OFFSET] == pytest.approx(np.sqrt(3 * len(bench.GROUPS) + 4.0))
+
+
+def test_core_admittance_of_a_capacitor_and_a_negative_conductance():
+    f, c, g = 9.8e9, 3.5e-13, -2e-3
+    t = np.arange(0, 3e-9, 0.1e-12)
+    vd = 0.4 * np.sin(2 * np.pi * f * t)
+    current = g * vd + c * 0.4 * 2 * np.pi * f * np.cos(2 * np.pi * f * t)
+    admittance = bench.core_admittance(wave({"time": t, "vd": vd, "id": current}), f)
+    assert admittance.real == pytest.approx(g, rel=1e-3)
+    assert admittance.imag / (2 * np.pi * f) == pytest.approx(c, rel=1e-3)
+
