@@ -409,3 +409,83 @@ extraction refused a gap of 3.49 rad; model bench at tt on the fault's extractio
 steps five twelfths of a cycle per impulse, which still visits every phase once and keeps the
 largest gap under a quarter cycle for a drift of 0.3 % (tested). The impulse times changed, so the
 model's figures moved slightly from those of ``make model`` at commit 9ab948a.
+
+Model frequency below the transistors
+-------------------------------------
+
+The model's mid-tune frequency ran 1.2 to 2.5 % below the transistors at every corner (1.78 % in
+the low band and 1.24 % in the high band at tt). To find which capacitance the C-V got wrong, we
+held the tank of the whole macro to a differential sine with ideal sources, at the reference
+run's amplitude and frequency, and read the core's admittance from the fundamental of the drive
+current. The table gives the differential capacitance and the frequency it makes with the coil.
+The runs were made at tt on the extracted core with a working script beside the bench,
+on the decks of the model bench at commit aad0038.
+
+==============================================  ===================  ====================
+Case                                            Low band             High band
+==============================================  ===================  ====================
+C-V with the pair held off, small signal        370.9 fF             318.6 fF
+pair held off, 2 mV drive                       371.0 fF             318.6 fF
+pair held off, full swing                       370.8 fF             318.8 fF
+the model before this change (groups averaged)  370.8 fF, 9.628 GHz  318.8 fF, 10.390 GHz
+pair running, full swing                        357.5 fF, 9.807 GHz  310.5 fF, 10.528 GHz
+pair running, coil in place and subtracted      357.5 fF             310.5 fF
+transistors (reference run)                     9.802 GHz            10.520 GHz
+==============================================  ===================  ====================
+
+With the pair held off, the large swing moves the capacitance by under 0.2 fF, and the model's
+averaging of the varactor groups over their swing matches it within 0.1 fF. So the varactor's
+large-signal C-V, the buffer's input and the coil's own capacitance are not the missing effect.
+The running pair takes 13.3 fF (low band) and 8.3 fF (high band) off the tank, which accounts for
+the whole error.
+
+The pair reaches the tank through C1 and C2, and its transconductance, averaged over the cycle,
+acts as a negative resistance R in series with them (see "ISF lead and rms at the tank"). Seen
+from the tank, a series capacitance Cs with a series resistance R becomes Cs / (1 + x^2) with
+x = omega Cs R, and the conductance changes by -omega Cs x / (1 + x^2). The drive runs read both
+changes in the low band (-0.82 mS in susceptance, -2.58 mS in conductance), so x = 0.32 and
+Cs = 146 fF, which is the Colpitts series capacitance of the plan in the differential mode. The
+running pair's junction and diffusion charge would add capacitance, not remove it.
+
+The model bench now runs this drive at mid-tune in each band, at the reference run's amplitude
+and at the model's own frequency (the C-V with the groups averaged), and adds the difference
+(``pair_capacitance_ff``) to the tank capacitance at every tuning input. The share is taken as
+constant over the band, although it falls roughly as 1/f^2, so the ends of the model's tuning
+curve can be off by about 0.1 % more than mid-tune. The lower capacitance also raises the
+gate-bias gains, which adds about 0.5 dB to the gate-bias term. The drive also reads the core's
+conductance (``drive_conductance_ms``), which should cancel the coil's loss, about 1.9 mS.
+
+Model bench time
+----------------
+
+The model bench took about 17 minutes a corner in CI with six ngspice runs at a time. The four
+impulse transients of a corner (impulse and reference, both bands) are most of its work. It now
+runs three ngspice runs at a time and queues both bands' impulse transients ahead of the short
+runs. The impulse step is 0.3 ps instead of 0.2 ps, which the closed-form test passes (at 0.4 ps
+the simulated period of the van der Pol tank runs long enough that the impulses leave a hole in
+the cycle). The C-V runs no separate operating point ahead of each AC point, since the AC
+analysis makes its own. The current-push runs measure from 4 ns to 10 ns instead of 6 ns to
+12 ns, which moved the static gain by under 0.01 %.
+
+At tt on the extracted core, with three runs at a time and the other work on the machine at the
+time, the bench took 317 s (792 s of processor time) before these changes and 213 s (542 s)
+after, at commit 7804f0f. The worse band's phase noise read -100.05 and -100.02 dBc/Hz, and the
+high band -101.90 and -101.85. Every contribution agreed within 0.02 dB except the gate-bias
+term, which the pair's capacitance raised (previous entry).
+
+Two schedule changes that we tried were left out. Eleven phases a target instead of twelve
+moved the tail term by 0.5 dB at tt. A read window of 2.5 periods can hold only two rising
+crossings, which the extraction refuses.
+
+Tank and emitter impulses in separate runs
+------------------------------------------
+
+Running the tank and emitter impulses in two runs of their own, each against the same reference,
+would cut the impulse runs' length by almost half and let six shorter runs share three slots. At
+tt in the low band it gave the same tank ISF but an emitter ISF with 16 % less rms, which moved
+the tail term by 1.4 dB and the total by 0.4 dB. The phase after an impulse has not settled by
+the end of the 0.6 ns settling time: it still moves by up to a quarter of the step over the next
+0.5 ns (tank impulses, low band, tt). In the interleaved run that remainder lands in the next
+impulse's step, which belongs to the other target. In separate runs it stays with the same
+target. Neither reading is settled, so the bench keeps the interleaved run, whose figures the
+datasheet quotes, and the question is listed as open.
