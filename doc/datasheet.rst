@@ -324,10 +324,13 @@ the mirror's contribution in proportion. The model is read at mid-tune of each b
 
 **Tuning gain.** The gain is the large-signal one, from the C-V of the tank averaged over the
 gate swing that the transient measures, and it peaks at about twice its average over the band
-(``gain_ratio``). The model's tuning curves run 1 to 2 % below the transistors' (at mid-tune,
-1.8 % in the low band and 1.2 % in the high band at tt, which is the specification's agreement
-row), because the pair held off in the C-V runs shows somewhat more junction capacitance than it
-does on average while it oscillates.
+(``gain_ratio``). In the tables here the model's tuning curves run 1 to 2 % below the
+transistors' (at mid-tune, 1.8 % in the low band and 1.2 % in the high band at tt, which is the
+specification's agreement row). The C-V runs hold the pair off, and the running pair's
+transconductance, in series with C1 and C2, lowers the capacitance they present to the tank.
+The model bench now takes that share from a run with the tank driven at its amplitude, which
+brings mid-tune within 0.16 % of the transistors at tt, ss and ff (model bench at commit
+7804f0f, README).
 
 **Varactor.** The specification's MOS varactor is the kit's LV nMOS with source and drain on
 vtune. The kit has no accumulation-mode LV form, so the device tunes between depletion and

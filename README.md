@@ -99,8 +99,9 @@ Phase noise is an estimate from `.noise` through the ISF, because ngspice has no
 analysis and its devices are silent in transient. The model gives -100.2, -100.7 and
 -98.6 dBc/Hz at 1 MHz in the worse band (the low band, mid-tune) at tt, ss and ff, and misses the
 stretch figure of -104 dBc/Hz by 3.8 dB. The pair's base-resistance noise and the tank's loss
-lead the breakdown (`doc/datasheet.rst`, `doc/model.txt`). The model's mid-tune frequency runs
-1.8 % (low band) and 1.2 % (high band) below the transistors' at tt.
+lead the breakdown (`doc/datasheet.rst`, `doc/model.txt`). The model's mid-tune frequency is
+within 0.16 % of the transistors' in both bands at tt, ss and ff, now that it takes the running
+pair's share of the tank capacitance from a drive run (design notes).
 
 ## Ports
 
@@ -235,9 +236,24 @@ followed by the tank's loss (-105.0 to -109.3). The tail mirror's reference nois
 tails carry into the emitters in common mode and which moves the frequency through the static
 shift of -35 GHz/A, is third at ff in the low band (-105.7). Its mean sensitivity was checked
 there at a larger current and a smaller step (design review). The design review of the model
-lists what it leaves out and which simplifications make it pessimistic. The mid-tune frequency
-of the model is 1.8 % (low band) and 1.2 % (high band) below the transistors at tt, 1.4 and
-0.9 % at ss and 2.5 and 1.8 % at ff; only tt is a row.
+lists what it leaves out and which simplifications make it pessimistic. At those commits the
+mid-tune frequency of the model was 1.8 % (low band) and 1.2 % (high band) below the
+transistors at tt, 1.4 and 0.9 % at ss and 2.5 and 1.8 % at ff; only tt is a row.
+
+The running pair lowers the capacitance that C1 and C2 present to the tank, and the C-V with the
+pair held off missed it (design notes, "Model frequency below the transistors"). The model bench
+now reads that share from a run with the tank driven at its amplitude. At commit 7804f0f,
+`signoff sim signoff/kohtune.toml model --corner C --samples 0` on the extracted core, one
+corner at a time with three ngspice runs at a time, gave:
+
+| Corner | Wall time | Frequency error, low / high band | Phase noise, low / high band | Pair's share, low / high band |
+|---|---|---|---|---|
+| tt | 213 s | 0.12 / 0.14 % | -100.02 / -101.85 dBc/Hz | -13.8 / -8.6 fF |
+| ss | 226 s | 0.10 / 0.12 % | -100.52 / -101.57 dBc/Hz | -11.7 / -7.0 fF |
+| ff | 229 s | 0.15 / 0.16 % | -98.46 / -100.52 dBc/Hz | -17.9 / -11.6 fF |
+
+The lower capacitance raises the gate-bias gains, so the gate-bias term is about 0.5 dB higher
+than in the datasheet's tables, which come from `make model` at commit 9ab948a.
 
 Eq. 32 alone, with the measured swing, the pair bench's tank resistance and the tail current,
 had given -103.2 dBc/Hz at the worst corner (ff, low band). The model's figure is 4.6 dB worse
