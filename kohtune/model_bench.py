@@ -892,7 +892,7 @@ def read_coil(text):
 
 
 def measure_bands(bench, temp):
-    """Both bands' runs, queued so that the six impulse runs start as early as they can."""
+    """Both bands' runs, queued so that the four impulse transients start as early as they can."""
     tune = tuple(tuning_inputs(bench.rail))
     runs = [BandRun(Point(band, tune)) for band in BANDS]
 
