@@ -277,8 +277,11 @@ def dummy(x, y, wf, lf):
     box(CONT, gc - 0.08, y - 0.48, gc + 0.08, y - 0.32)
 
 
-def hbt(name, x_center, y, mirror_x):
-    """npn13G2 with its base up; returns the base, emitter and collector strips."""
+def hbt(name, x_center, y, mirror_x, keep_out):
+    """npn13G2 with its base up; returns the base, its strap, the emitter and the collector strips.
+
+    The base's TopMetal1 strap stays keep_out from the axis, clear of the emitp strap to C2.
+    """
     span = 1.85 * (SIZES[name]["Nx"] - 1)
     sx = -1 if mirror_x else 1
     x0 = x_center - sx * span / 2
@@ -290,9 +293,10 @@ def hbt(name, x_center, y, mirror_x):
     metal(M1, base[0], y + 1.02, base[2], y + 1.72)
     cuts(M2, *base)
     stack(M2, M5, *base)
-    metal(TM1, base[0], y + 0.75, base[2], y + 2.01)
-    cuts(TM1, *base)
-    return base, local(-0.925, -0.77, span + 0.925, 0.785), local(-0.975, -1.46, span + 0.975, -1.02)
+    strap = (max(base[0], keep_out), base[1], base[2], base[3]) if mirror_x else (base[0], base[1], min(base[2], -keep_out), base[3])
+    metal(TM1, strap[0], y + 0.75, strap[2], y + 2.01)
+    cuts(TM1, *strap)
+    return base, strap, local(-0.925, -0.77, span + 0.925, 0.785), local(-0.975, -1.46, span + 0.975, -1.02)
 
 
 def gate_riser(strip):
@@ -319,7 +323,7 @@ def side_tap(plate, side, low=M4):
 
 
 # floor plan: x = 0 is the differential axis, y = 0 the top edge, tank side p on the left
-TANK_TOP, GAP, BAND_X = -1.5, 2.0, 3.0
+TANK_TOP, GAP, BAND_X, GEN_X = -1.5, 2.0, 3.0, 40.0
 GROUPS = [name[4:] for name in SIZES if name.startswith("XCP_")]
 
 # tank MIM row from the axis outwards, n side mirrored
@@ -347,23 +351,24 @@ for side, name in ((-1, "tankp"), (1, "tankn")):
 # pair under C1, base up
 c1p, c1n = tank_mims["XC1P"], tank_mims["XC1N"]
 y_hbt = c1p.y1 - 2.95
-base_p, emit_p, coll_p = hbt("XQ1", (c1p.x1 + c1p.x2) / 2, y_hbt, False)
-base_n, emit_n, coll_n = hbt("XQ2", (c1n.x1 + c1n.x2) / 2, y_hbt, True)
-for plate, base in ((c1p, base_p), (c1n, base_n)):
-    metal(TM1, base[0], base[1] - 0.28, base[2], plate.y1 + 1.0)
+c2_half = SIZES["XC2"]["w"] / 2
+stack_inner, stack_outer = c2_half + 1.7, c2_half + 4.75
+base_p, strap_p, emit_p, coll_p = hbt("XQ1", (c1p.x1 + c1p.x2) / 2, y_hbt, False, stack_outer + 1.64)
+base_n, strap_n, emit_n, coll_n = hbt("XQ2", (c1n.x1 + c1n.x2) / 2, y_hbt, True, stack_outer + 1.64)
+for plate, strap in ((c1p, strap_p), (c1n, strap_n)):
+    metal(TM1, strap[0], strap[1] - 0.28, strap[2], plate.y1 + 1.0)
 
 # C2 on the axis: top plate emitp, bottom plate emitn
-c2_half = SIZES["XC2"]["w"] / 2
 c2 = mim("XC2", -c2_half, y_hbt - 1.0)
-stack_inner, stack_outer = c2_half + 1.7, c2_half + 4.75
 y_emit1, y_emit2 = y_hbt - 0.77, y_hbt + 0.785
 for side, emitter, plate in ((-1, emit_p, c1p), (1, emit_n, c1n)):
     sx1, sx2 = sorted((side * stack_inner, side * stack_outer))
     metal(M2, min(emitter[0], sx1), y_emit1, max(emitter[2], sx2), y_emit2)
     stack(M2, M5, sx1, y_emit1, sx2, y_emit2)
     metal(M5, sx1, y_emit1, sx2, plate.y1 - 0.3)
-    # Metal5 jog under the row to C1's bottom plate, so a larger band MIM can push C1 out
-    inner = plate.x1 + 1.0 if side > 0 else plate.x2 - 1.0
+    # Metal5 jog under the row to C1's bottom plate, so a larger band MIM can push C1 out; it
+    # stops short of the base stack of a wider HBT
+    inner = min(plate.x1 + 1.0, base_n[0] - 0.3) if side > 0 else max(plate.x2 - 1.0, base_p[2] + 0.3)
     metal(M5, min(sx1, inner), plate.y1 - 1.3, max(sx2, inner), plate.y1 - 0.3)
 cuts(TM1, -stack_outer, y_emit1, -stack_inner, y_emit2)
 metal(TM1, -stack_outer, c2.y2 - 4.0, -stack_inner, y_emit2 + 0.3)
@@ -504,10 +509,11 @@ HBT_X = (c1n.x1 + c1n.x2) / 2
 RISER_STEP, LINK_X, VSS_X = 6.0, c2_half + 2.4, c2_half + 1.5
 Y_TAIL = snap(Y_VAR - 2.6 - 0.6 - 0.62 - WF)
 y_drain = Y_TAIL + WF - 0.6
-tail_outer = {}
 for side, name in TAILS.items():
     ng = SIZES[name]["ng"]
-    tail = Fingers(name, side * HBT_X - (0.3 + ng * PITCH) / 2, Y_TAIL)
+    width = 0.3 + ng * PITCH
+    inner = max(HBT_X - width / 2, LINK_X + 2.6)
+    tail = Fingers(name, inner if side > 0 else -inner - width, Y_TAIL)
     drains = range(1 if side < 0 else 1 - ng % 2, ng + 1, 2)
     for k in drains:
         tail.via(k, y_drain, M3)
@@ -520,7 +526,8 @@ for side, name in TAILS.items():
         cuts(M3, x - 0.4, y_emit1, x + 0.4, y_emit2)
     for dx in (tail.x - 1.09, tail.right + 0.21):
         dummy(dx, Y_TAIL, WF, LF)
-    tail_outer[side] = tail.x - 1.5 if side < 0 else tail.right + 1.5
+    if side < 0:
+        vx_rail = tail.x - 4.0
     rail = sorted((tail.x - 1.5, tail.right + 1.5, side * (VSS_X - 0.3)))
     tap(rail[0], Y_TAIL - 1.5, rail[-1], Y_TAIL - 0.9)
     strip = tail.gate_bar()
@@ -548,8 +555,8 @@ xo = (off_tap[0] + off_tap[2]) / 2
 wire(M3, [(xo, off_tap[1] + 1.0), (xo, Y_MIRROR - 1.2)], start=(M1, M3), end=(M1, M3))
 metal(M1, mirror_x2, Y_MIRROR - 1.5, xo + 0.4, Y_MIRROR - 0.9)
 
-# reference lift resistor beside the switches; the ref and iref risers drop outside the n-side tails
-ix, ix2 = tail_outer[1] + 0.9, tail_outer[1] + 2.5
+# reference lift resistor beside the switches; the ref and iref risers drop just left of the bias generator
+ix, ix2 = GEN_X - 3.2, GEN_X - 1.6
 rstack = resistor("XRSTACK", off_tap[2] + 2.5, y_switch)
 xs, ys = centre(rstack.a)
 wire(M3, [(xs, ys), (xs, track_y["ref"] + 0.25)], start=(M1, M3), end=(M2, M3))
@@ -698,7 +705,7 @@ wire(M4, [(xd, yd), (VDD_X, yd)], 0.6)
 Y_GEN = cct.y1 - 12.0
 mpd = Fingers("XMpd", 4.0, Y_GEN)
 mpo = Fingers("XMpo", mpd.right + 1.5, Y_GEN)
-mcas = Fingers("XMcascode", 40.0, Y_GEN)
+mcas = Fingers("XMcascode", GEN_X, Y_GEN)
 msink = Fingers("XMsink", mcas.right + 1.5, Y_GEN)
 box(NWELL, mpd.x - 1.0, Y_GEN - 2.6, mpo.right + 1.0, Y_GEN + mpd.wf + 0.9)
 tap(mpd.x, Y_GEN - 2.0, mpo.right, Y_GEN - 1.4, p=False)
@@ -766,7 +773,7 @@ def pin(name, x, y_from, low):
 pin("band_off", *centre(rt.a), M1)
 pin("band_on", -1.2, (gate_strips[0][1] + gate_strips[0][3]) / 2, M1)
 # vtune leaves its rail outside the p-side tail array and jogs back under it on Metal4
-vx, vx_rail, y_jog = -stack_outer - 2.4, tail_outer[-1] - 2.5, Y_TAIL - 3.0
+vx, y_jog = -stack_outer - 2.4, Y_TAIL - 3.0
 wire(M3, [(vx_rail, Y_VAR - 1.2), (vx_rail, y_jog)], start=(M2, M3), end=(M3, M4))
 wire(M4, [(vx_rail, y_jog), (vx, y_jog)], end=(M3, M4))
 pin("vtune", vx, y_jog, None)
