@@ -6,6 +6,12 @@ that matters here: parallel fingers with the same nets and length are one transi
 dropped capacitors add up to well under 1 % of the total. Without the reduction the extracted
 core simulated 6 times slower than the schematic, which the sign-off's transient benches cannot
 afford.
+
+Fingers are merged only up to the devices of the schematic. Magic's flat netlist does not say
+which PCell a finger came from, so where the schematic holds several instances on the same nets
+(a varactor group drawn as four PCells of three fingers), the fingers are dealt out to that many
+devices with the schematic's finger counts. The kit's RF form puts its gate resistance on every
+instance, so one merged device would carry the resistance of a single PCell for the whole group.
 """
 
 import argparse
@@ -13,6 +19,10 @@ import re
 import sys
 from pathlib import Path
 
+from kohtune.rf_form import RfFormError, expand, kit_mos, read_netlist, split_instance
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "netlist" / "vco_core.spice"
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SMALLEST = 0.1e-15
 DROPPED_LIMIT = 0.01
@@ -77,8 +87,42 @@ class Merged:
                 f"w={self.width * 1e6:.6g}u l={self.length} ng={self.fingers} {sizes}")
 
 
-def reduce(text, cell="vco_core", smallest=SMALLEST):
-    """The netlist with the cell's fingers merged and its capacitors under smallest dropped."""
+def schematic_fingers(text):
+    """{merge key: finger count of each instance} of the schematic's transistors, nets as extracted."""
+    try:
+        found = kit_mos(read_netlist(text), TRANSISTORS)
+    except RfFormError as error:
+        raise ReductionError(f"schematic: {error}") from None
+    fingers = {}
+    for _, nets, card in found:
+        sizes = parameters(card.words)
+        key = merge_key(nets, split_instance(card).model, sizes)
+        fingers.setdefault(key, []).append(int(value(sizes.get("ng", "1"))))
+    return fingers
+
+
+def deal(key, fingers, schematic):
+    """The key's extracted fingers split into the schematic's devices, in the order met."""
+    counts = (schematic or {}).get(key)
+    if not counts:
+        return [fingers]
+    if sum(counts) != len(fingers):
+        drain_source, gate = sorted(key[0]), key[1]
+        raise ReductionError(f"{len(fingers)} fingers on {'/'.join(drain_source)} with gate {gate} "
+                             f"in the layout, {sum(counts)} in the schematic")
+    groups, start = [], 0
+    for count in counts:
+        groups.append(fingers[start:start + count])
+        start += count
+    return groups
+
+
+def reduce(text, cell="vco_core", smallest=SMALLEST, schematic=None):
+    """The netlist with the cell's fingers merged and its capacitors under smallest dropped.
+
+    schematic maps a merge key to the finger counts of its instances (schematic_fingers); the
+    fingers of a key that it lists are merged into exactly those devices, the rest into one.
+    """
     lines = text.splitlines()
     out = []
     inside = False
@@ -105,9 +149,9 @@ def reduce(text, cell="vco_core", smallest=SMALLEST):
             found = parameters(fields)
             key = merge_key(nets[:4], nets[4], found)
             if key not in merged:
-                merged[key] = Merged(fields[0], nets[:4], nets[4], found)
+                merged[key] = []
                 out.append(key)
-            merged[key].add(nets[:4], found)
+            merged[key].append((fields[0], nets[:4], nets[4], found))
             fingers += 1
             continue
 
@@ -131,9 +175,17 @@ def reduce(text, cell="vco_core", smallest=SMALLEST):
         raise ReductionError(f"capacitors under {smallest * 1e15:g} fF hold {share:.1%} of the "
                              f"total, more than the {DROPPED_LIMIT:.0%} that may be dropped")
 
-    body = [merged[item].line() if isinstance(item, tuple) else item for item in out]
+    devices = {}
+    for key, found in merged.items():
+        devices[key] = []
+        for group in deal(key, found, schematic):
+            device = Merged(*group[0])
+            for _, nets, _, sizes in group:
+                device.add(nets, sizes)
+            devices[key].append(device.line())
+    body = [line for item in out for line in (devices[item] if isinstance(item, tuple) else [item])]
     summary = (f"* reduced by kohtune.extracted: {fingers} transistor fingers merged into "
-               f"{len(merged)} devices, capacitors under {smallest * 1e15:g} fF dropped "
+               f"{sum(map(len, devices.values()))} devices, capacitors under {smallest * 1e15:g} fF dropped "
                f"({dropped * 1e15:.2f} of {(kept + dropped) * 1e15:.1f} fF, {share:.2%})")
     return "\n".join([summary, *body]) + "\n", share
 
@@ -143,10 +195,14 @@ def main(argv=None):
     parser.add_argument("source", type=Path, help="netlist written by signoff extract")
     parser.add_argument("target", type=Path, help="reduced netlist to simulate")
     parser.add_argument("--cell", default="vco_core")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC,
+                        help="the cell's schematic, whose instances bound the merging")
     arguments = parser.parse_args(argv)
     try:
-        text, share = reduce(arguments.source.read_text(), arguments.cell)
-    except OSError as error:
+        schematic = "\n".join(expand(arguments.schematic, ROOT))
+        text, share = reduce(arguments.source.read_text(), arguments.cell,
+                             schematic=schematic_fingers(schematic))
+    except (OSError, RfFormError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
     except ReductionError as error:

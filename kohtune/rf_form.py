@@ -137,8 +137,8 @@ def read_netlist(text):
     return cells
 
 
-def kit_mos(cells):
-    """Each sg13_lv_nmos reached from a top cell, with its four nets named as in that cell."""
+def kit_mos(cells, models=(MOS,)):
+    """Each kit MOS of the models reached from a top cell, with its four nets named as in that cell."""
     used = {instance.model for _, instances in cells.values() for instance in instances}
     tops = [name for name in cells if name and name not in used]
     if cells[""][1]:
@@ -155,7 +155,7 @@ def kit_mos(cells):
         for instance in cells[name][1]:
             where = f"line {instance.card.first + 1}: {instance.name}"
             path = prefix + instance.name
-            if instance.model == MOS:
+            if instance.model in models:
                 if len(instance.nodes) != 4:
                     raise RfFormError(f"{where} has {len(instance.nodes)} nodes, "
                                       "not drain, gate, source and bulk")

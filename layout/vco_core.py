@@ -4,51 +4,66 @@ from types import SimpleNamespace as Part
 
 import klayout.db as db
 
-# device table: kit PCell and sizes in um, by the netlists' instance names
-DEVICES = {
+# device table: kit PCell and sizes in um by the netlists' instance names; XMP_TOP1..4 stands for four
+TABLE = {
     # colpitts_pair
-    "XQ1": ("npn13G2", dict(Nx=8)), "XQ2": ("npn13G2", dict(Nx=8)),
-    "XC1P": ("cmim", dict(w=19.4, l=19.4)), "XC1N": ("cmim", dict(w=19.4, l=19.4)),
+    "XQ1 XQ2": ("npn13G2", dict(Nx=8)),
+    "XC1P XC1N": ("cmim", dict(w=19.4, l=19.4)),
     "XC2": ("cmim", dict(w=17.55, l=17.55)),
     # varactor bias generator, string and tap filters
-    "XMcascode": ("nmos", dict(w=8, l=1, ng=1)), "XMsink": ("nmos", dict(w=8, l=0.2, ng=2)),
+    "XMcascode": ("nmos", dict(w=8, l=1, ng=1)),
+    "XMsink": ("nmos", dict(w=8, l=0.2, ng=2)),
     "XRSINK": ("rhigh", dict(w=0.5, l=150)),
-    "XMpd": ("pmos", dict(w=12, l=6, ng=2)), "XMpo": ("pmos", dict(w=12, l=6, ng=2)),
-    "XRS_TOP": ("rhigh", dict(w=0.5, l=159)), "XRS_HIGH": ("rhigh", dict(w=0.5, l=144)),
-    "XRS_MIDDLE": ("rhigh", dict(w=0.5, l=146)), "XRS_LOW": ("rhigh", dict(w=0.5, l=592)),
+    "XMpd XMpo": ("pmos", dict(w=12, l=6, ng=2)),
+    "XRS_TOP": ("rhigh", dict(w=0.5, l=159)),
+    "XRS_HIGH": ("rhigh", dict(w=0.5, l=144)),
+    "XRS_MIDDLE": ("rhigh", dict(w=0.5, l=146)),
+    "XRS_LOW": ("rhigh", dict(w=0.5, l=592)),
     "XCS_TOP": ("cmim", dict(w=57.7, l=57.7)),
-    "XRF_TOP": ("rhigh", dict(w=0.5, l=368)), "XCF_TOP": ("cmim", dict(w=89.4, l=89.4)),
-    "XRF_HIGH": ("rhigh", dict(w=0.5, l=368)), "XCF_HIGH": ("cmim", dict(w=89.4, l=89.4)),
-    "XRF_MIDDLE": ("rhigh", dict(w=0.5, l=368)), "XCF_MIDDLE": ("cmim", dict(w=89.4, l=89.4)),
-    "XRF_LOW": ("rhigh", dict(w=0.5, l=368)), "XCF_LOW": ("cmim", dict(w=89.4, l=89.4)),
+    "XRF_TOP XRF_HIGH XRF_MIDDLE XRF_LOW": ("rhigh", dict(w=0.5, l=368)),
+    "XCF_TOP XCF_HIGH XCF_MIDDLE XCF_LOW": ("cmim", dict(w=89.4, l=89.4)),
     # varactor gate groups, in tuning order
-    "XCP_TOP": ("cmim", dict(w=12.65, l=12.65)), "XCN_TOP": ("cmim", dict(w=12.65, l=12.65)),
-    "XRFP_TOP": ("rppd", dict(w=1, l=7.5)), "XRFN_TOP": ("rppd", dict(w=1, l=7.5)),
-    "XMP_TOP": ("nmos", dict(w=36, l=0.25, ng=12)), "XMN_TOP": ("nmos", dict(w=36, l=0.25, ng=12)),
-    "XCP_HIGH": ("cmim", dict(w=12.1, l=12.1)), "XCN_HIGH": ("cmim", dict(w=12.1, l=12.1)),
-    "XRFP_HIGH": ("rppd", dict(w=1, l=7.5)), "XRFN_HIGH": ("rppd", dict(w=1, l=7.5)),
-    "XMP_HIGH": ("nmos", dict(w=30, l=0.25, ng=10)), "XMN_HIGH": ("nmos", dict(w=30, l=0.25, ng=10)),
-    "XCP_MIDDLE": ("cmim", dict(w=12.1, l=12.1)), "XCN_MIDDLE": ("cmim", dict(w=12.1, l=12.1)),
-    "XRFP_MIDDLE": ("rppd", dict(w=1, l=7.5)), "XRFN_MIDDLE": ("rppd", dict(w=1, l=7.5)),
-    "XMP_MIDDLE": ("nmos", dict(w=27, l=0.25, ng=9)), "XMN_MIDDLE": ("nmos", dict(w=27, l=0.25, ng=9)),
-    "XCP_LOW": ("cmim", dict(w=11.15, l=11.15)), "XCN_LOW": ("cmim", dict(w=11.15, l=11.15)),
-    "XRFP_LOW": ("rppd", dict(w=1, l=7.5)), "XRFN_LOW": ("rppd", dict(w=1, l=7.5)),
-    "XMP_LOW": ("nmos", dict(w=30, l=0.25, ng=10)), "XMN_LOW": ("nmos", dict(w=30, l=0.25, ng=10)),
+    "XCP_TOP XCN_TOP": ("cmim", dict(w=12.65, l=12.65)),
+    "XRFP_TOP XRFN_TOP": ("rppd", dict(w=1, l=7.5)),
+    "XMP_TOP1..4 XMN_TOP1..4": ("nmos", dict(w=9, l=0.25, ng=3)),
+    "XCP_HIGH XCN_HIGH": ("cmim", dict(w=12.1, l=12.1)),
+    "XRFP_HIGH XRFN_HIGH": ("rppd", dict(w=1, l=7.5)),
+    "XMP_HIGH1..5 XMN_HIGH1..5": ("nmos", dict(w=6, l=0.25, ng=2)),
+    "XCP_MIDDLE XCN_MIDDLE": ("cmim", dict(w=12.1, l=12.1)),
+    "XRFP_MIDDLE XRFN_MIDDLE": ("rppd", dict(w=1, l=7.5)),
+    "XMP_MIDDLE1..3 XMN_MIDDLE1..3": ("nmos", dict(w=9, l=0.25, ng=3)),
+    "XCP_LOW XCN_LOW": ("cmim", dict(w=11.15, l=11.15)),
+    "XRFP_LOW XRFN_LOW": ("rppd", dict(w=1, l=7.5)),
+    "XMP_LOW1..5 XMN_LOW1..5": ("nmos", dict(w=6, l=0.25, ng=2)),
     # band_switch
-    "XCP": ("cmim", dict(w=9.4, l=9.4)), "XCN": ("cmim", dict(w=9.4, l=9.4)),
+    "XCP XCN": ("cmim", dict(w=9.4, l=9.4)),
     "XM": ("nmos", dict(w=36, l=0.13, ng=4)),
-    "XRP": ("rppd", dict(w=0.5, l=39)), "XRN": ("rppd", dict(w=0.5, l=39)),
-    "XRT": ("rppd", dict(w=0.5, l=78.5)), "XRB": ("rppd", dict(w=0.5, l=78.5)),
+    "XRP XRN": ("rppd", dict(w=0.5, l=39)),
+    "XRT XRB": ("rppd", dict(w=0.5, l=78.5)),
     "XMfoot": ("nmos", dict(w=1, l=0.13, ng=1)),
     # tail_mirror
-    "XMref": ("nmos", dict(w=28, l=0.2, ng=4)), "XRSTACK": ("rppd", dict(w=2, l=9.35)),
-    "XMen": ("nmos", dict(w=8, l=0.13, ng=2)), "XMoff": ("nmos", dict(w=2, l=0.13, ng=1)),
-    "XMtailp": ("nmos", dict(w=245, l=0.2, ng=35)), "XMtailn": ("nmos", dict(w=245, l=0.2, ng=35)),
-    "XMbufp": ("nmos", dict(w=140, l=0.2, ng=20)), "XMbufn": ("nmos", dict(w=140, l=0.2, ng=20)),
+    "XMref": ("nmos", dict(w=28, l=0.2, ng=4)),
+    "XRSTACK": ("rppd", dict(w=2, l=9.35)),
+    "XMen": ("nmos", dict(w=8, l=0.13, ng=2)),
+    "XMoff": ("nmos", dict(w=2, l=0.13, ng=1)),
+    "XMtailp XMtailn": ("nmos", dict(w=245, l=0.2, ng=35)),
+    "XMbufp XMbufn": ("nmos", dict(w=140, l=0.2, ng=20)),
     "XMct": ("nmos", dict(w=28, l=0.2, ng=4)),
     # centre tap
-    "XRCM": ("rppd", dict(w=10, l=1.6)), "XRDROP": ("rppd", dict(w=4, l=4.8)), "XCCT": ("cmim", dict(w=36, l=36)),
+    "XRCM": ("rppd", dict(w=10, l=1.6)),
+    "XRDROP": ("rppd", dict(w=4, l=4.8)),
+    "XCCT": ("cmim", dict(w=36, l=36)),
 }
+
+
+def instance_names(key):
+    for word in key.split():
+        stem, _, last = word.partition("..")
+        base = stem.rstrip("0123456789")
+        yield from ([f"{base}{i}" for i in range(int(stem[len(base):]), int(last) + 1)] if last else [word])
+
+
+DEVICES = {name: entry for key, entry in TABLE.items() for name in instance_names(key)}
 SIZES = {name: size for name, (_, size) in DEVICES.items()}
 
 GRID = 0.005
@@ -415,27 +430,36 @@ for side, name in ((-1, "XRP"), (1, "XRN")):
 
 # Varactor gate groups hang under their coupling MIMs with the feeds beside them. The vtune
 # columns run down to a rail instead of across the gates, because gate wiring loads the tank.
-Y_VAR = y_hbt - 1.2
+# Each group is a row of small PCells with their own gate contacts, because the kit's RF form puts
+# a fixed gate resistance on every instance.
+Y_VAR, VAR_GAP = y_hbt - 1.2, 0.21  # active space
 vtune_rails, quiet_stubs = [], {}
 for group in GROUPS:
     for side, suffix in ((-1, "P"), (1, "N")):
-        plate, name = tank_mims[f"XC{suffix}_{group}"], f"XM{suffix}_{group}"
-        size = SIZES[name]
-        width = 0.3 + size["ng"] * (size["l"] + 0.38)
+        plate = tank_mims[f"XC{suffix}_{group}"]
+        names = [name for name in SIZES if name.rstrip("0123456789") == f"XM{suffix}_{group}"]
+        size = SIZES[names[0]]
+        unit = 0.3 + size["ng"] * (size["l"] + 0.38)
         cx = (plate.x1 + plate.x2) / 2
-        mos = Fingers(name, cx - width / 2, snap(plate.y1 - 1.6 - size["w"] / size["ng"] - 0.53))
-        strip = mos.gate_bar()
+        x0 = cx - (len(names) * (unit + VAR_GAP) - VAR_GAP) / 2
+        y = snap(plate.y1 - 1.6 - size["w"] / size["ng"] - 0.53)
+        cells = [Fingers(name, x0 + i * (unit + VAR_GAP), y) for i, name in enumerate(names)]
+        bars = [mos.gate_bar() for mos in cells]
+        strip = (bars[0][0], bars[0][1], bars[-1][2], bars[-1][3])
+        metal(M1, *strip)
         stack(M1, M5, cx - 0.5, strip[1], cx + 0.5, strip[1] + 0.83)
         metal(M5, cx - 0.5, strip[1], cx + 0.5, plate.y1 - 0.3)
-        for k in range(mos.ng + 1):
-            mos.down(k, Y_VAR - 0.9)
-        vtune_rails.append((mos.x, mos.right))
+        for mos in cells:
+            for k in range(mos.ng + 1):
+                mos.down(k, Y_VAR - 0.9)
+        x1, x2 = cells[0].x, cells[-1].right
+        vtune_rails.append((x1, x2))
         feed_name = f"XRF{suffix}_{group}"
-        feed = resistor(feed_name, mos.x - 2.0 if side < 0 else mos.right + 1.0, strip[3] - resistor_plan(feed_name)[3] - 0.43)
+        feed = resistor(feed_name, x1 - 2.0 if side < 0 else x2 + 1.0, strip[3] - resistor_plan(feed_name)[3] - 0.43)
         metal(M1, min(feed.b[0], strip[0]), min(feed.b[1], strip[1]), max(feed.b[2], strip[2]), strip[3])
         stack(M1, M3, *feed.a)
         quiet_stubs[(group, side)] = feed.a
-        tap(mos.x, Y_VAR - 2.6, mos.right, Y_VAR - 2.1)
+        tap(x1, Y_VAR - 2.6, x2, Y_VAR - 2.1)
 for x1, x2 in vtune_rails:
     metal(M1, x1, Y_VAR - 1.5, x2, Y_VAR - 0.9)
     cuts(M2, x1, Y_VAR - 1.5, x2, Y_VAR - 0.9)

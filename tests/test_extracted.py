@@ -1,6 +1,6 @@
 import pytest
 
-from kohtune.extracted import ReductionError, main, reduce, value
+from kohtune.extracted import ReductionError, main, reduce, schematic_fingers, value
 
 NETLIST = """\
 * vco_core, extracted by Magic
@@ -99,3 +99,71 @@ def test_main_writes_the_reduced_netlist(tmp_path, capsys):
 def test_main_fails_without_the_netlist(tmp_path, capsys):
     assert main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 1
     assert "missing.spice" in capsys.readouterr().err
+
+
+# A varactor group drawn as two PCells of three fingers, its gate an internal net of a subcircuit
+SCHEMATIC = """\
+.subckt vco_core tankp emitp vtune gate vss
+XVAR vtune vss varactor
+XM1 emitp gate vss vss sg13_lv_nmos w=14u l=0.2u ng=2
+XM4 emitp gate vss vss sg13_lv_nmos w=7u l=0.5u
+.ends vco_core
+.subckt varactor vtune vss
+XMP1 vtune gatep vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
+XMP2 vtune gatep vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
+.ends varactor
+"""
+
+SPLIT = """\
+* vco_core, extracted by Magic
+.subckt vco_core tankp emitp vtune gate vss
+X0 emitp gate vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=7u l=0.2u
+X1 vss gate emitp vss sg13_lv_nmos ad=3p pd=8u as=5p ps=10u w=7u l=0.2u
+""" + "".join(f"X{2 + i} vtune xvar_gatep vtune vss sg13_lv_nmos ad={i + 1}p pd=3u as=0 ps=0 w=3u l=0.25u\n"
+              for i in range(6)) + """\
+X8 emitp gate vss vss sg13_lv_nmos w=7u l=0.5u
+C0 tankp vss 12.9f
+.ends vco_core
+"""
+
+
+def test_schematic_instances_are_read_with_extracted_net_names():
+    fingers = schematic_fingers(SCHEMATIC)
+    assert fingers[(frozenset({"vtune"}), "xvar_gatep", "vss", "sg13_lv_nmos", 0.25e-6)] == [3, 3]
+    assert fingers[(frozenset({"emitp", "vss"}), "gate", "vss", "sg13_lv_nmos", 0.2e-6)] == [2]
+
+
+def test_fingers_merge_only_within_one_schematic_instance():
+    text, _ = reduce(SPLIT, schematic=schematic_fingers(SCHEMATIC))
+    group = [line for line in devices(text) if "xvar_gatep" in line]
+    # six fingers, two PCells: the first three fingers met make one device, the next three the other
+    assert group == ["X2 vtune xvar_gatep vtune vss sg13_lv_nmos w=9u l=0.25u ng=3 "
+                     "ad=6e-12 as=0 pd=9e-06 ps=0",
+                     "X5 vtune xvar_gatep vtune vss sg13_lv_nmos w=9u l=0.25u ng=3 "
+                     "ad=1.5e-11 as=0 pd=9e-06 ps=0"]
+    assert any(line.startswith("X0 emitp gate vss vss sg13_lv_nmos w=14u l=0.2u ng=2 ")
+               for line in devices(text))
+    assert "9 transistor fingers merged into 4 devices" in text
+
+
+def test_without_the_schematic_a_group_is_one_device():
+    text, _ = reduce(SPLIT)
+    assert [line.split()[0] for line in devices(text) if "xvar_gatep" in line] == ["X2"]
+
+
+def test_fingers_that_the_schematic_does_not_hold_fail():
+    short = SCHEMATIC.replace("XMP2 vtune gatep vtune vss sg13_lv_nmos w=9u l=0.25u ng=3",
+                              "XMP2 vtune gatep vtune vss sg13_lv_nmos w=6u l=0.25u ng=2")
+    with pytest.raises(ReductionError, match="6 fingers on vtune with gate xvar_gatep in the layout, "
+                                             "5 in the schematic"):
+        reduce(SPLIT, schematic=schematic_fingers(short))
+
+
+def test_main_reads_the_schematic(tmp_path, capsys):
+    source, schematic = tmp_path / "vco_core.spice", tmp_path / "schematic.spice"
+    source.write_text(SPLIT)
+    schematic.write_text(SCHEMATIC)
+    target = tmp_path / "vco_core_reduced.spice"
+    assert main([str(source), str(target), "--schematic", str(schematic)]) == 0
+    assert sum("xvar_gatep" in line for line in devices(target.read_text())) == 2
+    assert "merged into 4 devices" in capsys.readouterr().out
