@@ -64,10 +64,12 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -rd out=build/layout/vco_core.gds -r layout/vco_core.py
 
-# The core as Magic extracts it, then with its fingers merged and couplings under 0.1 fF dropped
+# The core as Magic extracts it, then with its fingers merged up to the schematic's instances and
+# couplings under 0.1 fF dropped
 extracted: setup layout
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff extract signoff/vco_core.toml vco_core
-	$(PYTHON) -m kohtune.extracted build/extracted/vco_core.spice build/layout/vco_core_reduced.spice
+	$(PYTHON) -m kohtune.extracted build/extracted/vco_core.spice build/layout/vco_core_reduced.spice \
+	  --schematic netlist/vco_core.spice
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/layout/vco_core.gds -rd out=doc/vco_core.png -r layout/vco_core_png.py
