@@ -552,6 +552,9 @@ for side, name in TAILS.items():
         dummy(dx, Y_TAIL, WF, LF)
     if side < 0:
         vx_rail = tail.x - 4.0
+        for x1, _, x2, _ in sorted(quiet_stubs.values(), key=lambda stub: -stub[2]):
+            if x1 - 1.0 < vx_rail < x2 + 1.0:
+                vx_rail = x1 - 1.0
     rail = sorted((tail.x - 1.5, tail.right + 1.5, side * (VSS_X - 0.3)))
     tap(rail[0], Y_TAIL - 1.5, rail[-1], Y_TAIL - 0.9)
     strip = tail.gate_bar()
@@ -796,7 +799,8 @@ def pin(name, x, y_from, low):
 
 pin("band_off", *centre(rt.a), M1)
 pin("band_on", -1.2, (gate_strips[0][1] + gate_strips[0][3]) / 2, M1)
-# vtune leaves its rail outside the p-side tail array and jogs back under it on Metal4
+# vtune leaves its rail outside the p-side tail array, clear of the quiet stubs, and jogs back
+# under the array on Metal4
 vx, y_jog = -stack_outer - 2.4, Y_TAIL - 3.0
 wire(M3, [(vx_rail, Y_VAR - 1.2), (vx_rail, y_jog)], start=(M2, M3), end=(M3, M4))
 wire(M4, [(vx_rail, y_jog), (vx, y_jog)], end=(M3, M4))
