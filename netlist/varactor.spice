@@ -43,8 +43,8 @@ XCF_LOW quiet_low vss cap_cmim w=89.4u l=89.4u
 * between inversion (low vtune) and depletion (high vtune). Four groups on taps 0.16 to 0.22 V apart
 * overlap, so the gain at any tuning point is shared and the feeds' noise adds in power. The
 * gates use the kit's standard model form (rfmode=0) because the RF form's NQS channel makes the
-* macro transients about five times slower. Each group is split into equal instances of two or
-* three fingers, one PCell each in the layout, because the RF form puts a fixed gate resistance on
+* macro transients about five times slower. Each group is split into two or three equal
+* instances, one PCell each in the layout, because the RF form puts a fixed gate resistance on
 * every instance.
 
 * top group
@@ -52,30 +52,22 @@ XCP_TOP tankp gatep_top cap_cmim w=12.65u l=12.65u
 XCN_TOP tankn gaten_top cap_cmim w=12.65u l=12.65u
 XRFP_TOP gatep_top quiet_top vss rppd w=1u l=7.5u b=0 $ 2 kohm, feeds set both the gate noise and the varactor Q
 XRFN_TOP gaten_top quiet_top vss rppd w=1u l=7.5u b=0
-XMP_TOP1 vtune gatep_top vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
-XMP_TOP2 vtune gatep_top vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
-XMP_TOP3 vtune gatep_top vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
-XMP_TOP4 vtune gatep_top vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
-XMN_TOP1 vtune gaten_top vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
-XMN_TOP2 vtune gaten_top vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
-XMN_TOP3 vtune gaten_top vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
-XMN_TOP4 vtune gaten_top vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
+XMP_TOP1 vtune gatep_top vtune vss sg13_lv_nmos w=12u l=0.25u ng=4
+XMP_TOP2 vtune gatep_top vtune vss sg13_lv_nmos w=12u l=0.25u ng=4
+XMP_TOP3 vtune gatep_top vtune vss sg13_lv_nmos w=12u l=0.25u ng=4
+XMN_TOP1 vtune gaten_top vtune vss sg13_lv_nmos w=12u l=0.25u ng=4
+XMN_TOP2 vtune gaten_top vtune vss sg13_lv_nmos w=12u l=0.25u ng=4
+XMN_TOP3 vtune gaten_top vtune vss sg13_lv_nmos w=12u l=0.25u ng=4
 
 * high group
 XCP_HIGH tankp gatep_high cap_cmim w=12.1u l=12.1u
 XCN_HIGH tankn gaten_high cap_cmim w=12.1u l=12.1u
 XRFP_HIGH gatep_high quiet_high vss rppd w=1u l=7.5u b=0
 XRFN_HIGH gaten_high quiet_high vss rppd w=1u l=7.5u b=0
-XMP_HIGH1 vtune gatep_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP_HIGH2 vtune gatep_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP_HIGH3 vtune gatep_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP_HIGH4 vtune gatep_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP_HIGH5 vtune gatep_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_HIGH1 vtune gaten_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_HIGH2 vtune gaten_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_HIGH3 vtune gaten_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_HIGH4 vtune gaten_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_HIGH5 vtune gaten_high vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
+XMP_HIGH1 vtune gatep_high vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMP_HIGH2 vtune gatep_high vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMN_HIGH1 vtune gaten_high vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMN_HIGH2 vtune gaten_high vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
 
 * middle group
 XCP_MIDDLE tankp gatep_middle cap_cmim w=12.1u l=12.1u
@@ -94,15 +86,9 @@ XCP_LOW tankp gatep_low cap_cmim w=11.15u l=11.15u
 XCN_LOW tankn gaten_low cap_cmim w=11.15u l=11.15u
 XRFP_LOW gatep_low quiet_low vss rppd w=1u l=7.5u b=0
 XRFN_LOW gaten_low quiet_low vss rppd w=1u l=7.5u b=0
-XMP_LOW1 vtune gatep_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP_LOW2 vtune gatep_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP_LOW3 vtune gatep_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP_LOW4 vtune gatep_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP_LOW5 vtune gatep_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_LOW1 vtune gaten_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_LOW2 vtune gaten_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_LOW3 vtune gaten_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_LOW4 vtune gaten_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMN_LOW5 vtune gaten_low vtune vss sg13_lv_nmos w=6u l=0.25u ng=2
+XMP_LOW1 vtune gatep_low vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMP_LOW2 vtune gatep_low vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMN_LOW1 vtune gaten_low vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMN_LOW2 vtune gaten_low vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
 
 .ends varactor
