@@ -220,6 +220,21 @@ Metal5 jog under the MIM row now reaches C1's bottom plate wherever C1 sits, whi
 MIM grow. C1 and C2 were left as they are, and the band plan was moved up with the coil's
 inductance instead (0.40 to 0.366 nH per half), which the core does not draw.
 
+Sizes in the layout script
+--------------------------
+
+``layout/vco_core.py`` takes every device size from its table, which names the netlists'
+instances (``XMP_TOP1..3`` stands for three). Positions follow from the sizes: the tank MIM row
+grows outwards from the axis, each HBT and varactor group is centred under its MIM, and the
+filter rows hang below the mirror. A few rules keep larger devices clear of their neighbours. A
+tail array wider than its HBT stops at the gate link and grows outwards, the base's TopMetal1
+strap stays 1.64 um from the emitp strap to C2, the Metal5 jog to C1 stops 0.3 um short of a
+wider base stack, and the vtune riser steps outside any quiet stub that it would meet. With the
+tails at 53 fingers and the pair at Nx = 10 (a trial, not the design) the core passes DRC and
+LVS, and each emitter carries 43.7 and 46.3 fF to vss against 32.4 and 35.1 fF, each tank node
+10.5 fF against 10.0. The 31 um tail arrays then reach about 11 um past the outer end of their
+HBTs.
+
 RF form raised the frequency
 ----------------------------
 
@@ -279,17 +294,39 @@ each gate group into one instance with the whole 40 ohm in series. On the reduce
 bench reads 1.20 at the bottom of the tuning range, and an AC run of the whole macro at its own
 resonance reads 1.04 at ff, 1.40 V, low band, vtune 0.1 V (1.62 in the standard form). One low
 group at ff and 9.7 GHz has a Q of 4.4 as one ng=10 instance and 12.1 as ten single-finger
-instances, against 14 to 16 in the standard form. The drawn core has one PCell per group too, so
-the small margin is real.
+instances, against 14 to 16 in the standard form. The drawn core had one PCell per group too, so
+the small margin was real.
 
-The fix is in the layout and is not built. Each gate group would be drawn as three or four
-PCells of three or four fingers with their own gate contacts (13 instances a side instead of 4),
-and ``kohtune.extracted`` would merge fingers only within one PCell. In runs of the rewritten
-reduced core the RF form then keeps oscillating at ff and vtune 0.1 V with 190 to 303 mV at the
-output. In the standard form the split lowers the band edges by 0.3 % at the bottom and 0.6 % at
-the top (tt), which leaves only 43 MHz over the coverage row at the ss top, so the band plan would
-need a small upward trim as well. These figures come from a diagnosis on the side, with decks
-that are not part of the project, and the item stays on the pending list.
+The split is now built. Each gate group is drawn as a row of PCells with their own gate
+contacts, the top group as three of four fingers, the high and low groups as two of five and the
+middle group as three of three (10 instances a side instead of 4), each an instance of its own in
+``netlist/varactor.spice``. ``kohtune.extracted`` merges fingers only up to the schematic's
+instances, because Magic's flat netlist does not say which PCell a finger came from, so the
+reduced core carries one device per PCell. The gate nodes gain 0.03 to 0.06 fF to vss, and the
+tank and emitter nodes are unchanged.
+
+The split costs frequency in the standard form too. The kit's model adds a fixed gate
+capacitance of about 1.2 fF per instance, whatever the bias (an AC run of one ng=12 group
+against four ng=3 and six ng=2 instances at 10 GHz read 3.6 and 6.0 fF more at every vtune). A
+first split into 17 instances a side (groups of three and two fingers) lowered the band edges
+at tt by 0.43 % and 0.93 % and left the band overlap at ss at 145 MHz, under its row. With 10
+instances the tuning bench reads the following on the extracted core.
+
+=====================  ===============  ===============  ==================
+Corner, view           f_min (GHz)      f_max (GHz)      overlap (MHz)
+=====================  ===============  ===============  ==================
+tt, one PCell a group  9.145            10.780           289
+tt, split              9.126            10.733           274
+ss, one PCell a group  8.853            10.405           170
+ss, split              8.835            10.361           158
+=====================  ===============  ===============  ==================
+
+In the RF form at ff the RF bench reads 9.513 GHz at the bottom of the low band, with 225 mV at
+the output and 128 mV per side on the tank 10 to 12 ns after its differential start, and
+11.181 GHz at the top of the high band. Whether the low band then holds a steady swing at 1.40 V
+has not been run. The margins at ss have shrunk to 61 MHz at the top of the coverage and
+8 MHz on the band overlap, so the upward trim of the band plan is still to be done, and the item
+stays on the pending list until the sign-off's RF rows have been run on the split core.
 
 Impulses read at the pulse start
 --------------------------------

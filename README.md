@@ -87,13 +87,15 @@ on the extracted core. On the extracted core the coverage margins are 189 MHz at
 and 105 MHz at the ss top in the standard model form, and 47 and 134 MHz in the RF form. The
 worst mismatch sample of `startup_mismatch` is sample 1 of the fixed-seed draw.
 
-In the kit's RF model form the macro has little start-up margin at the bottom of the tuning
+In the kit's RF model form the macro had little start-up margin at the bottom of the tuning
 range at ff, because the RF form puts 40 ohm of gate resistance on each instance and each gate
-group is one PCell. An AC run of the macro there gives a start-up ratio of 1.04 at 1.40 V in the
-low band, and from a differential start the tank settles near 60 mV. The RF coverage rows read the
-frequency of a decaying tank at that point. The fix (each group split into three or four PCells,
-and a small trim of the band plan) is designed in the design notes but not built, and the item
-is on the pending list.
+group was one PCell. An AC run of the macro there gave a start-up ratio of 1.04 at 1.40 V in the
+low band. Each group is now drawn as two or three PCells, and the reduced core keeps one device per
+PCell (design notes). The figures in the table above come from the core before that split. On the
+split core the tuning bench reads 8.835 to 10.361 GHz with 158 MHz of band overlap at ss, and the
+RF bench at ff reads 9.513 GHz at the bottom of the low band, with 225 mV at the output. The
+upward trim of the band plan that the split calls for is not done, and the item is on the pending
+list.
 
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The model gives -100.2, -100.7 and
