@@ -9,7 +9,7 @@ afford.
 
 Fingers are merged only up to the devices of the schematic. Magic's flat netlist does not say
 which PCell a finger came from, so where the schematic holds several instances on the same nets
-(a varactor group drawn as four PCells of three fingers), the fingers are dealt out to that many
+(a varactor group drawn as three PCells of four fingers), the fingers are dealt out to that many
 devices with the schematic's finger counts. The kit's RF form puts its gate resistance on every
 instance, so one merged device would carry the resistance of a single PCell for the whole group.
 """

@@ -4,7 +4,7 @@ from types import SimpleNamespace as Part
 
 import klayout.db as db
 
-# device table: kit PCell and sizes in um by the netlists' instance names; XMP_TOP1..4 stands for four
+# device table: kit PCell and sizes in um by the netlists' instance names; XMP_TOP1..3 stands for three
 TABLE = {
     # colpitts_pair
     "XQ1 XQ2": ("npn13G2", dict(Nx=8)),
