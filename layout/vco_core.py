@@ -36,7 +36,7 @@ TABLE = {
     "XRFP_LOW XRFN_LOW": ("rppd", dict(w=1, l=7.5)),
     "XMP_LOW1..2 XMN_LOW1..2": ("nmos", dict(w=15, l=0.25, ng=5)),
     # band_switch
-    "XCP XCN": ("cmim", dict(w=9.4, l=9.4)),
+    "XCP XCN": ("cmim", dict(w=9.2, l=9.2)),
     "XM": ("nmos", dict(w=36, l=0.13, ng=4)),
     "XRP XRN": ("rppd", dict(w=0.5, l=39)),
     "XRT XRB": ("rppd", dict(w=0.5, l=78.5)),
@@ -46,7 +46,7 @@ TABLE = {
     "XRSTACK": ("rppd", dict(w=2, l=9.35)),
     "XMen": ("nmos", dict(w=8, l=0.13, ng=2)),
     "XMoff": ("nmos", dict(w=2, l=0.13, ng=1)),
-    "XMtailp XMtailn": ("nmos", dict(w=245, l=0.2, ng=35)),
+    "XMtailp XMtailn": ("nmos", dict(w=287, l=0.2, ng=41)),
     "XMbufp XMbufn": ("nmos", dict(w=140, l=0.2, ng=20)),
     "XMct": ("nmos", dict(w=28, l=0.2, ng=4)),
     # centre tap

@@ -1,9 +1,9 @@
 * Kohtune band switch, one differential nMOS switch behind two MIM capacitors
 .subckt band_switch tankp tankn on onb en vss
 
-* switched capacitors
-XCP tankp swp cap_cmim w=9.4u l=9.4u $ 133 fF
-XCN tankn swn cap_cmim w=9.4u l=9.4u
+* switched capacitors, trimmed with the band overlap at ss
+XCP tankp swp cap_cmim w=9.2u l=9.2u $ 127 fF
+XCN tankn swn cap_cmim w=9.2u l=9.2u
 
 * switch between the two sides
 * The switch sits on the differential virtual ground, so each side sees half its on-resistance.

@@ -18,9 +18,9 @@ XRSTACK iref ref vss rppd w=2u l=9.35u b=0 $ 1.25 kohm
 XMen ref en gate vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMoff gate enb vss vss sg13_lv_nmos w=2u l=0.13u             ; discharges the gate line
 
-* core tails, 1 : 8.75, about 2 mA each at tt with DIBL
-XMtailp tailp gate vss vss sg13_lv_nmos w=245u l=0.2u ng=35
-XMtailn tailn gate vss vss sg13_lv_nmos w=245u l=0.2u ng=35
+* core tails, 1 : 10.25, about 2.3 mA each at tt with DIBL; more would take the top gate past its oxide limit at ff
+XMtailp tailp gate vss vss sg13_lv_nmos w=287u l=0.2u ng=41
+XMtailn tailn gate vss vss sg13_lv_nmos w=287u l=0.2u ng=41
 
 * buffer tails, 1 : 5
 XMbufp bufp gate vss vss sg13_lv_nmos w=140u l=0.2u ng=20
