@@ -1,8 +1,8 @@
 * Kohtune VCO macro, top level with estimated wire loads
-.subckt kohtune_vco vdd vss vddd en band vtune iref outp outn kick=0
+.subckt kohtune_vco vdd vss vddd en band vtune iref outp outn
 XCTRL en band en_hv en_hvb band_on band_off vddd vdd vss vco_controls
 XCORE tankp tankn ct vtune band_on band_off en_hv en_hvb iref outp outn vdd vss vco_core
-XCOIL tankp tankn ct vss tank_inductor kick={kick}
+XCOIL tankp tankn ct vss tank_inductor
 XBUF tankp tankn outp outn vdd vss vco_buffer
 XWIRE tankp tankn ct outp outn vtune iref vss kohtune_wires
 .ends kohtune_vco

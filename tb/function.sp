@@ -5,7 +5,6 @@ Kohtune function: steady oscillation of the whole macro at mid-tune
 .include tb/divider_input.sp
 
 .param tune_mid = 0.5
-.param kick_sigma = 0
 .param t_en = 1n
 
 * Supplies: macro pins apart from the bench's own drivers, bias generator and load
@@ -25,7 +24,7 @@ XFILTER vtune_src vtune 0 loop_filter
 XIREF iref_gen vbias 0 iref_source
 VIREF iref_gen iref 0
 
-XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco kick={kick_sigma}
+XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco
 XDIV outp outn vload 0 divider_input
 
 .options method=gear reltol=1e-3
@@ -36,11 +35,24 @@ alter i.xvco.xcoil.ikick acmag=1
 noise v(xvco.tankp, xvco.tankn) i.xvco.xcoil.ikick lin 2 9.99e9 10.01e9
 setplot noise1
 let density = inoise_spectrum[0]
-let sigma = density / sqrt(2 * 7.275957614183426e-12)
-set kick_value = $&sigma
 alter i.xvco.xcoil.ikick acmag=0
-alterparam kick_sigma = $kick_value
-reset
+
+* Samples from the run's seed every 8 ps from the enable edge to the end of the run, joined by
+* straight lines. Each sample carries the density over its own 8 ps, and the lines low-pass them
+* by 2 % at 10 GHz. The corners sit on a decimal grid because $& prints six digits, so each
+* time reads back exactly and none falls a rounding error away from a bench edge.
+let kick_sigma = density / sqrt(2 * 8e-12)
+let kick_samples = kick_sigma * sgauss(vector(3000))
+set kick_points = ( 0 0 1e-9 0 )
+let kick_index = 1
+while kick_index <= 3000
+  let kick_time = 1e-9 + kick_index * 8e-12
+  let kick_sample = kick_samples[kick_index - 1]
+  set kick_points = ( $kick_points $&kick_time $&kick_sample )
+  let kick_index = kick_index + 1
+end
+alter @i.xvco.xcoil.ikick[pwl] = [ $kick_points ]
+set kick_value = $&kick_sigma
 save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
 save v(xvco.xcore.gatep_top) v(xvco.xcore.gaten_top) v(xvco.xcore.gatep_high) v(xvco.xcore.gaten_high) v(xvco.xcore.gatep_middle) v(xvco.xcore.gaten_middle) v(xvco.xcore.gatep_low) v(xvco.xcore.gaten_low)
 

@@ -4,7 +4,6 @@ Kohtune start-up: enable at a band and tuning end, output 30 ns later
 .include tb/iref_source.sp
 .include tb/divider_input.sp
 
-.param kick_sigma = 0
 .param tune = 0
 .param t_en = 2n
 .param en_on = 0
@@ -26,7 +25,7 @@ XFILTER vtune_src vtune 0 loop_filter
 XIREF iref_gen vbias 0 iref_source
 VIREF iref_gen iref 0
 
-XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco kick={kick_sigma}
+XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco
 XDIV outp outn vload 0 divider_input
 
 .options method=gear reltol=1e-3
@@ -52,11 +51,24 @@ alter i.xvco.xcoil.ikick acmag=1
 noise v(xvco.tankp, xvco.tankn) i.xvco.xcoil.ikick lin 2 9.99e9 10.01e9
 setplot noise1
 let density = inoise_spectrum[0]
-let sigma = density / sqrt(2 * 7.275957614183426e-12)
-set kick_value = $&sigma
 alter i.xvco.xcoil.ikick acmag=0
-alterparam kick_sigma = $kick_value
-reset
+
+* Samples from the run's seed every 8 ps from the enable edge to the end of the run, joined by
+* straight lines. Each sample carries the density over its own 8 ps, and the lines low-pass them
+* by 2 % at 10 GHz. The corners sit on a decimal grid because $& prints six digits, so each
+* time reads back exactly and none falls a rounding error away from a bench edge.
+let kick_sigma = density / sqrt(2 * 8e-12)
+let kick_samples = kick_sigma * sgauss(vector(3775))
+set kick_points = ( 0 0 2e-9 0 )
+let kick_index = 1
+while kick_index <= 3775
+  let kick_time = 2e-9 + kick_index * 8e-12
+  let kick_sample = kick_samples[kick_index - 1]
+  set kick_points = ( $kick_points $&kick_time $&kick_sample )
+  let kick_index = kick_index + 1
+end
+alter @i.xvco.xcoil.ikick[pwl] = [ $kick_points ]
+set kick_value = $&kick_sigma
 save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(iref) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
 save v(xvco.xcore.quiet_top) v(xvco.xcore.quiet_high) v(xvco.xcore.quiet_middle) v(xvco.xcore.quiet_low)
 
@@ -64,6 +76,7 @@ tran 1p 32.2n 0 1p
 let vout = v(outp) - v(outn)
 let vout_abs = abs(vout)
 let vcm = (v(xvco.tankp) + v(xvco.tankn)) / 2
+let vtank = v(xvco.tankp) - v(xvco.tankn)
 
 * before en: supply current and the iref pin held low
 let i_macro = -(i(VDD) + i(VDDD))
@@ -82,6 +95,9 @@ let t_200 = 0
 meas tran period trig vout val=0 rise=1 td=31n targ vout val=0 rise=6 td=31n
 meas tran t_200 when vout_abs=0.2 rise=1
 
+* the kick on the tank before the pair has current
+meas tran tank_early rms vtank from=2.5n to=3n
+
 * gate bias 10 ns after en against its final value
 meas tran bias_top_10 find v(xvco.xcore.quiet_top) at=12n
 meas tran bias_high_10 find v(xvco.xcore.quiet_high) at=12n
@@ -99,6 +115,7 @@ let i_off_ua = i_off * 1e6
 let i_iref_off_ua = i_iref_off * 1e6
 let v_iref_off_mv = v_iref_off * 1000
 let kick_ua = 1e6 * $kick_value
+let tank_early_uv = 1e6 * tank_early
 echo "amp_mv = $&amp_mv"
 echo "cm_mv = $&cm_mv"
 echo "bias_err_mv = $&bias_err_mv"
@@ -106,6 +123,7 @@ echo "i_off_ua = $&i_off_ua"
 echo "i_iref_off_ua = $&i_iref_off_ua"
 echo "v_iref_off_mv = $&v_iref_off_mv"
 echo "kick_ua = $&kick_ua"
+echo "tank_early_uv = $&tank_early_uv"
 if period > 0
   let f_ghz = 5 / period / 1e9
   echo "f_ghz = $&f_ghz"
