@@ -54,20 +54,20 @@ let density = inoise_spectrum[0]
 alter i.xvco.xcoil.ikick acmag=0
 
 * Samples from the run's seed every 8 ps from the enable edge to the end of the run, joined by
-* straight lines. Each sample carries the density over its own 8 ps, and the lines low-pass them
-* by 2 % at 10 GHz. The corners sit on a decimal grid because $& prints six digits, so each
-* time reads back exactly and none falls a rounding error away from a bench edge.
+* straight lines so that the current has no steps. Each sample carries the density over its own
+* 8 ps, and the lines low-pass them by 2 % at 10 GHz. The corners go to alter as a vector,
+* because ngspice cuts a command of more than about 1000 words.
 let kick_sigma = density / sqrt(2 * 8e-12)
 let kick_samples = kick_sigma * sgauss(vector(3775))
-set kick_points = ( 0 0 2e-9 0 )
+let kick_points = 0 * vector(7554)
+let kick_points[2] = 2e-9
 let kick_index = 1
 while kick_index <= 3775
-  let kick_time = 2e-9 + kick_index * 8e-12
-  let kick_sample = kick_samples[kick_index - 1]
-  set kick_points = ( $kick_points $&kick_time $&kick_sample )
+  let kick_points[2 * kick_index + 2] = 2e-9 + kick_index * 8e-12
+  let kick_points[2 * kick_index + 3] = kick_samples[kick_index - 1]
   let kick_index = kick_index + 1
 end
-alter @i.xvco.xcoil.ikick[pwl] = [ $kick_points ]
+alter @i.xvco.xcoil.ikick[pwl] = kick_points
 set kick_value = $&kick_sigma
 save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) v(iref) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
 save v(xvco.xcore.quiet_top) v(xvco.xcore.quiet_high) v(xvco.xcore.quiet_middle) v(xvco.xcore.quiet_low)
