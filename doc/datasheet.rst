@@ -342,8 +342,7 @@ marked as such in the tables.
 
 **Open items.** In the kit's RF model form of the varactor and band switch the macro has little
 start-up margin at the bottom of the tuning range at ff (a start-up ratio of 1.04 at 1.40 V in
-the low band). The coil's start kick in the benches does not fire, so the start-up figures come
-from a start smaller than the coil's noise. Both are on the pending list.
+the low band). It is on the pending list.
 
 **Start-up and standby.** After power-up the varactor bias needs about 60 us, from its 1 Mohm and
 12 pF filters (estimated, not simulated), before the first enable. With en low the reference

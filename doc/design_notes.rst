@@ -34,10 +34,11 @@ Start kick broke the transient
 
 The first kick was a seeded ``trrandom`` voltage source in series with one coil half. Runs
 stopped with "timestep too small" at the HBTs, always at one of the source's breakpoints, and
-whenever a bench edge fell within a rounding error of one. The kick is now a current source
-across the tank, which keeps every node voltage continuous, and its sample time is 2^-37 s so
-that its breakpoints are exact in binary. The impulse runs place their pulse corners on a
-2^-44 s grid for the same reason.
+whenever a bench edge fell within a rounding error of one. The kick then became a current
+source across the tank, which keeps every node voltage continuous, with a sample time of 2^-37 s
+so that its breakpoints were exact in binary (the kick of today is described under "The start
+kick never fired"). The impulse runs place their pulse corners on a 2^-44 s grid for the same
+reason.
 
 Impulse charge 5.7 % high
 -------------------------
@@ -255,18 +256,55 @@ extraction), so the transient and the AC view disagree. The cause is not found y
 coverage bench, which starts the tank from a differential initial condition, reads the
 frequency of a decaying tank at that point. It is on the pending list.
 
+The command bench ``function_rf`` (``kohtune.function_rf``) now runs the function deck in the
+RF form, one point a run, with the coil's kick firing. Each run took 28 to 43 s, not the 7 minutes
+of the first RF varactor. At ff it read, at vtune 0.1 V and mid-tune, 4.5 and 147 mV in the low
+band and 130 and 201 mV in the high band at 1.40 V, and 125, 212, 180 and 264 mV at 1.60 V. At
+ss it read 128, 201, 160 and 233 mV at 1.40 V and 176, none, 206 and 294 mV at 1.60 V. The run
+at ss, low band, mid-tune and 1.60 V stopped at 0.15 ps with "timestep too small" at
+``xvco.band_off``, before the kick starts.
+
 The start kick never fired
 --------------------------
 
 In ngspice 45 a ``trrandom`` source with a non-zero delay gives no output at all (a 2 uA source
 with a delay of half a sample read 0 rms over 2 ns, the same source with no delay 1.92 uA). The
-coil's kick has half a sample of delay, so every function and startup transient so far started
-from the few nanovolts of asymmetry that the extracted core leaves at the enable edge, not from
-the coil's noise. That start is smaller than the noise, so the startup rows were met from a
-later start than the macro will see. With the delay set to 0 the kick fires, but its breakpoints,
-every 2^-37 s from time zero, stopped the model bench's first transient at tt with "timestep too
-small" at 21.8 ps (three samples in). The delay is back as it was, the kick stays silent, and a
-kick that fires without stopping a transient is on the pending list.
+coil's kick had half a sample of delay, so every function and startup transient up to commit
+aad0038 started from the few nanovolts of asymmetry that the extracted core leaves at the enable
+edge, not from the coil's noise. That start is smaller than the noise, so the startup rows were
+met from a later start than the macro will see. With the delay set to 0 the kick fired, but its
+breakpoints, every 2^-37 s from time zero, stopped the model bench's first transient at tt with
+"timestep too small" at 21.8 ps (three samples in), although that bench leaves the kick at zero.
+
+The kick is now a PWL current source across the tank. In the netlist it has one corner at time
+zero and stays silent, so the model, tuning and block benches see no new breakpoints. The
+startup and function benches size it from ``.noise`` as before and then fill its PWL with
+``alter``. They draw one Gaussian sample every 8 ps with ``sgauss``, which follows the deck's
+``.option seed``, so every run repeats and each mismatch sample gets its own kick. The samples
+start at the enable edge and run to the end of the transient, joined by straight lines, so the
+current has no steps. The corners are handed to ``alter`` as a vector. Written out as a list
+they stopped at about 1000 words ("set: too many args"), and a first version of this kick ended
+4 ns after en and then held its last sample. The startup bench prints the tank's differential
+noise between 0.5 and 1 ns after the enable edge as ``tank_early_uv``.
+
+Two runs of the startup deck at tt (1.40 V, low band, vtune 0.1 V), one with the ``alter`` line
+taken out, show that the kick fires. The kick current reads 1.42 uA rms from 0 to 8 ns after en
+and 1.33 uA from 18 to 28 ns, and nothing before en.
+
+============================================  ============  ==============
+Tank, peak differential                       With kick     Without kick
+============================================  ============  ==============
+0.5 to 0.7 ns after en                        233 uV        2.9 uV
+3.0 to 3.2 ns after en                        252 uV        0.02 uV
+6.0 to 6.2 ns after en                        22.8 mV       5.1 uV
+200 mV at the output (``t_start_ns``)         7.51 ns       11.35 ns
+output 30 ns after en (``amp_mv``)            263.1 mV      263.7 mV
+============================================  ============  ==============
+
+The tank holds about 250 uV until the pair's current has come up, about 4 ns after en, and
+then grows with a time constant near 0.5 ns. Without the kick it grows from a few nanovolts and
+reaches 200 mV 3.8 ns later. The amplitude 30 ns after en hardly moves, because every case has
+settled by then.
 
 Gate resistance of the RF form at the bottom of the tuning range
 -----------------------------------------------------------------

@@ -11,10 +11,10 @@ R1 sp ct 1.913 tc1=3.9e-3
 R2 ct sn 1.913 tc1=3.9e-3
 
 * Start kick: the coil's thermal noise in transient, where ngspice devices are silent, as its
-* parallel equivalent across the tank. It is silent here. The startup and function benches size
-* it from a .noise run and fill its PWL from the run's seed, so each mismatch sample gets its own.
-* A current source keeps every node voltage continuous at the corners; a series voltage source
-* stopped the transient with "timestep too small" (design notes, "The start kick never fired").
+* parallel equivalent across the tank. It stays silent here, with one corner at time zero, so
+* benches without a kick get no breakpoints from it. The startup and function benches size it
+* from .noise and fill its PWL from the run's seed (design notes, "The start kick never fired").
+* It is a current source because a series voltage source stopped transients at its corners.
 IKICK tankp tankn dc 0 pwl(0 0)
 
 * Winding capacitance

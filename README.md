@@ -278,4 +278,4 @@ expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own 
 0.3 of its figure.
 
 Open items are in `signoff/pending`, which CI prints: the RF form's start-up margin at the bottom
-of the tuning range, and the coil's start kick, which does not fire (design notes).
+of the tuning range (design notes).
