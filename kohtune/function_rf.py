@@ -61,7 +61,10 @@ def main(argv=None):
         cells_rf = folder / "cells_rf.spice"
         cells_rf.write_text(text)
         deck = folder / "function_rf.sp"
-        deck.write_text(bench_deck(DECK, header.resolve(), cells_rf.resolve()))
+        # At reltol 1e-3 the RF form's first steps stalled on the shifted band line at ss, band 0,
+        # 1.60 V (timestep too small at 0.15 ps)
+        deck.write_text(bench_deck(DECK, header.resolve(), cells_rf.resolve(),
+                                   settings=(".options reltol=1e-4",)))
     except (OSError, RfFormError) as error:
         print(f"function_rf: {error}", file=sys.stderr)
         return 1
