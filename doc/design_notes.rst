@@ -243,7 +243,8 @@ The kit's RF form reads 4 % more varactor capacitance at 10 GHz but a much lower
 bench at tt: rp 247 against 392 ohm per side with 1.2 kohm feeds). In the macro the lower Q
 wins: with a lossy series branch the effective parallel capacitance falls, and the band edges
 rose by 0.6 % (bottom) and 0.3 % (top) at tt on the extracted core. The RF-form bench runs the
-two band edges that its rows judge, side by side, because one RF transient takes about 7 minutes.
+two band edges that its rows judge, side by side, because one RF transient of that first varactor took
+about 7 minutes.
 
 Swing at the low band
 ---------------------
@@ -273,7 +274,8 @@ frequency of a decaying tank at that point. It is on the pending list.
 
 The command bench ``function_rf`` (``kohtune.function_rf``) now runs the function deck in the
 RF form, one point a run, with the coil's kick firing. Each run took 28 to 43 s, not the 7 minutes
-of the first RF varactor. At ff it read, at vtune 0.1 V and mid-tune, 4.5 and 147 mV in the low
+of the first RF varactor. On the core before the split and the trim (commit aad0038) it read,
+at ff, at vtune 0.1 V and mid-tune, 4.5 and 147 mV in the low
 band and 130 and 201 mV in the high band at 1.40 V, and 125, 212, 180 and 264 mV at 1.60 V. At
 ss it read 128, 201, 160 and 233 mV at 1.40 V and 176, none, 206 and 294 mV at 1.60 V. The run
 at ss, low band, mid-tune and 1.60 V stopped at 0.15 ps with "timestep too small" at
@@ -362,9 +364,20 @@ ss, split              8.835            10.361           158
 In the RF form at ff the RF bench reads 9.513 GHz at the bottom of the low band, with 225 mV at
 the output and 128 mV per side on the tank 10 to 12 ns after its differential start, and
 11.181 GHz at the top of the high band. Whether the low band then holds a steady swing at 1.40 V
-has not been run. The margins at ss have shrunk to 61 MHz at the top of the coverage and
-8 MHz on the band overlap, so the upward trim of the band plan is still to be done, and the item
-stays on the pending list until the sign-off's RF rows have been run on the split core.
+has not been run. The margins at ss had shrunk to 61 MHz at the top of the coverage and 8 MHz
+on the band overlap.
+
+The band plan was then trimmed together with the core tails' 41 fingers (see "Swing bound and
+the phase-noise margin"). The band switch's MIM went from 9.4 to 9.2 um square, which widens the
+overlap, and the coil from 0.366 to 0.363 nH per half, which lifts both bands by 0.4 %. The
+tuning bench on that extracted core (commit 9c8981b) reads 8.887 to 10.380 GHz with 187 MHz of
+overlap at ss and 9.547 to 11.184 GHz at ff. The ``function_rf`` bench on the same core, at the
+bottom and middle of the tuning range, both bands and both rail ends, reads 225 to 362 mV at ff
+and 229 to 338 mV at ss, the lowest at ff, 1.40 V, low band, vtune 0.1 V. The run at ss, low band,
+mid-tune and 1.60 V stopped at 0.15 ps with "timestep too small" at ``xvco.band_off`` at the
+function deck's reltol of 1e-3, on this core as on the old one. At reltol 1e-4 it runs through
+and reads 322 mV, so the RF-form bench sets reltol to 1e-4. The project's own row ``function_rf``
+holds these points at 200 mV at ss and ff.
 
 Impulses read at the pulse start
 --------------------------------
@@ -606,4 +619,8 @@ Within the oxide bound at ff none of the three reaches the stretch row's -104 dB
 own -101 dBc/Hz at ff, and both stay open with their best figures. Reaching them needs a swing
 well beyond what the top gate group allows at ff, so the next design step is in the varactor
 bias (a top tap without its temperature rise at ff, or a thick-oxide top group), not in the core's
-current. Change 1 is built, because it is the best of the three and keeps every row.
+current. Change 1 is built, because it is the best of the three and keeps every row. On the
+extracted core, with the model bench that takes the running pair's capacitance, it reads
+-99.30 dBc/Hz at ff in the low band against -98.46 before the change (model bench at ff, commits
+9c8981b and 7804f0f), and the top gate reaches 1615 mV at ff (function bench at ff, commit
+9c8981b). Each change is recorded in ``doc/attempts``.

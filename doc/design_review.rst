@@ -229,3 +229,67 @@ none of them changed the code, so the CI run of commit 9ab948a stands for the mo
      - Listed: a test of ``contributions()`` on a made-up band, and a check that every role
        meets at least one source.
      - None now.
+
+Review of the phase-noise margin
+--------------------------------
+
+With every row met, the macro was read again for how much margin its headline figure had and
+why. Phase noise stood 0.5 dB inside its row at ff. The swings, the RF-form start, the silent
+kick and the frequency error were each seen in a bench run before anything changed. The
+phase-diffusion figures in the first row came with the finding and were not rerun here. The last
+column names what now covers each case, in the CI run of commit a78f95e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix or listing
+     - Covered by
+   * - The swing repair cost about 7 dB. The low band swings 0.17 to 0.19 V per side at
+       mid-tune, and a phase-diffusion run of the extracted macro with the coil's noise alone
+       gave about -111 dBc/Hz at tt against -117 to -118.5 on the first cut.
+     - high
+     - The binding bound is the top gate's oxide at ff (1575 mV at the top of the high band at
+       1.60 V). Three changes were run through the model (design notes, "Swing bound and the
+       phase-noise margin"). The best, 41 tail fingers, is built and gains 0.8 dB. Our row
+       ``phase_noise_margin`` (-101 dBc/Hz at every corner) and the stretch row stay open with
+       their best figures.
+     - ``phase_noise``, ``phase_noise_margin`` and ``phase_noise_stretch`` from the model bench
+       at tt, ss and ff; ``varactor_oxide`` at every corner; the three records in
+       ``doc/attempts``. Open (pending list).
+   * - In the kit's RF form the macro barely started at the bottom of the tuning range at ff
+       (start-up ratio 1.04), because each gate group was one PCell with 40 ohm of gate
+       resistance.
+     - high
+     - Each group is drawn as two or three PCells and the reduction keeps one device per PCell.
+       The band plan was trimmed (band MIM 9.2 um, coil 0.363 nH per half).
+     - ``function_rf`` at ss and ff, both bands, vtune 0.1 V and mid-tune, both rail ends;
+       ``coverage_low_rf`` and ``coverage_high_rf``.
+   * - The coil's start kick never fired (a ``trrandom`` source with a delay is silent in
+       ngspice 45), so every start-up came from the extracted core's asymmetry.
+     - medium
+     - A seeded PWL current across the tank, one Gaussian sample every 8 ps from the enable
+       edge, sized from ``.noise`` and filled by the bench with ``alter``.
+     - ``startup`` (``tank_early_uv`` and ``t_start_ns``), ``startup_mismatch`` with a kick per
+       sample, ``startup_1v35``.
+   * - The model's mid-tune frequency ran 1.2 to 2.5 % below the transistors at every corner.
+       The C-V was taken with the pair held off, and the running pair takes 8 to 13 fF off the
+       tank.
+     - medium
+     - A drive run at the steady amplitude reads the running pair's share and the model adds it
+       at every tuning point (design notes, "Model frequency below the transistors").
+     - ``model_agreement`` at tt; ``freq_error_pct`` printed per band at tt, ss and ff.
+   * - CI took 59 minutes against its 30-minute aim, most of it in the model's impulse runs and
+       the model fault's rerun.
+     - medium
+     - The model bench runs three ngspice runs at a time with a 0.3 ps impulse step (213 to 229 s
+       a corner run alone), and the two configurations are signed off side by side.
+     - CI wall time in the README.
+   * - The layout script was 951 lines and the model bench's ``measure_band`` 177.
+     - low
+     - ``measure_band`` is split into its steps. The layout script is a device table with
+       size-driven placement, but it is still 828 lines, because every strap is drawn by hand.
+     - The same GDS before and after the rewrite (per-layer XOR, empty), DRC and LVS in
+       ``signoff/vco_core.toml``. The script's length is open.
