@@ -17,14 +17,14 @@ Block diagram
                        |
           330 ohm, 1.9 pF bypass, 50 ohm damping (centre tap, ct)
                        |
-        +---- coil: coupled halves, 0.366 nH per half, Q 12 ----+
+        +---- coil: coupled halves, 0.363 nH per half, Q 12 ----+
         |                                                       |
   tankp +--- varactor: four gate groups on a filtered bias -----+ tankn
         +--- band switch: MIM + nMOS, on in band 0 -------------+
         |                                                       |
      Q1 (C1 base-emitter) ---- one C2 between emitters ---- Q2 (C1)
         |  emitp                                         emitn  |
-     tail mirror: iref -> core tails (1 : 8.75), buffer tails, ct sink
+     tail mirror: iref -> core tails (1 : 10.25), buffer tails, ct sink
         |
      emitter followers on tankp, tankn -> outp, outn -> divider
 
@@ -109,13 +109,13 @@ Electrical characteristics
 --------------------------
 
 X: the transistors, with the core extracted and the rest schematic, from the sign-off run in CI
-(``bash .ci/run`` on a clean clone of commit 9ab948a, benches ``tuning``, ``tuning_gain``,
-``function`` and ``startup``). M: the model (``make model`` at commit 9ab948a, on the same
-extracted core), whose mid-tune frequencies are compared with the transistors in the same bench
-(the specification's agreement row holds the low band's 1.8 % at tt within 2 %). The start-up
-figures come from a start smaller than the coil's noise (see the notes), so they are
-conservative. The gate-bias row is the ``tuning_gain`` bench's figure at the steepest step of
-vtune; the model's own gate-bias term at mid-tune is in the phase-noise table below.
+(``bash .ci/run`` on a clean clone of commit a78f95e, benches ``tuning``, ``tuning_gain``,
+``function`` and ``startup``). M: the model (``make model`` on the same circuit, whose figures
+equal the model bench's in that CI run), whose mid-tune frequencies are compared with the
+transistors in the same bench (the specification's agreement row holds the 0.18 % at tt within
+2 %). The start-up figures come from a start kicked by the coil's noise (see the notes). The
+gate-bias row is the ``tuning_gain`` bench's figure at the steepest step of vtune; the model's own
+gate-bias term at mid-tune is in the phase-noise table below.
 
 .. list-table::
    :header-rows: 1
@@ -128,84 +128,84 @@ vtune; the model's own gate-bias term at mid-tune is in the phase-noise table be
      - ff
    * - Low band, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 9.145 to 10.01
-     - 8.853 to 9.621
-     - 9.511 to 10.46
+     - 9.178 to 10.03
+     - 8.887 to 9.642
+     - 9.547 to 10.48
    * - High band, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 9.718 to 10.78
-     - 9.452 to 10.41
-     - 10.06 to 11.21
+     - 9.720 to 10.75
+     - 9.454 to 10.38
+     - 10.06 to 11.18
    * - Average tuning gain, low / high band (GHz/V)
      - X
-     - 0.664 / 0.819
-     - 0.642 / 0.797
-     - 0.680 / 0.827
+     - 0.652 / 0.794
+     - 0.629 / 0.771
+     - 0.666 / 0.802
    * - Peak tuning gain over 11 steps, low / high band (GHz/V)
      - X
-     - 1.25 / 1.55
-     - 1.23 / 1.54
-     - 1.26 / 1.53
+     - 1.23 / 1.50
+     - 1.21 / 1.50
+     - 1.22 / 1.46
    * - Supply pushing at the steepest step, low / high band (MHz/V)
      - X
-     - 37 / 40
-     - 57 / 59
-     - 24 / 46
+     - 39 / 42
+     - 60 / 57
+     - 26 / 47
    * - Output swing, peak differential at mid-tune, low / high band (mV)
      - X
-     - 299 / 331
-     - 249 / 277
-     - 323 / 376
+     - 333 / 351
+     - 278 / 295
+     - 371 / 405
    * - Output common mode, low / high band (mV)
      - X
-     - 532 / 559
-     - 402 / 427
-     - 679 / 703
+     - 546 / 579
+     - 415 / 445
+     - 691 / 723
    * - Start-up at 1.40 V, both bands and tuning ends: output 30 ns after en, least (mV)
      - X
-     - 264
-     - 246
-     - 253
+     - 302
+     - 280
+     - 300
    * - Start-up at 1.40 V: time from en to 200 mV, longest (ns)
      - X
-     - 11.4
-     - 11.6
-     - 13.1
+     - 6.9
+     - 7.3
+     - 6.2
    * - Power at mid-tune, low / high band (mW)
      - X
-     - 10.1 / 10.3
-     - 8.1 / 8.2
-     - 12.5 / 12.8
+     - 11.2 / 11.5
+     - 9.0 / 9.2
+     - 13.9 / 14.2
    * - Standby current with en low, vdd and vddd, 1.60 V (uA)
      - X
-     - 0.95
+     - 0.96
      - 0.70
-     - 7.9
+     - 8.6
    * - Tank swing per side at mid-tune, low / high band (V)
      - M
-     - 0.189 / 0.243
-     - 0.165 / 0.219
-     - 0.190 / 0.247
+     - 0.224 / 0.282
+     - 0.197 / 0.254
+     - 0.228 / 0.287
    * - Mid-tune frequency, low band, model / transistors (GHz)
      - M
-     - 9.628 / 9.802
-     - 9.387 / 9.522
-     - 9.850 / 10.098
+     - 9.838 / 9.822
+     - 9.552 / 9.539
+     - 10.140 / 10.121
    * - Mid-tune frequency, high band, model / transistors (GHz)
      - M
-     - 10.390 / 10.520
-     - 10.172 / 10.269
-     - 10.569 / 10.761
+     - 10.515 / 10.495
+     - 10.256 / 10.240
+     - 10.764 / 10.743
    * - Phase noise at 1 MHz, mid-tune, low / high band (dBc/Hz)
      - M
-     - -100.2 / -101.9
-     - -100.7 / -101.8
-     - -98.6 / -100.7
+     - -100.8 / -102.4
+     - -101.3 / -101.6
+     - -99.3 / -101.2
    * - Phase noise from the varactor gate bias alone, steepest step, low / high band (dBc/Hz)
      - X
-     - -113.3 / -111.5
-     - -113.3 / -112.2
-     - -112.5 / -110.3
+     - -113.5 / -111.9
+     - -114.0 / -112.7
+     - -113.0 / -110.8
 
 Tuning curves and phase noise
 -----------------------------
@@ -221,15 +221,17 @@ capacitance of the tank against vtune with the coil's inductance and loss.
 
 Phase noise against offset at tt and mid-tune, from the model, with each contribution.
 
-The model gives -100.2, -100.7 and -98.6 dBc/Hz at 1 MHz in the worse band (the low band) at
-tt, ss and ff, against the specification's -98 dBc/Hz, and -101.9, -101.8 and -100.7 dBc/Hz in
-the high band. It misses the stretch figure of -104 dBc/Hz at tt by 3.8 dB. The low band is
-worse because the band switch's loss lowers the tank resistance (171 against 201 ohm per side
-at tt) and with it the swing (0.19 against 0.24 V per side). The largest single contribution at
-every corner is the pair's base-resistance noise, followed by the tank's own loss, and at ff in
-the low band the tail mirror's reference noise comes third (-105.7 dBc/Hz).
+The model gives -100.8, -101.3 and -99.3 dBc/Hz at 1 MHz in the worse band (the low band) at
+tt, ss and ff, against the specification's -98 dBc/Hz, and -102.4, -101.6 and -101.2 dBc/Hz in
+the high band. It misses the stretch figure of -104 dBc/Hz at tt by 3.2 dB. The low band is
+worse because the band switch's loss and the lower frequency lower the tank resistance (172
+against 200 ohm per side at tt) and with it the swing (0.22 against 0.28 V per side). The largest
+single contribution at every corner is the pair's base-resistance noise, followed by the tank's
+own loss, and at ff in the low band the tail mirror's reference noise comes third
+(-107.0 dBc/Hz). The swing is bounded by the top varactor gate's oxide at ff (1615 mV at the top
+of the high band at 1.60 V against 1650 mV).
 
-.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (``make model``, commit 9ab948a, extracted core)
+.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (``make model`` on the circuit of commit a78f95e, extracted core)
    :header-rows: 1
 
    * - Contribution
@@ -240,61 +242,61 @@ the low band the tail mirror's reference noise comes third (-105.7 dBc/Hz).
      - ff, band 0
      - ff, band 1
    * - tank loss (coil, varactor, switch, buffer input)
-     - -107.1
-     - -109.3
-     - -107.0
-     - -109.2
-     - -105.0
-     - -107.6
-   * - pair, collector shot noise
-     - -109.7
-     - -111.6
-     - -109.8
-     - -111.6
-     - -107.8
-     - -110.0
-   * - pair, base resistance
-     - -105.3
-     - -106.6
-     - -105.2
-     - -106.2
-     - -104.6
-     - -106.1
-   * - pair, emitter resistance
-     - -110.8
-     - -112.1
-     - -110.1
-     - -111.1
-     - -110.8
-     - -112.3
-   * - core tails, own noise
-     - -110.2
-     - -111.2
+     - -108.3
+     - -110.5
+     - -108.2
      - -110.4
-     - -111.4
-     - -108.7
-     - -110.1
-   * - tail mirror reference, both tails together
-     - -109.2
-     - -117.0
-     - -117.8
-     - -117.5
-     - -105.7
-     - -110.2
-   * - varactor gate bias
-     - -112.2
-     - -110.9
-     - -113.3
-     - -112.3
+     - -106.3
+     - -108.8
+   * - pair, collector shot noise
+     - -110.8
      - -112.5
      - -111.0
+     - -112.1
+     - -108.9
+     - -111.0
+   * - pair, base resistance
+     - -105.5
+     - -106.8
+     - -105.6
+     - -105.7
+     - -104.7
+     - -106.4
+   * - pair, emitter resistance
+     - -110.9
+     - -112.2
+     - -110.5
+     - -110.6
+     - -110.9
+     - -112.6
+   * - core tails, own noise
+     - -110.1
+     - -110.9
+     - -110.2
+     - -111.2
+     - -108.7
+     - -110.0
+   * - tail mirror reference, both tails together
+     - -111.4
+     - -124.0
+     - -127.2
+     - -113.3
+     - -107.0
+     - -110.7
+   * - varactor gate bias
+     - -112.3
+     - -111.3
+     - -113.7
+     - -112.8
+     - -112.2
+     - -111.0
    * - **total**
-     - **-100.2**
-     - **-101.9**
-     - **-100.7**
-     - **-101.8**
-     - **-98.6**
-     - **-100.7**
+     - **-100.8**
+     - **-102.4**
+     - **-101.3**
+     - **-101.6**
+     - **-99.3**
+     - **-101.2**
 
 Notes for the PLL designer
 --------------------------
@@ -314,8 +316,9 @@ switch in the kit's standard model form. As in the letter, the pair's transcondu
 cycle is not degenerated by its emitter resistance, and the eq. 17 relation is used although the
 emitter's own ISF would give 0.5 to 0.7 dB less; both make the figures pessimistic. The pair's
 own flicker and base shot noise are left out (estimated far below the mirror's at 1 MHz, not
-simulated). The design review lists these. The pass at ff is 0.6 dB inside the limit and rests on
-the static shift, which was checked there against a larger current and a smaller step.
+simulated). The design review lists these. The pass at ff is 1.3 dB inside the limit. It rests partly on
+the static shift, which was checked there against a larger current and a smaller step on an
+earlier core.
 
 **What is left out.** The loop filter's own noise on vtune belongs to the PLL and is not in the
 figures. The noise of the 200 uA reference is in them, through the bench's model of the PLL's
@@ -324,13 +327,10 @@ the mirror's contribution in proportion. The model is read at mid-tune of each b
 
 **Tuning gain.** The gain is the large-signal one, from the C-V of the tank averaged over the
 gate swing that the transient measures, and it peaks at about twice its average over the band
-(``gain_ratio``). In the tables here the model's tuning curves run 1 to 2 % below the
-transistors' (at mid-tune, 1.8 % in the low band and 1.2 % in the high band at tt, which is the
-specification's agreement row). The C-V runs hold the pair off, and the running pair's
-transconductance, in series with C1 and C2, lowers the capacitance they present to the tank.
-The model bench now takes that share from a run with the tank driven at its amplitude, which
-brings mid-tune within 0.16 % of the transistors at tt, ss and ff (model bench at commit
-7804f0f, README).
+(``gain_ratio``). The C-V runs hold the pair off, and the running pair's transconductance, in
+series with C1 and C2, lowers the capacitance they present to the tank. The model bench takes
+that share from a run with the tank driven at its amplitude, which brings mid-tune within 0.2 %
+of the transistors at tt, ss and ff (the tables here).
 
 **Varactor.** The specification's MOS varactor is the kit's LV nMOS with source and drain on
 vtune. The kit has no accumulation-mode LV form, so the device tunes between depletion and
@@ -343,11 +343,13 @@ is not extracted. The level shifters and the buffer are schematics with estimate
 Figures from the model, from the transistors of the extracted core and from the schematic are
 marked as such in the tables.
 
-**Open items.** In the kit's RF model form of the varactor and band switch the macro has little
-start-up margin at the bottom of the tuning range at ff (a start-up ratio of 1.04 at 1.40 V in
-the low band). It is on the pending list.
+**Open items.** The phase noise does not reach the stretch figure of -104 dBc/Hz at tt, nor our
+own margin of -101 dBc/Hz at tt and ff. The swing is held by the top varactor gate's oxide at ff,
+and three recorded attempts to win the margin back gained 0.8 dB at best.
 
 **Start-up and standby.** After power-up the varactor bias needs about 60 us, from its 1 Mohm and
 12 pF filters (estimated, not simulated), before the first enable. With en low the reference
 diode keeps drawing the PLL's 200 uA through iref, so the bias is ready at the enable edge, and
-the macro draws only leakage from vdd and vddd.
+the macro draws only leakage from vdd and vddd. The start-up benches kick the tank with the coil's own
+thermal noise as a seeded current from the enable edge, and the output reaches 200 mV 4.3 to
+8.0 ns after en in every startup run of the CI run above.

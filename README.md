@@ -15,13 +15,13 @@ sensitivity function (ISF) under a bound on the tank swing. The macro runs from 
                   |  ctbias
                  XRCM (rppd, about 50 ohm): damps the common mode
                   |  ct
-          +--- tank_inductor (coupled halves, k = 0.5, 0.366 nH per half, Q 12) ---+
+          +--- tank_inductor (coupled halves, k = 0.5, 0.363 nH per half, Q 12) ---+
           |                                                                        |
   tankp --+-- varactor (vtune, four gate groups on a quiet bias) --- band_switch ---+-- tankn
           |                                                                        |
      colpitts_pair: Q1, Q2 (Nx = 8), C1 base to emitter, one C2 between the emitters, n near 0.6
           |  emitp                                                        emitn  |
-     tail_mirror (iref, en): core tails 1 : 8.75, buffer tails 1 : 5, centre-tap sink 1 : 1
+     tail_mirror (iref, en): core tails 1 : 10.25, buffer tails 1 : 5, centre-tap sink 1 : 1
           |
      vco_buffer: followers on tankp, tankn -> outp, outn -> divider input
 ```
@@ -47,63 +47,68 @@ corner and the model's breakdown.
 
 ## Results
 
-Figures from two runs of the same circuit (the netlists of commits 0616528 and 9ab948a differ
-only in a comment). The extracted column is from `signoff run signoff/kohtune.toml` in
-`bash .ci/run` on a clean clone of 9ab948a (the core extracted, the rest schematic), which also
-ran the model. The schematic column is from
-`signoff sim signoff/kohtune.toml function startup tuning tuning_gain tuning_rf --schematic` on
-0616528 (every block a schematic, the same corners and samples). Each figure is the worst over
-both bands, both tuning ends and both rail ends where the row asks for them, and over the
-corners of the row, and the last column says where the extracted figure fell.
+Figures from `signoff run signoff/kohtune.toml` in `bash .ci/run` on a clean clone of commit
+a78f95e (the core extracted from its layout, the level shifters, buffer and coil as
+schematics, which is why the sign-off says "met on the schematic"). The same run ran the model.
+Each figure is the worst over both bands, both tuning ends and both rail ends where the row asks
+for them, and over the corners of the row.
 
-| Row | Limit | Schematic | Extracted core | Worst at |
-|---|---|---|---|---|
-| function_tt, steady output at mid-tune | at least 200 mV | 340 mV | 299 mV | tt, band 0 |
-| function | at least 200 mV | 283 mV | 249 mV | ss, band 0 |
-| startup, output 30 ns after en at 1.40 V | at least 200 mV | 277 mV | 246 mV | ss, band 0, vtune 0.1 V |
-| startup_mismatch, 20 samples | at least 150 mV | 263 mV | 217 mV | ss, band 0, vtune 0.1 V |
-| coverage_low | at most 9.7 GHz | 9.719 GHz, missed | 9.511 GHz | ff |
-| coverage_high | at least 10.3 GHz | 10.820 GHz | 10.405 GHz | ss |
-| band_tuning | at least 5 % | 9.05 % | 8.31 % | ss |
-| band_overlap | at least 150 MHz | 162 MHz | 170 MHz | ss |
-| power | at most 19 mW | 10.4 mW | 10.3 mW | tt, band 1 |
-| phase_noise, from the model | at most -98 dBc/Hz | not run | -98.6 dBc/Hz | ff, band 0 |
-| model_agreement | at most 2 % | not run | 1.78 % | tt, band 0 |
-| varactor_oxide (own) | at most 1650 mV | 1621 mV | 1575 mV | ff, band 1, top of vtune, 1.60 V |
-| junction_forward (own) | at most 500 mV | 240 mV | 199 mV | tt, band 1, top of vtune, 1.60 V |
-| standby (own) | at most 10 uA | 7.9 uA | 7.9 uA | ff, 1.60 V |
-| bias_ready (own) | at most 10 mV | 4.2 mV | 4.1 mV | tt, band 1, top of vtune, 1.40 V |
-| bias_noise (own) | at most -108 dBc/Hz | -108.9 dBc/Hz | -110.3 dBc/Hz | ff |
-| pushing (own) | at most 100 MHz/V | 68 MHz/V | 59 MHz/V | ss |
-| gain_ratio (own) | at most 2 | 1.90 | 1.90 | tt |
-| coverage_low_rf (own) | at most 9.7 GHz | 9.885 GHz, missed | 9.653 GHz | ff |
-| coverage_high_rf (own) | at least 10.3 GHz | 10.864 GHz | 10.434 GHz | ss |
-| startup_1v35 (stretch) | at least 200 mV | 259 mV | 230 mV | ss, band 0, vtune 0.1 V |
-| phase_noise_stretch (stretch) | at most -104 dBc/Hz | not run | -100.2 dBc/Hz, missed | tt, band 0 |
+| Row | Limit | Extracted core | Worst at |
+|---|---|---|---|
+| function_tt, steady output at mid-tune | at least 200 mV | 333 mV | tt, band 0 |
+| function | at least 200 mV | 278 mV | ss, band 0 |
+| startup, output 30 ns after en at 1.40 V | at least 200 mV | 280 mV | ss, band 0, vtune 1.3 V |
+| startup_mismatch, 20 samples | at least 150 mV | 262 mV | ss, band 0, vtune 0.1 V, sample 4 |
+| coverage_low | at most 9.7 GHz | 9.547 GHz | ff |
+| coverage_high | at least 10.3 GHz | 10.380 GHz | ss |
+| band_tuning | at least 5 % | 8.15 % | ss |
+| band_overlap | at least 150 MHz | 187 MHz | ss |
+| power | at most 19 mW | 11.5 mW | tt, band 1 |
+| phase_noise, from the model | at most -98 dBc/Hz | -99.30 dBc/Hz | ff, band 0 |
+| model_agreement | at most 2 % | 0.18 % | tt |
+| varactor_oxide (own) | at most 1650 mV | 1615 mV | ff, band 1, top of vtune, 1.60 V |
+| junction_forward (own) | at most 500 mV | 248 mV | tt, band 1, top of vtune, 1.60 V |
+| standby (own) | at most 10 uA | 8.6 uA | ff, band 0, 1.60 V |
+| bias_ready (own) | at most 10 mV | 4.3 mV | ss, band 1, top of vtune, 1.40 V |
+| bias_noise (own) | at most -108 dBc/Hz | -110.8 dBc/Hz | ff |
+| pushing (own) | at most 100 MHz/V | 60 MHz/V | ss |
+| gain_ratio (own) | at most 2 | 1.89 | tt |
+| phase_noise_margin (own) | at most -101 dBc/Hz | -99.30 dBc/Hz, missed (open) | ff, band 0 |
+| function_rf (own) | at least 200 mV | 225 mV | ff, band 0, vtune 0.1 V, 1.40 V |
+| coverage_low_rf (own) | at most 9.7 GHz | 9.574 GHz | ff |
+| coverage_high_rf (own) | at least 10.3 GHz | 10.390 GHz | ss |
+| startup_1v35 (stretch) | at least 200 mV | 263 mV | ss, band 0, vtune 0.1 V |
+| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -100.84 dBc/Hz, missed (open) | tt, band 0 |
 
-The band plan is centred on the extracted core, which runs 2 to 5 % lower in frequency than the
-schematic, so the two coverage rows that the schematic misses are expected there and are judged
-on the extracted core. On the extracted core the coverage margins are 189 MHz at the ff bottom
-and 105 MHz at the ss top in the standard model form, and 47 and 134 MHz in the RF form. The
-worst mismatch sample of `startup_mismatch` is sample 1 of the fixed-seed draw.
+On the extracted core the coverage margins are 153 MHz at the ff bottom and 80 MHz at the ss top
+in the standard model form, and 126 and 90 MHz in the RF form. The band overlap keeps 37 MHz over
+its row at ss.
 
 In the kit's RF model form the macro had little start-up margin at the bottom of the tuning
 range at ff, because the RF form puts 40 ohm of gate resistance on each instance and each gate
-group was one PCell. An AC run of the macro there gave a start-up ratio of 1.04 at 1.40 V in the
-low band. Each group is now drawn as two or three PCells, and the reduced core keeps one device per
-PCell (design notes). The figures in the table above come from the core before that split. On the
-split core the tuning bench reads 8.835 to 10.361 GHz with 158 MHz of band overlap at ss, and the
-RF bench at ff reads 9.513 GHz at the bottom of the low band, with 225 mV at the output. The
-upward trim of the band plan that the split calls for is not done, and the item is on the pending
-list.
+group was one PCell. Each group is now drawn as two or three PCells, the reduced core keeps one
+device per PCell, and the band plan was trimmed to keep the margins at ss (design notes). The
+own row `function_rf` runs the function deck in the RF form at ss and ff, both bands, the bottom
+and middle of the tuning range and both rail ends: 225 to 363 mV at the output.
+
+The startup and function benches kick the tank with a seeded current sized from `.noise`: the
+coil's thermal noise as a parallel current, one Gaussian sample every 8 ps from the enable edge
+(1.48 to 2.00 uA rms a sample over the corners, about 12 to 16 aC). It leaves 125 to 191 uV rms
+on the tank 0.5 to 1 ns after en (41 to 290 uV over the mismatch samples), and the output
+reaches 200 mV 4.3 to 8.0 ns after en in every startup run (the startup bench in the same CI
+run). Each mismatch sample draws its own kick.
 
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The model gives -100.2, -100.7 and
--98.6 dBc/Hz at 1 MHz in the worse band (the low band, mid-tune) at tt, ss and ff, and misses the
-stretch figure of -104 dBc/Hz by 3.8 dB. The pair's base-resistance noise and the tank's loss
-lead the breakdown (`doc/datasheet.rst`, `doc/model.txt`). The model's mid-tune frequency is
-within 0.16 % of the transistors' in both bands at tt, ss and ff, now that it takes the running
-pair's share of the tank capacitance from a drive run (design notes).
+analysis and its devices are silent in transient. The model gives -100.84, -101.34 and
+-99.30 dBc/Hz at 1 MHz in the worse band (the low band, mid-tune) at tt, ss and ff. That meets the
+specification's -98 dBc/Hz, with 1.3 dB to spare at ff, but misses the stretch figure of
+-104 dBc/Hz at tt and our own margin row of -101 dBc/Hz at tt and ff. The pair's base-resistance
+noise and the tank's loss lead the breakdown (`doc/datasheet.rst`, `doc/model.txt`). The swing
+is held by the top varactor gate's oxide limit at ff, and three recorded attempts to win the
+margin back (`doc/attempts`, design notes "Swing bound and the phase-noise margin") gained
+0.8 dB at best. The model's mid-tune frequency is within 0.2 % of the transistors' in both bands
+at tt, ss and ff, because it takes the running pair's share of the tank capacitance from a
+drive run (design notes).
 
 ## Ports
 
@@ -173,30 +178,20 @@ them.
 
 ## Verification
 
-`bash .ci/run` on a clean clone of commit 3359e79, with an empty HOME and a copy of the shared
-folder beside it, took 3558 s on 8 cores, about twice the 30 minutes that CI aims at. pytest:
-231 passed, 1 expected failure. `signoff/kohtune.toml`: SIGNOFF PASS, all 20 binding rows met
-(spec 2718 s, of which the model bench ran its three corners side by side), both planted faults
-caught (754 s, the model's fault rerunning the model at three corners after `make extracted`).
-`signoff/vco_core.toml`: SIGNOFF PASS. With the impulse schedule of that commit the model reads
--100.05, -100.55 and -98.51 dBc/Hz (tt, ss, ff, low band) and 1.78 % at tt; the tables of the
-datasheet and `doc/model.txt` come from the earlier schedule (commit 9ab948a) and differ from
-these by at most 0.14 dB. The CI time is open: the model bench's impulse runs and the model fault's
-rerun take most of the excess.
-
-`bash .ci/run` on a clean clone of commit 9ab948a, with an empty HOME and a copy of the shared
-folder beside it, ran pytest (225 passed,
-1 expected failure) and the spec check of `signoff/kohtune.toml` (all 20 binding rows met, 2716 s
-on 8 cores, of which the model bench took 988 to 1044 s a corner, side by side with the other
-benches). Its transistor figures are the README's and the datasheet's. Its planted-fault check
-caught the enable fault, but the model's fault of that commit left a node floating and its runs
-had not finished after 30 minutes, so the run was stopped before the faults and the drawn core's
-configuration were done (design notes, "A planted fault that left a node floating").
+`bash .ci/run` on a clean clone of commit a78f95e, with an empty HOME and a copy of the shared
+folder beside it, took 2230 s on 8 cores (it prints its own wall time), against the 30 minutes
+that CI aims at. pytest: 254 passed, 1 expected failure. `signoff/kohtune.toml`: SIGNOFF OPEN,
+21 of 22 rows met (spec 1895 s), and the one that failed, our `phase_noise_margin`, is on the
+pending list with three recorded attempts. Both planted faults were caught (299 s).
+`signoff/vco_core.toml`, run side by side with it: SIGNOFF PASS. The model bench took 7.2 to 7.5
+minutes a corner in that run, its three corners side by side with the other benches. Which of
+the other benches take the rest was not measured. The CI time is still over its aim by about
+7 minutes.
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
 the extracted core's negative conductance against the coil's loss at 10 GHz in the low band at
-both tuning ends, at least 1.5: 2.30 and 2.20 at tt, 2.43 and 2.34 at ss, 1.84 and 1.74 at ff.
+both tuning ends, at least 1.5: 2.48 and 2.38 at tt, 2.65 and 2.56 at ss, 1.97 and 1.87 at ff (the same CI run).
 
 Three planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
 shifted enable and its complement onto each other's nets in the controls leaf and must turn
@@ -229,35 +224,26 @@ and 1.60 V. That is under the kit's 1650 mV, and no row holds it.
 
 ### Phase noise and the model
 
-`make model` (commit 9ab948a, extracted core, `doc/model.txt`, `doc/model_tuning.png`,
-`doc/model_phase_noise.png`) and the model bench in the CI run of the same commit gave the same
-figures. At 1 MHz and mid-tune the model gives, in the low and high band, -100.2 and
--101.9 dBc/Hz at tt, -100.7 and -101.8 at ss, and -98.6 and -100.7 at ff. The largest
-contribution at every corner is the pair's base-resistance noise (-104.6 to -106.6 dBc/Hz),
-followed by the tank's loss (-105.0 to -109.3). The tail mirror's reference noise, which the
-tails carry into the emitters in common mode and which moves the frequency through the static
-shift of -35 GHz/A, is third at ff in the low band (-105.7). Its mean sensitivity was checked
-there at a larger current and a smaller step (design review). The design review of the model
-lists what it leaves out and which simplifications make it pessimistic. At those commits the
-mid-tune frequency of the model was 1.8 % (low band) and 1.2 % (high band) below the
-transistors at tt, 1.4 and 0.9 % at ss and 2.5 and 1.8 % at ff; only tt is a row.
+`make model` (at commit a78f95e's circuit, extracted core, `doc/model.txt`,
+`doc/model_tuning.png`, `doc/model_phase_noise.png`) and the model bench in the CI run of
+commit a78f95e gave the same figures. At 1 MHz and mid-tune the model gives, in the low and high
+band, -100.84 and -102.40 dBc/Hz at tt, -101.34 and -101.64 at ss, and -99.30 and -101.16 at ff.
+The largest contribution at every corner is the pair's base-resistance noise (-104.7 to
+-106.8 dBc/Hz), followed by the tank's loss (-106.3 to -110.5). The tail mirror's reference
+noise, which the tails carry into the emitters in common mode and which moves the frequency
+through the static shift (-25.5 GHz/A at ff in the low band), is third at ff in the low band
+(-107.0). The design review of the model lists what it leaves out and which simplifications make
+it pessimistic. The mid-tune frequency of the model is within 0.13 to 0.20 % of the transistors
+at every corner and band (0.18 % at tt, the agreement row).
 
 The running pair lowers the capacitance that C1 and C2 present to the tank, and the C-V with the
-pair held off missed it (design notes, "Model frequency below the transistors"). The model bench
-now reads that share from a run with the tank driven at its amplitude. At commit 7804f0f,
-`signoff sim signoff/kohtune.toml model --corner C --samples 0` on the extracted core, one
-corner at a time with three ngspice runs at a time, gave:
+pair held off missed it, which left the model 1.2 to 2.5 % low before commit 7804f0f (design
+notes, "Model frequency below the transistors"). The model bench now reads that share from a
+run with the tank driven at its amplitude, and takes 213 to 229 s a corner on its own with three
+ngspice runs at a time (`signoff sim signoff/kohtune.toml model --corner C` at commit 7804f0f,
+one corner at a time).
 
-| Corner | Wall time | Frequency error, low / high band | Phase noise, low / high band | Pair's share, low / high band |
-|---|---|---|---|---|
-| tt | 213 s | 0.12 / 0.14 % | -100.02 / -101.85 dBc/Hz | -13.8 / -8.6 fF |
-| ss | 226 s | 0.10 / 0.12 % | -100.52 / -101.57 dBc/Hz | -11.7 / -7.0 fF |
-| ff | 229 s | 0.15 / 0.16 % | -98.46 / -100.52 dBc/Hz | -17.9 / -11.6 fF |
-
-The lower capacitance raises the gate-bias gains, so the gate-bias term is about 0.5 dB higher
-than in the datasheet's tables, which come from `make model` at commit 9ab948a.
-
-Eq. 32 alone, with the measured swing, the pair bench's tank resistance and the tail current,
+At commit 9ab948a, eq. 32 alone, with the measured swing, the pair bench's tank resistance and the tail current,
 had given -103.2 dBc/Hz at the worst corner (ff, low band). The model's figure is 4.6 dB worse
 there. Its tank, collector-shot and base-resistance terms together read -100.8 dBc/Hz, 2.4 dB
 above eq. 32, with the measured ISF and a tank resistance of 154 ohm per side from the `.noise`
@@ -266,7 +252,7 @@ the gate bias add the other 2.2 dB.
 
 ### Crossings and tuning curves
 
-`make crossings` (commit 0616528, `doc/crossings.txt`) ran startup, function, tuning and the
+`make crossings` (commit 0616528, before the split gate groups, the 41 tail fingers and the band trim; `doc/crossings.txt`) ran startup, function, tuning and the
 pair, mirror and varactor benches at ff with 1.40 V and 85 C, ss with 1.60 V and 0 C, tt at
 1.40 V and 85 C and at 1.60 V and 0 C, and with the passives crossed against the transistors
 (mos ss with res, cap and hbt bcs; mos ff with wcs), on the extracted core. Every figure that a
@@ -295,5 +281,7 @@ Known misses among the tests: `test_letter_example_optimum_near_the_letter_value
 expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own example, not the
 0.3 of its figure.
 
-Open items are in `signoff/pending`, which CI prints: the RF form's start-up margin at the bottom
-of the tuning range (design notes).
+Open items are in `signoff/pending`, which CI prints: our phase-noise margin row and the
+stretch row, both after three recorded attempts, and the phase drift after each impulse that the
+model bench leaves (design notes). The layout script is a device table with size-driven
+placement, but at 828 lines it is not yet the short script it should be.
