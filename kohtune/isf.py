@@ -97,7 +97,8 @@ def _check_window(t, start, stop, name):
         )
 
 
-def _phase_offset(t_ref, v_ref, t_imp, v_imp, start, stop):
+def _paired_leads(t_ref, v_ref, t_imp, v_imp, start, stop):
+    """Reference crossing times in the window and the impulse run's lead at each, in rad."""
     _check_window(t_ref, start, stop, "reference")
     _check_window(t_imp, start, stop, "impulse run")
 
@@ -119,7 +120,59 @@ def _phase_offset(t_ref, v_ref, t_imp, v_imp, start, stop):
             f"only {np.count_nonzero(paired)} crossings pair up in "
             f"[{start:.6g}, {stop:.6g}] s, at least {MIN_CROSSINGS} are needed"
         )
-    return 2 * np.pi * np.mean(lead[paired]) / period
+    return ref[paired], 2 * np.pi * lead[paired] / period
+
+
+def _phase_offset(t_ref, v_ref, t_imp, v_imp, start, stop):
+    return float(np.mean(_paired_leads(t_ref, v_ref, t_imp, v_imp, start, stop)[1]))
+
+
+def settled_offsets(leads, origins, relaxation):
+    """The phase each window settles to, where the phase still relaxes as one exponential.
+
+    After an impulse the amplitude relaxes with the oscillator's time constant, and its
+    amplitude-to-phase conversion moves the phase along the same exponential. What is left of
+    earlier impulses decays with that time constant too, so one fit of a + c exp(-(t - t_k) / tau)
+    over each window gives the phase that every impulse up to t_k leaves for good. leads is a
+    list of (times, leads), origins the impulse time before each window.
+    """
+    if not relaxation > 0:
+        raise IsfError(f"relaxation time must be positive, got {relaxation!r}")
+    settled, residual = [], 0.0
+    for (times, lead), origin in zip(leads, origins):
+        if times.size < MIN_CROSSINGS:
+            raise IsfError(f"{times.size} crossings cannot carry the relaxation fit")
+        basis = np.column_stack((np.ones_like(times), np.exp(-(times - origin) / relaxation)))
+        coefficients, *_ = np.linalg.lstsq(basis, lead, rcond=None)
+        settled.append(coefficients[0])
+        residual += float(np.sum((basis @ coefficients - lead) ** 2))
+    return np.array(settled), residual
+
+
+RELAXATION_GRID = np.geomspace(0.02e-9, 5e-9, 121)
+RELAXATION_SHARE = 0.5
+# a phase that moves by less than 1 urad rms within its windows does not relax
+RELAXATION_FLOOR = 1e-6
+
+
+def relaxation_time(leads, origins, grid=RELAXATION_GRID):
+    """The time constant that fits every window best, or None where the phase does not relax.
+
+    The fit must explain at least half of what the windows' plain means leave, and they must
+    leave more than RELAXATION_FLOOR; less is taken as crossing noise, and the plain means stand. A best fit at either end of the grid is
+    refused, because the grid cannot place it.
+    """
+    plain = sum(float(np.sum((lead - np.mean(lead)) ** 2)) for _, lead in leads)
+    if plain <= RELAXATION_FLOOR ** 2 * sum(lead.size for _, lead in leads):
+        return None
+    residuals = np.array([settled_offsets(leads, origins, tau)[1] for tau in grid])
+    best = int(np.argmin(residuals))
+    if residuals[best] > RELAXATION_SHARE * plain:
+        return None
+    if best in (0, len(grid) - 1):
+        raise IsfError(f"the phase relaxation fits best at the end of the grid "
+                       f"({grid[best]:.3g} s), so no time constant can be read")
+    return float(grid[best])
 
 
 def phase_offset(t_ref, v_ref, t_imp, v_imp, start, stop):
@@ -161,6 +214,7 @@ class IsfResult:
     gamma: np.ndarray
     offsets: np.ndarray
     windows: np.ndarray
+    relaxation: object = None
 
     @property
     def order(self):
@@ -201,7 +255,13 @@ def impulse_windows(t_impulses, settle, guard, spacing=None):
 
 
 def extract_isf(t_ref, v_ref, t_imp, v_imp, t_impulses, dq, q_max, settle, guard,
-                spacing=None):
+                spacing=None, relaxation=None):
+    """ISF samples from the phase offset of the impulse run in the window after each impulse.
+
+    With relaxation given, each window's offset is the phase that it settles to by the fit of
+    settled_offsets, "fit" to take the time constant that suits the run best (None in the
+    result where the phase does not relax); without it, the mean offset over the window.
+    """
     t_ref, v_ref = _trace(t_ref, v_ref, "reference")
     t_imp, v_imp = _trace(t_imp, v_imp, "impulse run")
     if dq == 0:
@@ -211,9 +271,20 @@ def extract_isf(t_ref, v_ref, t_imp, v_imp, t_impulses, dq, q_max, settle, guard
     t_impulses = np.atleast_1d(np.asarray(t_impulses, dtype=float))
     windows = impulse_windows(t_impulses, settle, guard, spacing)
 
-    offsets = np.array([
-        _phase_offset(t_ref, v_ref, t_imp, v_imp, start, stop) for start, stop in windows
-    ])
+    if relaxation is None:
+        offsets = np.array([
+            _phase_offset(t_ref, v_ref, t_imp, v_imp, start, stop) for start, stop in windows
+        ])
+    else:
+        # the window ahead of the first impulse has nothing to relax from
+        leads = [_paired_leads(t_ref, v_ref, t_imp, v_imp, start, stop) for start, stop in windows]
+        if relaxation == "fit":
+            relaxation = relaxation_time(leads[1:], t_impulses)
+        if relaxation is None:
+            settled = [np.mean(lead) for _, lead in leads[1:]]
+        else:
+            settled, _ = settled_offsets(leads[1:], t_impulses, relaxation)
+        offsets = np.concatenate(([np.mean(leads[0][1])], settled))
     steps = np.angle(np.exp(1j * np.diff(offsets)))
 
     # The impulse run leads the reference by the offset already gathered, so each
@@ -221,6 +292,7 @@ def extract_isf(t_ref, v_ref, t_imp, v_imp, t_impulses, dq, q_max, settle, guard
     reference_phases = impulse_phases(t_ref, v_ref, t_impulses)
     phases = _wrap(reference_phases + offsets[:-1])
     return IsfResult(
+        relaxation=relaxation,
         times=t_impulses,
         reference_phases=reference_phases,
         phases=phases,

@@ -230,6 +230,32 @@ def series_resistance_noise(tank_isf, n, current, resistance, temp_kelvin, offse
                                    offset)
 
 
+def shot_at_emitter(emitter_isf, current, offset, sides=2):
+    """The pair's collector shot noise through the emitter's own charge ISF.
+
+    The collector sits at AC ground, so the shot current 2 q I_c(x) flows into the emitter node,
+    and the emitter's measured ISF replaces eq. 17's (1 - n) times the tank's.
+    """
+    x = phases()
+    mean = float(np.mean(current(x)))
+    _positive(mean_collector_current=mean)
+
+    def modulation(x):
+        return np.sqrt(np.maximum(current(x), 0.0) / mean)
+
+    return sides * cyclostationary(emitter_isf, modulation, 2 * ELEMENTARY_CHARGE * mean, offset)
+
+
+def series_voltage_noise(voltage_isf, resistance, temp_kelvin, offset, sides=2):
+    """Thermal noise of a resistance as a voltage 4 k T r in series with a terminal, through the
+    ISF of a series voltage read there (rad per V s). Any modulation by the transistor's g_m(x),
+    and the division by the base's capacitances, is already in that ISF."""
+    _positive(resistance=resistance)
+    white = 4 * BOLTZMANN * temp_kelvin * resistance
+    density = {m: white for m in range(voltage_isf.harmonics + 1)}
+    return sides * stationary(voltage_isf, density, offset)
+
+
 def letter_current(i_bias, a_e):
     """I_c(x) of eq. 4 and 6 as a callable."""
     return lambda x: collector_current(x, i_bias, a_e)

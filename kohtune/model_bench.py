@@ -2,7 +2,8 @@
 
 Each band is simulated at mid-tune: an operating point of the whole macro, a C-V sweep of the
 tank with the pair held off, .noise runs that refer every source to the tank or to an emitter,
-impulse transients into the tank and into an emitter against one reference transient, a run
+impulse transients into the tank and an emitter, and in series with a pair base and emitter,
+against one reference transient, a run
 with the tank driven at its amplitude that gives the running pair's share of the capacitance,
 and a .noise run of the varactor gates weighted by their large-signal gains. The figures then
 come from kohtune.model.
@@ -36,7 +37,7 @@ GATE_OFFSETS = tuple(round(0.1 * step, 1) for step in range(-10, 11) if step)
 CV_FREQUENCY = 10e9
 COIL_FREQUENCY = 1e9
 PAIR_OFF = 1.05
-WORKERS = 3
+WORKERS = 4
 
 # impulse runs
 MAX_STEP = 0.3e-12
@@ -48,7 +49,13 @@ WINDOW_PERIODS = 3.5
 GUARD = 0.1e-9
 CHARGE_SHARE = 0.01
 MEASURE = 3e-9
+# Two impulse runs share the reference and its times: charge into the tank and the p emitter in
+# one, voltage in series with the p base and the p emitter in the other, target by target in turn.
 TARGETS = ("tank", "emitter")
+SERIES_TARGETS = ("base", "emitter_series")
+# 6 mV for 2 ps, a quarter of V_T, keeps the junction's exponential within 3 % of linear
+SERIES_AREA = 6e-3 * 2e-12
+PROBE_NODES = {"base": "base_probe", "emitter_series": "emitter_probe"}
 
 # the tank driven at its amplitude with the pair running
 DRIVE_STEP = 0.2e-12
@@ -236,6 +243,58 @@ def roles(text):
     return Roles(pair=pair_p, tail=sorted(tail_paths),
                  tail_p=[path for path, nets in tails if "emitp" in (nets[0], nets[2])],
                  mirror=sorted(mirror), pair_all=[path for path, _ in pairs])
+
+
+def holding_cell(cells, path):
+    """The subcircuit that holds a core device, and the device's instance there."""
+    words = path[len(CORE):].split(".") if path.startswith(CORE) else []
+    if not words:
+        raise BenchError(f"{path} is not inside the core")
+    cell = "vco_core"
+    for word in words:
+        found = [instance for instance in cells[cell][1] if instance.name == word]
+        if len(found) != 1:
+            raise BenchError(f"{cell} holds {len(found)} instances named {word}")
+        if word == words[-1]:
+            return cell, found[0]
+        cell = found[0].model
+        if cell not in cells:
+            raise BenchError(f"{path}: {cell} is not a subcircuit of the netlist")
+
+
+def series_probe(text, roles_, times, areas):
+    """The subcircuit holding the p transistor of the pair, again, with a PWL voltage source in
+    series with its base and one with its emitter. ngspice keeps the first definition of a
+    subcircuit, so a deck that includes this ahead of the netlist runs the probed pair."""
+    try:
+        cells = read_netlist(text)
+    except RfFormError as error:
+        raise BenchError(f"netlist: {error}") from None
+    cell, instance = holding_cell(cells, roles_.pair)
+    lines = text.split("\n")
+    opening = re.compile(rf"(?i)^\s*\.subckt\s+{re.escape(cell)}(\s|$)")
+    start = next((index for index, line in enumerate(lines) if opening.match(line)), None)
+    if start is None or not start < instance.card.first:
+        raise BenchError(f"no .subckt line of {cell} ahead of {instance.name}")
+    end = next((index for index in range(instance.card.last + 1, len(lines))
+                if re.match(r"(?i)^\s*\.ends\b", lines[index])), None)
+    if end is None:
+        raise BenchError(f"{cell} has no .ends after {instance.name}")
+    used = {node for other in cells[cell][1] for node in other.nodes} | set(cells[cell][0])
+    if used & set(PROBE_NODES.values()):
+        raise BenchError(f"{cell} already has a net named {sorted(used & set(PROBE_NODES.values()))}")
+
+    words = list(instance.card.words)
+    base, emitter = words[2], words[3]
+    words[2], words[3] = PROBE_NODES["base"], PROBE_NODES["emitter_series"]
+    body = lines[start:instance.card.first] + [" ".join(words)] + lines[instance.card.last + 1:end]
+    pulses = {target: pulse_train(times, [float(area) for area in areas[target]])
+              for target in SERIES_TARGETS}
+    body += ["* impulse sources in series with the base and the emitter",
+             f"VPROBEB {PROBE_NODES['base']} {base} pwl({pulses['base']})",
+             f"VPROBEE {PROBE_NODES['emitter_series']} {emitter} pwl({pulses['emitter_series']})",
+             lines[end]]
+    return "\n".join(body) + "\n"
 
 
 # Decks
@@ -497,6 +556,7 @@ class Bench:
     includes: list
     rail: float
     roles: Roles
+    text: str = ""
 
     def run(self, name, text, read=None):
         """Queue one ngspice run; its future gives read(log), or the log itself."""
@@ -512,6 +572,12 @@ class Bench:
     def args(self, point):
         """A deck's includes, rail, band and tuning input at the point."""
         return self.includes, self.rail, point.band, point.vtune
+
+    def probed(self, name, times, areas):
+        """The includes with the probed pair ahead of the netlist."""
+        path = self.folder / f"{name}_probe.spice"
+        path.write_text(series_probe(self.text, self.roles, times, areas))
+        return [self.includes[0], path, *self.includes[1:]]
 
 
 # operating point
@@ -614,6 +680,7 @@ class Schedule:
     spacing: float
     stop: float
     charge: float
+    area: float = SERIES_AREA
 
 
 def impulse_schedule(period, charge, phases=PHASES):
@@ -623,24 +690,36 @@ def impulse_schedule(period, charge, phases=PHASES):
     return Schedule(times, spacing, float(times[-1] + spacing), charge)
 
 
+def in_turn(targets, size, count):
+    """Each target's impulses of the given size in its own slots, zero elsewhere."""
+    return {target: [size if index % len(targets) == number else 0.0 for index in range(count)]
+            for number, target in enumerate(targets)}
+
+
 def reference_probes(roles_):
     return ["v(xvco.tankp)", "v(xvco.tankn)", f"v({CORE}emitp)", f"@{pair_name(roles_.pair)}[ic]",
             *(f"v({CORE}gatep_{group})" for group in GROUPS)]
 
 
 def start_impulses(bench, point, schedule):
-    """The impulse run, every target's impulses in turn, and its reference run."""
+    """The charge and series impulse runs and their reference run. Every run carries every
+    source, silent where it is not its turn, so that all three take the same breakpoints."""
     count = schedule.times.size
-    silent = {target: [0.0] * count for target in TARGETS}
-    loud = {target: [schedule.charge if index % len(TARGETS) == number else 0.0
-                     for index in range(count)] for number, target in enumerate(TARGETS)}
-    runs = {"reference": (silent, reference_probes(bench.roles)),
-            "impulse": (loud, ["v(xvco.tankp)", "v(xvco.tankn)"])}
+    charges = {"silent": in_turn(TARGETS, 0.0, count),
+               "loud": in_turn(TARGETS, schedule.charge, count)}
+    series = {"silent": in_turn(SERIES_TARGETS, 0.0, count),
+              "loud": in_turn(SERIES_TARGETS, schedule.area, count)}
+    tank = ["v(xvco.tankp)", "v(xvco.tankn)"]
+    runs = {"reference": (charges["silent"], series["silent"], reference_probes(bench.roles)),
+            "impulse": (charges["loud"], series["silent"], tank),
+            "series": (charges["silent"], series["loud"], tank)}
     jobs = {}
-    for kind, (charges, probes) in runs.items():
+    for kind, (charge, area, probes) in runs.items():
         name = f"{kind}_{point.tag}"
-        deck = impulse_deck(f"{point.title}: {kind} run", *bench.args(point), schedule.times,
-                            charges, schedule.stop, probes, f"{name}.dat")
+        includes = bench.probed(name, schedule.times, area)
+        deck = impulse_deck(f"{point.title}: {kind} run", includes, bench.rail, point.band,
+                            point.vtune, schedule.times, charge, schedule.stop, probes,
+                            f"{name}.dat")
         jobs[kind] = bench.wave(name, deck, ("vd", *probes))
     return jobs
 
@@ -678,14 +757,24 @@ def steady_state(reference, stop, roles_):
 
 
 def read_isf(waves, schedule):
-    """Tank and emitter ISF in rad/C, every impulse read at its charge centroid."""
-    reference, impulse = waves["reference"], waves["impulse"]
-    result = isf.extract_isf(reference.scale, reference["vd"], impulse.scale, impulse["vd"],
-                             pulse_centroids(schedule.times), schedule.charge, 1.0, SETTLE, GUARD,
-                             spacing=schedule.spacing)
-    step = len(TARGETS)
-    return tuple(isf.isf_fourier(result.phases[number::step], result.gamma[number::step], HARMONICS)
-                 for number, _ in enumerate(TARGETS))
+    """Every target's ISF, every impulse read at its centroid: the tank and emitter charge in
+    rad/C, the series voltages at the base and emitter in rad/(V s). Each window is read at the
+    phase it settles to, because the amplitude is still relaxing when the window opens; the
+    time constant of each run is kept under the run's name."""
+    reference = waves["reference"]
+    found, relaxation = {}, {}
+    for kind, targets, size in (("impulse", TARGETS, schedule.charge),
+                                ("series", SERIES_TARGETS, schedule.area)):
+        run = waves[kind]
+        result = isf.extract_isf(reference.scale, reference["vd"], run.scale, run["vd"],
+                                 pulse_centroids(schedule.times), size, 1.0, SETTLE, GUARD,
+                                 spacing=schedule.spacing, relaxation="fit")
+        relaxation[kind] = result.relaxation
+        step = len(targets)
+        for number, target in enumerate(targets):
+            found[target] = isf.isf_fourier(result.phases[number::step],
+                                            result.gamma[number::step], HARMONICS)
+    return found, relaxation
 
 
 # steady runs with a small current into both emitters
@@ -797,8 +886,8 @@ class BandRun:
     period: float = None
     schedule: Schedule = None
     steady: Steady = None
-    isf_tank: object = None
-    isf_emitter: object = None
+    isf: dict = None
+    relaxation: dict = None
     groups: dict = None
     admittance: complex = None
     pair: float = None
@@ -809,8 +898,7 @@ class BandRun:
 class Band:
     band: int
     figures: dict
-    isf_tank: object
-    isf_emitter: object
+    isf: dict
     densities: dict
     sources: list
     tuning: list
@@ -825,7 +913,7 @@ def band_result(run, coil, push, referral, fm, temp):
     # The impulses read the ISF's mean poorly, because any error common to every step adds to
     # it, so the emitter's mean comes from the static frequency shift: a current i into both
     # emitters moves the frequency by K i, which is 2 * h0 / (2 pi) per emitter.
-    isf_emitter = model.with_mean(run.isf_emitter, math.pi * push)
+    isf_emitter = model.with_mean(run.isf["emitter"], math.pi * push)
     grid = model.phases()
     figures = dict(
         f_model_ghz=f_model / 1e9, f_tran_ghz=steady.frequency / 1e9,
@@ -835,9 +923,12 @@ def band_result(run, coil, push, referral, fm, temp):
         i_bias_ma=op.i_c * 1e3, r_base_ohm=op.rbx + 1 / op.g_x, r_emitter_ohm=op.re,
         gm_ratio=op.g_m / op.i_c, r_tank_ohm=model.tank_resistance(densities["tank"]["h1"], temp),
         coil_l_nh=coil["l"] * 1e9, coil_r_ohm=coil["r"], settle_period_ps=run.period * 1e12,
-        charge_fc=run.schedule.charge * 1e15, isf_tank_rms=run.isf_tank.rms,
-        isf_emitter_rms=isf_emitter.rms, eq17_ratio=isf_emitter.rms / run.isf_tank.rms,
-        current_push_ghz_a=push / 1e9, isf_emitter_mean_impulse=run.isf_emitter.dc,
+        charge_fc=run.schedule.charge * 1e15, isf_tank_rms=run.isf["tank"].rms,
+        isf_emitter_rms=isf_emitter.rms, eq17_ratio=isf_emitter.rms / run.isf["tank"].rms,
+        isf_base_rms=run.isf["base"].rms, isf_base_mean=run.isf["base"].dc,
+        isf_emitter_series_rms=run.isf["emitter_series"].rms,
+        isf_emitter_series_mean=run.isf["emitter_series"].dc,
+        current_push_ghz_a=push / 1e9, isf_emitter_mean_impulse=run.isf["emitter"].dc,
         isf_emitter_mean_static=isf_emitter.dc,
         **{f"gate_swing_v_{group}": steady.swing[group] for group in GROUPS},
         **{f"gate_gain_ghz_v_{group}": run.gains[group] / 1e9 for group in GROUPS})
@@ -846,11 +937,13 @@ def band_result(run, coil, push, referral, fm, temp):
                                                           temp)
     except ValueError as error:
         raise BenchError(f"band {point.band}: eq. 1 gives no amplitude: {error}") from None
+    figures.update({f"relaxation_ns_{kind}": tau * 1e9
+                    for kind, tau in run.relaxation.items() if tau is not None})
     figures["fm_density_hz"] = fm[OFFSET]
     figures["i_mean_ma"] = float(np.mean(steady.current(grid))) * 1e3
     figures["pulse_phase_rad"] = float(np.angle(np.exp(1j * grid[np.argmax(steady.current(grid))])))
-    return Band(point.band, figures, run.isf_tank, isf_emitter, {**densities, "fm": fm}, sources,
-                tuning, steady.current)
+    return Band(point.band, figures, {**run.isf, "emitter": isf_emitter}, {**densities, "fm": fm},
+                sources, tuning, steady.current)
 
 
 def contributions(band, temp, offset):
@@ -862,18 +955,31 @@ def contributions(band, temp, offset):
         density = band.densities[role]
         return {0: density[f"o{index}"], **{m: density[f"h{m}"] for m in range(1, HARMONICS + 1)}}
 
-    n = f["n"]
     return {
-        "tank": model.stationary(band.isf_tank, at("tank"), offset),
-        "collector_shot": model.collector_shot(band.isf_tank, n, band.current, offset),
-        "base_resistance": model.series_resistance_noise(
-            band.isf_tank, n, band.current, f["r_base_ohm"], temp, offset, f["gm_ratio"]),
-        "emitter_resistance": model.series_resistance_noise(
-            band.isf_tank, n, band.current, f["r_emitter_ohm"], temp, offset, f["gm_ratio"]),
-        "tail": 2 * model.stationary(band.isf_emitter, at("tail"), offset),
-        "mirror": model.stationary(model.scaled(model.even_part(band.isf_emitter), 2),
+        "tank": model.stationary(band.isf["tank"], at("tank"), offset),
+        "collector_shot": model.shot_at_emitter(band.isf["emitter"], band.current, offset),
+        "base_resistance": model.series_voltage_noise(band.isf["base"], f["r_base_ohm"], temp,
+                                                      offset),
+        "emitter_resistance": model.series_voltage_noise(band.isf["emitter_series"],
+                                                         f["r_emitter_ohm"], temp, offset),
+        "tail": 2 * model.stationary(band.isf["emitter"], at("tail"), offset),
+        "mirror": model.stationary(model.scaled(model.even_part(band.isf["emitter"]), 2),
                                    at("mirror"), offset),
         "gate_bias": model.frequency_modulation(band.densities["fm"][offset], offset),
+    }
+
+
+def letter_terms(band, temp, offset):
+    """The pair's terms by the letter's closed forms, eq. 17 to 21 and eq. 22 to 31, on the
+    measured tank ISF, with g_m(x) undegenerated as eq. 26 has it."""
+    f = band.figures
+    n = f["n"]
+    return {
+        "collector_shot": model.collector_shot(band.isf["tank"], n, band.current, offset),
+        "base_resistance": model.series_resistance_noise(
+            band.isf["tank"], n, band.current, f["r_base_ohm"], temp, offset, f["gm_ratio"]),
+        "emitter_resistance": model.series_resistance_noise(
+            band.isf["tank"], n, band.current, f["r_emitter_ohm"], temp, offset, f["gm_ratio"]),
     }
 
 
@@ -920,7 +1026,7 @@ def measure_bands(bench, temp):
     for run, jobs in zip(runs, impulses):
         waves = {kind: job.result() for kind, job in jobs.items()}
         run.steady = steady_state(waves["reference"], run.schedule.stop, bench.roles)
-        run.isf_tank, run.isf_emitter = read_isf(waves, run.schedule)
+        run.isf, run.relaxation = read_isf(waves, run.schedule)
         run.groups = run.sweep.gate_groups(run.point.middle, run.steady.swing)
         base = run.sweep.base[run.point.middle]
         frequency = model.tuning_frequency(coil["l"], coil["r"], base, run.groups)
@@ -947,7 +1053,8 @@ def measure_corner(folder, includes, netlist_text, rail, temp_celsius):
     roles_ = roles(netlist_text)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            bands = measure_bands(Bench(pool, Path(folder), includes, rail, roles_), temp)
+            bands = measure_bands(Bench(pool, Path(folder), includes, rail, roles_, netlist_text),
+                                  temp)
         finally:
             pool.shutdown(wait=True, cancel_futures=True)
     return bands, temp
@@ -964,6 +1071,11 @@ def figures_of(bands, temp):
         printed[f"pn_b{band.band}_dbc_hz"] = totals[band.band]
         for name, value in parts.items():
             printed[f"pn_b{band.band}_{name}_dbc_hz"] = float(model.dbc(value))
+        for name, value in letter_terms(band, temp, OFFSET).items():
+            letter = float(model.dbc(value))
+            printed[f"pn_b{band.band}_{name}_letter_dbc_hz"] = letter
+            printed[f"pn_b{band.band}_{name}_impulse_over_letter_db"] = \
+                printed[f"pn_b{band.band}_{name}_dbc_hz"] - letter
         for name, value in band.figures.items():
             printed[f"{name}_b{band.band}"] = value
     printed = {"pn_dbc_hz": model.worst_band(totals),

@@ -311,3 +311,70 @@ def test_linearity_names_the_worse_error_in_either_order(step_minus, step_double
 def test_linearity_of_a_zero_step_fails():
     with pytest.raises(IsfError, match="zero"):
         linearity(0.0, 1e-3, 2e-3)
+
+
+# phase that still relaxes after each impulse
+
+RELAXATION = 0.5e-9
+
+
+def relaxing_run(dq_over_qmax, relaxation=RELAXATION, drift_share=0.4, stop=STOP):
+    """Impulse run whose phase jumps at each impulse and then creeps by drift_share of the
+    settled step along one exponential, as an amplitude that relaxes with AM-to-PM conversion
+    moves it. The settled steps follow -sin(x) dq/q_max."""
+    t = time_grid(stop, seed=2)
+    phase = np.zeros_like(t)
+    settled = 0.0
+    for t_k in IMPULSES:
+        x = np.mod(OMEGA * t_k + settled, 2 * np.pi)
+        step = -np.sin(x) * dq_over_qmax
+        settled += step
+        after = t >= t_k
+        creep = drift_share * step * np.exp(-(t[after] - t_k) / relaxation)
+        phase[after] += step - creep
+    return t, AMPLITUDE * np.cos(OMEGA * t + phase)
+
+
+def sine_error(result, dq_over_qmax):
+    expected = -np.sin(result.phases)
+    return np.max(np.abs(result.gamma - expected))
+
+
+@pytest.mark.parametrize("dq_over_qmax", [0.01, -0.01])
+def test_fitted_relaxation_gives_the_settled_steps_in_either_sign(dq_over_qmax):
+    t_ref, v_ref = reference_run()
+    t_imp, v_imp = relaxing_run(dq_over_qmax)
+    fitted = extract_isf(t_ref, v_ref, t_imp, v_imp, IMPULSES, dq_over_qmax, 1.0, SETTLE, GUARD,
+                         spacing=SPACING, relaxation="fit")
+    plain = extract_isf(t_ref, v_ref, t_imp, v_imp, IMPULSES, dq_over_qmax, 1.0, SETTLE, GUARD,
+                        spacing=SPACING)
+    assert fitted.relaxation == pytest.approx(RELAXATION, rel=0.1)
+    assert sine_error(fitted, dq_over_qmax) < 0.03
+    # the window mean reads the step before the creep is over
+    assert sine_error(plain, dq_over_qmax) > 0.1
+
+
+def test_a_phase_that_does_not_relax_reads_as_the_plain_mean():
+    t_ref, v_ref = reference_run()
+    t_imp, v_imp = sine_oscillator_run(0.01)[:2]
+    fitted = extract_isf(t_ref, v_ref, t_imp, v_imp, IMPULSES, 0.01, 1.0, SETTLE, GUARD,
+                         spacing=SPACING, relaxation="fit")
+    plain = extract_isf(t_ref, v_ref, t_imp, v_imp, IMPULSES, 0.01, 1.0, SETTLE, GUARD,
+                        spacing=SPACING)
+    assert np.allclose(fitted.gamma, plain.gamma, atol=1e-3)
+
+
+def test_a_relaxation_slower_than_the_grid_is_refused():
+    t_ref, v_ref = reference_run()
+    t_imp, v_imp = relaxing_run(0.01, relaxation=200e-9, drift_share=50.0)
+    with pytest.raises(IsfError, match="end of the grid"):
+        extract_isf(t_ref, v_ref, t_imp, v_imp, IMPULSES, 0.01, 1.0, SETTLE, GUARD,
+                    spacing=SPACING, relaxation="fit")
+
+
+def test_a_truncated_relaxing_run_fails():
+    t_ref, v_ref = reference_run()
+    t_imp, v_imp = relaxing_run(0.01, stop=IMPULSES[-1])
+    with pytest.raises(IsfError, match="runs past"):
+        extract_isf(t_ref, v_ref, t_imp, v_imp, IMPULSES, 0.01, 1.0, SETTLE, GUARD,
+                    spacing=SPACING, relaxation="fit")

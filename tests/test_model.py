@@ -186,3 +186,39 @@ def test_frequency_error():
 def test_phase_noise_must_be_positive():
     with pytest.raises(model.ModelError):
         model.dbc(0.0)
+
+
+# the pair's terms read by impulses at their sources
+
+def test_series_voltage_noise_through_a_sine_isf_by_hand():
+    # rms^2 of H sin x is H^2 / 2; two sides, each 4 k T r in series
+    height, resistance = 4e10, 12.0
+    expected = 2 * height ** 2 / 2 * 4 * K * TEMP * resistance / (2 * DOMEGA ** 2)
+    got = model.series_voltage_noise(sine_isf(height, 3), resistance, TEMP, OFFSET)
+    assert got == pytest.approx(expected, rel=1e-9)
+
+
+def test_series_voltage_noise_takes_the_mean_at_the_offset_too():
+    isf = IsfFourier(dc=3e10, cos=np.zeros(2), sin=np.zeros(2))
+    got = model.series_voltage_noise(isf, 5.0, TEMP, OFFSET, sides=1)
+    assert got == pytest.approx((3e10) ** 2 * 4 * K * TEMP * 5.0 / (2 * DOMEGA ** 2), rel=1e-9)
+
+
+def test_series_voltage_noise_refuses_a_zero_resistance():
+    with pytest.raises(model.ModelError):
+        model.series_voltage_noise(sine_isf(1e10), 0.0, TEMP, OFFSET)
+
+
+def test_shot_at_the_emitter_is_eq_21_when_the_emitter_isf_is_eq_17():
+    n, i_bias, r_tank, c_tank, a_tank, a_e, isf = letter_case()
+    current = model.letter_current(i_bias, a_e)
+    emitter = model.scaled(isf, 1 - n)
+    assert model.shot_at_emitter(emitter, current, OFFSET) == \
+        pytest.approx(model.collector_shot(isf, n, current, OFFSET), rel=1e-9)
+
+
+def test_shot_at_the_emitter_of_a_steady_current_by_hand():
+    height, current = 8e11, 2e-3
+    expected = 2 * height ** 2 / 2 * 2 * Q * current / (2 * DOMEGA ** 2)
+    got = model.shot_at_emitter(sine_isf(height), lambda x: np.full_like(x, current), OFFSET)
+    assert got == pytest.approx(expected, rel=1e-6)

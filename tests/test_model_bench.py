@@ -270,3 +270,78 @@ def test_core_admittance_of_a_capacitor_and_a_negative_conductance():
     assert admittance.real == pytest.approx(g, rel=1e-3)
     assert admittance.imag / (2 * np.pi * f) == pytest.approx(c, rel=1e-3)
 
+
+
+# impulses in series with the pair's base and emitter
+
+def test_series_probe_puts_sources_in_series_with_the_p_transistor_only():
+    roles = bench.roles(CORE)
+    text = bench.series_probe(CORE, roles, [4e-9, 5e-9],
+                              {"base": [1e-14, 0.0], "emitter_series": [0.0, -1e-14]})
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt vco_core") and lines[-1] == ".ends vco_core"
+    assert "XQ1 vdd base_probe emitter_probe vss npn13G2 Nx=8" in lines
+    assert "XQ2 vdd tankn emitn vss npn13G2 Nx=8" in lines
+    assert any(line.startswith("VPROBEB base_probe tankp pwl(") for line in lines)
+    assert any(line.startswith("VPROBEE emitter_probe emitp pwl(") for line in lines)
+
+
+def test_series_probe_refuses_a_cell_without_its_end_or_with_the_probe_nets():
+    roles = bench.roles(CORE)
+    areas = {"base": [1e-14], "emitter_series": [0.0]}
+    with pytest.raises(bench.BenchError, match=".ends"):
+        bench.series_probe(CORE.replace(".ends vco_core", ""), roles, [4e-9], areas)
+    with pytest.raises(bench.BenchError, match="already has a net"):
+        bench.series_probe(CORE.replace("XB1 outp", "XB1 base_probe"), roles, [4e-9], areas)
+
+
+def isf_runs(schedule, period, shapes, sizes, stop_short=0.0):
+    """A reference cosine and runs whose phase steps by shape(x) * size at each of their impulses,
+    with x from the positive peak, as an oscillator with that ISF would."""
+    t = np.arange(0, schedule.stop - stop_short, 0.05e-12)
+    omega = 2 * np.pi / period
+    centres = bench.pulse_centroids(schedule.times)
+    runs = {"reference": {"time": t, "vd": np.cos(omega * t)}}
+    for kind, targets in (("impulse", bench.TARGETS), ("series", bench.SERIES_TARGETS)):
+        phase, steps = np.zeros_like(t), 0.0
+        for index, centre in enumerate(centres):
+            target = targets[index % len(targets)]
+            x = np.mod(omega * centre + steps, 2 * np.pi)
+            step = shapes[target](x) * sizes[kind]
+            steps += step
+            phase += np.where(t >= centre, step, 0.0)
+        runs[kind] = {"time": t, "vd": np.cos(omega * t + phase)}
+    return {kind: wave(columns) for kind, columns in runs.items()}
+
+
+SHAPES = {"tank": lambda x: 2e12 * np.sin(x), "emitter": lambda x: 3e11 - 8e11 * np.sin(x),
+          "base": lambda x: 5e10 * np.cos(x) + 2e10 * np.sin(2 * x),
+          "emitter_series": lambda x: -3e10 * np.sin(x)}
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_read_isf_gives_every_target_its_own_known_isf_in_either_sign(sign):
+    period = 100e-12
+    schedule = bench.impulse_schedule(period, sign * 2e-15)
+    schedule = bench.Schedule(schedule.times, schedule.spacing, schedule.stop, schedule.charge,
+                              sign * bench.SERIES_AREA)
+    sizes = {"impulse": schedule.charge, "series": schedule.area}
+    found, _ = bench.read_isf(isf_runs(schedule, period, SHAPES, sizes), schedule)
+    x = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    for target, shape in SHAPES.items():
+        scale = np.max(np.abs(shape(x)))
+        assert np.allclose(found[target](x), shape(x), atol=0.02 * scale), target
+
+
+def test_read_isf_refuses_a_truncated_or_garbled_series_run():
+    period = 100e-12
+    schedule = bench.impulse_schedule(period, 2e-15)
+    sizes = {"impulse": schedule.charge, "series": schedule.area}
+    runs = isf_runs(schedule, period, SHAPES, sizes)
+    short = isf_runs(schedule, period, SHAPES, sizes, stop_short=2e-9)
+    with pytest.raises(bench.isf.IsfError):
+        bench.read_isf({**runs, "series": short["series"]}, schedule)
+    garbled = {"time": runs["series"].scale, "vd": runs["series"]["vd"].copy()}
+    garbled["vd"][len(garbled["vd"]) // 2] = np.nan
+    with pytest.raises(bench.isf.IsfError, match="not finite"):
+        bench.read_isf({**runs, "series": wave(garbled)}, schedule)
