@@ -293,3 +293,87 @@ column names what now covers each case, in the CI run of commit a78f95e.
        size-driven placement, but it is still 828 lines, because every strap is drawn by hand.
      - The same GDS before and after the rewrite (per-layer XOR, empty), DRC and LVS in
        ``signoff/vco_core.toml``. The script's length is open.
+
+Review of the extension
+-----------------------
+
+The plan's extension (three bands, a band search in SystemVerilog and the whole macro drawn) was
+read against the specification and the built design by hand calculation, with no simulation. A
+later check of the model against phase-diffusion runs of the extracted macro added the last
+case. Cases whose work is not built yet name the step that will cover them, and stay open until
+it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix or listing
+     - Covered by
+   * - A search that picks the band whose count at mid-tune is nearest the target fails, because
+       mid-tune sits at 74 to 86 % of each band's span. At ss a 9.70 GHz target would get the
+       low band (9.511 GHz at mid-tune), which tops out at 9.623 GHz, while the high band holds
+       it with 250 MHz to spare. A bench that judges by the logic's own rule would not see it.
+     - high
+     - The counts become band edges through offsets from the model's tuning tables, the logic
+       picks the band that holds the target with the most margin to its nearer edge, and the
+       bench judges every pick from the tables.
+     - The band search's bench (wrong picks at tt, ss and ff), with the band search step. Open.
+   * - Raising the swing to 0.30 V per side by current alone takes the tails to about 4.8 mA
+       each and the macro to 19.1 mW at tt. The top gate then reaches 1.66 V at ff and the wider
+       tails leak past the standby row.
+     - high
+     - The swing comes from (1 - n): n moves back toward eq. 32's minimum now that the tank sits
+       0.1 V below vdd, the top tap loses its temperature rise and each gate gets a divider
+       capacitor, and the tank is scaled within 16 mW with standby in the budget.
+     - ``function``, ``varactor_oxide``, ``junction_forward``, ``standby``, ``power`` and swing
+       figures per band, with the three-band step. Open.
+   * - Scaling the tank by k lowers fewer terms than planned. The mirror's reference term
+       (-107.0 dBc/Hz at ff, low band, iref fixed at 200 uA) and the gate-bias term (-110.8,
+       feeds and filters fixed) do not move, so k = 1.4 gains 1.06 dB instead of 1.46.
+     - medium
+     - Both terms are budgeted as floors. The mirror's gate line is low-passed with an en-timed
+       bypass for start-up (design notes, "Mirror gate-line filter"). The varactor feeds scale
+       with the varactor in the three-band step.
+     - ``phase_noise_margin`` with the model's per-term breakdown, ``startup`` and
+       ``bias_ready`` at every corner. The varactor feeds are open.
+   * - CI at 2230 s would grow to about 55 minutes with half again on every band-looped bench,
+       before the flow, the logic bench and the new drawn configurations.
+     - high
+     - Each bench timed and budgeted in the README; transients trimmed to their measures, small
+       extracted netlists and runs in parallel within benches, with no corner, band or row
+       dropped.
+     - CI wall time and per-bench times in the README, with the three-band step. Open.
+   * - An SDC that declares the reference and divider clocks asynchronous and puts a max delay
+       on the Gray bus leaves that bus untimed, because OpenSTA times no max-delay exception
+       between asynchronous groups. A bus skewed by three divider periods would show no
+       negative slack.
+     - medium
+     - No clock groups. The Gray bits get a max delay of one divider period and a false hold
+       path, the other crossings are false paths, and the flow prints how many Gray endpoints
+       carry the constraint, which must equal the bus width.
+     - The flow's command bench, with the band search step. Open.
+   * - The tuning curve is flat over the top third of the input (80 MHz from vtune 1.01 to
+       1.40 V in the low band at tt, about 0.1 GHz/V against 0.66 on average), so a PLL's loop
+       gain falls sixfold there, and ``gain_ratio`` (peak over average) does not see it.
+     - medium
+     - The C-V is spread over the whole input with three bands, and the gain at every step of
+       the 11-step sweep must be at least a third of the band's average at tt.
+     - An own row beside ``gain_ratio``, with the three-band step. Open.
+   * - The model's pair terms were pessimistic. Phase-diffusion runs of the extracted macro
+       with a seeded 4kT r_b series voltage at each base put the base-resistance term about
+       7 dB under the model's -105.5 dBc/Hz at tt, the emitter-resistance term about 8 dB and
+       the shot term about 2 dB under, while the coil's noise alone agreed with the tank ISF
+       within 1 dB. Eq. 31's g_m(x) is undegenerated, the base's capacitive division is
+       missing, and eq. 17 stood in for the measured emitter ISF, so the three recorded
+       phase-noise attempts chased terms smaller than printed.
+     - high
+     - Each pair term is read by impulses at its own source: a voltage in series with a pair
+       base and with a pair emitter, and the emitter's charge ISF with I_c(x) for the shot. The
+       letter's closed forms are printed beside them with their ratio (design notes, "The
+       pair's terms by impulses"). Every window is read at the phase it settles to. Then the
+       mirror's gate line is filtered.
+     - ``phase_noise`` and ``phase_noise_margin`` with the impulse-read terms at tt, ss and ff;
+       the tests of ``series_probe``, ``read_isf``, ``series_voltage_noise``,
+       ``shot_at_emitter`` and the settled reading.
