@@ -91,10 +91,11 @@ def runs(request, tmp_path_factory):
     return reference, waveforms["impulse"], amplitude
 
 
-def extract(runs, times):
+def extract(runs, times, relaxation=None):
     reference, impulse, amplitude = runs
     return extract_isf(reference.scale, reference["vt"], impulse.scale, impulse["vt"],
-                       times, DQ, CAPACITANCE * amplitude, SETTLE, GUARD, spacing=SPACING)
+                       times, DQ, CAPACITANCE * amplitude, SETTLE, GUARD, spacing=SPACING,
+                       relaxation=relaxation)
 
 
 def fundamental(result):
@@ -137,3 +138,15 @@ def test_reading_at_pulse_starts_fails_the_phase_check(runs):
     # the whole difference is half the pulse width
     half_width = OMEGA / (1 + EPSILON**2 / 16) * on_grid(PULSE_WIDTH) / 2
     assert lead_start - lead_centroid == pytest.approx(half_width, rel=0, abs=TIMING_ALLOWANCE)
+
+
+def test_settled_reading_of_the_tank_is_minus_sine_too(runs):
+    # the fit must find the tank's own amplitude time constant and leave the same ISF within
+    # the tolerances above
+    result = extract(runs, pulse_centroids(TIMES), relaxation="fit")
+    assert result.relaxation == pytest.approx(CAPACITANCE / G1, rel=0.1)
+    magnitude, lead, rms = fundamental(result)
+    print(f"\nrelaxation = {result.relaxation}\nmagnitude = {magnitude:.5f}\nlead_rad = {lead:.5f}")
+    assert magnitude == pytest.approx(1.0, rel=MAGNITUDE_TOLERANCE)
+    assert abs(lead) < PHASE_TOLERANCE
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=RMS_TOLERANCE)
