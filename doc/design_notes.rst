@@ -697,6 +697,9 @@ and a is the phase that the impulses up to t_k leave for good. The fitted tau is
 charge run and 0.40 ns in the series run (tt, low band), and the fit takes up 99.9 % of the
 phase's movement inside the windows. The extraction refuses a best fit at either end of its
 grid of 0.02 to 5 ns and falls back to the plain window mean where the phase does not move.
+On the van der Pol tank of the closed-form test in ngspice, the fit finds 0.79 and 0.76 ns at
+the two time steps against the tank's own C / g1 of 0.8 ns, and the ISF keeps its known answer
+within that test's tolerances.
 
 Against runs that carry only the tank's or only the emitter's impulses (same times and charges,
 tt, low band, extracted core at commit 0f83b8c), the rms of each ISF read:
