@@ -14,7 +14,7 @@ XVAR tankp tankn vtune ref iref vdd vss
 XBAND tankp tankn band_on band_off en_hv vss band_switch
 
 * core tails on the emitters, buffer tails on outp and outn
-XMIRROR iref ref en_hv en_hvb emitp emitn outp outn ctbias vss tail_mirror
+XMIRROR iref ref en_hv en_hvb emitp emitn outp outn ctbias vdd vss tail_mirror
 
 * centre tap
 * The 50 ohm damps the common mode into a bypassed node. The mirror's 200 uA through XRDROP

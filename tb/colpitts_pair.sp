@@ -22,7 +22,7 @@ VPP basep 0 dc {vdd - 0.1} ac 0.5
 VPN basen 0 dc {vdd - 0.1} ac {mode > 0.5 ? -0.5 : 0.5}
 XIREF iref vdd 0 iref_source
 XPAIR basep basen emitp emitn vdd 0 colpitts_pair
-XMIR iref ref en enb emitp emitn bufp bufn ctbias 0 tail_mirror
+XMIR iref ref en enb emitp emitn bufp bufn ctbias vdd 0 tail_mirror
 VBUFP bufp 0 {vdd - 0.9}
 VBUFN bufn 0 {vdd - 0.9}
 
