@@ -46,6 +46,13 @@ TABLE = {
     "XRSTACK": ("rppd", dict(w=2, l=9.35)),
     "XMen": ("nmos", dict(w=8, l=0.13, ng=2)),
     "XMoff": ("nmos", dict(w=2, l=0.13, ng=1)),
+    "XMwindow XMjoin": ("nmos", dict(w=8, l=0.13, ng=2)),
+    "XRFIL": ("rhigh", dict(w=0.5, l=368)),
+    "XCFIL": ("cmim", dict(w=89.4, l=89.4)),
+    "XRDLY": ("rhigh", dict(w=0.5, l=20)),
+    "XCDLY": ("cmim", dict(w=12, l=12)),
+    "XMinvp": ("pmos", dict(w=2, l=0.13, ng=1)),
+    "XMinvn": ("nmos", dict(w=1, l=0.13, ng=1)),
     "XMtailp XMtailn": ("nmos", dict(w=287, l=0.2, ng=41)),
     "XMbufp XMbufn": ("nmos", dict(w=140, l=0.2, ng=20)),
     "XMct": ("nmos", dict(w=28, l=0.2, ng=4)),
@@ -571,8 +578,7 @@ metal(M2, x_strip_end, y_gate_line, moff.column(0) + 0.3, y_gate_line + 0.4)
 for cx in (men.column(0), men.column(2), moff.column(0)):
     metal(M1, cx - 0.145, y_gate_line, cx + 0.145, y_switch + 0.1)
     cuts(M2, cx - 0.145, y_gate_line + 0.05, cx + 0.145, y_gate_line + 0.35)
-men.via(1, y_switch + 1.0, M3)
-wire(M3, [(men.column(1), y_switch + 1.0), (men.column(1), track_y["ref"] + 0.25)], end=(M2, M3))
+men.via(1, y_switch + 1.0, M4)
 off_tap = (moff.right + 0.5, y_switch, moff.right + 1.1, y_switch + 2.0)
 tap(*off_tap)
 metal(M1, moff.column(1) - 0.08, y_switch - 0.4, off_tap[2], y_switch - 0.1)
@@ -607,6 +613,8 @@ for row in rows:
     for name, side in zip(row, (-1, 1)):
         filters[name] = mim(name, -2.0 - mim_width(name) if side < 0 else 2.0, y_row)
     y_row = min(filters[name].y1 for name in row) - 7.0
+cfil = mim("XCFIL", -2.0 - mim_width("XCFIL"), y_row)
+y_row = cfil.y1 - 7.0
 cs_top = mim("XCS_TOP", -2.0 - mim_width("XCS_TOP"), y_row)
 cct = mim("XCCT", 2.0, y_row)
 y_bottom = cs_top.y1 - 2.6
@@ -780,6 +788,75 @@ wire(M4, [(1.0, Y_GEN - 6.0), (centre(rb.a)[0], Y_GEN - 6.0)])
 mfoot.via(1, Y_GEN + 0.3)
 x, y = centre(rb.b)
 wire(M2, [(x, y), (x, Y_GEN + 0.3), (mfoot.column(1), Y_GEN + 0.3)], 0.29, start=(M1, M2))
+
+# Mirror gate-line filter right of its plate: the switches to the charge node, the filter resistor
+# beside them and the window timer further right. Charge rises to XMen on Metal4.
+y_join = cfil.y2 - 9.0
+mjoin, mwindow = Fingers("XMjoin", 11.0, y_join), Fingers("XMwindow", 13.5, y_join)
+tap(10.6, y_join - 1.5, 15.3, y_join - 0.9)
+metal(M1, 15.3, y_join - 1.5, 23.8, y_join - 0.9)
+stack(M1, M5, 23.0, y_join - 1.5, 23.8, y_join - 0.9)
+for mos, net_y in ((mjoin, y_join + 2.2), (mwindow, y_join + 3.2)):
+    mos.via(0, net_y)
+    mos.via(2, net_y)
+    mos.via(1, y_join + 1.0)
+    wire(M2, [(mos.column(0), net_y), (mos.column(2), net_y)])
+y_charge = y_join + 1.0
+wire(M2, [(mjoin.column(1), y_charge), (men.column(1), y_charge)], end=(M2, M4))
+wire(M4, [(men.column(1), y_charge), (men.column(1), y_switch + 1.0)])
+wire(M2, [(mwindow.column(2), y_join + 3.2), (ix, y_join + 3.2)], end=(M2, M3))
+
+y_filt = cfil.y2 + 2.3
+top_tap(cfil, -12.0, -10.0, M4)
+wire(M4, [(-11.0, y_filt), (mjoin.column(1), y_filt), (mjoin.column(1), y_join + 2.2)], end=(M2, M4))
+rfil = resistor("XRFIL", 3.0, cfil.y2 - 12.0 - resistor_plan("XRFIL", segments=7)[3], segments=7)
+filt_end, ref_end = sorted((rfil.a, rfil.b), key=lambda end: -end[1])
+xf, yf = centre(filt_end)
+wire(M4, [(xf, yf), (xf, y_filt)], start=(M1, M4))
+xr, yr = centre(ref_end)
+wire(M2, [(xr, yr), (ix, yr)], start=(M1, M2), end=(M2, M3))
+
+# window timer: RC on en_hv, one inverter
+y_timer = cfil.y2 - 16.0
+cdly = mim("XCDLY", 40.0, y_timer)
+metal(M5, 27.0, cdly.y2 + 0.4, 60.0, cdly.y2 + 2.0)
+side_tap(cdly, 1, M2)
+y_inv = y_timer - 3.0
+minvn, minvp = Fingers("XMinvn", 57.0, y_inv), Fingers("XMinvp", 61.0, y_inv)
+tap(56.7, y_inv - 1.5, 58.1, y_inv - 0.9)
+stack(M1, M5, 56.7, y_inv - 1.5, 58.1, y_inv - 0.9)
+metal(M5, 56.7, y_inv - 1.5, 58.1, cdly.y2 + 2.0)
+minvn.down(0, y_inv - 1.2)
+box(NWELL, minvp.x - 1.0, y_inv - 2.6, minvp.right + 1.0, y_inv + minvp.wf + 0.9)
+ntap = (minvp.x - 0.1, y_inv - 2.0, minvp.right + 0.1, y_inv - 1.4)
+tap(*ntap, p=False)
+metal(M1, minvp.column(1) - 0.08, y_inv - 1.5, minvp.column(1) + 0.08, y_inv + 0.1)
+stack(M1, M4, *ntap)
+wire(M4, [(minvp.x, y_inv - 1.7), (VDD_X, y_inv - 1.7)], 0.6)
+y_out = y_inv + 0.5
+minvn.via(1, y_out)
+minvp.via(0, y_out)
+wire(M2, [(minvn.column(1), y_out), (minvp.column(0), y_out)])
+rdly = resistor("XRDLY", 66.0, y_inv - 8.7, segments=2)
+
+# delayed: join gate, capacitor, inverter gates, resistor; window: inverter output to the window gate
+y_delayed, y_window, y_gates = cfil.y2 - 2.2, cfil.y2 - 3.0, y_timer + 1.0
+jx, jy = gate_riser(mjoin.gate_bar())
+wx, wy = gate_riser(mwindow.gate_bar())
+nx, ny = gate_riser(minvn.gate_bar())
+px, py = gate_riser(minvp.gate_bar())
+for x, y in ((jx, jy), (wx, wy), (nx, ny), (px, py)):
+    via(M1, M2, x, y)
+wire(M2, [(jx, jy), (jx, y_delayed), (54.3, y_delayed)], end=(M2, M3))
+wire(M3, [(54.3, y_delayed), (54.3, cdly.y2 - 1.5)])
+wire(M2, [(54.3, ny), (nx, ny), (nx, y_gates), (px, y_gates), (px, py)])
+xb, yb = centre(rdly.b)
+wire(M2, [(px, y_gates), (xb, y_gates)], end=(M2, M3))
+wire(M3, [(xb, y_gates), (xb, yb)], start=(M2, M3), end=(M1, M3))
+wire(M2, [(wx, wy), (wx, y_window), (59.5, y_window)], end=(M2, M3))
+wire(M3, [(59.5, y_window), (59.5, y_out)], end=(M2, M3))
+xa, ya = centre(rdly.a)
+wire(M2, [(xa, ya), (xa, ya - 1.7), (X_EDGE - 3.0, ya - 1.7)], start=(M1, M2), end=(M2, M3))
 
 # supplies: edge risers joined along the bottom, the pMOS well to the left riser
 for side in (-1, 1):
