@@ -624,3 +624,77 @@ extracted core, with the model bench that takes the running pair's capacitance, 
 -99.30 dBc/Hz at ff in the low band against -98.46 before the change (model bench at ff, commits
 9c8981b and 7804f0f), and the top gate reaches 1615 mV at ff (function bench at ff, commit
 9c8981b). Each change is recorded in ``doc/attempts``.
+
+Mirror gate-line filter
+-----------------------
+
+The tails' gate line now reaches the reference diode through a low-pass filter of 1 Mohm of
+rhigh (XRFIL) and a 12 pF MIM (XCFIL), about 12 kHz with the 1.4 pF of the gate line itself. The
+diode stays on with en low, so the filter node is always at the reference. For the first 11 ns
+after en rises, XMwindow and XMen charge the gate line straight from the diode, as the plain
+mirror did. XMjoin then joins the filter to the gate line through XMen, and XMwindow opens. The
+window comes from an RC on en_hv (50 kohm of rhigh and a 216 fF MIM) and one vdd inverter, and
+neither draws static current with en steady.
+
+The mirror bench prints the gate-line noise, the window and the settling. The "before" noise
+is the same ``.noise`` run on the plain mirror of commit 3df1862. All figures are from the
+schematic.
+
+==========================================================  =======  =======  =======
+Figure (mirror bench)                                       tt       ss       ff
+==========================================================  =======  =======  =======
+gate-line noise at 1 MHz, plain mirror (nV/rtHz)            6.56     6.41     7.18
+gate-line noise at 1 MHz, filtered (nV/rtHz)                2.21     2.41     2.73
+gate-line noise at 100 kHz, plain mirror (nV/rtHz)          18.4     17.9     20.0
+gate-line noise at 100 kHz, filtered (nV/rtHz)              14.2     10.9     21.4
+window after en (ns)                                        11.3     16.2     6.9
+en to gate line within 1 % of its final value (ns)          4.0      4.5      7.7
+gate line above the reference, steady (mV)                  0.13     -0.06    1.47
+core tail current at 0.4 V, plain mirror (mA)               1.990             2.156
+core tail current at 0.4 V, filtered (mA)                   1.993    1.864    2.196
+==========================================================  =======  =======  =======
+
+Scaled by the square of the ff noise ratio, the model's mirror term moves from -107.0 to about
+-115.4 dBc/Hz at 1 MHz. That is an estimate, since the model bench has not been rerun. At 100 kHz
+the filter buys little, because there the resistor's own thermal noise on 13.4 pF (about
+14 nV/rtHz at tt) is as large as the flicker it removes. That noise falls as 1/(C sqrt R), so only
+more MIM area helps, because a larger resistor also raises the leakage offset described below.
+
+The first version followed the plan, with a bypass switch across the resistor and XMen between
+the filter node and the gate line. At en the 12 pF node shared its charge with the empty gate
+line. The diode then refilled 14 pF with a time constant of about 6 ns, so 15 ns after en the
+gate line was still 2.8 mV low at tt, and whatever the window left behind took the filter's own
+14 us to go. The filter node now never meets the empty gate line. The gate line first charges
+from the diode alone, and by the time XMjoin closes both sides sit at the reference.
+
+With en low, a switch between the filter node and the grounded gate line would see the whole
+reference across it and leak about 10 nA at ff and 85 C, which is 10 mV across 1 Mohm. So XMjoin
+leads to the charge node between XMwindow and XMen, which XMwindow holds at the reference while
+en is low. No switch touching the filter node then has a voltage across it.
+
+Once enabled, the switches in the filter path have vdd on their gates, and their gate
+tunnelling current flows through the filter resistor. With XMjoin 16 um wide the gate line sat
+3.1 mV above the reference at ff and the core tails carried 2.240 mA, 4 % over the plain mirror.
+XMjoin is now 8 um like XMen, which halves the offset and costs about 0.15 nV/rtHz of on-resistance
+noise at 1 MHz.
+
+Start-up keeps its time. At tt and 1.40 V the output reaches 200 mV 6.4 to 8.1 ns after en,
+against 6.2 to 7.8 ns for the plain mirror (startup bench at tt, schematic), because the gate
+line now charges through two switches in series. On the extracted core it takes 7.1 to 9.1 ns.
+The varactor bias error 10 ns after en stays near 4 mV and standby at 8.6 uA at ff.
+
+The offset builds up through the filter over tens of microseconds, which no transient bench
+reaches. At ff the mirror bench still reads the core tail 1.2 % under its steady value 75 ns
+after en. The function bench at ff (high band, top of the tuning range, 1.60 V) puts the top
+varactor gate at 1671.1 mV on the schematic, against 1668.3 mV for the plain mirror, and at
+1616.3 mV on the extracted core. The schematic was already over the 1650 mV row there before the
+filter, and the steady offset adds a few millivolts more.
+
+The bench read the gate-line capacitance through XMen at 10 MHz, which now takes in the filter.
+Its capacitance copy opens every switch and holds the gate line through a 100 kohm feed from the
+reference. A 1 Gohm feed let the tails' own gate leakage pull the line down at ff, where it read
+0.92 pF instead of 1.37 pF.
+
+The filter's 89.4 um MIM did not fit into the drawn core, so it takes a new row under the tap
+filters, with the resistor, the switches and the timer to its right. The core grew from 198 by
+322 um to 198 by 419 um. The charge node runs up to XMen on Metal4.
