@@ -15,9 +15,9 @@ XRSTACK iref ref vss rppd w=2u l=9.35u b=0 $ 1.25 kohm
 
 * gate-line filter
 * The filter node follows the reference through the resistor and never shares its charge with
-* the empty gate line, because 12 pF against 1.4 pF left a 60 mV droop that the diode refilled
-* with a 6 ns time constant. While en is low, charge sits at the reference too, so XMjoin sees
-* no voltage and cannot leak the filter node down.
+* the empty gate line, because the diode would then refill 14 pF with a 6 ns time constant.
+* While en is low, charge sits at the reference too, so XMjoin sees no voltage and cannot leak
+* the filter node down.
 XRFIL ref filt vss rhigh w=0.5u l=368u b=0 $ 1 Mohm
 XCFIL filt vss cap_cmim w=89.4u l=89.4u $ 12 pF, 13 kHz with the gate line
 XMjoin filt delayed charge vss sg13_lv_nmos w=8u l=0.13u ng=2

@@ -26,14 +26,14 @@ Vbufp bufp 0 dc 0.4
 Vbufn bufn 0 dc 0.4
 
 Vct ctsink 0 dc {vdd-0.15}
-* own supply for the bypass timer, so its current is read apart from the generator's
+* own supply for the window timer, so its current is read apart from the generator's
 Vtimer vdd_timer 0 {vdd}
 Xdut iref ref en enb tailp tailn bufp bufn ctsink vdd_timer 0 tail_mirror
 
 * copy with an ideal 200 uA, for the small-signal capacitances
 * Its switches are all open, so the filter stays off the reading, and a 100 kohm feed from the
-* reference holds the gate line at its operating point. The feed is real, so
-* it does not change the imaginary part that is read.
+* reference holds the gate line at its operating point. The feed is real, so it does not change
+* the imaginary part that is read.
 Iac 0 iref2 dc 200u
 Ven2 en2 0 0
 Venb2 enb2 0 0
@@ -72,6 +72,8 @@ echo "i_buf_ma = $&i_buf"
 echo "ratio_tail = $&ratio_t"
 echo "ratio_buf = $&ratio_b"
 echo "vdsat_mv = $&vdsat"
+
+* gate line against the reference, and the final values for the enable edge
 let g_op = v(xdut.gate)
 let g_offset = (v(xdut.gate) - v(ref))*1e3
 echo "gate_offset_mv = $&g_offset"
