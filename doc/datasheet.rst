@@ -36,7 +36,7 @@ loads.
 .. image:: vco_core.png
    :width: 300px
 
-The drawn core, 198 um by 322 um (``make layout-png``, from ``layout/vco_core.py``).
+The drawn core, 198 um by 419 um (``make layout-png``, from ``layout/vco_core.py``).
 
 Pins
 ----

@@ -789,8 +789,8 @@ mfoot.via(1, Y_GEN + 0.3)
 x, y = centre(rb.b)
 wire(M2, [(x, y), (x, Y_GEN + 0.3), (mfoot.column(1), Y_GEN + 0.3)], 0.29, start=(M1, M2))
 
-# Mirror gate-line filter right of its plate: the switches to the charge node, the filter resistor
-# beside them and the window timer further right. Charge rises to XMen on Metal4.
+# mirror gate-line filter right of its plate
+# The charge node rises to XMen on Metal4, beside the tail arrays.
 y_join = cfil.y2 - 9.0
 mjoin, mwindow = Fingers("XMjoin", 11.0, y_join), Fingers("XMwindow", 13.5, y_join)
 tap(10.6, y_join - 1.5, 15.3, y_join - 0.9)
@@ -839,7 +839,7 @@ minvp.via(0, y_out)
 wire(M2, [(minvn.column(1), y_out), (minvp.column(0), y_out)])
 rdly = resistor("XRDLY", 66.0, y_inv - 8.7, segments=2)
 
-# delayed: join gate, capacitor, inverter gates, resistor; window: inverter output to the window gate
+# delayed and window nets
 y_delayed, y_window, y_gates = cfil.y2 - 2.2, cfil.y2 - 3.0, y_timer + 1.0
 jx, jy = gate_riser(mjoin.gate_bar())
 wx, wy = gate_riser(mwindow.gate_bar())

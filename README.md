@@ -28,7 +28,7 @@ sensitivity function (ISF) under a bound on the tank swing. The macro runs from 
 
 The drawn core `vco_core` holds the pair with C1 and C2, the varactor with its bias network,
 the band switch, the tail mirror and the centre-tap network. It is drawn by
-`layout/vco_core.py` (`doc/vco_core.png`, 198 um by 322 um), and every row below is judged on its
+`layout/vco_core.py` (`doc/vco_core.png`, 198 um by 419 um), and every row below is judged on its
 extraction. The level shifters (`vco_controls`), the buffer and the coil model stay schematics,
 so the sign-off prints "met on the schematic" for rows that also use them.
 
