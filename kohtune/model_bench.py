@@ -69,6 +69,9 @@ PUSH_STOP = 10e-9
 PUSH_FROM = 4e-9
 PUSH_CYCLES = 50
 
+# KLU runs the transients about 1.5 times faster than the sparse solver
+TRANSIENT_OPTIONS = "method=gear reltol=1e-4 klu"
+
 CORE = "xvco.xcore."
 NOISE_LINE = re.compile(r"^\s*onoise_(\S.*?)\s*=\s*(\S+)\s*$")
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -299,7 +302,7 @@ def series_probe(text, roles_, times, areas):
 
 # Decks
 
-def assembly(title, includes, rail, band, vtune, extra, options, start=False):
+def assembly(title, includes, rail, band, vtune, extra, options, emitter=None):
     lines = [title, *(f".include {path}" for path in includes), "",
              f".param rail = {rail:.6g}",
              "VDD vdd 0 {rail}", "VBIAS vbias 0 {rail}", "VLOAD vload 0 {rail}",
@@ -311,8 +314,11 @@ def assembly(title, includes, rail, band, vtune, extra, options, start=False):
              "XIREF iref vbias 0 iref_source", "",
              "XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco",
              "XDIV outp outn vload 0 divider_input", "", *extra, ""]
-    if start:
+    if emitter is not None:
+        # The tank starts off balance. With the mirror's gate line behind its 1 Mohm filter, KLU
+        # failed that first point at ff unless the emitters start from the operating point's.
         lines.append(".ic v(xvco.tankp)={rail - 0.05} v(xvco.tankn)={rail - 0.25}")
+        lines.append(f".nodeset v({CORE}emitp)={emitter:.6g} v({CORE}emitn)={emitter:.6g}")
     lines.append(f".options {options}")
     return "\n".join(lines) + "\n"
 
@@ -325,9 +331,9 @@ def operating_deck(title, includes, rail, band, vtune, roles_):
     q = pair_name(roles_.pair)
     control = [".control", "op",
                f"let i_c = @{q}[ic]", f"let i_b = @{q}[ib]", f"let g_m = @{q}[gm]",
-               f"let g_x = @{q}[gx]"]
+               f"let g_x = @{q}[gx]", f"let v_emitter = v({CORE}emitp)"]
     control += [f"let bias_{group} = v({CORE}quiet_{group})" for group in GROUPS]
-    for name in ("i_c", "i_b", "g_m", "g_x", *(f"bias_{group}" for group in GROUPS)):
+    for name in ("i_c", "i_b", "g_m", "g_x", "v_emitter", *(f"bias_{group}" for group in GROUPS)):
         control.append(f'echo "{name} = $&{name}"')
     control += [f"showmod {q} : rbx re", ".endc", ".end"]
     return assembly(title, includes, rail, band, vtune, [], "method=gear reltol=1e-4") \
@@ -444,7 +450,7 @@ def impulse_spacing(period, phases=PHASES, stride=STRIDE):
     return whole * period + period * stride / (len(TARGETS) * phases)
 
 
-def current_push_deck(title, includes, rail, band, vtune, current):
+def current_push_deck(title, includes, rail, band, vtune, emitter, current):
     """A steady run with the same DC current into both emitters, less tail current in effect."""
     extra = ["* a small current into both emitters",
              f"IPUSHP 0 {CORE}emitp dc {current:.9g}", f"IPUSHN 0 {CORE}emitn dc {current:.9g}"]
@@ -453,11 +459,12 @@ def current_push_deck(title, includes, rail, band, vtune, current):
                "let vd = v(xvco.tankp) - v(xvco.tankn)",
                f"meas tran span trig vd val=0 rise=1 td={PUSH_FROM:.3e} targ vd val=0 "
                f"rise={PUSH_CYCLES + 1} td={PUSH_FROM:.3e}", 'echo "span_s = $&span"', ".endc", ".end"]
-    return assembly(title, includes, rail, band, vtune, extra, "method=gear reltol=1e-4 klu",
-                    start=True) + "\n".join(control) + "\n"
+    return assembly(title, includes, rail, band, vtune, extra, TRANSIENT_OPTIONS,
+                    emitter) + "\n".join(control) + "\n"
 
 
-def impulse_deck(title, includes, rail, band, vtune, times, charges, stop, probes, wrdata):
+def impulse_deck(title, includes, rail, band, vtune, emitter, times, charges, stop, probes,
+                 wrdata):
     """Pulses into the tank's p node and the p emitter at the same times, charges given by
     target. Every run of a band carries both sources, so all of them take the same breakpoints."""
     times = [float(time) for time in times]
@@ -470,9 +477,8 @@ def impulse_deck(title, includes, rail, band, vtune, times, charges, stop, probe
                f"tran {MAX_STEP:.3e} {stop!r} 0 {MAX_STEP:.3e}",
                "let vd = v(xvco.tankp) - v(xvco.tankn)", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {wrdata} vd " + " ".join(probes), ".endc", ".end"]
-    # KLU runs this transient about 1.5 times faster than the sparse solver
-    return assembly(title, includes, rail, band, vtune, extra, "method=gear reltol=1e-4 klu",
-                    start=True) + "\n".join(control) + "\n"
+    return assembly(title, includes, rail, band, vtune, extra, TRANSIENT_OPTIONS,
+                    emitter) + "\n".join(control) + "\n"
 
 
 def drive_deck(title, includes, rail, band, vtune, amplitude, frequency, wrdata):
@@ -486,7 +492,7 @@ def drive_deck(title, includes, rail, band, vtune, amplitude, frequency, wrdata)
                f"tran {DRIVE_STEP:.3e} {DRIVE_STOP:.3e} 0 {DRIVE_STEP:.3e}",
                "let vd = v(xvco.tankp) - v(xvco.tankn)", "let id = -i(vdrivep)",
                "set wr_singlescale", "set wr_vecnames", f"wrdata {wrdata} vd id", ".endc", ".end"]
-    return assembly(title, includes, rail, band, vtune, extra, "method=gear reltol=1e-4 klu") \
+    return assembly(title, includes, rail, band, vtune, extra, TRANSIENT_OPTIONS) \
         + "\n".join(control) + "\n"
 
 
@@ -591,6 +597,7 @@ class OperatingPoint:
     rbx: float
     re: float
     biases: dict
+    emitter: float = None
 
     @property
     def pair_current(self):
@@ -598,7 +605,7 @@ class OperatingPoint:
 
 
 def read_operating_point(text, source):
-    names = ["i_c", "i_b", "g_m", "g_x", *(f"bias_{group}" for group in GROUPS)]
+    names = ["i_c", "i_b", "g_m", "g_x", "v_emitter", *(f"bias_{group}" for group in GROUPS)]
     found = values(text, names, source)
     params = {}
     for line in text.splitlines():
@@ -608,7 +615,8 @@ def read_operating_point(text, source):
     if set(params) != {"rbx", "re"}:
         raise BenchError(f"{source}: showmod printed no rbx or re for the pair")
     return OperatingPoint(found["i_c"], found["i_b"], found["g_m"], found["g_x"], params["rbx"],
-                          params["re"], {group: found[f"bias_{group}"] for group in GROUPS})
+                          params["re"], {group: found[f"bias_{group}"] for group in GROUPS},
+                          found["v_emitter"])
 
 
 def start_operating_point(bench, point):
@@ -663,10 +671,10 @@ def tuning_curve(sweep, tune, groups, coil, pair):
 
 # settling run
 
-def start_settle(bench, point):
+def start_settle(bench, point, op):
     probes = ["v(xvco.tankp)", "v(xvco.tankn)"]
     name = f"settle_{point.tag}"
-    deck = impulse_deck(f"{point.title}: settling", *bench.args(point), [],
+    deck = impulse_deck(f"{point.title}: settling", *bench.args(point), op.emitter, [],
                         {target: [] for target in TARGETS}, START, probes, f"{name}.dat")
     return bench.run(name, deck, lambda _: settle_figures(
         read_wrdata(bench.folder / f"{name}.dat", required=("vd", *probes)), START))
@@ -701,7 +709,7 @@ def reference_probes(roles_):
             *(f"v({CORE}gatep_{group})" for group in GROUPS)]
 
 
-def start_impulses(bench, point, schedule):
+def start_impulses(bench, point, schedule, emitter):
     """The charge and series impulse runs and their reference run. Every run carries every
     source, silent where it is not its turn, so that all three take the same breakpoints."""
     count = schedule.times.size
@@ -718,7 +726,7 @@ def start_impulses(bench, point, schedule):
         name = f"{kind}_{point.tag}"
         includes = bench.probed(name, schedule.times, area)
         deck = impulse_deck(f"{point.title}: {kind} run", includes, bench.rail, point.band,
-                            point.vtune, schedule.times, charge, schedule.stop, probes,
+                            point.vtune, emitter, schedule.times, charge, schedule.stop, probes,
                             f"{name}.dat")
         jobs[kind] = bench.wave(name, deck, ("vd", *probes))
     return jobs
@@ -785,7 +793,7 @@ def start_pushes(bench, point, op):
     for sign, kind in ((1, "up"), (-1, "down")):
         name = f"push_{point.tag}_{kind}"
         title = f"{point.title}: {sign * current * 1e6:+.1f} uA into both emitters"
-        deck = current_push_deck(title, *bench.args(point), sign * current)
+        deck = current_push_deck(title, *bench.args(point), op.emitter, sign * current)
         jobs[sign] = bench.run(name, deck,
                                lambda text, name=name: values(text, ["span_s"], name)["span_s"])
     return current, jobs
@@ -1002,12 +1010,12 @@ def measure_bands(bench, temp):
     tune = tuple(tuning_inputs(bench.rail))
     runs = [BandRun(Point(band, tune)) for band in BANDS]
 
-    # settling, operating point, C-V
-    settles = [start_settle(bench, run.point) for run in runs]
+    # operating point, then settling from it and the C-V
     ops = [start_operating_point(bench, run.point) for run in runs]
     coil_job = start_coil(bench)
     for run, job in zip(runs, ops):
         run.op = job.result()
+    settles = [start_settle(bench, run.point, run.op) for run in runs]
     sweeps = [start_sweep(bench, run.point, run.op) for run in runs]
     for run, settle, sweep in zip(runs, settles, sweeps):
         run.period, amplitude = settle.result()
@@ -1016,7 +1024,7 @@ def measure_bands(bench, temp):
         run.schedule = impulse_schedule(run.period, charge)
 
     # impulse runs first, then the short runs behind them
-    impulses = [start_impulses(bench, run.point, run.schedule) for run in runs]
+    impulses = [start_impulses(bench, run.point, run.schedule, run.op.emitter) for run in runs]
     pushes = [start_pushes(bench, run.point, run.op) for run in runs]
     referrals = [start_referral(bench, run.point, run.op, run.period) for run in runs]
     coil = coil_job.result()

@@ -141,12 +141,12 @@ def wave(columns):
 
 
 def test_operating_point_reads_the_pair_and_its_parameters():
-    text = "\n".join(["i_c = 1.9e-3", "i_b = 2e-5", "g_m = 0.067", "g_x = 0.1",
+    text = "\n".join(["i_c = 1.9e-3", "i_b = 2e-5", "g_m = 0.067", "g_x = 0.1", "v_emitter = 0.72",
                       *(f"bias_{group} = {1 - 0.1 * k}" for k, group in enumerate(bench.GROUPS)),
                       " rbx 2.5", " re 3.565"])
     op = bench.read_operating_point(text, "op")
     assert op.pair_current == pytest.approx(1.92e-3)
-    assert (op.rbx, op.re) == (2.5, 3.565)
+    assert (op.rbx, op.re, op.emitter) == (2.5, 3.565, 0.72)
     assert op.biases[bench.GROUPS[0]] == 1.0
     with pytest.raises(bench.BenchError, match="showmod"):
         bench.read_operating_point(text.replace(" re 3.565", ""), "op")
