@@ -302,7 +302,7 @@ def series_probe(text, roles_, times, areas):
 
 # Decks
 
-def assembly(title, includes, rail, band, vtune, extra, options, emitter=None):
+def assembly(title, includes, rail, band, vtune, extra, options, emitter_dc=None):
     lines = [title, *(f".include {path}" for path in includes), "",
              f".param rail = {rail:.6g}",
              "VDD vdd 0 {rail}", "VBIAS vbias 0 {rail}", "VLOAD vload 0 {rail}",
@@ -314,11 +314,11 @@ def assembly(title, includes, rail, band, vtune, extra, options, emitter=None):
              "XIREF iref vbias 0 iref_source", "",
              "XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco",
              "XDIV outp outn vload 0 divider_input", "", *extra, ""]
-    if emitter is not None:
+    if emitter_dc is not None:
         # The tank starts off balance. With the mirror's gate line behind its 1 Mohm filter, KLU
         # failed that first point at ff unless the emitters start from the operating point's.
         lines.append(".ic v(xvco.tankp)={rail - 0.05} v(xvco.tankn)={rail - 0.25}")
-        lines.append(f".nodeset v({CORE}emitp)={emitter:.6g} v({CORE}emitn)={emitter:.6g}")
+        lines.append(f".nodeset v({CORE}emitp)={emitter_dc:.6g} v({CORE}emitn)={emitter_dc:.6g}")
     lines.append(f".options {options}")
     return "\n".join(lines) + "\n"
 
@@ -450,7 +450,7 @@ def impulse_spacing(period, phases=PHASES, stride=STRIDE):
     return whole * period + period * stride / (len(TARGETS) * phases)
 
 
-def current_push_deck(title, includes, rail, band, vtune, emitter, current):
+def current_push_deck(title, includes, rail, band, vtune, emitter_dc, current):
     """A steady run with the same DC current into both emitters, less tail current in effect."""
     extra = ["* a small current into both emitters",
              f"IPUSHP 0 {CORE}emitp dc {current:.9g}", f"IPUSHN 0 {CORE}emitn dc {current:.9g}"]
@@ -460,10 +460,10 @@ def current_push_deck(title, includes, rail, band, vtune, emitter, current):
                f"meas tran span trig vd val=0 rise=1 td={PUSH_FROM:.3e} targ vd val=0 "
                f"rise={PUSH_CYCLES + 1} td={PUSH_FROM:.3e}", 'echo "span_s = $&span"', ".endc", ".end"]
     return assembly(title, includes, rail, band, vtune, extra, TRANSIENT_OPTIONS,
-                    emitter) + "\n".join(control) + "\n"
+                    emitter_dc) + "\n".join(control) + "\n"
 
 
-def impulse_deck(title, includes, rail, band, vtune, emitter, times, charges, stop, probes,
+def impulse_deck(title, includes, rail, band, vtune, emitter_dc, times, charges, stop, probes,
                  wrdata):
     """Pulses into the tank's p node and the p emitter at the same times, charges given by
     target. Every run of a band carries both sources, so all of them take the same breakpoints."""
@@ -478,7 +478,7 @@ def impulse_deck(title, includes, rail, band, vtune, emitter, times, charges, st
                "let vd = v(xvco.tankp) - v(xvco.tankn)", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {wrdata} vd " + " ".join(probes), ".endc", ".end"]
     return assembly(title, includes, rail, band, vtune, extra, TRANSIENT_OPTIONS,
-                    emitter) + "\n".join(control) + "\n"
+                    emitter_dc) + "\n".join(control) + "\n"
 
 
 def drive_deck(title, includes, rail, band, vtune, amplitude, frequency, wrdata):
@@ -709,7 +709,7 @@ def reference_probes(roles_):
             *(f"v({CORE}gatep_{group})" for group in GROUPS)]
 
 
-def start_impulses(bench, point, schedule, emitter):
+def start_impulses(bench, point, schedule, emitter_dc):
     """The charge and series impulse runs and their reference run. Every run carries every
     source, silent where it is not its turn, so that all three take the same breakpoints."""
     count = schedule.times.size
@@ -726,7 +726,7 @@ def start_impulses(bench, point, schedule, emitter):
         name = f"{kind}_{point.tag}"
         includes = bench.probed(name, schedule.times, area)
         deck = impulse_deck(f"{point.title}: {kind} run", includes, bench.rail, point.band,
-                            point.vtune, emitter, schedule.times, charge, schedule.stop, probes,
+                            point.vtune, emitter_dc, schedule.times, charge, schedule.stop, probes,
                             f"{name}.dat")
         jobs[kind] = bench.wave(name, deck, ("vd", *probes))
     return jobs

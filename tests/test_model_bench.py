@@ -345,3 +345,12 @@ def test_read_isf_refuses_a_truncated_or_garbled_series_run():
     garbled["vd"][len(garbled["vd"]) // 2] = np.nan
     with pytest.raises(bench.isf.IsfError, match="not finite"):
         bench.read_isf({**runs, "series": wave(garbled)}, schedule)
+
+
+def test_impulse_deck_starts_off_balance_from_the_operating_point_emitters():
+    deck = bench.impulse_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, [4e-9],
+                              {"tank": [1e-15], "emitter": [0.0]}, 5e-9, ["v(xvco.tankp)"],
+                              "run.dat")
+    assert ".ic v(xvco.tankp)={rail - 0.05} v(xvco.tankn)={rail - 0.25}" in deck
+    assert ".nodeset v(xvco.xcore.emitp)=0.72 v(xvco.xcore.emitn)=0.72" in deck
+    assert "IIMPT 0 xvco.tankp pwl(" in deck and "IIMPE 0 xvco.xcore.emitp pwl(" in deck
