@@ -44,13 +44,15 @@ MAX_STEP = 0.3e-12
 START = 3e-9
 PHASES = 12
 STRIDE = 5
-SETTLE = 0.6e-9
+SETTLE = 0.3e-9
 WINDOW_PERIODS = 3.5
 GUARD = 0.1e-9
 CHARGE_SHARE = 0.01
 MEASURE = 3e-9
 # Two impulse runs share the reference and its times: charge into the tank and the p emitter in
-# one, voltage in series with the p base and the p emitter in the other, target by target in turn.
+# one, voltage in series with the p base and the p emitter in the other. Each run gives all of
+# one target's impulses before the next target's, so that what one impulse leaves unsettled
+# falls on the same target.
 TARGETS = ("tank", "emitter")
 SERIES_TARGETS = ("base", "emitter_series")
 # 6 mV for 2 ps, a quarter of V_T, keeps the junction's exponential within 3 % of linear
@@ -437,8 +439,8 @@ def frequency_noise_deck(title, includes, rail, band, vtune, gains):
 
 def impulse_spacing(period, phases=PHASES, stride=STRIDE):
     """Impulse spacing: whole periods that leave each window WINDOW_PERIODS after its settling
-    time, then a fraction of a period, so that each target's impulses step stride / phases of a
-    cycle and visit every phase once.
+    time, then a fraction of a period, so that a target's consecutive impulses step
+    stride / phases of a cycle and visit every phase once.
 
     The stride keeps the phases spread when the period drifts after the settling run: with a
     step of one phase, a drift of 0.14 % over 22 periods between a target's impulses bunched
@@ -447,7 +449,7 @@ def impulse_spacing(period, phases=PHASES, stride=STRIDE):
     if math.gcd(stride, phases) != 1:
         raise BenchError(f"stride {stride} shares a factor with {phases} phases")
     whole = math.ceil((SETTLE + GUARD) / period + WINDOW_PERIODS)
-    return whole * period + period * stride / (len(TARGETS) * phases)
+    return whole * period + period * stride / phases
 
 
 def current_push_deck(title, includes, rail, band, vtune, emitter_dc, current):
@@ -699,8 +701,9 @@ def impulse_schedule(period, charge, phases=PHASES):
 
 
 def in_turn(targets, size, count):
-    """Each target's impulses of the given size in its own slots, zero elsewhere."""
-    return {target: [size if index % len(targets) == number else 0.0 for index in range(count)]
+    """Each target's impulses of the given size in its own block of slots, zero elsewhere."""
+    block = count // len(targets)
+    return {target: [size if index // block == number else 0.0 for index in range(count)]
             for number, target in enumerate(targets)}
 
 
@@ -778,10 +781,10 @@ def read_isf(waves, schedule):
                                  pulse_centroids(schedule.times), size, 1.0, SETTLE, GUARD,
                                  spacing=schedule.spacing, relaxation="fit")
         relaxation[kind] = result.relaxation
-        step = len(targets)
+        block = result.phases.size // len(targets)
         for number, target in enumerate(targets):
-            found[target] = isf.isf_fourier(result.phases[number::step],
-                                            result.gamma[number::step], HARMONICS)
+            part = slice(number * block, (number + 1) * block)
+            found[target] = isf.isf_fourier(result.phases[part], result.gamma[part], HARMONICS)
     return found, relaxation
 
 

@@ -107,7 +107,7 @@ def test_fundamental_of_a_known_sine():
 
 def family_phases(spacing, period, count):
     """Phase of each impulse of one target, in cycles, when the run's period is period."""
-    times = len(bench.TARGETS) * spacing * np.arange(count)
+    times = spacing * np.arange(count)
     return np.sort(np.mod(times / period, 1.0))
 
 
@@ -305,7 +305,7 @@ def isf_runs(schedule, period, shapes, sizes, stop_short=0.0):
     for kind, targets in (("impulse", bench.TARGETS), ("series", bench.SERIES_TARGETS)):
         phase, steps = np.zeros_like(t), 0.0
         for index, centre in enumerate(centres):
-            target = targets[index % len(targets)]
+            target = targets[index * len(targets) // len(centres)]
             x = np.mod(omega * centre + steps, 2 * np.pi)
             step = shapes[target](x) * sizes[kind]
             steps += step
@@ -354,3 +354,8 @@ def test_impulse_deck_starts_off_balance_from_the_operating_point_emitters():
     assert ".ic v(xvco.tankp)={rail - 0.05} v(xvco.tankn)={rail - 0.25}" in deck
     assert ".nodeset v(xvco.xcore.emitp)=0.72 v(xvco.xcore.emitn)=0.72" in deck
     assert "IIMPT 0 xvco.tankp pwl(" in deck and "IIMPE 0 xvco.xcore.emitp pwl(" in deck
+
+
+def test_each_target_takes_its_own_block_of_slots():
+    slots = bench.in_turn(("a", "b"), 2.0, 6)
+    assert slots == {"a": [2.0, 2.0, 2.0, 0.0, 0.0, 0.0], "b": [0.0, 0.0, 0.0, 2.0, 2.0, 2.0]}
