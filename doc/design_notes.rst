@@ -714,12 +714,36 @@ emitter, alone              7.65e11         7.78e11
 =========================  ==============  ==============
 
 The settled fit brings the two tank readings within 1 % and the lone emitter reading within 2 %
-of its window mean, but the interleaved emitter still reads 12 % under the lone one (1.1 dB in
-the shot and tail terms). The emitter's large amplitude kick probably relaxes with more than
-one time constant, which one exponential cannot follow through the tank's window. The shorter
-settling times we tried (0.3 and 0.2 ns) gave the same tank ISF within 1 % and the emitter
-6.40e11 and 6.25e11, so the bench keeps 0.6 ns and the listed question stays open with these
-figures. The series ISFs moved by under 3 % with the fit.
+of its window mean, but the interleaved emitter still read 12 % under the lone one (1.1 dB in
+the shot and tail terms). Shorter settling times (0.3 and 0.2 ns) on the same interleaved run
+moved the emitter further away (6.40e11 and 6.25e11).
+
+So each run now gives all twelve impulses of one target before the next target's, 0.3 ns of
+settling after each impulse and eight periods apart, and a target's consecutive impulses step
+5/12 of a cycle. What one impulse leaves unsettled then falls on the same target, and the runs
+are 27 % shorter. On the core with the mirror filter (tt, low band, extracted), the bench of
+commit 7d37864, the interleaved bench of commit cbff009 and lone runs made from its decks read:
+
+==============================================  ==============  ==============
+ISF rms, settled fit, rad/C                      tank            emitter
+==============================================  ==============  ==============
+interleaved, 0.6 ns settling                     2.25e12         6.83e11
+alone (every other slot), 0.6 ns                 2.26e12         7.47e11
+alone (every other slot), 0.3 ns                 2.28e12         7.56e11
+blocks, 0.3 ns (the bench)                       2.38e12         7.83e11
+==============================================  ==============  ==============
+
+The emitter now agrees with the lone runs within 4 %, the tank within 5 %. The ISF's mean is
+where the readings part most: the tank's reads -1.7e11 rad/C interleaved, -1.5e11 alone and
+-1.2e10 in blocks. It matters, because the tank node's referred density at 1 MHz is about 90
+times that at f0, so the interleaved mean alone put 1.9 dB on the tank term (tt, low band). The
+bench therefore takes the tank's mean, like the emitter's, from the static frequency shift of two
+steady runs with a small current into both tank nodes (``tank_push_ghz_a``), and prints both
+readings (``isf_tank_mean_impulse``, ``isf_tank_mean_static``). At tt the static shift gives
+1.3e10 and -9.0e10 rad/C in the low and high band against -1.2e10 and -1.1e11 from the blocks
+(model bench at tt on the extracted core, the circuit of commit 7d37864 with the tank push), so
+the blocks read the mean too. What is left of the difference between the blocks and the lone
+runs stays listed as open.
 
 Mirror gate-line filter
 -----------------------

@@ -452,10 +452,15 @@ def impulse_spacing(period, phases=PHASES, stride=STRIDE):
     return whole * period + period * stride / phases
 
 
-def current_push_deck(title, includes, rail, band, vtune, emitter_dc, current):
-    """A steady run with the same DC current into both emitters, less tail current in effect."""
-    extra = ["* a small current into both emitters",
-             f"IPUSHP 0 {CORE}emitp dc {current:.9g}", f"IPUSHN 0 {CORE}emitn dc {current:.9g}"]
+PUSH_NODES = {"emitter": (f"{CORE}emitp", f"{CORE}emitn"), "tank": ("xvco.tankp", "xvco.tankn")}
+
+
+def current_push_deck(title, includes, rail, band, vtune, emitter_dc, current, where="emitter"):
+    """A steady run with the same DC current into both emitters (less tail current in effect) or
+    into both tank nodes."""
+    p_node, n_node = PUSH_NODES[where]
+    extra = [f"* a small current into both {where} nodes",
+             f"IPUSHP 0 {p_node} dc {current:.9g}", f"IPUSHN 0 {n_node} dc {current:.9g}"]
     control = [".control", "save v(xvco.tankp) v(xvco.tankn)",
                f"tran {PUSH_STEP:.3e} {PUSH_STOP:.3e} 0 {PUSH_STEP:.3e}",
                "let vd = v(xvco.tankp) - v(xvco.tankn)",
@@ -791,14 +796,16 @@ def read_isf(waves, schedule):
 # steady runs with a small current into both emitters
 
 def start_pushes(bench, point, op):
+    """Both signs of the push into the emitters and into the tank nodes, by node."""
     current = PUSH_SHARE * op.pair_current
     jobs = {}
-    for sign, kind in ((1, "up"), (-1, "down")):
-        name = f"push_{point.tag}_{kind}"
-        title = f"{point.title}: {sign * current * 1e6:+.1f} uA into both emitters"
-        deck = current_push_deck(title, *bench.args(point), op.emitter, sign * current)
-        jobs[sign] = bench.run(name, deck,
-                               lambda text, name=name: values(text, ["span_s"], name)["span_s"])
+    for where in PUSH_NODES:
+        for sign, kind in ((1, "up"), (-1, "down")):
+            name = f"push_{where}_{point.tag}_{kind}"
+            title = f"{point.title}: {sign * current * 1e6:+.1f} uA into both {where} nodes"
+            deck = current_push_deck(title, *bench.args(point), op.emitter, sign * current, where)
+            jobs[where, sign] = bench.run(
+                name, deck, lambda text, name=name: values(text, ["span_s"], name)["span_s"])
     return current, jobs
 
 
@@ -922,9 +929,12 @@ def band_result(run, coil, push, referral, fm, temp):
     tuning = tuning_curve(run.sweep, point.tune, run.groups, coil, run.pair)
     f_model = tuning[point.middle][1]
     # The impulses read the ISF's mean poorly, because any error common to every step adds to
-    # it, so the emitter's mean comes from the static frequency shift: a current i into both
-    # emitters moves the frequency by K i, which is 2 * h0 / (2 pi) per emitter.
-    isf_emitter = model.with_mean(run.isf["emitter"], math.pi * push)
+    # it, so the emitter's and the tank's means come from the static frequency shift: a current
+    # i into both emitters (or both tank nodes) moves the frequency by K i, which is
+    # 2 * h0 / (2 pi) per node. The tank's mean matters because the tank node's density at the
+    # offset is some 90 times that at f0.
+    isf_emitter = model.with_mean(run.isf["emitter"], math.pi * push["emitter"])
+    isf_tank = model.with_mean(run.isf["tank"], math.pi * push["tank"])
     grid = model.phases()
     figures = dict(
         f_model_ghz=f_model / 1e9, f_tran_ghz=steady.frequency / 1e9,
@@ -934,12 +944,14 @@ def band_result(run, coil, push, referral, fm, temp):
         i_bias_ma=op.i_c * 1e3, r_base_ohm=op.rbx + 1 / op.g_x, r_emitter_ohm=op.re,
         gm_ratio=op.g_m / op.i_c, r_tank_ohm=model.tank_resistance(densities["tank"]["h1"], temp),
         coil_l_nh=coil["l"] * 1e9, coil_r_ohm=coil["r"], settle_period_ps=run.period * 1e12,
-        charge_fc=run.schedule.charge * 1e15, isf_tank_rms=run.isf["tank"].rms,
-        isf_emitter_rms=isf_emitter.rms, eq17_ratio=isf_emitter.rms / run.isf["tank"].rms,
+        charge_fc=run.schedule.charge * 1e15, isf_tank_rms=isf_tank.rms,
+        isf_emitter_rms=isf_emitter.rms, eq17_ratio=isf_emitter.rms / isf_tank.rms,
         isf_base_rms=run.isf["base"].rms, isf_base_mean=run.isf["base"].dc,
         isf_emitter_series_rms=run.isf["emitter_series"].rms,
         isf_emitter_series_mean=run.isf["emitter_series"].dc,
-        current_push_ghz_a=push / 1e9, isf_emitter_mean_impulse=run.isf["emitter"].dc,
+        current_push_ghz_a=push["emitter"] / 1e9, tank_push_ghz_a=push["tank"] / 1e9,
+        isf_tank_mean_impulse=run.isf["tank"].dc, isf_tank_mean_static=isf_tank.dc,
+        isf_emitter_mean_impulse=run.isf["emitter"].dc,
         isf_emitter_mean_static=isf_emitter.dc,
         **{f"gate_swing_v_{group}": steady.swing[group] for group in GROUPS},
         **{f"gate_gain_ghz_v_{group}": run.gains[group] / 1e9 for group in GROUPS})
@@ -953,7 +965,8 @@ def band_result(run, coil, push, referral, fm, temp):
     figures["fm_density_hz"] = fm[OFFSET]
     figures["i_mean_ma"] = float(np.mean(steady.current(grid))) * 1e3
     figures["pulse_phase_rad"] = float(np.angle(np.exp(1j * grid[np.argmax(steady.current(grid))])))
-    return Band(point.band, figures, {**run.isf, "emitter": isf_emitter}, {**densities, "fm": fm},
+    return Band(point.band, figures, {**run.isf, "emitter": isf_emitter, "tank": isf_tank},
+                {**densities, "fm": fm},
                 sources, tuning, steady.current)
 
 
@@ -1054,7 +1067,8 @@ def measure_bands(bench, temp):
 
     bands = []
     for run, (current, push_jobs), referral, fm in zip(runs, pushes, referrals, fms):
-        push = push_gain({sign: job.result() for sign, job in push_jobs.items()}, current)
+        push = {where: push_gain({sign: push_jobs[where, sign].result() for sign in (1, -1)},
+                                 current) for where in PUSH_NODES}
         bands.append(band_result(run, coil, push, referral.result(), fm.result(), temp))
     return bands
 

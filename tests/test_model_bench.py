@@ -359,3 +359,13 @@ def test_impulse_deck_starts_off_balance_from_the_operating_point_emitters():
 def test_each_target_takes_its_own_block_of_slots():
     slots = bench.in_turn(("a", "b"), 2.0, 6)
     assert slots == {"a": [2.0, 2.0, 2.0, 0.0, 0.0, 0.0], "b": [0.0, 0.0, 0.0, 2.0, 2.0, 2.0]}
+
+
+def test_push_deck_feeds_both_emitters_or_both_tank_nodes():
+    emitters = bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, 2e-5)
+    tank = bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, -2e-5, "tank")
+    assert "IPUSHP 0 xvco.xcore.emitp dc 2e-05" in emitters
+    assert "IPUSHN 0 xvco.xcore.emitn dc 2e-05" in emitters
+    assert "IPUSHP 0 xvco.tankp dc -2e-05" in tank and "IPUSHN 0 xvco.tankn dc -2e-05" in tank
+    with pytest.raises(KeyError):
+        bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, 2e-5, "base")
