@@ -345,12 +345,21 @@ is not extracted. The level shifters and the buffer are schematics with estimate
 Figures from the model, from the transistors of the extracted core and from the schematic are
 marked as such in the tables.
 
-**Open items.** The phase noise does not reach the stretch figure of -104 dBc/Hz at tt, nor our
-own margin of -101 dBc/Hz at tt and ff. The swing is held by the top varactor gate's oxide at ff,
-and three recorded attempts to win the margin back gained 0.8 dB at best.
+**Tail mirror.** The tails' gate line reaches the reference diode through a 1 Mohm, 12 pF
+low-pass (about 12 kHz), so the 200 uA reference and its generator add little noise at 1 MHz.
+For the first 7 to 16 ns after en (ff to ss) the gate line charges straight from the diode, so
+start-up keeps its time. Once joined, the gate tunnelling current of the two switches in the
+filter path flows through the 1 Mohm and lifts the gate line by up to 1.5 mV at ff over some
+tens of microseconds, about 2 % more tail current than the start-up and function benches (tens
+of nanoseconds) see. Those figures are from the mirror bench on the schematic.
 
-**Start-up and standby.** After power-up the varactor bias needs about 60 us, from its 1 Mohm and
-12 pF filters (estimated, not simulated), before the first enable. With en low the reference
+**Open items.** The emitter's and the tank's impulse readings still differ by 4 and 5 % from
+runs with every other impulse slot silent, and the cause is not found (design notes, "Phase
+still relaxing after each impulse").
+
+**Start-up and standby.** After power-up the varactor bias and the mirror's gate-line filter need
+about 60 us, from their 1 Mohm and 12 pF filters (estimated, not simulated), before the first
+enable. With en low the reference
 diode keeps drawing the PLL's 200 uA through iref, so the bias is ready at the enable edge, and
 the macro draws only leakage from vdd and vddd. The start-up benches kick the tank with the coil's own
 thermal noise as a seeded current from the enable edge, and the output reaches 200 mV 4.3 to

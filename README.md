@@ -21,7 +21,8 @@ sensitivity function (ISF) under a bound on the tank swing. The macro runs from 
           |                                                                        |
      colpitts_pair: Q1, Q2 (Nx = 8), C1 base to emitter, one C2 between the emitters, n near 0.6
           |  emitp                                                        emitn  |
-     tail_mirror (iref, en): core tails 1 : 10.25, buffer tails 1 : 5, centre-tap sink 1 : 1
+     tail_mirror (iref, en): core tails 1 : 10.25, buffer tails 1 : 5, centre-tap sink 1 : 1,
+          gate line low-passed (1 Mohm, 12 pF) after an 11 ns start-up window
           |
      vco_buffer: followers on tankp, tankn -> outp, outn -> divider input
 ```
@@ -40,10 +41,12 @@ bias stays up while en is low, so the gates are at their final bias when the osc
 
 Phase noise comes from a model (`kohtune/model.py`, run by the command bench
 `kohtune/model_bench.py`) that simulates the macro at each corner: the tank's C-V with the pair
-held off, `.noise` runs that refer every source to the tank or to an emitter, and one transient
-per band carrying charge impulses on the tank and on an emitter, from which it reads the impulse
-sensitivity function (ISF). The datasheet, `doc/datasheet.rst`, gives the macro's figures per
-corner and the model's breakdown.
+held off, `.noise` runs that refer every source to the tank or to an emitter, and impulse
+transients per band from which it reads the impulse sensitivity function (ISF) of each source
+where it acts: charge into the tank and into an emitter, and voltage in series with a pair base
+and a pair emitter for the base and emitter resistances. Steady runs with a small current into
+both emitters or both tank nodes give the means of those ISFs. The datasheet, `doc/datasheet.rst`,
+gives the macro's figures per corner and the model's breakdown.
 
 ## Results
 
@@ -126,8 +129,8 @@ drive run (design notes).
 The reference diode stays on while en is 0, so the PLL's 200 uA keeps flowing into the iref pin
 at its normal level and the varactor bias stays ready. With en low the macro draws at most
 7.9 uA from vdd and vddd together (ff, 85 C, 1.60 V), most of it tail leakage. With vddd absent, both shifted controls read 0. After
-power-up the varactor bias needs about 60 us before the first enable, estimated from its
-1 Mohm, 12 pF filters and not simulated.
+power-up the varactor bias and the mirror's gate-line filter need about 60 us before the first
+enable, estimated from their 1 Mohm, 12 pF filters and not simulated.
 
 ## Getting started
 
