@@ -109,10 +109,10 @@ Electrical characteristics
 --------------------------
 
 X: the transistors, with the core extracted and the rest schematic, from the sign-off run in CI
-(``bash .ci/run`` on a clean clone of commit a78f95e, benches ``tuning``, ``tuning_gain``,
+(``bash .ci/run`` on a clean clone of commit 3982387, benches ``tuning``, ``tuning_gain``,
 ``function`` and ``startup``). M: the model (``make model`` on the same circuit, whose figures
 equal the model bench's in that CI run), whose mid-tune frequencies are compared with the
-transistors in the same bench (the specification's agreement row holds the 0.18 % at tt within
+transistors in the same bench (the specification's agreement row holds the 0.17 % at tt within
 2 %). The start-up figures come from a start kicked by the coil's noise (see the notes). The
 gate-bias row is the ``tuning_gain`` bench's figure at the steepest step of vtune; the model's own
 gate-bias term at mid-tune is in the phase-noise table below.
@@ -128,54 +128,54 @@ gate-bias term at mid-tune is in the phase-noise table below.
      - ff
    * - Low band, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 9.178 to 10.03
-     - 8.887 to 9.642
+     - 9.177 to 10.02
+     - 8.885 to 9.641
      - 9.547 to 10.48
    * - High band, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 9.720 to 10.75
-     - 9.454 to 10.38
+     - 9.719 to 10.75
+     - 9.453 to 10.38
      - 10.06 to 11.18
    * - Average tuning gain, low / high band (GHz/V)
      - X
-     - 0.652 / 0.794
-     - 0.629 / 0.771
-     - 0.666 / 0.802
+     - 0.653 / 0.795
+     - 0.631 / 0.773
+     - 0.667 / 0.802
    * - Peak tuning gain over 11 steps, low / high band (GHz/V)
      - X
-     - 1.23 / 1.50
+     - 1.23 / 1.49
      - 1.21 / 1.50
-     - 1.22 / 1.46
+     - 1.22 / 1.45
    * - Supply pushing at the steepest step, low / high band (MHz/V)
      - X
-     - 39 / 42
-     - 60 / 57
-     - 26 / 47
+     - 39 / 43
+     - 61 / 57
+     - 14 / 42
    * - Output swing, peak differential at mid-tune, low / high band (mV)
      - X
-     - 333 / 351
-     - 278 / 295
-     - 371 / 405
+     - 334 / 352
+     - 266 / 283
+     - 372 / 407
    * - Output common mode, low / high band (mV)
      - X
      - 546 / 579
-     - 415 / 445
-     - 691 / 723
+     - 418 / 448
+     - 691 / 722
    * - Start-up at 1.40 V, both bands and tuning ends: output 30 ns after en, least (mV)
      - X
+     - 303
+     - 270
      - 302
-     - 280
-     - 300
    * - Start-up at 1.40 V: time from en to 200 mV, longest (ns)
      - X
-     - 6.9
-     - 7.3
-     - 6.2
+     - 7.1
+     - 7.8
+     - 6.6
    * - Power at mid-tune, low / high band (mW)
      - X
-     - 11.2 / 11.5
-     - 9.0 / 9.2
-     - 13.9 / 14.2
+     - 11.3 / 11.5
+     - 8.6 / 8.8
+     - 14.0 / 14.3
    * - Standby current with en low, vdd and vddd, 1.60 V (uA)
      - X
      - 0.96
@@ -183,29 +183,29 @@ gate-bias term at mid-tune is in the phase-noise table below.
      - 8.6
    * - Tank swing per side at mid-tune, low / high band (V)
      - M
-     - 0.224 / 0.282
-     - 0.197 / 0.254
-     - 0.228 / 0.287
+     - 0.233 / 0.296
+     - 0.203 / 0.265
+     - 0.240 / 0.305
    * - Mid-tune frequency, low band, model / transistors (GHz)
      - M
-     - 9.838 / 9.822
-     - 9.552 / 9.539
-     - 10.140 / 10.121
+     - 9.837 / 9.824
+     - 9.549 / 9.540
+     - 10.140 / 10.124
    * - Mid-tune frequency, high band, model / transistors (GHz)
      - M
-     - 10.515 / 10.495
-     - 10.256 / 10.240
-     - 10.764 / 10.743
+     - 10.513 / 10.496
+     - 10.252 / 10.239
+     - 10.765 / 10.746
    * - Phase noise at 1 MHz, mid-tune, low / high band (dBc/Hz)
      - M
-     - -100.8 / -102.4
-     - -101.3 / -101.6
-     - -99.3 / -101.2
+     - -104.1 / -104.7
+     - -104.2 / -104.0
+     - -102.8 / -104.0
    * - Phase noise from the varactor gate bias alone, steepest step, low / high band (dBc/Hz)
      - X
-     - -113.5 / -111.9
-     - -114.0 / -112.7
-     - -113.0 / -110.8
+     - -113.6 / -112.0
+     - -114.1 / -112.8
+     - -113.1 / -110.9
 
 Tuning curves and phase noise
 -----------------------------
@@ -221,17 +221,16 @@ capacitance of the tank against vtune with the coil's inductance and loss.
 
 Phase noise against offset at tt and mid-tune, from the model, with each contribution.
 
-The model gives -100.8, -101.3 and -99.3 dBc/Hz at 1 MHz in the worse band (the low band) at
-tt, ss and ff, against the specification's -98 dBc/Hz, and -102.4, -101.6 and -101.2 dBc/Hz in
-the high band. It misses the stretch figure of -104 dBc/Hz at tt by 3.2 dB. The low band is
-worse because the band switch's loss and the lower frequency lower the tank resistance (172
-against 200 ohm per side at tt) and with it the swing (0.22 against 0.28 V per side). The largest
-single contribution at every corner is the pair's base-resistance noise, followed by the tank's
-own loss, and at ff in the low band the tail mirror's reference noise comes third
-(-107.0 dBc/Hz). The swing is bounded by the top varactor gate's oxide at ff (1615 mV at the top
-of the high band at 1.60 V against 1650 mV).
+The model gives -104.1, -104.2 and -102.8 dBc/Hz at 1 MHz in the low band at tt, ss and ff,
+and -104.7, -104.0 and -104.0 dBc/Hz in the high band, against the specification's -98 dBc/Hz.
+That leaves 4.8 dB at the worst corner (ff, low band) and meets the stretch figure of
+-104 dBc/Hz at tt by 0.07 dB. The tank's own loss is the largest contribution at every corner.
+The pair's base resistance and collector shot noise and the core tails' own noise follow 3 to
+6 dB below it, each read by impulses at its own source (see the notes). The mirror's reference
+noise is filtered and stays at -115.8 dBc/Hz or below. The swing is bounded by the top varactor
+gate's oxide at ff (1616 mV at the top of the high band at 1.60 V against 1650 mV).
 
-.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (``make model`` on the circuit of commit a78f95e, extracted core)
+.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (model bench in the CI run of commit 3982387 and ``make model`` on the same circuit, extracted core)
    :header-rows: 1
 
    * - Contribution
@@ -242,61 +241,61 @@ of the high band at 1.60 V against 1650 mV).
      - ff, band 0
      - ff, band 1
    * - tank loss (coil, varactor, switch, buffer input)
-     - -108.3
-     - -110.5
-     - -108.2
-     - -110.4
-     - -106.3
-     - -108.8
-   * - pair, collector shot noise
-     - -110.8
-     - -112.5
-     - -111.0
-     - -112.1
-     - -108.9
-     - -111.0
-   * - pair, base resistance
-     - -105.5
-     - -106.8
-     - -105.6
-     - -105.7
-     - -104.7
-     - -106.4
-   * - pair, emitter resistance
-     - -110.9
-     - -112.2
-     - -110.5
-     - -110.6
-     - -110.9
-     - -112.6
-   * - core tails, own noise
-     - -110.1
-     - -110.9
-     - -110.2
-     - -111.2
-     - -108.7
-     - -110.0
-   * - tail mirror reference, both tails together
-     - -111.4
-     - -124.0
-     - -127.2
-     - -113.3
+     - -108.6
+     - -109.2
+     - -108.4
+     - -107.5
      - -107.0
-     - -110.7
-   * - varactor gate bias
-     - -112.3
+     - -108.9
+   * - pair, collector shot noise
+     - -112.6
+     - -113.8
+     - -112.4
+     - -113.0
      - -111.3
-     - -113.7
      - -112.8
+   * - pair, base resistance
+     - -113.0
+     - -114.4
+     - -112.8
+     - -114.2
+     - -111.8
+     - -113.5
+   * - pair, emitter resistance
+     - -118.5
+     - -119.9
+     - -118.0
+     - -119.4
+     - -118.4
+     - -120.0
+   * - core tails, own noise
+     - -111.6
+     - -112.3
+     - -111.7
      - -112.2
-     - -111.0
+     - -110.5
+     - -111.6
+   * - tail mirror reference, both tails together
+     - -121.6
+     - -136.8
+     - -135.4
+     - -121.0
+     - -115.8
+     - -119.4
+   * - varactor gate bias
+     - -112.5
+     - -111.5
+     - -113.9
+     - -113.1
+     - -112.3
+     - -111.1
    * - **total**
-     - **-100.8**
-     - **-102.4**
-     - **-101.3**
-     - **-101.6**
-     - **-99.3**
-     - **-101.2**
+     - **-104.1**
+     - **-104.7**
+     - **-104.2**
+     - **-104.0**
+     - **-102.8**
+     - **-104.0**
 
 Notes for the PLL designer
 --------------------------
@@ -362,5 +361,5 @@ about 60 us, from their 1 Mohm and 12 pF filters (estimated, not simulated), bef
 enable. With en low the reference
 diode keeps drawing the PLL's 200 uA through iref, so the bias is ready at the enable edge, and
 the macro draws only leakage from vdd and vddd. The start-up benches kick the tank with the coil's own
-thermal noise as a seeded current from the enable edge, and the output reaches 200 mV 4.3 to
-8.0 ns after en in every startup run of the CI run above.
+thermal noise as a seeded current from the enable edge, and the output reaches 200 mV 4.5 to
+9.0 ns after en in every startup run of the CI run above.

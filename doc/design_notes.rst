@@ -656,34 +656,34 @@ and r_e from the operating point. The shot term takes the emitter's own charge I
 The closed forms are still printed beside each term (``pn_bB_TERM_letter_dbc_hz``) with the
 difference in dB (``pn_bB_TERM_impulse_over_letter_db``).
 
-Low band, mid-tune, ``signoff sim signoff/kohtune.toml model --corner C`` on the extracted core
-at commit 0f83b8c (before the mirror filter), in dBc/Hz at 1 MHz:
+Low band, mid-tune, from the model bench in the clean-clone CI run of commit 3982387 (extracted
+core, mirror filter built, impulses in blocks), in dBc/Hz at 1 MHz:
 
 ======================  ===================  ===================  ===================
 Term                    tt                   ss                   ff
 ======================  ===================  ===================  ===================
-base resistance         -112.69 (-104.38)    -112.42 (-104.06)    -111.51 (-103.95)
-emitter resistance      -118.44 (-109.79)    -118.06 (-108.95)    -118.05 (-110.15)
-collector shot          -113.69 (-109.95)    -113.53 (-110.00)    -112.16 (-108.31)
-worse band, total       -103.26              -102.61              -101.62
+base resistance         -112.96 (-103.43)    -112.76 (-102.89)    -111.84 (-103.61)
+emitter resistance      -118.54 (-108.84)    -118.00 (-107.79)    -118.43 (-109.80)
+collector shot          -112.56 (-109.47)    -112.38 (-109.32)    -111.25 (-108.34)
+worse band, total       -104.07              -104.03              -102.78
 ======================  ===================  ===================  ===================
 
-The letter's closed forms are in parentheses, so the impulse readings lie 8.3, 8.7 and 3.7 dB
-under them at tt, 8.4, 9.1 and 3.5 dB at ss, and 7.6, 7.9 and 3.9 dB at ff.
-
-The ratios are close to the phase-diffusion runs for the two resistances (7 and 8 dB there,
-8.3 and 8.7 dB here at tt). The shot term sits 3.7 dB under the letter against about 2 dB in
-the phase-diffusion runs, and the difference is the emitter's interleaving error of the next
-entry (1.1 dB). With the terms corrected, the tank's loss leads at every corner, and the
-mirror's reference term is second at ff (-107.0 dBc/Hz), which is why the mirror's gate line
-is filtered (next entries).
+The letter's closed forms are in parentheses, so the impulse readings lie 9.5, 9.7 and 3.1 dB
+under them at tt, 9.9, 10.2 and 3.1 dB at ss, and 8.2, 8.6 and 2.9 dB at ff. The phase-diffusion
+runs had put the three terms about 7, 8 and 2 dB under the model at tt. Those runs were not
+repeated here, so the remaining 1 to 2.5 dB between the two methods is not explained. The first
+impulse readings (interleaved impulses, the plain mirror, commit 0f83b8c) gave 8.3, 8.7 and
+3.7 dB at tt, and the difference to these comes mostly from the letter's side, which moved by
+0.9 dB with the tank ISF read in blocks and the filtered mirror. With the terms corrected, the tank's loss
+leads at every corner. The mirror's reference term was second at ff (-107.0 dBc/Hz) before its
+gate line was filtered and is -115.8 dBc/Hz now (next entries).
 
 n stays where eq. 32 under the swing bound put it. With the tt ratios applied to eq. 32's shot
-and base-resistance terms (``choose_n``'s design values, scaled by -3.7 and -8.3 dB), the
-free optimum moves from n = 0.40 to 0.29, and under the 0.4 V swing bound it stays at 0.54,
-where the swing binds. The built n of 0.62 reads 1.3 dB worse than that bounded optimum with the
-corrected terms, against 0.6 dB with the letter's (script run by hand with
-``kohtune.colpitts_noise`` at commit 0f83b8c).
+and base-resistance terms (``choose_n``'s design values, scaled by -3.1 and -9.5 dB), the free
+optimum moves from n = 0.40 to 0.29, and under the 0.4 V swing bound it stays at 0.54, where the
+swing binds. The built n of 0.62 reads 1.3 dB worse than that bounded optimum with the corrected
+terms, against 0.6 dB with the letter's (script run by hand with ``kohtune.colpitts_noise`` at
+commit 3982387).
 
 Phase still relaxing after each impulse
 ---------------------------------------

@@ -51,37 +51,37 @@ gives the macro's figures per corner and the model's breakdown.
 ## Results
 
 Figures from `signoff run signoff/kohtune.toml` in `bash .ci/run` on a clean clone of commit
-a78f95e (the core extracted from its layout, the level shifters, buffer and coil as
+3982387 (the core extracted from its layout, the level shifters, buffer and coil as
 schematics, which is why the sign-off says "met on the schematic"). The same run ran the model.
 Each figure is the worst over both bands, both tuning ends and both rail ends where the row asks
 for them, and over the corners of the row.
 
 | Row | Limit | Extracted core | Worst at |
 |---|---|---|---|
-| function_tt, steady output at mid-tune | at least 200 mV | 333 mV | tt, band 0 |
-| function | at least 200 mV | 278 mV | ss, band 0 |
-| startup, output 30 ns after en at 1.40 V | at least 200 mV | 280 mV | ss, band 0, vtune 1.3 V |
-| startup_mismatch, 20 samples | at least 150 mV | 262 mV | ss, band 0, vtune 0.1 V, sample 4 |
+| function_tt, steady output at mid-tune | at least 200 mV | 334 mV | tt, band 0 |
+| function | at least 200 mV | 266 mV | ss, band 0 |
+| startup, output 30 ns after en at 1.40 V | at least 200 mV | 270 mV | ss, band 0, vtune 1.3 V |
+| startup_mismatch, 20 samples | at least 150 mV | 252 mV | ss, band 0, vtune 0.1 V, sample 11 |
 | coverage_low | at most 9.7 GHz | 9.547 GHz | ff |
 | coverage_high | at least 10.3 GHz | 10.380 GHz | ss |
-| band_tuning | at least 5 % | 8.15 % | ss |
+| band_tuning | at least 5 % | 8.16 % | ss |
 | band_overlap | at least 150 MHz | 187 MHz | ss |
 | power | at most 19 mW | 11.5 mW | tt, band 1 |
-| phase_noise, from the model | at most -98 dBc/Hz | -99.30 dBc/Hz | ff, band 0 |
-| model_agreement | at most 2 % | 0.18 % | tt |
-| varactor_oxide (own) | at most 1650 mV | 1615 mV | ff, band 1, top of vtune, 1.60 V |
-| junction_forward (own) | at most 500 mV | 248 mV | tt, band 1, top of vtune, 1.60 V |
+| phase_noise, from the model | at most -98 dBc/Hz | -102.78 dBc/Hz | ff, band 0 |
+| model_agreement | at most 2 % | 0.17 % | tt |
+| varactor_oxide (own) | at most 1650 mV | 1616 mV | ff, band 1, top of vtune, 1.60 V |
+| junction_forward (own) | at most 500 mV | 250 mV | tt, band 1, top of vtune, 1.60 V |
 | standby (own) | at most 10 uA | 8.6 uA | ff, band 0, 1.60 V |
-| bias_ready (own) | at most 10 mV | 4.3 mV | ss, band 1, top of vtune, 1.40 V |
-| bias_noise (own) | at most -108 dBc/Hz | -110.8 dBc/Hz | ff |
-| pushing (own) | at most 100 MHz/V | 60 MHz/V | ss |
-| gain_ratio (own) | at most 2 | 1.89 | tt |
-| phase_noise_margin (own) | at most -101 dBc/Hz | -99.30 dBc/Hz, missed (open) | ff, band 0 |
-| function_rf (own) | at least 200 mV | 225 mV | ff, band 0, vtune 0.1 V, 1.40 V |
-| coverage_low_rf (own) | at most 9.7 GHz | 9.574 GHz | ff |
-| coverage_high_rf (own) | at least 10.3 GHz | 10.390 GHz | ss |
-| startup_1v35 (stretch) | at least 200 mV | 263 mV | ss, band 0, vtune 0.1 V |
-| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -100.84 dBc/Hz, missed (open) | tt, band 0 |
+| bias_ready (own) | at most 10 mV | 4.2 mV | ss, band 1, top of vtune, 1.40 V |
+| bias_noise (own) | at most -108 dBc/Hz | -110.9 dBc/Hz | ff |
+| pushing (own) | at most 100 MHz/V | 61 MHz/V | ss |
+| gain_ratio (own) | at most 2 | 1.88 | tt |
+| phase_noise_margin (own) | at most -101 dBc/Hz | -102.78 dBc/Hz | ff, band 0 |
+| function_rf (own) | at least 200 mV | 218 mV | ss, band 0, vtune 0.1 V, 1.40 V |
+| coverage_low_rf (own) | at most 9.7 GHz | 9.579 GHz | ff |
+| coverage_high_rf (own) | at least 10.3 GHz | 10.392 GHz | ss |
+| startup_1v35 (stretch) | at least 200 mV | 254 mV | ss, band 0, vtune 0.1 V |
+| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.07 dBc/Hz, met by 0.07 dB | tt, band 0 |
 
 On the extracted core the coverage margins are 153 MHz at the ff bottom and 80 MHz at the ss top
 in the standard model form, and 126 and 90 MHz in the RF form. The band overlap keeps 37 MHz over
@@ -92,24 +92,30 @@ range at ff, because the RF form puts 40 ohm of gate resistance on each instance
 group was one PCell. Each group is now drawn as two or three PCells, the reduced core keeps one
 device per PCell, and the band plan was trimmed to keep the margins at ss (design notes). The
 own row `function_rf` runs the function deck in the RF form at ss and ff, both bands, the bottom
-and middle of the tuning range and both rail ends: 225 to 363 mV at the output.
+and middle of the tuning range and both rail ends: 218 to 364 mV at the output.
 
 The startup and function benches kick the tank with a seeded current sized from `.noise`: the
 coil's thermal noise as a parallel current, one Gaussian sample every 8 ps from the enable edge
 (1.48 to 2.00 uA rms a sample over the corners, about 12 to 16 aC). It leaves 125 to 191 uV rms
-on the tank 0.5 to 1 ns after en (41 to 290 uV over the mismatch samples), and the output
-reaches 200 mV 4.3 to 8.0 ns after en in every startup run (the startup bench in the same CI
-run). Each mismatch sample draws its own kick.
+on the tank 0.5 to 1 ns after en (41 to 289 uV over the mismatch samples), and the output
+reaches 200 mV 4.5 to 9.0 ns after en in every startup run, the mismatch samples and the 1.35 V
+runs included (the startup bench in the same CI run). Each mismatch sample draws its own kick.
 
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The model gives -100.84, -101.34 and
--99.30 dBc/Hz at 1 MHz in the worse band (the low band, mid-tune) at tt, ss and ff. That meets the
-specification's -98 dBc/Hz, with 1.3 dB to spare at ff, but misses the stretch figure of
--104 dBc/Hz at tt and our own margin row of -101 dBc/Hz at tt and ff. The pair's base-resistance
-noise and the tank's loss lead the breakdown (`doc/datasheet.rst`, `doc/model.txt`). The swing
-is held by the top varactor gate's oxide limit at ff, and three recorded attempts to win the
-margin back (`doc/attempts`, design notes "Swing bound and the phase-noise margin") gained
-0.8 dB at best. The model's mid-tune frequency is within 0.2 % of the transistors' in both bands
+analysis and its devices are silent in transient. The model gives -104.07, -104.03 and
+-102.78 dBc/Hz at 1 MHz in the worse band at tt, ss and ff (the low band at tt and ff, the high
+band at ss, mid-tune). That meets the specification's -98 dBc/Hz with 4.8 dB to spare at ff, our
+own margin row of -101 dBc/Hz at every corner, and the stretch figure of -104 dBc/Hz at tt by
+0.07 dB. The tank's loss leads the breakdown at every corner (-107.0 to -109.2 dBc/Hz), and the
+pair's base resistance, collector shot noise and the tails follow 3 to 6 dB below it
+(`doc/datasheet.rst`, `doc/model.txt`). Before this step the model took the pair's terms from the
+letter's closed forms, which put the base resistance 8 to 10 dB too high, and the mirror's
+reference noise reached -107.0 dBc/Hz at ff. The pair's terms are now read by impulses at their
+sources and the mirror's gate line is filtered (design notes, "The pair's terms by impulses" and
+"Mirror gate-line filter"). The three earlier phase-noise attempts in `doc/attempts` were judged
+with the old model and no longer stand as out-of-reach records.
+
+The model's mid-tune frequency is within 0.2 % of the transistors' in both bands
 at tt, ss and ff, because it takes the running pair's share of the tank capacitance from a
 drive run (design notes).
 
@@ -128,7 +134,8 @@ drive run (design notes).
 
 The reference diode stays on while en is 0, so the PLL's 200 uA keeps flowing into the iref pin
 at its normal level and the varactor bias stays ready. With en low the macro draws at most
-7.9 uA from vdd and vddd together (ff, 85 C, 1.60 V), most of it tail leakage. With vddd absent, both shifted controls read 0. After
+8.6 uA from vdd and vddd together (ff, 85 C, 1.60 V, the standby row in the CI run of commit
+3982387), most of it tail leakage. With vddd absent, both shifted controls read 0. After
 power-up the varactor bias and the mirror's gate-line filter need about 60 us before the first
 enable, estimated from their 1 Mohm, 12 pF filters and not simulated.
 
@@ -181,20 +188,19 @@ them.
 
 ## Verification
 
-`bash .ci/run` on a clean clone of commit a78f95e, with an empty HOME and a copy of the shared
-folder beside it, took 2230 s on 8 cores (it prints its own wall time), against the 30 minutes
-that CI aims at. pytest: 254 passed, 1 expected failure. `signoff/kohtune.toml`: SIGNOFF OPEN,
-21 of 22 rows met (spec 1895 s), and the one that failed, our `phase_noise_margin`, is on the
-pending list with three recorded attempts. Both planted faults were caught (299 s).
-`signoff/vco_core.toml`, run side by side with it: SIGNOFF PASS. The model bench took 7.2 to 7.5
-minutes a corner in that run, its three corners side by side with the other benches. Which of
-the other benches take the rest was not measured. The CI time is still over its aim by about
-7 minutes.
+`bash .ci/run` on a clean clone of commit 3982387, with an empty HOME, took 2464 s on 8 cores
+(it prints its own wall time), against the 30 minutes that CI aims at. pytest: 274 passed,
+1 expected failure. `signoff/kohtune.toml`: SIGNOFF PASS, 22 of 22 rows met (spec 1992 s), and
+both planted faults were caught (434 s). `signoff/vco_core.toml`, run side by side with it:
+SIGNOFF PASS. The clone had no shared folder beside it, so the sign-off's lock check was not
+applicable there; `signoff lock` passes in the working tree. The model bench took 509 to 523 s a
+corner in that run, its three corners side by side with the other benches, which is over our aim
+of 8 minutes (pending list). Which of the other benches take the rest was not measured.
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
 the extracted core's negative conductance against the coil's loss at 10 GHz in the low band at
-both tuning ends, at least 1.5: 2.48 and 2.38 at tt, 2.65 and 2.56 at ss, 1.97 and 1.87 at ff (the same CI run).
+both tuning ends, at least 1.5: 2.48 and 2.38 at tt, 2.65 and 2.56 at ss, 1.98 and 1.88 at ff (the same CI run).
 
 Three planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
 shifted enable and its complement onto each other's nets in the controls leaf and must turn
@@ -227,24 +233,28 @@ and 1.60 V. That is under the kit's 1650 mV, and no row holds it.
 
 ### Phase noise and the model
 
-`make model` (at commit a78f95e's circuit, extracted core, `doc/model.txt`,
+`make model` (at commit 3982387's circuit, extracted core, `doc/model.txt`,
 `doc/model_tuning.png`, `doc/model_phase_noise.png`) and the model bench in the CI run of
-commit a78f95e gave the same figures. At 1 MHz and mid-tune the model gives, in the low and high
-band, -100.84 and -102.40 dBc/Hz at tt, -101.34 and -101.64 at ss, and -99.30 and -101.16 at ff.
-The largest contribution at every corner is the pair's base-resistance noise (-104.7 to
--106.8 dBc/Hz), followed by the tank's loss (-106.3 to -110.5). The tail mirror's reference
-noise, which the tails carry into the emitters in common mode and which moves the frequency
-through the static shift (-25.5 GHz/A at ff in the low band), is third at ff in the low band
-(-107.0). The design review of the model lists what it leaves out and which simplifications make
-it pessimistic. The mid-tune frequency of the model is within 0.13 to 0.20 % of the transistors
-at every corner and band (0.18 % at tt, the agreement row).
+commit 3982387 gave the same figures. At 1 MHz and mid-tune the model gives, in the low and high
+band, -104.07 and -104.71 dBc/Hz at tt, -104.18 and -104.03 at ss, and -102.78 and -104.04 at ff.
+The largest contribution at every corner is the tank's loss (-107.0 to -109.2 dBc/Hz). The
+pair's base resistance (-111.8 to -114.4), its collector shot noise (-111.3 to -113.8) and the
+core tails' own noise (-110.5 to -112.3) follow, with the varactor gate bias (-111.1 to -113.9). The
+mirror's reference noise, which reached -107.0 dBc/Hz at ff in the low band before its gate line
+was filtered, is now -115.8 there and lower elsewhere. The pair's terms are read by impulses at
+their sources and lie 2.9 to 4.3 dB (shot) and 8.2 to 12.9 dB (base and emitter resistance) under
+the letter's closed forms, which the bench prints beside them. The design review of the model
+lists what it leaves out. The mid-tune frequency of the model is within 0.10 to 0.18 % of the
+transistors at every corner and band (0.17 % at tt, the agreement row).
 
 The running pair lowers the capacitance that C1 and C2 present to the tank, and the C-V with the
 pair held off missed it, which left the model 1.2 to 2.5 % low before commit 7804f0f (design
 notes, "Model frequency below the transistors"). The model bench now reads that share from a
 run with the tank driven at its amplitude, and takes 213 to 229 s a corner on its own with three
 ngspice runs at a time (`signoff sim signoff/kohtune.toml model --corner C` at commit 7804f0f,
-one corner at a time).
+one corner at a time). With the series impulses and the tank pushes it took 234 s at tt on its
+own with four runs at a time (`python3 -m kohtune.model_bench --corner tt --extracted ...`, the
+bench of commit 3982387).
 
 At commit 9ab948a, eq. 32 alone, with the measured swing, the pair bench's tank resistance and the tail current,
 had given -103.2 dBc/Hz at the worst corner (ff, low band). The model's figure is 4.6 dB worse
@@ -284,7 +294,9 @@ Known misses among the tests: `test_letter_example_optimum_near_the_letter_value
 expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own example, not the
 0.3 of its figure.
 
-Open items are in `signoff/pending`, which CI prints: our phase-noise margin row and the
-stretch row, both after three recorded attempts, and the phase drift after each impulse that the
-model bench leaves (design notes). The layout script is a device table with size-driven
-placement, but at 828 lines it is not yet the short script it should be.
+Open items are in `signoff/pending`, which CI prints: the 4 to 5 % that the blocked impulse
+readings still differ from runs with every other slot silent (design notes, "Phase still
+relaxing after each impulse"), and the model bench's time in CI, over our 8-minute aim. The
+layout script is a device table with size-driven placement, but at 905 lines it is not yet the
+short script it should be, and the mirror filter's row leaves the right half of the core's
+lower part mostly empty (198 by 419 um against 198 by 322 um before the filter).
