@@ -38,11 +38,12 @@ VBIAS vbias 0 {{vdd}}
 VLOAD vload 0 {{vdd}}
 XIREF iref vbias 0 iref_source
 VEN en 0 {{vddd}}
-VBAND band 0 {band_level}
+VBAND0 band0 0 {band0_level}
+VBAND1 band1 0 {band1_level}
 VTUNESRC vtune_src 0 {{0.1 + 0.5 * (vdd - 0.2)}}
 XFILTER vtune_src vtune 0 loop_filter
 
-XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco
+XVCO vdd 0 vddd en band0 band1 vtune iref outp outn kohtune_vco
 XDIV outp outn vload 0 divider_input
 
 * differential charge into the tank's p side, out of its n side
@@ -91,7 +92,7 @@ def pulse_centroids(times):
 
 def deck(title, header, band, times, charges, stop, wrdata=None):
     stop = on_grid(stop)
-    body = ASSEMBLY.format(band_level=f"{{{band} * vddd}}", pwl=pulse_train(times, charges))
+    body = ASSEMBLY.format(band0_level=f"{{{band % 2} * vddd}}", band1_level=f"{{{band // 2} * vddd}}", pwl=pulse_train(times, charges))
     control = [".control", "save v(xvco.tankp) v(xvco.tankn)",
                f"tran {MAX_STEP:.3e} {stop!r} 0 {MAX_STEP:.3e}",
                "let vd = v(xvco.tankp) - v(xvco.tankn)"]

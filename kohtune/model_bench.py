@@ -28,7 +28,7 @@ from kohtune.tuning_gain import (FIXTURES, GROUPS, check_resistor_noise, corner_
                                  resistor_noise, schematic_sources, snapshot, tuning_inputs)
 from kohtune.waveform import read_wrdata
 
-BANDS = (0, 1)
+BANDS = (0, 1, 2)
 OFFSET = 1e6
 OFFSETS = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7)
 HARMONICS = 4
@@ -311,10 +311,11 @@ def assembly(title, includes, rail, band, vtune, extra, options, emitter_dc=None
              "VDDD vddd 0 {vddd}", "VDRV vdrv 0 {vddd}", "",
              "* controls through the fixture's drivers and loop filter, enabled from the start",
              "VENSRC en_src 0 {vddd}", "XENDRV en_src en vdrv 0 logic_driver",
-             f"VBANDSRC band_src 0 {{{band} * vddd}}", "XBANDDRV band_src band vdrv 0 logic_driver",
+             f"VBAND0SRC band0_src 0 {{{band % 2} * vddd}}", f"VBAND1SRC band1_src 0 {{{band // 2} * vddd}}",
+             "XBAND0DRV band0_src band0 vdrv 0 logic_driver", "XBAND1DRV band1_src band1 vdrv 0 logic_driver",
              f"VTUNESRC vtune_src 0 dc {vtune:.12g} ac 0", "XFILTER vtune_src vtune 0 loop_filter",
              "XIREF iref vbias 0 iref_source", "",
-             "XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco",
+             "XVCO vdd 0 vddd en band0 band1 vtune iref outp outn kohtune_vco",
              "XDIV outp outn vload 0 divider_input", "", *extra, ""]
     if emitter_dc is not None:
         # The tank starts off balance. With the mirror's gate line behind its 1 Mohm filter, KLU

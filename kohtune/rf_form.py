@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = "tb/tuning_point.sp"
 # The RF form's channel model makes a transient several times slower, so only the two points
 # that the coverage rows judge are run, side by side: the low band's bottom and the high
-# band's top.
-EDGES = {"f_min_ghz": (0, 0.0), "f_max_ghz": (1, 1.0)}
+# band's top (code 2).
+EDGES = {"f_min_ghz": (0, 0.0), "f_max_ghz": (2, 1.0)}
 FREQUENCY = re.compile(r"(?m)^f_ghz = (\S+)\s*$")
 CORE = "netlist/vco_core.spice"
 MOS = "sg13_lv_nmos"
@@ -180,7 +180,7 @@ def role_of(nets):
     if drain == source == "vtune" and gate != "vtune":
         return "varactor gate"
     sides = [SWITCH_SIDE.match(node) for node in (drain, source)]
-    if gate == "band_on" and all(sides) and sides[0][1] == sides[1][1]:
+    if gate in ("a_on", "b_on") and all(sides) and sides[0][1] == sides[1][1]:
         if {side[2].lower() for side in sides} == {"swp", "swn"}:
             return "band switch"
     return None

@@ -1,11 +1,17 @@
-"""Coverage, overlap and tuning range from the four band-edge frequencies of the tuning bench."""
+"""Coverage, overlap and tuning range from the band-edge frequencies of the tuning bench.
+
+The bench prints each band's frequency at both ends of the tuning input, bands in code order
+(0 low, 1 middle, 2 high). The figures are taken over all of them: lowest and highest
+frequency, the narrowest band's range as a share of its centre, and the smallest overlap of
+two adjacent bands."""
 
 import os
 import re
 import sys
 from pathlib import Path
 
-EDGES = ("f_low_min_ghz", "f_low_max_ghz", "f_high_min_ghz", "f_high_max_ghz")
+BANDS = 3
+EDGES = tuple(f"f_b{band}_{end}_ghz" for band in range(BANDS) for end in ("min", "max"))
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -14,7 +20,7 @@ class TuningError(ValueError):
 
 
 def read_edges(text):
-    """The four edge frequencies, each printed exactly once as 'name = number'."""
+    """The edge frequencies, each printed exactly once as 'name = number'."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
@@ -36,27 +42,33 @@ def read_edges(text):
     return found
 
 
-def band_figures(f_low_min, f_low_max, f_high_min, f_high_max):
-    for low, high, band in ((f_low_min, f_low_max, "low"), (f_high_min, f_high_max, "high")):
+def band_figures(*edges):
+    """Figures of bands given as (low, high) edge pairs in code order, flattened."""
+    if len(edges) < 4 or len(edges) % 2:
+        raise TuningError(f"band edges come in pairs, two bands or more, got {len(edges)} values")
+    bands = [(edges[index], edges[index + 1]) for index in range(0, len(edges), 2)]
+    for code, (low, high) in enumerate(bands):
         if not high > low:
-            raise TuningError(f"the {band} band does not rise with vtune ({low} to {high} GHz)")
+            raise TuningError(f"band {code} does not rise with vtune ({low} to {high} GHz)")
 
-    # A swapped band pin would otherwise read the width of both bands as overlap.
-    low_centre, high_centre = (f_low_min + f_low_max) / 2, (f_high_min + f_high_max) / 2
-    if not high_centre > low_centre:
-        raise TuningError(
-            f"the high band's centre ({high_centre:.6g} GHz) is not above the low band's "
-            f"({low_centre:.6g} GHz), as with a swapped or stuck band pin"
-        )
+    # A swapped or stuck band pin would otherwise read one band's width as overlap.
+    centres = [(low + high) / 2 for low, high in bands]
+    for code in range(1, len(bands)):
+        if not centres[code] > centres[code - 1]:
+            raise TuningError(
+                f"band {code}'s centre ({centres[code]:.6g} GHz) is not above band "
+                f"{code - 1}'s ({centres[code - 1]:.6g} GHz), as with a swapped or stuck band pin"
+            )
 
     def tuning_pct(low, high):
         return 100 * (high - low) / ((high + low) / 2)
 
     return {
-        "f_min_ghz": min(f_low_min, f_high_min),
-        "f_max_ghz": max(f_low_max, f_high_max),
-        "overlap_mhz": 1000 * (f_low_max - f_high_min),
-        "tune_pct": min(tuning_pct(f_low_min, f_low_max), tuning_pct(f_high_min, f_high_max)),
+        "f_min_ghz": min(low for low, _ in bands),
+        "f_max_ghz": max(high for _, high in bands),
+        "overlap_mhz": min(1000 * (bands[code - 1][1] - bands[code][0])
+                           for code in range(1, len(bands))),
+        "tune_pct": min(tuning_pct(low, high) for low, high in bands),
     }
 
 

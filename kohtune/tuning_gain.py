@@ -16,7 +16,7 @@ import numpy
 
 from kohtune.spice import CORNERS, ROOT, SpiceError, kit_header, run_deck, write_spiceinit
 
-BANDS = (0, 1)
+BANDS = (0, 1, 2)
 GROUPS = ("top", "high", "middle", "low")
 POINTS = 11
 TUNE_MARGIN = 0.1
@@ -199,14 +199,16 @@ def deck(title, includes, rail, band, vtune, control, extra=()):
         "* controls through the fixture's drivers and loop filter, enabled from the start",
         "VENSRC en_src 0 {vddd}",
         "XENDRV en_src en vdrv 0 logic_driver",
-        f"VBANDSRC band_src 0 {{{band} * vddd}}",
-        "XBANDDRV band_src band vdrv 0 logic_driver",
+        f"VBAND0SRC band0_src 0 {{{band % 2} * vddd}}",
+        f"VBAND1SRC band1_src 0 {{{band // 2} * vddd}}",
+        "XBAND0DRV band0_src band0 vdrv 0 logic_driver",
+        "XBAND1DRV band1_src band1 vdrv 0 logic_driver",
         f"VTUNESRC vtune_src 0 dc {vtune:.12g}" + (" ac 1" if "noise" in " ".join(control) else ""),
         "XFILTER vtune_src vtune 0 loop_filter",
         "XIREF iref_gen vbias 0 iref_source",
         "VIREF iref_gen iref 0",
         "",
-        "XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco",
+        "XVCO vdd 0 vddd en band0 band1 vtune iref outp outn kohtune_vco",
         "XDIV outp outn vload 0 divider_input",
         "",
     ]

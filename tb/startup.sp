@@ -18,14 +18,16 @@ VLOAD vload 0 {vdd}
 * Controls through real drivers and source impedances
 VENSRC en_src 0 pwl(0 {en_on * vddd} {t_en} {en_on * vddd} {t_en + 100p} {vddd})
 XENDRV en_src en vdrv 0 logic_driver
-VBANDSRC band_src 0 {band * vddd}
-XBANDDRV band_src band vdrv 0 logic_driver
+VBAND0SRC band0_src 0 {(band - 2 * floor(band / 2)) * vddd}
+VBAND1SRC band1_src 0 {floor(band / 2) * vddd}
+XBAND0DRV band0_src band0 vdrv 0 logic_driver
+XBAND1DRV band1_src band1 vdrv 0 logic_driver
 VTUNESRC vtune_src 0 {0.1 + tune * (vdd - 0.2)}
 XFILTER vtune_src vtune 0 loop_filter
 XIREF iref_gen vbias 0 iref_source
 VIREF iref_gen iref 0
 
-XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco
+XVCO vdd 0 vddd en band0 band1 vtune iref outp outn kohtune_vco
 XDIV outp outn vload 0 divider_input
 
 .options method=gear reltol=1e-3

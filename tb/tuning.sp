@@ -1,4 +1,4 @@
-Kohtune tuning: both bands at both ends of the tuning input
+Kohtune tuning: the three bands at both ends of the tuning input
 .include netlist/kohtune_vco.spice
 .include tb/bench_fixture.sp
 .include tb/iref_source.sp
@@ -17,14 +17,16 @@ VLOAD vload 0 {vdd}
 * Controls through real drivers and source impedances, enabled from the start
 VENSRC en_src 0 {vddd}
 XENDRV en_src en vdrv 0 logic_driver
-VBANDSRC band_src 0 {band_sel * vddd}
-XBANDDRV band_src band vdrv 0 logic_driver
+VBAND0SRC band0_src 0 {(band_sel - 2 * floor(band_sel / 2)) * vddd}
+VBAND1SRC band1_src 0 {floor(band_sel / 2) * vddd}
+XBAND0DRV band0_src band0 vdrv 0 logic_driver
+XBAND1DRV band1_src band1 vdrv 0 logic_driver
 VTUNESRC vtune_src 0 {0.1 + tune_sel * (vdd - 0.2)}
 XFILTER vtune_src vtune 0 loop_filter
 XIREF iref_gen vbias 0 iref_source
 VIREF iref_gen iref 0
 
-XVCO vdd 0 vddd en band vtune iref outp outn kohtune_vco
+XVCO vdd 0 vddd en band0 band1 vtune iref outp outn kohtune_vco
 XDIV outp outn vload 0 divider_input
 
 * a differential start, so that each run settles within a few nanoseconds
@@ -32,9 +34,9 @@ XDIV outp outn vload 0 divider_input
 .options method=gear reltol=1e-4
 .control
 save v(outp) v(outn)
-let f = vector(4)
+let f = vector(6)
 let index = 0
-foreach band_value 0 1
+foreach band_value 0 1 2
   foreach tune_value 0 1
     alterparam band_sel = $band_value
     alterparam tune_sel = $tune_value
@@ -48,14 +50,18 @@ foreach band_value 0 1
   end
 end
 
-* f holds band 0 tune 0, band 0 tune 1, band 1 tune 0, band 1 tune 1
-let f_low_min = f[0]
-let f_low_max = f[1]
-let f_high_min = f[2]
-let f_high_max = f[3]
-echo "f_low_min_ghz = $&f_low_min"
-echo "f_low_max_ghz = $&f_low_max"
-echo "f_high_min_ghz = $&f_high_min"
-echo "f_high_max_ghz = $&f_high_max"
+* f holds band 0 tune 0, band 0 tune 1, band 1 tune 0, band 1 tune 1, band 2 tune 0, band 2 tune 1
+let f_b0_min = f[0]
+let f_b0_max = f[1]
+let f_b1_min = f[2]
+let f_b1_max = f[3]
+let f_b2_min = f[4]
+let f_b2_max = f[5]
+echo "f_b0_min_ghz = $&f_b0_min"
+echo "f_b0_max_ghz = $&f_b0_max"
+echo "f_b1_min_ghz = $&f_b1_min"
+echo "f_b1_max_ghz = $&f_b1_max"
+echo "f_b2_min_ghz = $&f_b2_min"
+echo "f_b2_max_ghz = $&f_b2_max"
 .endc
 .end

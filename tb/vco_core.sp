@@ -9,8 +9,10 @@ Kohtune drawn core: start-up ratio at 10 GHz against the tank inductor's loss
 VDD vdd 0 {vdd}
 VEN en_hv 0 {vdd}
 VENB en_hvb 0 0
-VBANDON band_on 0 {vdd}
-VBANDOFF band_off 0 0
+VAON a_on 0 {vdd}
+VAOFF a_off 0 0
+VBON b_on 0 {vdd}
+VBOFF b_off 0 0
 VTUNE vtune 0 {0.1 + tune * (vdd - 0.2)}
 XIREF iref vdd 0 iref_source
 
@@ -21,7 +23,7 @@ VOUTN outn 0 {vdd - 0.9}
 * core with its coil, driven differentially
 * The coil stays in place so that the tank sits at its own DC level through the centre-tap
 * network. Its admittance is taken off again with the second coil below.
-XCORE tankp tankn ct vtune band_on band_off en_hv en_hvb iref outp outn vdd 0 vco_core
+XCORE tankp tankn ct vtune a_on a_off b_on b_off en_hv en_hvb iref outp outn vdd 0 vco_core
 XCOIL tankp tankn ct 0 tank_inductor
 ITANK tankn tankp dc 0 ac 1
 

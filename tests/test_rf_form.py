@@ -20,20 +20,20 @@ XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ rfmode=0 kept
 XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u
 .ends band_switch
 
-.subckt vco_core tankp tankn ct vtune band_on band_off en_hv en_hvb iref vdd vss
+.subckt vco_core tankp tankn ct vtune a_on a_off en_hv en_hvb iref vdd vss
 XVAR tankp tankn vtune iref vdd vss varactor
-XBAND tankp tankn band_on band_off en_hv vss band_switch
+XBAND tankp tankn a_on a_off en_hv vss band_switch
 XMtrim vtune en_hv vtune vss sg13_lv_pmos w=1u l=1u
 .ends vco_core
 """
 
 EXTRACTED = """\
 * vco_core, extracted
-.subckt vco_core tankp tankn ct vtune band_on band_off en_hv en_hvb iref vdd vss
+.subckt vco_core tankp tankn ct vtune a_on a_off en_hv en_hvb iref vdd vss
 X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p
 X1 vtune xvar_gaten_high vtune vss sg13_lv_nmos
 + w = 54u l = 0.25u ng = 18
-X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4
+X2 xband_swn a_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4
 X3 xvar_mirror iref xvar_sink vss sg13_lv_nmos w=4u l=0.2u
 X4 xband_foot en_hv vss vss sg13_lv_nmos w=1u l=0.13u
 X5 tankp xvar_gatep_high cap_cmim w=13u l=13u
@@ -53,7 +53,7 @@ def test_schematic_rewrite_is_known():
     text, chosen = rf_netlist(SCHEMATIC, SCHEMATIC_COUNTS)
     assert [choice.path for choice in chosen] == [
         "xvar_xmp_high", "xvar_xmn_high", "xvar_xmp_low", "xband_xm"]
-    assert chosen[-1].nets == ("xband_swp", "band_on", "xband_swn", "vss")
+    assert chosen[-1].nets == ("xband_swp", "a_on", "xband_swn", "vss")
     assert changed(SCHEMATIC, text) == [
         ("XMP_HIGH vtune gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18",
          "XMP_HIGH vtune gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 rfmode=1"),
@@ -74,8 +74,8 @@ def test_extracted_rewrite_is_known():
         ("X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p",
          "X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p rfmode=1"),
         ("+ w = 54u l = 0.25u ng = 18", "+ w = 54u l = 0.25u ng = 18 rfmode=1"),
-        ("X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4",
-         "X2 xband_swn band_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1"),
+        ("X2 xband_swn a_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4",
+         "X2 xband_swn a_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1"),
     ]
 
 
