@@ -1,15 +1,15 @@
 * Differential common-collector Colpitts pair
 .subckt colpitts_pair tankp tankn emitp emitn vdd vss
 
-* Nx = 8 keeps re near 3.6 ohm and rb near 15 ohm at about 2 mA a side
-XQ1 vdd tankp emitp vss npn13G2 Nx=8
-XQ2 vdd tankn emitn vss npn13G2 Nx=8
+* Nx = 10 keeps re near 3 ohm and rb near 12 ohm at about 3.3 mA a side
+XQ1 vdd tankp emitp vss npn13G2 Nx=10
+XQ2 vdd tankn emitn vss npn13G2 Nx=10
 
-* C1 base to emitter, n = C2/(C1 + C2) near 0.6 with the HBT's own Cbe counted in C1
-XC1P tankp emitp cap_cmim w=19.4u l=19.4u
-XC1N tankn emitn cap_cmim w=19.4u l=19.4u
+* C1 base to emitter, n = C2/(C1 + C2) near 0.40 with the HBT's own Cbe counted in C1
+XC1P tankp emitp cap_cmim w=25.5u l=25.5u
+XC1N tankn emitn cap_cmim w=25.5u l=25.5u
 
 * One C2 between the emitters, 2 x C2 per half for the differential mode only,
 * so that the common mode sees no Colpitts feedback
-XC2 emitp emitn cap_cmim w=17.55u l=17.55u
+XC2 emitp emitn cap_cmim w=15.1u l=15.1u
 .ends colpitts_pair

@@ -40,9 +40,9 @@ XCDLY delayed vss cap_cmim w=12u l=12u
 XMinvp window delayed vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinvn window delayed vss vss sg13_lv_nmos w=1u l=0.13u
 
-* core tails, 1 : 10.25, about 2.3 mA each at tt with DIBL; more would take the top gate past its oxide limit at ff
-XMtailp tailp gate vss vss sg13_lv_nmos w=287u l=0.2u ng=41
-XMtailn tailn gate vss vss sg13_lv_nmos w=287u l=0.2u ng=41
+* core tails, 1 : 15.5, about 3.2 mA each at tt with DIBL
+XMtailp tailp gate vss vss sg13_lv_nmos w=434u l=0.2u ng=62
+XMtailn tailn gate vss vss sg13_lv_nmos w=434u l=0.2u ng=62
 
 * buffer tails, 1 : 5
 XMbufp bufp gate vss vss sg13_lv_nmos w=140u l=0.2u ng=20

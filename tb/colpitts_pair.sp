@@ -37,7 +37,7 @@ XCOIL tankp tankn ct 0 tank_inductor
 XRCM ct ctbias 0 rppd w=10u l=1.6u b=0
 XRDROP vdd ctbias 0 rppd w=4u l=4.8u b=0
 XCCT ctbias 0 cap_cmim w=36u l=36u
-XVAR tankp tankn vtune ref iref vdd 0
+XVAR tankp tankn vtune ref iref vdd vdd 0
 + gatep_top gaten_top gatep_high gaten_high gatep_middle gaten_middle gatep_low gaten_low
 + quiet_top quiet_high quiet_middle quiet_low varactor
 XBAND tankp tankn on off en 0 band_switch

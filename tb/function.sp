@@ -66,6 +66,8 @@ let p_macro = -(v(vdd) * i(VDD) + v(vddd) * i(VDDD)) + v(vbias) * i(VIREF)
 meas tran swing_v max vout from=23n to=25n
 meas tran swing_neg min vout from=23n to=25n
 meas tran cm_max max vcm from=23n to=25n
+meas tran tankp_max max v(xvco.tankp) from=23n to=25n
+meas tran tankp_min min v(xvco.tankp) from=23n to=25n
 meas tran cm_min min vcm from=23n to=25n
 * a stopped oscillator has no period, so f_ghz is printed only when there is one
 let period = 0
@@ -91,10 +93,12 @@ let vbc_max_mv = 1000 * (base_max - vdd[0])
 let out_cm_mv = 1000 * out_cm
 let swing_mv = 500 * (swing_v - swing_neg)
 let cm_mv = 500 * (cm_max - cm_min)
+let tank_swing_mv = 500 * (tankp_max - tankp_min)
 let power_mw = 1000 * p_avg
 let kick_ua = 1e6 * $kick_value
 echo "swing_mv = $&swing_mv"
 echo "cm_mv = $&cm_mv"
+echo "tank_swing_mv = $&tank_swing_mv"
 echo "power_mw = $&power_mw"
 echo "vgb_max_mv = $&vgb_max_mv"
 echo "vbc_max_mv = $&vbc_max_mv"

@@ -12,7 +12,7 @@ Iref 0 pin dc 200u
 XRSTACK pin ref 0 rppd w=2u l=9.35u b=0
 XMref ref ref 0 0 sg13_lv_nmos w=28u l=0.2u ng=4
 
-Xdut tankp tankn vtune ref pin vdd 0
+Xdut tankp tankn vtune ref pin vdd vdd 0
 + gatep_top gaten_top gatep_high gaten_high gatep_middle gaten_middle gatep_low gaten_low
 + quiet_top quiet_high quiet_middle quiet_low varactor
 
