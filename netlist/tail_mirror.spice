@@ -1,7 +1,9 @@
 * Kohtune tail mirror: 200 uA reference to the core tails, buffer tails and centre-tap sink
 .subckt tail_mirror iref ref en enb tailp tailn bufp bufn ctsink vdd vss
 
-* The unit finger is W = 7 um, L = 0.2 um at 50 uA, which puts Vdsat just under 0.15 V.
+* The unit finger is W = 5.25 um, L = 0.2 um at 50 uA, which puts Vdsat near 0.17 V. Each finger
+* leaks about 40 nA at ff and 85 C with the gate line at 0 V, and the mirror holds 150 of them, so
+* the unit is no wider than the emitters' headroom at ss needs.
 * We keep L short because the drain overlap sets the tail capacitance on the emitters and the
 * gate line grows roughly as L squared (3.0 pF at L = 0.3 um). Longer fingers buy almost no
 * headroom on this kit, since the output slope comes from DIBL.
@@ -10,7 +12,7 @@
 * The reference stays on while en is low. The varactor bias copies it, so its filters never
 * have to settle after en, and the PLL's generator stays in compliance. The resistor lifts the
 * pin 0.25 V above the gate line, a quiet, ground-referred gate for the varactor bias cascode.
-XMref ref ref vss vss sg13_lv_nmos w=28u l=0.2u ng=4         ; 4 fingers, 200 uA
+XMref ref ref vss vss sg13_lv_nmos w=21u l=0.2u ng=4         ; 4 fingers, 200 uA
 XRSTACK iref ref vss rppd w=2u l=9.35u b=0 $ 1.25 kohm
 
 * gate-line filter
@@ -41,14 +43,14 @@ XMinvp window delayed vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinvn window delayed vss vss sg13_lv_nmos w=1u l=0.13u
 
 * core tails, 1 : 15.5, about 3.2 mA each at tt with DIBL
-XMtailp tailp gate vss vss sg13_lv_nmos w=434u l=0.2u ng=62
-XMtailn tailn gate vss vss sg13_lv_nmos w=434u l=0.2u ng=62
+XMtailp tailp gate vss vss sg13_lv_nmos w=325.5u l=0.2u ng=62
+XMtailn tailn gate vss vss sg13_lv_nmos w=325.5u l=0.2u ng=62
 
 * buffer tails, 1 : 5
-XMbufp bufp gate vss vss sg13_lv_nmos w=140u l=0.2u ng=20
-XMbufn bufn gate vss vss sg13_lv_nmos w=140u l=0.2u ng=20
+XMbufp bufp gate vss vss sg13_lv_nmos w=105u l=0.2u ng=20
+XMbufn bufn gate vss vss sg13_lv_nmos w=105u l=0.2u ng=20
 
 * centre-tap sink, 1 : 1
-XMct ctsink gate vss vss sg13_lv_nmos w=28u l=0.2u ng=4
+XMct ctsink gate vss vss sg13_lv_nmos w=21u l=0.2u ng=4
 
 .ends tail_mirror

@@ -16,7 +16,7 @@
 * not. The currents are small because they flow in standby too.
 XMcascode mirror cascode drain vss sg13_lv_nmos w=8u l=1u
 XMsink drain ref sink vss sg13_lv_nmos w=4u l=0.5u
-XRSINK sink vss vss rhigh w=0.5u l=150u b=0 $ 490 kohm
+XRSINK sink vss vss rhigh w=0.5u l=163u b=0 $ 530 kohm
 XMpd mirror mirror vdd vdd sg13_lv_pmos w=12u l=6u ng=2
 XMpo bias_top mirror vdd vdd sg13_lv_pmos w=12u l=6u ng=2
 
@@ -46,10 +46,16 @@ XCF_LOW quiet_low vss cap_cmim w=89.4u l=89.4u
 * on vtune itself tunes above about 1.0 V. The top and high groups' channels sit instead on vshift, a
 * follower's copy of vtune one Vgs lower, so their C-V lies over the top half of the input. The node is a
 * virtual ground for the differential swing and the bypass takes the common-mode harmonics; 1/gm
-* and the bypass put its pole near 100 MHz, far above any loop bandwidth. The sink opens with en.
-XMfollow vdd vtune vshift vss sg13_lv_nmos w=4u l=1u
+* and the bypass put its pole near 100 MHz, far above any loop bandwidth.
+XMfollow vdd vtune vshift vss sg13_lv_nmos w=4u l=2u
 XRfollow vshift follow_foot vss rhigh w=0.5u l=8u b=0 $ 20 kohm, 20 to 40 uA over the top half of vtune
 XMfollow_en follow_foot en vss vss sg13_lv_nmos w=2u l=0.13u
+
+* With en low a keeper holds the follower near its running level. Left floating, vshift rose
+* under the gates' leakage, and the tap filters then had to follow the leakage change at en with
+* their 12 us time constant. On the reference's gate at 1/700 of its W/L it sinks at most about
+* 0.3 uA, and near 0 V it is about 100 kohm.
+XMfollow_keep follow_foot ref vss vss sg13_lv_nmos w=0.15u l=2u
 XCshift vshift vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * The LV nMOS sits in the grounded p-substrate and has no n-well form, so each group tunes
