@@ -7,35 +7,40 @@ import klayout.db as db
 # device table: kit PCell and sizes in um by the netlists' instance names; XMP_TOP1..3 stands for three
 TABLE = {
     # colpitts_pair
-    "XQ1 XQ2": ("npn13G2", dict(Nx=8)),
-    "XC1P XC1N": ("cmim", dict(w=19.4, l=19.4)),
-    "XC2": ("cmim", dict(w=17.55, l=17.55)),
-    # varactor bias generator, string and tap filters
+    "XQ1 XQ2": ("npn13G2", dict(Nx=10)),
+    "XC1P XC1N": ("cmim", dict(w=25.5, l=25.5)),
+    "XC2": ("cmim", dict(w=15.1, l=15.1)),
+    # varactor bias generator, string in tap order and tap filters
     "XMcascode": ("nmos", dict(w=8, l=1, ng=1)),
-    "XMsink": ("nmos", dict(w=8, l=0.2, ng=2)),
+    "XMsink": ("nmos", dict(w=4, l=0.5, ng=1)),
     "XRSINK": ("rhigh", dict(w=0.5, l=150)),
     "XMpd XMpo": ("pmos", dict(w=12, l=6, ng=2)),
-    "XRS_TOP": ("rhigh", dict(w=0.5, l=159)),
-    "XRS_HIGH": ("rhigh", dict(w=0.5, l=144)),
-    "XRS_MIDDLE": ("rhigh", dict(w=0.5, l=146)),
-    "XRS_LOW": ("rhigh", dict(w=0.5, l=592)),
+    "XRS_TOP": ("rhigh", dict(w=0.5, l=36.5)),
+    "XRS_MIDDLE": ("rhigh", dict(w=0.5, l=145)),
+    "XRS_HIGH": ("rhigh", dict(w=0.5, l=145)),
+    "XRS_LOW": ("rhigh", dict(w=0.5, l=471)),
     "XCS_TOP": ("cmim", dict(w=57.7, l=57.7)),
     "XRF_TOP XRF_HIGH XRF_MIDDLE XRF_LOW": ("rhigh", dict(w=0.5, l=368)),
     "XCF_TOP XCF_HIGH XCF_MIDDLE XCF_LOW": ("cmim", dict(w=89.4, l=89.4)),
+    # shifted tuning input
+    "XMfollow": ("nmos", dict(w=4, l=1, ng=1)),
+    "XRfollow": ("rhigh", dict(w=0.5, l=8)),
+    "XMfollow_en": ("nmos", dict(w=2, l=0.13, ng=1)),
+    "XCshift": ("cmim", dict(w=25.8, l=25.8)),
     # varactor gate groups, in tuning order
-    "XCP_TOP XCN_TOP": ("cmim", dict(w=12.65, l=12.65)),
-    "XRFP_TOP XRFN_TOP": ("rppd", dict(w=1, l=7.5)),
-    "XMP_TOP1..3 XMN_TOP1..3": ("nmos", dict(w=12, l=0.25, ng=4)),
-    "XCP_HIGH XCN_HIGH": ("cmim", dict(w=12.1, l=12.1)),
-    "XRFP_HIGH XRFN_HIGH": ("rppd", dict(w=1, l=7.5)),
-    "XMP_HIGH1..2 XMN_HIGH1..2": ("nmos", dict(w=15, l=0.25, ng=5)),
-    "XCP_MIDDLE XCN_MIDDLE": ("cmim", dict(w=12.1, l=12.1)),
-    "XRFP_MIDDLE XRFN_MIDDLE": ("rppd", dict(w=1, l=7.5)),
-    "XMP_MIDDLE1..3 XMN_MIDDLE1..3": ("nmos", dict(w=9, l=0.25, ng=3)),
-    "XCP_LOW XCN_LOW": ("cmim", dict(w=11.15, l=11.15)),
-    "XRFP_LOW XRFN_LOW": ("rppd", dict(w=1, l=7.5)),
-    "XMP_LOW1..2 XMN_LOW1..2": ("nmos", dict(w=15, l=0.25, ng=5)),
-    # band_switch
+    "XCP_TOP XCN_TOP": ("cmim", dict(w=13.6, l=13.6)),
+    "XRFP_TOP XRFN_TOP": ("rppd", dict(w=1, l=6.45)),
+    "XMP_TOP1..3 XMN_TOP1..3": ("nmos", dict(w=13.8, l=0.25, ng=4)),
+    "XCP_HIGH XCN_HIGH": ("cmim", dict(w=13, l=13)),
+    "XRFP_HIGH XRFN_HIGH": ("rppd", dict(w=1, l=6.45)),
+    "XMP_HIGH1..2 XMN_HIGH1..2": ("nmos", dict(w=17.25, l=0.25, ng=5)),
+    "XCP_MIDDLE XCN_MIDDLE": ("cmim", dict(w=13, l=13)),
+    "XRFP_MIDDLE XRFN_MIDDLE": ("rppd", dict(w=1, l=6.45)),
+    "XMP_MIDDLE1..3 XMN_MIDDLE1..3": ("nmos", dict(w=10.35, l=0.25, ng=3)),
+    "XCP_LOW XCN_LOW": ("cmim", dict(w=11.98, l=11.98)),
+    "XRFP_LOW XRFN_LOW": ("rppd", dict(w=1, l=6.45)),
+    "XMP_LOW1..2 XMN_LOW1..2": ("nmos", dict(w=17.25, l=0.25, ng=5)),
+    # band_switch, drawn twice (XBANDA, XBANDB)
     "XCP XCN": ("cmim", dict(w=9.2, l=9.2)),
     "XM": ("nmos", dict(w=36, l=0.13, ng=4)),
     "XRP XRN": ("rppd", dict(w=0.5, l=39)),
@@ -53,12 +58,12 @@ TABLE = {
     "XCDLY": ("cmim", dict(w=12, l=12)),
     "XMinvp": ("pmos", dict(w=2, l=0.13, ng=1)),
     "XMinvn": ("nmos", dict(w=1, l=0.13, ng=1)),
-    "XMtailp XMtailn": ("nmos", dict(w=287, l=0.2, ng=41)),
+    "XMtailp XMtailn": ("nmos", dict(w=434, l=0.2, ng=62)),
     "XMbufp XMbufn": ("nmos", dict(w=140, l=0.2, ng=20)),
     "XMct": ("nmos", dict(w=28, l=0.2, ng=4)),
     # centre tap
     "XRCM": ("rppd", dict(w=10, l=1.6)),
-    "XRDROP": ("rppd", dict(w=4, l=4.8)),
+    "XRDROP": ("rppd", dict(w=4, l=8)),
     "XCCT": ("cmim", dict(w=36, l=36)),
 }
 
@@ -348,14 +353,16 @@ def side_tap(plate, side, low=M4):
 TANK_TOP, GAP, BAND_X, GEN_X = -1.5, 2.0, 3.0, 40.0
 GROUPS = [name[4:] for name in SIZES if name.startswith("XCP_")]
 
-# tank MIM row from the axis outwards, n side mirrored
-row_names = ["XCP", "XC1P"] + [f"XCP_{group}" for group in GROUPS]
+# tank MIM row from the axis outwards, n side mirrored; the band cells' plates are keyed by cell
+BANDS = ("XBANDA", "XBANDB")
+row_names = [f"{band}.XCP" for band in BANDS] + ["XC1P"] + [f"XCP_{group}" for group in GROUPS]
 twin = {name: name.replace("XCP", "XCN").replace("XC1P", "XC1N") for name in row_names}
 tank_mims, x = {}, BAND_X
 for name in row_names:
-    tank_mims[name] = mim(name, -(x + mim_width(name)), TANK_TOP)
-    tank_mims[twin[name]] = mim(twin[name], x, TANK_TOP)
-    x += mim_width(name) + GAP
+    instance = name.split(".")[-1]
+    tank_mims[name] = mim(instance, -(x + mim_width(instance)), TANK_TOP)
+    tank_mims[twin[name]] = mim(twin[name].split(".")[-1], x, TANK_TOP)
+    x += mim_width(instance) + GAP
 half_width = x
 
 # Top plates are bridged on TopMetal1 and only the port tabs reach the top edge. A TopMetal2 bar
@@ -405,42 +412,65 @@ stack(M1, TM2, -0.95, rcm.b[1], 0.95, rcm.b[1] + 2.0)
 metal(TM2, -1.0, rcm.b[1], 1.0, 0)
 stack(M1, M3, -0.3, rcm.a[1], 0.3, rcm.a[3])
 
-# band switch: two 2-finger strips on the axis, outer columns of one on swp, of the other on swn
+# Band switch: each cell is two 2-finger strips on the axis, the outer columns of its left strip on
+# swp and of its right strip on swn. Cell A's strips are innermost and cell B's stand just outside
+# them. Each cell's stacks rise to its own plates, with its feeds beside them.
 band_wf = SIZES["XM"]["w"] / SIZES["XM"]["ng"]
-y_band, strip_x = -12.5 - band_wf, 3.0
+y_band = -12.5 - band_wf
 strip_width = 0.3 + 2 * (SIZES["XM"]["l"] + 0.38)
-band_strips = [Fingers("XM", -strip_x, y_band, 2 * band_wf, 2), Fingers("XM", strip_x - strip_width, y_band, 2 * band_wf, 2)]
-y_sw = {"swp": y_band + band_wf - 1.5, "swn": y_band + band_wf - 3.5}
-gate_strips = [strip.gate_bar() for strip in band_strips]
-metal(M1, gate_strips[0][0], gate_strips[0][1], gate_strips[1][2], gate_strips[1][3])
-for strip, nets in zip(band_strips, (("swp", "swn", "swp"), ("swn", "swp", "swn"))):
-    for k, net in enumerate(nets):
-        strip.via(k, y_sw[net] + 0.3)
-band_stacks = {}
-for side, y_strap in ((-1, y_sw["swp"]), (1, y_sw["swn"])):
-    x_far, x_near = side * (strip_x + 1.9), side * (strip_x + 0.4)
-    metal(M2, x_far, y_strap, -side * strip_x, y_strap + 0.6)
-    stack(M1, M5, x_far, y_strap, x_near, y_strap + 1.3)
-    metal(M5, x_far, y_strap, x_near, tank_mims["XCP"].y1 - 0.3)
-    band_stacks[side] = (min(x_far, x_near), y_strap, max(x_far, x_near), y_strap + 1.3)
-band_tap = (-strip_x, y_band - 1.1, strip_x, y_band - 0.6)
+strip_x = {"XBANDA": 3.0, "XBANDB": 3.5 + strip_width}
+y_sw = {"XBANDA": {"swp": y_band + band_wf - 1.5, "swn": y_band + band_wf - 3.5},
+        "XBANDB": {"swp": y_band + 3.5, "swn": y_band + 1.5}}
+stack_x = {"XBANDA": strip_x["XBANDB"] + 0.4, "XBANDB": tank_mims["XBANDB.XCN"].x1 + 0.4}
+rp_width = resistor_plan("XRP", 13.5)[2]
+band_strips, gate_strips, band_feeds = {}, {}, {}
+for band in BANDS:
+    outer = strip_x[band]
+    strips = band_strips[band] = [Fingers("XM", -outer, y_band, 2 * band_wf, 2),
+                                  Fingers("XM", outer - strip_width, y_band, 2 * band_wf, 2)]
+    gate_strips[band] = [strip.gate_bar() for strip in strips]
+    for strip, nets in zip(strips, (("swp", "swn", "swp"), ("swn", "swp", "swn"))):
+        for k, net in enumerate(nets):
+            strip.via(k, y_sw[band][net] + 0.3)
+    for side, net, name in ((-1, "swp", "XRP"), (1, "swn", "XRN")):
+        y_strap = y_sw[band][net]
+        x_near, x_far = side * stack_x[band], side * (stack_x[band] + 1.5)
+        plate = tank_mims[f"{band}.XC{net[2].upper()}"]
+        metal(M2, x_far, y_strap, -side * outer, y_strap + 0.6)
+        stack(M1, M5, x_far, y_strap, x_near, y_strap + 1.3)
+        metal(M5, x_far, y_strap, x_near, plate.y1 - 0.3)
+        feed = band_feeds[(band, side)] = resistor(name, x_far - 0.4 - rp_width if side < 0 else x_far + 0.4, y_band - 3.5, 13.5)
+        by2 = y_strap + 1.3
+        metal(M1, feed.b[0], by2 - 0.4, feed.b[2], feed.b[3])
+        metal(M1, min(feed.b[0], x_far, x_near), by2 - 0.4, max(feed.b[2], x_far, x_near), by2)
+band_tap = (-strip_x["XBANDB"], y_band - 1.1, strip_x["XBANDB"], y_band - 0.6)
 tap(*band_tap)
 
-# switch bias feeds beside the strips, three folds each
-rp_width = resistor_plan("XRP", 13.5)[2]
-band_feeds = {}
-for side, name in ((-1, "XRP"), (1, "XRN")):
-    feed = band_feeds[side] = resistor(name, -strip_x - 2.4 - rp_width if side < 0 else strip_x + 2.4, y_band - 3.5, 13.5)
-    bx1, by1, bx2, by2 = band_stacks[side]
-    metal(M1, feed.b[0], by2 - 0.4, feed.b[2], feed.b[3])
-    metal(M1, min(feed.b[0], bx1), by2 - 0.4, max(feed.b[2], bx2), by2)
+# Cell A's gate strips join on Metal1 under cell B's, which join on Metal2 above them
+strips = gate_strips["XBANDA"]
+metal(M1, strips[0][0], strips[0][1], strips[1][2], strips[1][3])
+b_gate = [gate_riser(strip) for strip in gate_strips["XBANDB"]]
+wire(M2, b_gate, start=(M1, M2), end=(M1, M2))
+
+# Bias nodes: cell A's feeds join straight across, cell B's a step lower
+y_bias = {}
+xa, ya = centre(band_feeds[("XBANDA", -1)].a)
+xb, yb = centre(band_feeds[("XBANDA", 1)].a)
+wire(M2, [(xa, ya), (xb, yb)], 0.3, start=(M1, M2), end=(M1, M2))
+y_bias["XBANDA"] = yb
+xa, ya = centre(band_feeds[("XBANDB", -1)].a)
+xb, yb = centre(band_feeds[("XBANDB", 1)].a)
+y_bias["XBANDB"] = yb - 1.0
+wire(M2, [(xa, ya), (xa, yb - 1.0), (xb, yb - 1.0), (xb, yb)], 0.3, start=(M1, M2), end=(M1, M2))
 
 # Varactor gate groups hang under their coupling MIMs with the feeds beside them. The vtune
 # columns run down to a rail instead of across the gates, because gate wiring loads the tank.
 # Each group is a row of small PCells with their own gate contacts, because the kit's RF form puts
 # a fixed gate resistance on every instance.
 Y_VAR, VAR_GAP = y_hbt - 1.2, 0.21  # active space
-vtune_rails, quiet_stubs = [], {}
+SHIFTED = ("TOP", "HIGH")  # channels on vshift, the outer groups on vtune
+assert list(GROUPS[:len(SHIFTED)]) == list(SHIFTED)
+vtune_rails, quiet_stubs = {}, {}
 for group in GROUPS:
     for side, suffix in ((-1, "P"), (1, "N")):
         plate = tank_mims[f"XC{suffix}_{group}"]
@@ -460,18 +490,24 @@ for group in GROUPS:
             for k in range(mos.ng + 1):
                 mos.down(k, Y_VAR - 0.9)
         x1, x2 = cells[0].x, cells[-1].right
-        vtune_rails.append((x1, x2))
+        vtune_rails[(group, side)] = (x1, x2)
         feed_name = f"XRF{suffix}_{group}"
         feed = resistor(feed_name, x1 - 2.0 if side < 0 else x2 + 1.0, strip[3] - resistor_plan(feed_name)[3] - 0.43)
         metal(M1, min(feed.b[0], strip[0]), min(feed.b[1], strip[1]), max(feed.b[2], strip[2]), strip[3])
         stack(M1, M3, *feed.a)
         quiet_stubs[(group, side)] = feed.a
         tap(x1, Y_VAR - 2.6, x2, Y_VAR - 2.1)
-for x1, x2 in vtune_rails:
+for x1, x2 in vtune_rails.values():
     metal(M1, x1, Y_VAR - 1.5, x2, Y_VAR - 0.9)
     cuts(M2, x1, Y_VAR - 1.5, x2, Y_VAR - 0.9)
-vtune_x = max(x2 for x1, x2 in vtune_rails)
-metal(M2, -vtune_x, Y_VAR - 1.5, vtune_x, Y_VAR - 0.9)
+vtune_x = max(x2 for x1, x2 in vtune_rails.values())
+
+# vshift joins the inner groups across the axis, vtune the outer ones on each side
+shift_x = max(x2 for (group, _), (x1, x2) in vtune_rails.items() if group in SHIFTED)
+metal(M2, -shift_x, Y_VAR - 1.5, shift_x, Y_VAR - 0.9)
+for side in (-1, 1):
+    ends = [x for (group, where), rail in vtune_rails.items() if where == side and group not in SHIFTED for x in rail]
+    metal(M2, min(ends), Y_VAR - 1.5, max(ends), Y_VAR - 0.9)
 
 # Tail mirror: one strip of 2-finger units, the reference in the centre and halves mirrored with p
 # and n swapped. The core tails stand under their own HBTs (below), because their tracks across
@@ -557,11 +593,6 @@ for side, name in TAILS.items():
         cuts(M3, x - 0.4, y_emit1, x + 0.4, y_emit2)
     for dx in (tail.x - 1.09, tail.right + 0.21):
         dummy(dx, Y_TAIL, WF, LF)
-    if side < 0:
-        vx_rail = tail.x - 4.0
-        for x1, _, x2, _ in sorted(quiet_stubs.values(), key=lambda stub: -stub[2]):
-            if x1 - 1.0 < vx_rail < x2 + 1.0:
-                vx_rail = x1 - 1.0
     rail = sorted((tail.x - 1.5, tail.right + 1.5, side * (VSS_X - 0.3)))
     tap(rail[0], Y_TAIL - 1.5, rail[-1], Y_TAIL - 0.9)
     strip = tail.gate_bar()
@@ -569,6 +600,60 @@ for side, name in TAILS.items():
     wire(M2, [(xg, yg), (side * LINK_X, yg), (side * LINK_X, y_gate_line + 0.2)])
     via(M1, M2, xg, yg, 0.29)
 metal(M2, x_strip - 1.5, y_gate_line, x_strip_end + 1.5, y_gate_line + 0.4)
+tail_outer = tail.right + 1.5
+
+
+def clear_of_stubs(x1, x2, margin=0.8):
+    return all(x2 + margin < stub[0] or x1 - margin > stub[2] for stub in quiet_stubs.values())
+
+
+# vtune: a riser from the inner end of each side's vtune rail, joined under the tails. The join
+# stays clear of the quiet lines, which it would otherwise run beside for the whole width, and
+# drops to Metal2 under C2, where Metal4 would put about 1.7 fF on emitn alone.
+vx_rail = max(x2 for (group, side), (x1, x2) in vtune_rails.items() if side < 0 and group not in SHIFTED) - 0.4
+assert clear_of_stubs(vx_rail - 0.2, vx_rail + 0.2)
+y_jog, x_under = Y_TAIL - 3.0, c2_half + 0.45
+for x in (vx_rail, -vx_rail):
+    wire(M3, [(x, Y_VAR - 1.2), (x, y_jog)], start=(M2, M3), end=(M3, M4))
+    wire(M4, [(x, y_jog), (math.copysign(x_under, x), y_jog)], end=(M2, M4))
+wire(M2, [(-x_under, y_jog), (x_under, y_jog)])
+
+# XCshift is drawn as two plates of half its length, one beyond each tail array under its own
+# side's shifted groups; LVS adds the areas of parallel MIMs. Top plates tap the vshift bar and
+# bottom plates the substrate line, both between the quiet stubs.
+shift_w, shift_l = SIZES["XCshift"]["w"], SIZES["XCshift"]["l"] / 2
+shift_plates = {}
+for side in (-1, 1):
+    x1 = tail_outer + 1.0 if side > 0 else -(tail_outer + 1.0 + shift_w)
+    pcell("cmim", x1, Y_VAR - 3.4 - shift_l, w=um(shift_w), l=um(shift_l))
+    plate = shift_plates[side] = Part(x1=snap(x1), y1=snap(Y_VAR - 3.4 - shift_l), x2=snap(x1 + shift_w), y2=snap(Y_VAR - 3.4))
+    tie = sorted((side * (tail_outer + 2.0), side * (tail_outer + 5.0)))
+    tab = sorted((side * (tail_outer + 9.7), side * (tail_outer + 11.7)))
+    assert clear_of_stubs(*tie) and clear_of_stubs(*tab) and max(map(abs, tab)) < shift_x
+    metal(M5, tie[0], plate.y2, tie[1], Y_VAR - 2.1)
+    stack(M2, M5, tie[0], Y_VAR - 2.6, tie[1], Y_VAR - 2.1)
+    top_tap(plate, *tab, M3)
+    cuts(M3, tab[0], Y_VAR - 1.5, tab[1], Y_VAR - 0.9)
+
+# follower beyond the n-side plate: XMfollow from vdd, XRfollow down to XMfollow_en on en_hv
+plate = shift_plates[1]
+shift_tab = side_tap(plate, 1)
+mfollow = Fingers("XMfollow", shift_tab[2] + 0.7, Y_VAR - 9.4)
+rfollow = resistor("XRfollow", mfollow.right + 1.7, Y_VAR - 13.85)
+mfollow_en = Fingers("XMfollow_en", rfollow.x + 1.6, Y_VAR - 14.15)
+assert clear_of_stubs(-vx_rail, rfollow.x + 0.5)
+follow_gate = gate_riser(mfollow.gate_bar())
+wire(M3, [follow_gate, (-vx_rail, follow_gate[1])], start=(M1, M3))
+y_vshift = shift_tab[1] + 0.3
+wire(M4, [(shift_tab[2] - 0.2, y_vshift), (centre(rfollow.b)[0], y_vshift)], end=(M1, M4))
+via(M1, M4, mfollow.column(0), y_vshift)
+metal(M1, rfollow.b[0], y_vshift - 0.2, rfollow.b[2], rfollow.b[3])
+metal(M1, rfollow.a[0], rfollow.a[1], mfollow_en.column(0) + 0.08, rfollow.a[3])
+mfollow_en.down(1, mfollow_en.y - 0.9)
+follow_tap = (mfollow_en.x - 0.1, mfollow_en.y - 1.5, mfollow_en.right + 1.2, mfollow_en.y - 0.9)
+tap(*follow_tap)
+wire(M1, [(follow_tap[2] - 0.3, follow_tap[3]), (follow_tap[2] - 0.3, Y_VAR - 2.35)], 0.4, end=(M1, M2))
+follow_en_gate = gate_riser(mfollow_en.gate_bar())
 
 # enable switches above the gate line, right of the strip
 y_switch = y_gate_line + 1.2
@@ -635,7 +720,7 @@ for x in (-VSS_X, VSS_X):
     via(M1, M3, x, Y_MIRROR - 1.2)
 
 # substrate line under the varactor groups; HBT ring ties land on it
-for x1, x2 in vtune_rails:
+for x1, x2 in vtune_rails.values():
     cuts(M2, x1, Y_VAR - 2.6, x2, Y_VAR - 2.1)
 metal(M2, -vtune_x, Y_VAR - 2.6, vtune_x, Y_VAR - 2.1)
 for collector, side in ((coll_p, -1), (coll_n, 1)):
@@ -652,8 +737,10 @@ for collector, side in ((coll_p, -1), (coll_n, 1)):
 for x in band_tap[0] + 0.3, band_tap[2] - 0.3:
     wire(M3, [(x, (band_tap[1] + band_tap[3]) / 2), (x, Y_VAR - 2.35)], start=(M1, M3), end=(M2, M3))
 
-# Quiet lines: one tap per filter plate, risers at the edges and Metal4 lines across the varactor
-# area. Lines whose risers sit outermost run highest, so that no riser crosses another line.
+# Quiet lines: one tap per filter plate, Metal4 lines across the varactor area and risers beyond
+# the outermost stub that jog in to their taps. The second row's risers stand outside the first
+# row's and their lines run highest, so that no riser crosses another line.
+stub_x = max(abs(centre(stub)[0]) for stub in quiet_stubs.values())
 taps, risers = {}, {}
 for name in CF_NAMES:
     group, plate = name[4:], filters[name]
@@ -661,20 +748,24 @@ for name in CF_NAMES:
     if name in rows[0]:
         x1 = plate.x1 + 0.5 if side < 0 else plate.x2 - 2.5
         taps[group] = top_tap(plate, x1, x1 + 2.0, M4)
+        risers[group] = side * (stub_x + 1.6)
     else:
         taps[group] = side_tap(plate, side)
-    risers[group] = (taps[group][0] + taps[group][2]) / 2
+        risers[group] = side * (stub_x + 3.1)
 for i, group in enumerate(sorted(GROUPS, key=lambda group: -abs(risers[group]))):
     y = quiet_top - 1.2 * i
     xs = [risers[group]] + [centre(quiet_stubs[(group, side)])[0] for side in (-1, 1)]
     metal(M4, min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
-    wire(M4, [(risers[group], y), (risers[group], taps[group][1])], 1.0)
+    xt, yt = centre(taps[group])
+    wire(M4, [(risers[group], y), (risers[group], yt), (xt, yt)], 1.0)
     for side in (-1, 1):
         xa, ya = centre(quiet_stubs[(group, side)])
         wire(M3, [(xa, ya), (xa, y)], end=(M3, M4))
 
-# tap buses between the filter rows; filter resistors under their plates, the string under the first row
-bus_y = [filters[rows[0][0]].y1 - 0.6 - 1.2 - 0.8 * i for i in range(len(GROUPS))]
+# tap buses between the filter rows, in string order from bias_top down; filter resistors under
+# their plates, the string under the first row
+TAPS = [name[4:] for name in SIZES if name.startswith("XRS_")]
+bus_y = [filters[rows[0][0]].y1 - 0.6 - 1.2 - 0.8 * i for i in range(len(TAPS))]
 for y in bus_y:
     metal(M2, -CF_W, y - 0.2, CF_W, y + 0.2)
 
@@ -688,7 +779,7 @@ def to_bus(point, tap_index, level=M1):
 
 
 rf_width = resistor_plan("XRF_TOP", segments=7)[2]
-for i, name in enumerate(CF_NAMES):
+for name in CF_NAMES:
     group, plate = name[4:], filters[name]
     x = plate.x1 + 4.0 if plate.x2 < 0 else plate.x2 - 4.0 - rf_width
     first_row = name in rows[0]
@@ -699,20 +790,20 @@ for i, name in enumerate(CF_NAMES):
         # the second row hangs the same resistor from its plate's top, by the length just drawn
         rf = resistor(f"XRF_{group}", x, plate.y2 - 4.0 - rf.length, segments=7)
         bias_end, quiet_end = rf.b, rf.a
-    to_bus(centre(bias_end), i, M1 if first_row else M3)
+    to_bus(centre(bias_end), TAPS.index(group), M1 if first_row else M3)
     xq, yq = centre(quiet_end)
     xt = (taps[group][0] + taps[group][2]) / 2
     yt = taps[group][3] + 0.6 if first_row else taps[group][1] - 0.6
     wire(M4, [(xq, yq), (xq, yt), (xt, yt), (xt, (taps[group][1] + taps[group][3]) / 2)], 0.6, start=(M1, M4))
 
 x = -60.0
-for i, name in enumerate(name for name in SIZES if name.startswith("XRS_")):
+for i, name in enumerate(f"XRS_{group}" for group in TAPS):
     segments = 2 * max(1, math.ceil(SIZES[name]["l"] / 2 / STRING_LEG_MAX - 1e-9))
     if x < 10.0 and x + resistor_plan(name, segments=segments)[2] > -stack_outer - 4.5:
         x = 10.0
     string = resistor(name, x, filters[rows[0][0]].y1 + 3.0, segments=segments)
     to_bus(centre(string.a), i)
-    if i + 1 < len(GROUPS):
+    if i + 1 < len(TAPS):
         to_bus(centre(string.b), i + 1)
     else:
         xb, yb = centre(string.b)
@@ -769,25 +860,27 @@ wire(M2, [(msink.column(0), Y_GEN + 3.0), (xa, Y_GEN + 3.0), (xa, ya)], 0.29, en
 xb, yb = centre(rsink.b)
 stack(M1, M5, xb - 0.25, y_bottom + 0.5, xb + 0.25, yb + 0.15)
 
-# band switch bias divider and foot
-rt = resistor("XRT", rsink.x + rsink.width + 3.0, y_bottom + 4.0, segments=2)
-rb = resistor("XRB", rt.x + rt.width + 2.0, y_bottom + 4.0, segments=2)
-mfoot = Fingers("XMfoot", rb.x + rb.width + 3.0, Y_GEN)
-foot_strip = mfoot.gate_bar()
-tap(mfoot.x - 0.3, Y_GEN - 2.0, mfoot.right + 0.3, Y_GEN - 1.4)
-mfoot.down(0, Y_GEN - 1.5)
-for x in (mcas.x - 0.3, mfoot.x - 0.1):
-    wire(M2, [(x, Y_GEN - 1.7), (x, y_bottom + 1.0)], start=(M1, M2), end=(M2, M5))
-xa, ya = centre(band_feeds[-1].a)
-xb, yb = centre(band_feeds[1].a)
-wire(M2, [(xa, ya), (xb, yb)], 0.3, start=(M1, M2), end=(M1, M2))
-wire(M3, [(1.0, yb), (1.0, Y_GEN - 6.0)], start=(M2, M3), end=(M3, M4))
-for end in (rt.b, rb.a):
-    wire(M4, [centre(end), (centre(end)[0], Y_GEN - 6.0)], start=(M1, M4))
-wire(M4, [(1.0, Y_GEN - 6.0), (centre(rb.a)[0], Y_GEN - 6.0)])
-mfoot.via(1, Y_GEN + 0.3)
-x, y = centre(rb.b)
-wire(M2, [(x, y), (x, Y_GEN + 0.3), (mfoot.column(1), Y_GEN + 0.3)], 0.29, start=(M1, M2))
+# Band switch bias dividers and feet, cell B's right of cell A's. Each bias node comes down its
+# own Metal3 line beside the axis.
+x = rsink.x + rsink.width + 3.0
+dividers = {}
+for band, x_bias, y_line in (("XBANDA", 1.0, Y_GEN - 6.0), ("XBANDB", 1.8, Y_GEN - 4.5)):
+    rt = resistor("XRT", x, y_bottom + 4.0, segments=2)
+    rb = resistor("XRB", rt.x + rt.width + 2.0, y_bottom + 4.0, segments=2)
+    mfoot = Fingers("XMfoot", rb.x + rb.width + 3.0, Y_GEN)
+    dividers[band] = Part(rt=rt, foot=mfoot.gate_bar())
+    tap(mfoot.x - 0.3, Y_GEN - 2.0, mfoot.right + 0.3, Y_GEN - 1.4)
+    mfoot.down(0, Y_GEN - 1.5)
+    wire(M2, [(mfoot.x - 0.1, Y_GEN - 1.7), (mfoot.x - 0.1, y_bottom + 1.0)], start=(M1, M2), end=(M2, M5))
+    wire(M3, [(x_bias, y_bias[band]), (x_bias, y_line)], start=(M2, M3), end=(M3, M4))
+    for end in (rt.b, rb.a):
+        wire(M4, [centre(end), (centre(end)[0], y_line)], start=(M1, M4))
+    wire(M4, [(x_bias, y_line), (centre(rb.a)[0], y_line)])
+    mfoot.via(1, Y_GEN + 0.3)
+    xb, yb = centre(rb.b)
+    wire(M2, [(xb, yb), (xb, Y_GEN + 0.3), (mfoot.column(1), Y_GEN + 0.3)], 0.29, start=(M1, M2))
+    x = mfoot.right + 3.0
+wire(M2, [(mcas.x - 0.3, Y_GEN - 1.7), (mcas.x - 0.3, y_bottom + 1.0)], start=(M1, M2), end=(M2, M5))
 
 # mirror gate-line filter right of its plate
 # The charge node rises to XMen on Metal4, beside the tail arrays.
@@ -863,6 +956,7 @@ for side in (-1, 1):
     wire(M4, [(side * VDD_X, coll_p[1] + 0.2), (side * VDD_X, y_bottom - 1.0)], 0.8)
 wire(M4, [(-VDD_X, y_bottom - 1.0), (VDD_X, y_bottom - 1.0)], 0.8)
 port(M4, "vdd", 20.0, y_bottom - 1.4, 24.0, y_bottom - 0.6)
+wire(M4, [(mfollow.column(1), mfollow.y + 1.0), (VDD_X, mfollow.y + 1.0)], 0.6, start=(M1, M4))
 wire(M4, [(mpd.x + 0.6, Y_GEN - 1.7), (mpd.x + 0.6, Y_GEN + mpd.wf + 2.0), (-VDD_X, Y_GEN + mpd.wf + 2.0)], start=(M1, M4))
 
 # control and bias ports along the bottom edge, outputs on the sides
@@ -874,13 +968,12 @@ def pin(name, x, y_from, low):
     port(M3, name, x - 0.2, Y_PORT - 0.5, x + 0.2, Y_PORT)
 
 
-pin("band_off", *centre(rt.a), M1)
-pin("band_on", -1.2, (gate_strips[0][1] + gate_strips[0][3]) / 2, M1)
-# vtune leaves its rail outside the p-side tail array, clear of the quiet stubs, and jogs back
-# under the array on Metal4
-vx, y_jog = -stack_outer - 2.4, Y_TAIL - 3.0
-wire(M3, [(vx_rail, Y_VAR - 1.2), (vx_rail, y_jog)], start=(M2, M3), end=(M3, M4))
-wire(M4, [(vx_rail, y_jog), (vx, y_jog)], end=(M3, M4))
+for band, name in (("XBANDA", "a_off"), ("XBANDB", "b_off")):
+    pin(name, *centre(dividers[band].rt.a), M1)
+pin("a_on", -1.2, (gate_strips["XBANDA"][0][1] + gate_strips["XBANDA"][0][3]) / 2, M1)
+pin("b_on", -2.0, b_gate[0][1], M2)
+vx = -stack_outer - 2.4
+via(M3, M4, vx, y_jog)
 pin("vtune", vx, y_jog, None)
 gx, gy = gate_riser(sink_strip)
 via(M1, M4, gx, gy)
@@ -895,8 +988,12 @@ for strip, x, name in ((en_strip, X_EDGE - 3.0, "en_hv"), (enb_strip, X_EDGE - 4
     via(M1, M2, strip[2] - 0.2, y, 0.3)
     wire(M2, [(strip[2] - 0.2, y), (x, y)], 0.3, end=(M2, M3))
     pin(name, x, y, None)
-fx, fy = gate_riser(foot_strip)
-wire(M4, [(fx, fy), (fx, Y_GEN + 4.0), (X_EDGE - 3.0, Y_GEN + 4.0)], start=(M1, M4), end=(M3, M4))
+wire(M2, [follow_en_gate, (X_EDGE - 3.0, follow_en_gate[1])], start=(M1, M2), end=(M2, M3))
+wire(M3, [(X_EDGE - 3.0, follow_en_gate[1]), (X_EDGE - 3.0, (en_strip[1] + en_strip[3]) / 2)])
+feet = [gate_riser(dividers[band].foot) for band in BANDS]
+wire(M4, [feet[0], (feet[0][0], Y_GEN + 4.0), (X_EDGE - 3.0, Y_GEN + 4.0)], start=(M1, M4), end=(M3, M4))
+for x, y in feet[1:]:
+    wire(M4, [(x, y), (x, Y_GEN + 4.0)], start=(M1, M4))
 for net, side, name in (("bufp", -1, "outp"), ("bufn", 1, "outn")):
     y = track_y[net]
     metal(M2, min(side * X_EDGE, x_strip), y, max(side * X_EDGE, x_strip_end), y + 0.5)
