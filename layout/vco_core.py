@@ -8,12 +8,12 @@ import klayout.db as db
 TABLE = {
     # colpitts_pair
     "XQ1 XQ2": ("npn13G2", dict(Nx=10)),
-    "XC1P XC1N": ("cmim", dict(w=25.5, l=25.5)),
-    "XC2": ("cmim", dict(w=15.1, l=15.1)),
+    "XC1P XC1N": ("cmim", dict(w=25.3, l=25.3)),
+    "XC2": ("cmim", dict(w=15, l=15)),
     # varactor bias generator, string in tap order and tap filters
     "XMcascode": ("nmos", dict(w=8, l=1, ng=1)),
     "XMsink": ("nmos", dict(w=4, l=0.5, ng=1)),
-    "XRSINK": ("rhigh", dict(w=0.5, l=150)),
+    "XRSINK": ("rhigh", dict(w=0.5, l=163)),
     "XMpd XMpo": ("pmos", dict(w=12, l=6, ng=2)),
     "XRS_TOP": ("rhigh", dict(w=0.5, l=36.5)),
     "XRS_MIDDLE": ("rhigh", dict(w=0.5, l=145)),
@@ -23,23 +23,24 @@ TABLE = {
     "XRF_TOP XRF_HIGH XRF_MIDDLE XRF_LOW": ("rhigh", dict(w=0.5, l=368)),
     "XCF_TOP XCF_HIGH XCF_MIDDLE XCF_LOW": ("cmim", dict(w=89.4, l=89.4)),
     # shifted tuning input
-    "XMfollow": ("nmos", dict(w=4, l=1, ng=1)),
+    "XMfollow": ("nmos", dict(w=4, l=2, ng=1)),
     "XRfollow": ("rhigh", dict(w=0.5, l=8)),
     "XMfollow_en": ("nmos", dict(w=2, l=0.13, ng=1)),
+    "XMfollow_keep": ("nmos", dict(w=0.15, l=2, ng=1)),
     "XCshift": ("cmim", dict(w=25.8, l=25.8)),
     # varactor gate groups, in tuning order
-    "XCP_TOP XCN_TOP": ("cmim", dict(w=13.6, l=13.6)),
-    "XRFP_TOP XRFN_TOP": ("rppd", dict(w=1, l=6.45)),
-    "XMP_TOP1..3 XMN_TOP1..3": ("nmos", dict(w=13.8, l=0.25, ng=4)),
-    "XCP_HIGH XCN_HIGH": ("cmim", dict(w=13, l=13)),
-    "XRFP_HIGH XRFN_HIGH": ("rppd", dict(w=1, l=6.45)),
-    "XMP_HIGH1..2 XMN_HIGH1..2": ("nmos", dict(w=17.25, l=0.25, ng=5)),
-    "XCP_MIDDLE XCN_MIDDLE": ("cmim", dict(w=13, l=13)),
-    "XRFP_MIDDLE XRFN_MIDDLE": ("rppd", dict(w=1, l=6.45)),
-    "XMP_MIDDLE1..3 XMN_MIDDLE1..3": ("nmos", dict(w=10.35, l=0.25, ng=3)),
-    "XCP_LOW XCN_LOW": ("cmim", dict(w=11.98, l=11.98)),
-    "XRFP_LOW XRFN_LOW": ("rppd", dict(w=1, l=6.45)),
-    "XMP_LOW1..2 XMN_LOW1..2": ("nmos", dict(w=17.25, l=0.25, ng=5)),
+    "XCP_TOP XCN_TOP": ("cmim", dict(w=14.13, l=14.13)),
+    "XRFP_TOP XRFN_TOP": ("rppd", dict(w=1, l=5.97)),
+    "XMP_TOP1..3 XMN_TOP1..3": ("nmos", dict(w=14.9, l=0.25, ng=4)),
+    "XCP_HIGH XCN_HIGH": ("cmim", dict(w=13.51, l=13.51)),
+    "XRFP_HIGH XRFN_HIGH": ("rppd", dict(w=1, l=5.97)),
+    "XMP_HIGH1..2 XMN_HIGH1..2": ("nmos", dict(w=18.65, l=0.25, ng=5)),
+    "XCP_MIDDLE XCN_MIDDLE": ("cmim", dict(w=13.51, l=13.51)),
+    "XRFP_MIDDLE XRFN_MIDDLE": ("rppd", dict(w=1, l=5.97)),
+    "XMP_MIDDLE1..3 XMN_MIDDLE1..3": ("nmos", dict(w=11.19, l=0.25, ng=3)),
+    "XCP_LOW XCN_LOW": ("cmim", dict(w=12.45, l=12.45)),
+    "XRFP_LOW XRFN_LOW": ("rppd", dict(w=1, l=5.97)),
+    "XMP_LOW1..2 XMN_LOW1..2": ("nmos", dict(w=18.65, l=0.25, ng=5)),
     # band_switch, drawn twice (XBANDA, XBANDB)
     "XCP XCN": ("cmim", dict(w=9.2, l=9.2)),
     "XM": ("nmos", dict(w=36, l=0.13, ng=4)),
@@ -47,7 +48,7 @@ TABLE = {
     "XRT XRB": ("rppd", dict(w=0.5, l=78.5)),
     "XMfoot": ("nmos", dict(w=1, l=0.13, ng=1)),
     # tail_mirror
-    "XMref": ("nmos", dict(w=28, l=0.2, ng=4)),
+    "XMref": ("nmos", dict(w=21, l=0.2, ng=4)),
     "XRSTACK": ("rppd", dict(w=2, l=9.35)),
     "XMen": ("nmos", dict(w=8, l=0.13, ng=2)),
     "XMoff": ("nmos", dict(w=2, l=0.13, ng=1)),
@@ -58,9 +59,9 @@ TABLE = {
     "XCDLY": ("cmim", dict(w=12, l=12)),
     "XMinvp": ("pmos", dict(w=2, l=0.13, ng=1)),
     "XMinvn": ("nmos", dict(w=1, l=0.13, ng=1)),
-    "XMtailp XMtailn": ("nmos", dict(w=434, l=0.2, ng=62)),
-    "XMbufp XMbufn": ("nmos", dict(w=140, l=0.2, ng=20)),
-    "XMct": ("nmos", dict(w=28, l=0.2, ng=4)),
+    "XMtailp XMtailn": ("nmos", dict(w=325.5, l=0.2, ng=62)),
+    "XMbufp XMbufn": ("nmos", dict(w=105, l=0.2, ng=20)),
+    "XMct": ("nmos", dict(w=21, l=0.2, ng=4)),
     # centre tap
     "XRCM": ("rppd", dict(w=10, l=1.6)),
     "XRDROP": ("rppd", dict(w=4, l=8)),
@@ -254,13 +255,18 @@ def resistor(name, x, y, segment_max=SEGMENT_MAX, segments=None):
 
 
 class Fingers:
-    """One MOS PCell: columns at 0.15 + k * pitch, gate j from 0.34 + j * pitch, active 0..wf."""
+    """One MOS PCell: columns at 0.15 + k * pitch, gate j from 0.34 + j * pitch, active 0..wf.
+
+    Under 0.3 um the kit draws each contact on its own 0.3 um square of active, which moves the
+    gates 0.03 um further out (0.37 + j * pitch).
+    """
 
     def __init__(self, name, x, y, w=None, ng=None):
         kind, size = DEVICES[name]
         self.x, self.y, self.l, self.ng = snap(x), snap(y), size["l"], ng or size["ng"]
         self.wf = snap((w or size["w"]) / self.ng)
-        self.pitch = self.l + 0.38
+        self.offset = 0.34 if self.wf >= 0.3 else 0.37
+        self.pitch = self.l + 2 * (self.offset - 0.15)
         self.right = self.x + 0.3 + self.ng * self.pitch
         pcell(kind, x, y, w=um(self.wf * self.ng), l=um(self.l), ng=self.ng)
 
@@ -268,7 +274,7 @@ class Fingers:
         return self.x + 0.15 + k * self.pitch
 
     def gate(self, j):
-        return self.x + 0.34 + j * self.pitch
+        return self.x + self.offset + j * self.pitch
 
     def gate_bar(self, first=0, last=None):
         """Poly bar and contacted M1 strip above gates first..last; returns the strip."""
@@ -635,12 +641,14 @@ for side in (-1, 1):
     top_tap(plate, *tab, M3)
     cuts(M3, tab[0], Y_VAR - 1.5, tab[1], Y_VAR - 0.9)
 
-# follower beyond the n-side plate: XMfollow from vdd, XRfollow down to XMfollow_en on en_hv
+# follower beyond the n-side plate: XMfollow from vdd, XRfollow down to XMfollow_en on en_hv and
+# the keeper on ref beside it
 plate = shift_plates[1]
 shift_tab = side_tap(plate, 1)
 mfollow = Fingers("XMfollow", shift_tab[2] + 0.7, Y_VAR - 9.4)
 rfollow = resistor("XRfollow", mfollow.right + 1.7, Y_VAR - 13.85)
 mfollow_en = Fingers("XMfollow_en", rfollow.x + 1.6, Y_VAR - 14.15)
+mkeep = Fingers("XMfollow_keep", mfollow_en.right + 0.6, mfollow_en.y + 0.95)
 assert clear_of_stubs(-vx_rail, rfollow.x + 0.5)
 follow_gate = gate_riser(mfollow.gate_bar())
 wire(M3, [follow_gate, (-vx_rail, follow_gate[1])], start=(M1, M3))
@@ -650,10 +658,17 @@ via(M1, M4, mfollow.column(0), y_vshift)
 metal(M1, rfollow.b[0], y_vshift - 0.2, rfollow.b[2], rfollow.b[3])
 metal(M1, rfollow.a[0], rfollow.a[1], mfollow_en.column(0) + 0.08, rfollow.a[3])
 mfollow_en.down(1, mfollow_en.y - 0.9)
-follow_tap = (mfollow_en.x - 0.1, mfollow_en.y - 1.5, mfollow_en.right + 1.2, mfollow_en.y - 0.9)
+mkeep.down(0, mfollow_en.y - 0.9)
+mfollow_en.via(0, mkeep.y + 0.15)
+mkeep.via(1, mkeep.y + 0.15)
+# the drain's via pad alone is under Metal1's minimum area (M1.d)
+metal(M1, mkeep.column(1) - 0.145, mkeep.y - 0.2, mkeep.column(1) + 0.145, mkeep.y + 0.3)
+wire(M2, [(mfollow_en.column(0), mkeep.y + 0.15), (mkeep.column(1), mkeep.y + 0.15)])
+follow_tap = (mfollow_en.x - 0.1, mfollow_en.y - 1.5, mkeep.right + 1.2, mfollow_en.y - 0.9)
 tap(*follow_tap)
 wire(M1, [(follow_tap[2] - 0.3, follow_tap[3]), (follow_tap[2] - 0.3, Y_VAR - 2.35)], 0.4, end=(M1, M2))
 follow_en_gate = gate_riser(mfollow_en.gate_bar())
+keep_gate = gate_riser(mkeep.gate_bar())
 
 # enable switches above the gate line, right of the strip
 y_switch = y_gate_line + 1.2
@@ -682,6 +697,12 @@ metal(M2, x_strip_end, track_y["ref"], ix + 0.3, track_y["ref"] + 0.5)
 xs, ys = centre(rstack.b)
 wire(M2, [(xs, ys), (ix2, ys)], start=(M1, M2))
 y_iref = ys
+
+# The keeper's ref leaves the riser's top on Metal2 midway between the enable lines and outn.
+y_keep = track_y["ref"] + 2.25
+wire(M3, [(ix, track_y["ref"] + 0.25), (ix, y_keep)], end=(M2, M3))
+wire(M2, [(ix, y_keep), (keep_gate[0], y_keep)], end=(M2, M3))
+wire(M3, [(keep_gate[0], y_keep), keep_gate], end=(M1, M3))
 
 # centre-tap sink onto ctbias
 via(M2, M3, 0, track_y["ctsink"] + 0.25)
