@@ -818,3 +818,70 @@ reference. A 1 Gohm feed let the tails' own gate leakage pull the line down at f
 The filter's 89.4 um MIM did not fit into the drawn core, so it takes a new row under the tap
 filters, with the resistor, the switches and the timer to its right. The core grew from 198 by
 322 um to 198 by 419 um. The charge node runs up to XMen on Metal4.
+
+Dead top of the tuning curve
+----------------------------
+
+With two bands the curve was flat over the top third of the input: at tt the low band moved
+80 MHz from vtune 1.01 to 1.40 V against 0.66 GHz/V on average (``doc/tuning_curve.txt`` at
+commit c63896d). Adding taps does not mend it. A group whose channel sits on vtune only inverts
+while the gate stands a threshold above vtune, and the threshold grows with vtune because the
+channel is lifted off the grounded substrate. A 12 um group at 10 GHz (small-signal C-V at tt)
+turns over at vtune 0.9 V with its gate at 1.35 V and at 1.2 V with its gate at 1.65 V, the
+oxide limit. The gate's peak is what the oxide row bounds, so no group on vtune can tune above
+about 1.1 V at tt. Two other devices were tried in the same C-V deck. A pMOS with source, drain
+and well on the tank side and its gate on vtune turns over at the well's bias less 0.35 V, and
+the well cannot sit above vdd. The HBT's base-collector junction moves only 9 % (18.4 to
+16.8 fF for Nx = 10) over the whole input.
+
+The top and high groups now have their channels on ``vshift``, a copy of vtune one follower Vgs
+lower (0.55 to 0.60 V at tt, 0.58 V at ss and 0 C). Their taps (1.06 and 0.82 V) put their
+turn-over at vtune 1.0 to 1.4 V, above the middle and low groups on vtune itself. The node is a
+virtual ground for the differential swing and carries a 1 pF bypass for the common-mode
+harmonics, which with the follower's 1/gm puts its pole near 100 MHz. Its sink opens with en.
+The follower's shift grows at ss while the input's top falls with vdd, so at ss the shifted
+groups reach less of their range, and the band overlap there is the tightest (tuning bench on
+the schematic at commit 88dd100: 220 MHz at ss against 312 MHz at tt).
+
+A follower left floating with en low let vshift rise under the gates' and its own leakage to
+0.42 V at ff and 85 C, against 0.01 V running. The gates' leakage into their channels then
+changed at en, and the taps, which follow through the 12 us filters, were 36 mV off 10 ns after
+en (startup bench at ff, schematic, commit 3a971ad). A keeper on the reference's gate now holds
+vshift within 30 mV of its running level with en low. It sinks about 0.3 uA near 0 V and at
+most 0.9 uA at the top of vtune at ff (operating points with en low and high, schematic), and
+the taps then move 7.6 mV at en at ff.
+
+Taps rose with temperature
+--------------------------
+
+The tap current was the difference of the reference's and a short sink's gate voltages over an
+rhigh resistor, and the short sink made it rise with temperature: the top tap read 1.05, 1.12
+and 1.18 V at ss, tt and ff (operating point of the bias alone). That rise, with the larger
+swing of this step, would have taken the top gate over its oxide limit at ff. At 4/0.5 um the
+sink's gate voltage falls with temperature as the reference's does, and the top tap reads 1.244,
+1.250 and 1.249 V at the same corners before the string is scaled to its tap voltages.
+
+Swing from (1 - n) and its spread
+---------------------------------
+
+The swing now comes from (1 - n) at n = 0.40, with the coil scaled down by 1.25 and the tails at
+1 : 15.5. It is 285 mV per side at ss in band 0 and about 575 mV at ff in band 2 at the top of
+vtune (function bench on the schematic, commit f16eb11). Most of the spread is the coil itself,
+whose parallel resistance grows as the square of frequency, a factor of 1.47 from band 0 to
+band 2 at tt. The corners add 1.2 to 1.3. The base-collector junction (500 mV at ff, band 2, top
+of vtune, 1.60 V) and the top gate's oxide bound the top of that range, so more tail current
+buys no swing at ss. With 7 % more tail width the ss band-0 swing reached 321 mV but the ff
+junction read 498 mV and the top gate 1642 mV (steady runs of one point each, schematic). The
+tank's DC level was lowered from 66 to 110 mV under vdd (XRDROP 550 ohm) for junction margin,
+which leaves the emitters 0.25 V above ground at ss in band 2, where the tails still hold
+their current. The 300 mV aim is missed at ss in band 0 and stays on the pending list.
+
+Standby current with the wider tails
+------------------------------------
+
+The core tails grew from 41 to 62 fingers a side, and with 7 um fingers the macro drew 11.2 uA
+with en low at ff and 85 C (startup bench on the schematic, commit 3a971ad), over the 10 uA row.
+Each finger leaks about 57 nA there at 1.05 V drain, and a source switch under the tails cut that
+only threefold in a one-finger test. Every finger of the mirror is now 5.25 um wide, which keeps
+each ratio, raises Vdsat to about 0.17 V and leaves 8.2 uA at ff with vtune at 0.1 V and 8.9 uA
+with vtune at its top (operating points with en low, schematic).

@@ -8,8 +8,8 @@ import klayout.db as db
 TABLE = {
     # colpitts_pair
     "XQ1 XQ2": ("npn13G2", dict(Nx=10)),
-    "XC1P XC1N": ("cmim", dict(w=25.3, l=25.3)),
-    "XC2": ("cmim", dict(w=15, l=15)),
+    "XC1P XC1N": ("cmim", dict(w=23.8, l=23.8)),
+    "XC2": ("cmim", dict(w=14.1, l=14.1)),
     # varactor bias generator, string in tap order and tap filters
     "XMcascode": ("nmos", dict(w=8, l=1, ng=1)),
     "XMsink": ("nmos", dict(w=4, l=0.5, ng=1)),
@@ -29,20 +29,20 @@ TABLE = {
     "XMfollow_keep": ("nmos", dict(w=0.15, l=2, ng=1)),
     "XCshift": ("cmim", dict(w=25.8, l=25.8)),
     # varactor gate groups, in tuning order
-    "XCP_TOP XCN_TOP": ("cmim", dict(w=14.13, l=14.13)),
-    "XRFP_TOP XRFN_TOP": ("rppd", dict(w=1, l=5.97)),
-    "XMP_TOP1..3 XMN_TOP1..3": ("nmos", dict(w=14.9, l=0.25, ng=4)),
-    "XCP_HIGH XCN_HIGH": ("cmim", dict(w=13.51, l=13.51)),
-    "XRFP_HIGH XRFN_HIGH": ("rppd", dict(w=1, l=5.97)),
-    "XMP_HIGH1..2 XMN_HIGH1..2": ("nmos", dict(w=18.65, l=0.25, ng=5)),
-    "XCP_MIDDLE XCN_MIDDLE": ("cmim", dict(w=13.51, l=13.51)),
-    "XRFP_MIDDLE XRFN_MIDDLE": ("rppd", dict(w=1, l=5.97)),
-    "XMP_MIDDLE1..3 XMN_MIDDLE1..3": ("nmos", dict(w=11.19, l=0.25, ng=3)),
-    "XCP_LOW XCN_LOW": ("cmim", dict(w=12.45, l=12.45)),
-    "XRFP_LOW XRFN_LOW": ("rppd", dict(w=1, l=5.97)),
-    "XMP_LOW1..2 XMN_LOW1..2": ("nmos", dict(w=18.65, l=0.25, ng=5)),
+    "XCP_TOP XCN_TOP": ("cmim", dict(w=14.48, l=14.48)),
+    "XRFP_TOP XRFN_TOP": ("rppd", dict(w=1, l=5.67)),
+    "XMP_TOP1..3 XMN_TOP1..3": ("nmos", dict(w=15.6, l=0.25, ng=4)),
+    "XCP_HIGH XCN_HIGH": ("cmim", dict(w=13.84, l=13.84)),
+    "XRFP_HIGH XRFN_HIGH": ("rppd", dict(w=1, l=5.67)),
+    "XMP_HIGH1..2 XMN_HIGH1..2": ("nmos", dict(w=19.5, l=0.25, ng=5)),
+    "XCP_MIDDLE XCN_MIDDLE": ("cmim", dict(w=13.84, l=13.84)),
+    "XRFP_MIDDLE XRFN_MIDDLE": ("rppd", dict(w=1, l=5.67)),
+    "XMP_MIDDLE1..3 XMN_MIDDLE1..3": ("nmos", dict(w=11.7, l=0.25, ng=3)),
+    "XCP_LOW XCN_LOW": ("cmim", dict(w=12.76, l=12.76)),
+    "XRFP_LOW XRFN_LOW": ("rppd", dict(w=1, l=5.67)),
+    "XMP_LOW1..2 XMN_LOW1..2": ("nmos", dict(w=19.5, l=0.25, ng=5)),
     # band_switch, drawn twice (XBANDA, XBANDB)
-    "XCP XCN": ("cmim", dict(w=9.2, l=9.2)),
+    "XCP XCN": ("cmim", dict(w=9.8, l=9.8)),
     "XM": ("nmos", dict(w=36, l=0.13, ng=4)),
     "XRP XRN": ("rppd", dict(w=0.5, l=39)),
     "XRT XRB": ("rppd", dict(w=0.5, l=78.5)),
@@ -616,7 +616,7 @@ def clear_of_stubs(x1, x2, margin=0.8):
 # vtune: a riser from the inner end of each side's vtune rail, joined under the tails. The join
 # stays clear of the quiet lines, which it would otherwise run beside for the whole width, and
 # drops to Metal2 under C2, where Metal4 would put about 1.7 fF on emitn alone.
-vx_rail = max(x2 for (group, side), (x1, x2) in vtune_rails.items() if side < 0 and group not in SHIFTED) - 0.4
+vx_rail = max(x2 for (group, side), (x1, x2) in vtune_rails.items() if side < 0 and group not in SHIFTED) - 0.2
 assert clear_of_stubs(vx_rail - 0.2, vx_rail + 0.2)
 y_jog, x_under = Y_TAIL - 3.0, c2_half + 0.45
 for x in (vx_rail, -vx_rail):

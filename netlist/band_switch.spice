@@ -2,8 +2,8 @@
 .subckt band_switch tankp tankn on onb en vss
 
 * switched capacitors, trimmed with the band overlap at ss
-XCP tankp swp cap_cmim w=9.2u l=9.2u $ 127 fF
-XCN tankn swn cap_cmim w=9.2u l=9.2u
+XCP tankp swp cap_cmim w=9.8u l=9.8u $ 144 fF
+XCN tankn swn cap_cmim w=9.8u l=9.8u
 
 * switch between the two sides
 * The switch sits on the differential virtual ground, so each side sees half its on-resistance.

@@ -67,47 +67,47 @@ XCshift vshift vss cap_cmim w=25.8u l=25.8u $ 1 pF
 * every instance.
 
 * top group, on the shifted input
-XCP_TOP tankp gatep_top cap_cmim w=14.13u l=14.13u
-XCN_TOP tankn gaten_top cap_cmim w=14.13u l=14.13u
-XRFP_TOP gatep_top quiet_top vss rppd w=1u l=5.97u b=0 $ 1.6 kohm, feeds set both the gate noise and the varactor Q
-XRFN_TOP gaten_top quiet_top vss rppd w=1u l=5.97u b=0
-XMP_TOP1 vshift gatep_top vshift vss sg13_lv_nmos w=14.9u l=0.25u ng=4
-XMP_TOP2 vshift gatep_top vshift vss sg13_lv_nmos w=14.9u l=0.25u ng=4
-XMP_TOP3 vshift gatep_top vshift vss sg13_lv_nmos w=14.9u l=0.25u ng=4
-XMN_TOP1 vshift gaten_top vshift vss sg13_lv_nmos w=14.9u l=0.25u ng=4
-XMN_TOP2 vshift gaten_top vshift vss sg13_lv_nmos w=14.9u l=0.25u ng=4
-XMN_TOP3 vshift gaten_top vshift vss sg13_lv_nmos w=14.9u l=0.25u ng=4
+XCP_TOP tankp gatep_top cap_cmim w=14.48u l=14.48u
+XCN_TOP tankn gaten_top cap_cmim w=14.48u l=14.48u
+XRFP_TOP gatep_top quiet_top vss rppd w=1u l=5.67u b=0 $ 1.5 kohm, feeds set both the gate noise and the varactor Q
+XRFN_TOP gaten_top quiet_top vss rppd w=1u l=5.67u b=0
+XMP_TOP1 vshift gatep_top vshift vss sg13_lv_nmos w=15.6u l=0.25u ng=4
+XMP_TOP2 vshift gatep_top vshift vss sg13_lv_nmos w=15.6u l=0.25u ng=4
+XMP_TOP3 vshift gatep_top vshift vss sg13_lv_nmos w=15.6u l=0.25u ng=4
+XMN_TOP1 vshift gaten_top vshift vss sg13_lv_nmos w=15.6u l=0.25u ng=4
+XMN_TOP2 vshift gaten_top vshift vss sg13_lv_nmos w=15.6u l=0.25u ng=4
+XMN_TOP3 vshift gaten_top vshift vss sg13_lv_nmos w=15.6u l=0.25u ng=4
 
 * high group, on the shifted input
-XCP_HIGH tankp gatep_high cap_cmim w=13.51u l=13.51u
-XCN_HIGH tankn gaten_high cap_cmim w=13.51u l=13.51u
-XRFP_HIGH gatep_high quiet_high vss rppd w=1u l=5.97u b=0
-XRFN_HIGH gaten_high quiet_high vss rppd w=1u l=5.97u b=0
-XMP_HIGH1 vshift gatep_high vshift vss sg13_lv_nmos w=18.65u l=0.25u ng=5
-XMP_HIGH2 vshift gatep_high vshift vss sg13_lv_nmos w=18.65u l=0.25u ng=5
-XMN_HIGH1 vshift gaten_high vshift vss sg13_lv_nmos w=18.65u l=0.25u ng=5
-XMN_HIGH2 vshift gaten_high vshift vss sg13_lv_nmos w=18.65u l=0.25u ng=5
+XCP_HIGH tankp gatep_high cap_cmim w=13.84u l=13.84u
+XCN_HIGH tankn gaten_high cap_cmim w=13.84u l=13.84u
+XRFP_HIGH gatep_high quiet_high vss rppd w=1u l=5.67u b=0
+XRFN_HIGH gaten_high quiet_high vss rppd w=1u l=5.67u b=0
+XMP_HIGH1 vshift gatep_high vshift vss sg13_lv_nmos w=19.5u l=0.25u ng=5
+XMP_HIGH2 vshift gatep_high vshift vss sg13_lv_nmos w=19.5u l=0.25u ng=5
+XMN_HIGH1 vshift gaten_high vshift vss sg13_lv_nmos w=19.5u l=0.25u ng=5
+XMN_HIGH2 vshift gaten_high vshift vss sg13_lv_nmos w=19.5u l=0.25u ng=5
 
 * middle group
-XCP_MIDDLE tankp gatep_middle cap_cmim w=13.51u l=13.51u
-XCN_MIDDLE tankn gaten_middle cap_cmim w=13.51u l=13.51u
-XRFP_MIDDLE gatep_middle quiet_middle vss rppd w=1u l=5.97u b=0
-XRFN_MIDDLE gaten_middle quiet_middle vss rppd w=1u l=5.97u b=0
-XMP_MIDDLE1 vtune gatep_middle vtune vss sg13_lv_nmos w=11.19u l=0.25u ng=3
-XMP_MIDDLE2 vtune gatep_middle vtune vss sg13_lv_nmos w=11.19u l=0.25u ng=3
-XMP_MIDDLE3 vtune gatep_middle vtune vss sg13_lv_nmos w=11.19u l=0.25u ng=3
-XMN_MIDDLE1 vtune gaten_middle vtune vss sg13_lv_nmos w=11.19u l=0.25u ng=3
-XMN_MIDDLE2 vtune gaten_middle vtune vss sg13_lv_nmos w=11.19u l=0.25u ng=3
-XMN_MIDDLE3 vtune gaten_middle vtune vss sg13_lv_nmos w=11.19u l=0.25u ng=3
+XCP_MIDDLE tankp gatep_middle cap_cmim w=13.84u l=13.84u
+XCN_MIDDLE tankn gaten_middle cap_cmim w=13.84u l=13.84u
+XRFP_MIDDLE gatep_middle quiet_middle vss rppd w=1u l=5.67u b=0
+XRFN_MIDDLE gaten_middle quiet_middle vss rppd w=1u l=5.67u b=0
+XMP_MIDDLE1 vtune gatep_middle vtune vss sg13_lv_nmos w=11.7u l=0.25u ng=3
+XMP_MIDDLE2 vtune gatep_middle vtune vss sg13_lv_nmos w=11.7u l=0.25u ng=3
+XMP_MIDDLE3 vtune gatep_middle vtune vss sg13_lv_nmos w=11.7u l=0.25u ng=3
+XMN_MIDDLE1 vtune gaten_middle vtune vss sg13_lv_nmos w=11.7u l=0.25u ng=3
+XMN_MIDDLE2 vtune gaten_middle vtune vss sg13_lv_nmos w=11.7u l=0.25u ng=3
+XMN_MIDDLE3 vtune gaten_middle vtune vss sg13_lv_nmos w=11.7u l=0.25u ng=3
 
 * low group
-XCP_LOW tankp gatep_low cap_cmim w=12.45u l=12.45u
-XCN_LOW tankn gaten_low cap_cmim w=12.45u l=12.45u
-XRFP_LOW gatep_low quiet_low vss rppd w=1u l=5.97u b=0
-XRFN_LOW gaten_low quiet_low vss rppd w=1u l=5.97u b=0
-XMP_LOW1 vtune gatep_low vtune vss sg13_lv_nmos w=18.65u l=0.25u ng=5
-XMP_LOW2 vtune gatep_low vtune vss sg13_lv_nmos w=18.65u l=0.25u ng=5
-XMN_LOW1 vtune gaten_low vtune vss sg13_lv_nmos w=18.65u l=0.25u ng=5
-XMN_LOW2 vtune gaten_low vtune vss sg13_lv_nmos w=18.65u l=0.25u ng=5
+XCP_LOW tankp gatep_low cap_cmim w=12.76u l=12.76u
+XCN_LOW tankn gaten_low cap_cmim w=12.76u l=12.76u
+XRFP_LOW gatep_low quiet_low vss rppd w=1u l=5.67u b=0
+XRFN_LOW gaten_low quiet_low vss rppd w=1u l=5.67u b=0
+XMP_LOW1 vtune gatep_low vtune vss sg13_lv_nmos w=19.5u l=0.25u ng=5
+XMP_LOW2 vtune gatep_low vtune vss sg13_lv_nmos w=19.5u l=0.25u ng=5
+XMN_LOW1 vtune gaten_low vtune vss sg13_lv_nmos w=19.5u l=0.25u ng=5
+XMN_LOW2 vtune gaten_low vtune vss sg13_lv_nmos w=19.5u l=0.25u ng=5
 
 .ends varactor
