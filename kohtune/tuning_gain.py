@@ -47,6 +47,7 @@ class BandGain(NamedTuple):
     average: float
     ratio: float
     steep_vtune: float
+    floor: float
 
 
 # Figure math
@@ -79,14 +80,19 @@ def step_gains(tune, freq):
 
 
 def band_gain(tune, freq):
-    """Peak and average gain of one band and the midpoint of its steepest step."""
+    """Peak and average gain of one band, the midpoint of its steepest step, and its floor.
+
+    The floor is the flattest step's gain over the average, so a curve that goes flat over part
+    of the input reads near zero even when its peak stays close to the average.
+    """
     gains = step_gains(tune, freq)
     average = (freq[-1] - freq[0]) / (tune[-1] - tune[0])
     if not average > 0:
         raise GainError(f"the band does not rise with vtune ({freq[0]:.6g} to {freq[-1]:.6g})")
     steepest = max(range(len(gains)), key=gains.__getitem__)
     peak = gains[steepest]
-    return BandGain(peak, average, peak / average, (tune[steepest] + tune[steepest + 1]) / 2)
+    return BandGain(peak, average, peak / average, (tune[steepest] + tune[steepest + 1]) / 2,
+                    min(gains) / average)
 
 
 def push_rails(vdd, step=PUSH_STEP, ceiling=RAIL_CEILING):
@@ -126,11 +132,11 @@ def phase_noise_dbc_hz(density, offset=OFFSET):
     return 10 * math.log10(density ** 2 / (2 * offset ** 2))
 
 
-def worst_band(values):
-    """Worse of the bands for every figure here, which is always the larger."""
+def worst_band(values, worst=max):
+    """Worse of the bands: the larger for every figure here but the gain floor."""
     if not values:
         raise GainError("no band to choose from")
-    return max(values.values())
+    return worst(values.values())
 
 
 def read_values(text, names, source="ngspice output"):
@@ -357,10 +363,12 @@ def measure(folder, includes, vdd, pool):
             figures[f"f_b{band}_{index:02d}"] = value / 1e9
     for key, field, scale in (("gain_peak_ghz_v", "peak", 1e-9),
                               ("gain_average_ghz_v", "average", 1e-9),
-                              ("gain_ratio", "ratio", 1)):
+                              ("gain_ratio", "ratio", 1),
+                              ("gain_floor", "floor", 1)):
         for band in BANDS:
             figures[f"{key}_b{band}"] = getattr(gains[band], field) * scale
     figures["gain_ratio"] = worst_band({band: gains[band].ratio for band in BANDS})
+    figures["gain_floor"] = worst_band({band: gains[band].floor for band in BANDS}, min)
     for band in BANDS:
         figures[f"steep_vtune_v_b{band}"] = gains[band].steep_vtune
 
@@ -481,7 +489,8 @@ def curve_table(curves, revision, view):
                                                      for band in BANDS))
         for label, field, scale in (("gain_peak_ghz_v", "peak", 1e-9),
                                     ("gain_average_ghz_v", "average", 1e-9),
-                                    ("gain_ratio", "ratio", 1)):
+                                    ("gain_ratio", "ratio", 1),
+                                    ("gain_floor", "floor", 1)):
             lines.append(f"{label}  " + "  ".join(f"{getattr(gains[band], field) * scale:.3f}"
                                                   for band in BANDS))
     return "\n".join(lines) + "\n"
@@ -493,16 +502,17 @@ def curve_plot(curves, path):
     import matplotlib.pyplot as plt
 
     colors = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
+    styles = ("-", "--", ":")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, (tune, freq) in curves.items():
         for band in BANDS:
             axes.plot(tune, [value / 1e9 for value in freq[band]], marker="o", markersize=3,
-                      color=colors.get(corner), linestyle="-" if band == 0 else "--",
+                      color=colors.get(corner), linestyle=styles[band % len(styles)],
                       label=f"{corner}, band {band}")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize="small", ncol=2, loc="upper left")
+    axes.legend(fontsize="small", ncol=3, loc="upper left")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

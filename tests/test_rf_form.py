@@ -29,20 +29,21 @@ XMtrim vtune en_hv vtune vss sg13_lv_pmos w=1u l=1u
 
 EXTRACTED = """\
 * vco_core, extracted
-.subckt vco_core tankp tankn ct vtune a_on a_off en_hv en_hvb iref vdd vss
+.subckt vco_core tankp tankn ct vtune a_on a_off b_on b_off en_hv en_hvb iref vdd vss
 X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p
 X1 vtune xvar_gaten_high vtune vss sg13_lv_nmos
 + w = 54u l = 0.25u ng = 18
-X2 xband_swn a_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4
+X2 xbanda_swn a_on xbanda_swp vss sg13_lv_nmos w=36u l=0.13u ng=4
 X3 xvar_mirror iref xvar_sink vss sg13_lv_nmos w=4u l=0.2u
-X4 xband_foot en_hv vss vss sg13_lv_nmos w=1u l=0.13u
+X4 xbanda_foot en_hv vss vss sg13_lv_nmos w=1u l=0.13u
 X5 tankp xvar_gatep_high cap_cmim w=13u l=13u
+X6 xbandb_swp b_on xbandb_swn vss sg13_lv_nmos w=36u l=0.13u ng=4
 C0 tankp vss 12f
 .ends
 """
 
 SCHEMATIC_COUNTS = {"varactor gate": 3, "band switch": 1}
-EXTRACTED_COUNTS = {"varactor gate": 2, "band switch": 1}
+EXTRACTED_COUNTS = {"varactor gate": 2, "band switch": 2}
 
 
 def changed(before, after):
@@ -69,13 +70,16 @@ def test_schematic_rewrite_is_known():
 def test_extracted_rewrite_is_known():
     text, chosen = rf_netlist(EXTRACTED, EXTRACTED_COUNTS)
     assert [(choice.role, choice.path) for choice in chosen] == [
-        ("varactor gate", "x0"), ("varactor gate", "x1"), ("band switch", "x2")]
+        ("varactor gate", "x0"), ("varactor gate", "x1"), ("band switch", "x2"),
+        ("band switch", "x6")]
     assert changed(EXTRACTED, text) == [
         ("X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p",
          "X0 vtune xvar_gatep_high vtune vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=1.2p rfmode=1"),
         ("+ w = 54u l = 0.25u ng = 18", "+ w = 54u l = 0.25u ng = 18 rfmode=1"),
-        ("X2 xband_swn a_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4",
-         "X2 xband_swn a_on xband_swp vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1"),
+        ("X2 xbanda_swn a_on xbanda_swp vss sg13_lv_nmos w=36u l=0.13u ng=4",
+         "X2 xbanda_swn a_on xbanda_swp vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1"),
+        ("X6 xbandb_swp b_on xbandb_swn vss sg13_lv_nmos w=36u l=0.13u ng=4",
+         "X6 xbandb_swp b_on xbandb_swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1"),
     ]
 
 
@@ -85,10 +89,10 @@ def test_rewrite_is_idempotent():
     assert twice == once
 
 
-def test_project_schematic_pairs_its_gates_and_has_one_switch():
+def test_project_schematic_pairs_its_gates_and_has_two_switches():
     counts = schematic_counts()
     assert counts["varactor gate"] >= 6 and counts["varactor gate"] % 2 == 0
-    assert counts["band switch"] == 1
+    assert counts["band switch"] == 2
 
 
 def test_schematic_counts_are_the_default(tmp_path, monkeypatch):
@@ -221,10 +225,11 @@ def test_main_prints_both_edges(tmp_path, monkeypatch, capsys):
     assert "f_min_ghz = 9.2\n" in printed
     assert "f_max_ghz = 10.8\n" in printed
     assert "rf_varactor_gates = 2\n" in printed
+    assert "rf_band_switches = 2\n" in printed
     assert "rfmode=1" in (tmp_path / "cells_rf.spice").read_text()
     low = (tmp_path / "rf_f_min_ghz.sp").read_text()
     assert ".param band_sel=0\n.param tune_sel=0.0\n" in low
-    assert ".param band_sel=1\n.param tune_sel=1.0\n" in (tmp_path / "rf_f_max_ghz.sp").read_text()
+    assert ".param band_sel=2\n.param tune_sel=1.0\n" in (tmp_path / "rf_f_max_ghz.sp").read_text()
 
 
 @pytest.mark.parametrize("netlist, logs, counts", [

@@ -40,6 +40,19 @@ def test_band_gain_of_a_known_curve():
     assert result.average == pytest.approx(1.625e9)
     assert result.ratio == pytest.approx(2 / 1.625)
     assert result.steep_vtune == pytest.approx(0.3)
+    assert result.floor == pytest.approx(1 / 1.625)
+
+
+def test_floor_of_a_curve_that_goes_flat():
+    # 1 GHz/V with one flat step over the top of the input
+    result = band_gain([0.1, 0.5, 0.9, 1.3], [9.0e9, 9.4e9, 9.8e9, 9.8e9])
+    assert result.floor == pytest.approx(0.0)
+    assert result.ratio == pytest.approx(1.5)
+
+
+def test_floor_of_a_curve_that_folds_back_is_negative():
+    result = band_gain([0.0, 1.0, 2.0, 3.0], [9.0e9, 9.5e9, 9.4e9, 9.9e9])
+    assert result.floor == pytest.approx(-0.1 / 0.3)
 
 
 def test_steepest_step_is_the_highest_gain_not_the_largest_change():
@@ -79,6 +92,14 @@ def test_phase_noise_of_a_known_frequency_noise():
     assert phase_noise_dbc_hz(10.0) == pytest.approx(-103.0103, abs=1e-4)
     assert phase_noise_dbc_hz(20.0) == pytest.approx(-96.9897, abs=1e-4)
     assert phase_noise_dbc_hz(10.0, offset=2e6) == pytest.approx(-109.0309, abs=1e-4)
+
+
+def test_worst_band_of_the_floor_is_the_smallest():
+    values = {0: 0.8, 1: 0.25, 2: 0.6}
+    assert worst_band(values) == 0.8
+    assert worst_band(values, min) == 0.25
+    with pytest.raises(GainError):
+        worst_band({}, min)
 
 
 def test_phase_noise_without_a_density_fails():
@@ -178,14 +199,17 @@ def test_garbled_resistor_noise_fails():
 GATE_GAINS = {"top": -0.4e9, "high": -1.2e9, "middle": -0.8e9, "low": -0.2e9}
 BIAS = {"top": 1.15, "high": 0.99, "middle": 0.83, "low": 0.66}
 BIAS_SHIFT = 0.02
-EXTRA_SLOPE = {0: 0.9e9, 1: 1.4e9}
-PUSH_SLOPE = {0: -200e6, 1: 300e6}
+EXTRA_SLOPE = {0: 0.9e9, 1: 1.4e9, 2: 0.4e9}
+FLAT_SLOPE = {0: 0.0, 1: 0.0, 2: -0.45e9}
+PUSH_SLOPE = {0: -200e6, 1: 300e6, 2: -250e6}
 
 
 def synthetic_frequency(band, vtune, rail, moved=None):
-    """0.6 GHz/V with a steeper step from 0.75 to 0.88 V, a linear supply term and gate gains."""
+    """0.6 GHz/V with a steeper step from 0.75 to 0.88 V, a flatter one from 1.14 to 1.27 V,
+    a linear supply term and gate gains."""
     return (9.0e9 + 0.5e9 * band + 0.6e9 * vtune
             + EXTRA_SLOPE[band] * min(max(vtune - 0.75, 0.0), 0.13)
+            + FLAT_SLOPE[band] * min(max(vtune - 1.14, 0.0), 0.13)
             + PUSH_SLOPE[band] * (rail - 1.5)
             + (sum(GATE_GAINS[group] * (BIAS_SHIFT if group == moved else BIAS_SHIFT / 4)
                    for group in GATE_GAINS) if moved else 0.0))
@@ -216,7 +240,8 @@ class FakeSpice:
         if name == self.broken:
             return "Error: no such vector span\n"
         rail = deck_value(r"^\.param rail = (\S+)$", text)
-        band = int(deck_value(r"^VBANDSRC band_src 0 \{(\d) \* vddd\}$", text))
+        band = sum(int(deck_value(rf"^VBAND{bit}SRC band{bit}_src 0 \{{(\d) \* vddd\}}$", text))
+                   << bit for bit in (0, 1))
         vtune = deck_value(r"^VTUNESRC vtune_src 0 dc (\S+)", text)
         if name.startswith("noise"):
             density, gates = synthetic_noise(text)
@@ -275,9 +300,18 @@ def test_bench_figures_of_a_known_macro(signoff_run, capsys):
     assert values["gain_average_ghz_v_b1"] == pytest.approx(0.74, rel=1e-4)
     assert values["gain_ratio_b0"] == pytest.approx(1.5 / 0.69, rel=1e-4)
     assert values["gain_ratio"] == pytest.approx(2.0 / 0.74, rel=1e-4)
+    assert values["f_b2_10"] == pytest.approx(10.0 + 0.84 + 0.052 - 0.0585, abs=1e-5)
+    assert values["gain_average_ghz_v_b2"] == pytest.approx(0.595, rel=1e-4)
+    assert values["gain_ratio_b2"] == pytest.approx(1.0 / 0.595, rel=1e-4)
+    assert values["gain_floor_b0"] == pytest.approx(0.6 / 0.69, rel=1e-4)
+    assert values["gain_floor_b1"] == pytest.approx(0.6 / 0.74, rel=1e-4)
+    assert values["gain_floor_b2"] == pytest.approx(0.15 / 0.595, rel=1e-4)
+    assert values["gain_floor"] == pytest.approx(0.15 / 0.595, rel=1e-4)
+    assert values["steep_vtune_v_b2"] == pytest.approx(0.815)
     assert values["steep_vtune_v_b0"] == pytest.approx(0.815)
     assert values["pushing_mhz_v_b0"] == pytest.approx(200, rel=1e-3)
     assert values["pushing_mhz_v_b1"] == pytest.approx(300, rel=1e-3)
+    assert values["pushing_mhz_v_b2"] == pytest.approx(250, rel=1e-3)
     assert values["pushing_mhz_v"] == pytest.approx(300, rel=1e-3)
     assert values["gate_gain_ghz_v_high_b1"] == pytest.approx(-1.2, rel=1e-4)
     assert values["gate_gain_ghz_v_low_b0"] == pytest.approx(-0.2, rel=1e-3)
@@ -286,14 +320,14 @@ def test_bench_figures_of_a_known_macro(signoff_run, capsys):
     assert values["frequency_noise_hz_b0"] == pytest.approx(density, rel=1e-3)
     assert values["bias_noise_dbc_hz_b0"] == pytest.approx(
         10 * math.log10(density ** 2 / 2e12), abs=2e-3)
-    # 3.2 Hz/rtHz in both bands
+    # 3.2 Hz/rtHz in every band
     assert values["bias_noise_dbc_hz"] == pytest.approx(-112.90, abs=0.01)
 
 
 def test_bench_decks_follow_the_tuning_point_bench(signoff_run, capsys):
     fake = FakeSpice()
     assert signoff_run(fake) == 0
-    assert len(fake.decks) == 22 + 4 + 10 + 2
+    assert len(fake.decks) == 33 + 6 + 15 + 3
     sweep = fake.decks["sweep_b0_05"]
     assert sweep.splitlines()[1] == ".include header.spice"
     assert sweep.splitlines()[2].endswith("cells.spice")
@@ -301,6 +335,12 @@ def test_bench_decks_follow_the_tuning_point_bench(signoff_run, capsys):
     assert "rise=1 td=7n targ vout val=0 rise=41 td=7n" in sweep
     assert ".ic v(xvco.tankp)={rail - 0.05} v(xvco.tankn)={rail - 0.25}" in sweep
     assert "VTUNESRC vtune_src 0 dc 0.75\n" in sweep
+    assert "VBAND0SRC band0_src 0 {0 * vddd}" in sweep
+    assert "VBAND1SRC band1_src 0 {0 * vddd}" in sweep
+    high = fake.decks["sweep_b2_05"]
+    assert "VBAND0SRC band0_src 0 {0 * vddd}" in high
+    assert "VBAND1SRC band1_src 0 {1 * vddd}" in high
+    assert "VBAND0SRC band0_src 0 {1 * vddd}" in fake.decks["sweep_b1_05"]
     assert ".param rail = 1.55" in fake.decks["push_b1_1550mv"]
     assert "rise=51 td=7n" in fake.decks["push_b1_1550mv"]
     assert "IINJECT 0 xvco.xcore.quiet_middle dc 5e-09" in fake.decks["gain_b1_middle"]
@@ -315,12 +355,15 @@ def test_pushing_pair_steps_down_at_the_top_of_the_rail(signoff_run, monkeypatch
     monkeypatch.setenv("SIGNOFF_VDD", "1.6")
     fake = FakeSpice()
     assert signoff_run(fake) == 0
-    assert {name for name in fake.decks if name.startswith("push_b0")} == {
-        "push_b0_1550mv", "push_b0_1600mv"}
+    for band in (0, 1, 2):
+        assert {name for name in fake.decks if name.startswith(f"push_b{band}")} == {
+            f"push_b{band}_1550mv", f"push_b{band}_1600mv"}
 
 
 @pytest.mark.parametrize("fake, message", [
     (FakeSpice(broken="sweep_b1_03"), "sweep_b1_03.sp: no value for span_s"),
+    (FakeSpice(broken="sweep_b2_10"), "sweep_b2_10.sp: no value for span_s"),
+    (FakeSpice(failing="gain_b2_low"), "gain_b2_low.sp: ngspice exited"),
     (FakeSpice(broken="push_b0_1550mv"), "push_b0_1550mv.sp: no value for span_s"),
     (FakeSpice(failing="noise_b1"), "noise_b1.sp: ngspice exited"),
     (FakeSpice(broken="gain_b0_top"), "gain_b0_top.sp: no value for span_s"),
