@@ -21,6 +21,9 @@ SPACING_TARGET = 2.0e-9
 SETTLE = 1.2e-9
 GUARD = 0.1e-9
 LINEARITY_TOLERANCE = 0.10
+BANDS = (0, 1, 2)
+LINEARITY_BAND = 1
+WORKERS = 4
 
 ASSEMBLY = """\
 .include netlist/vco_core.spice
@@ -126,19 +129,19 @@ def settle_run(folder, header, band):
     return values["amplitude_v"], values["period_s"], values["last_rise_s"]
 
 
-def run_pair(folder, header, band, name, times, charges, stop):
-    """Impulse run and its reference with the same pulse sources at zero amplitude."""
+def run_pair(pool, folder, header, band, name, times, charges, stop):
+    """Impulse run and its reference with the same pulse sources at zero amplitude, side by side
+    on the pool."""
     jobs = {
         "reference": deck(f"Kohtune ISF reference, {name}", header, band, times,
                           [0.0] * len(times), stop, wrdata=f"{name}_reference.dat"),
         "impulse": deck(f"Kohtune ISF impulses, {name}", header, band, times, charges,
                         stop, wrdata=f"{name}_impulse.dat"),
     }
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        done = {kind: pool.submit(run_deck, folder, f"{name}_{kind}", text)
-                for kind, text in jobs.items()}
-        for future in done.values():
-            future.result()
+    done = {kind: pool.submit(run_deck, folder, f"{name}_{kind}", text)
+            for kind, text in jobs.items()}
+    for future in done.values():
+        future.result()
     reference = read_wrdata(Path(folder) / f"{name}_reference.dat", required=("vd",))
     impulse = read_wrdata(Path(folder) / f"{name}_impulse.dat", required=("vd",))
     return reference, impulse
@@ -149,7 +152,7 @@ def tank_capacitance(period):
     return period ** 2 / ((2 * math.pi) ** 2 * DIFFERENTIAL_INDUCTANCE)
 
 
-def band_isf(folder, header, band, phases, settled):
+def band_isf(pool, folder, header, band, phases, settled):
     amplitude, period, _ = settled
     frequency = 1 / period
     capacitance = tank_capacitance(period)
@@ -160,7 +163,7 @@ def band_isf(folder, header, band, phases, settled):
     spacing = round(SPACING_TARGET / period) * period + period / phases
     times = START + spacing * np.arange(1, phases + 1)
     stop = times[-1] + spacing
-    reference, impulse = run_pair(folder, header, band, f"band{band}", times,
+    reference, impulse = run_pair(pool, folder, header, band, f"band{band}", times,
                                   [dq] * phases, stop)
     result = isf.extract_isf(reference.scale, reference["vd"], impulse.scale, impulse["vd"],
                              pulse_centroids(times), dq, q_max, SETTLE, GUARD, spacing=spacing)
@@ -168,7 +171,7 @@ def band_isf(folder, header, band, phases, settled):
                 q_max=q_max, dq=dq, result=result)
 
 
-def linearity_run(folder, header, band, at_phase, settled):
+def linearity_run(pool, folder, header, band, at_phase, settled):
     """+dq, -dq and 2 dq at one phase of the cycle, in one run against its reference."""
     amplitude, period, last_rise = settled
     capacitance = tank_capacitance(period)
@@ -180,7 +183,7 @@ def linearity_run(folder, header, band, at_phase, settled):
     first = last_rise + round(spacing / period) * period + delay
     times = first + spacing * np.arange(3)
     stop = times[-1] + spacing
-    reference, impulse = run_pair(folder, header, band, "linearity", times,
+    reference, impulse = run_pair(pool, folder, header, band, "linearity", times,
                                   [dq, -dq, 2 * dq], stop)
     result = isf.extract_isf(reference.scale, reference["vd"], impulse.scale, impulse["vd"],
                              pulse_centroids(times), dq, capacitance * amplitude, SETTLE, GUARD,
@@ -196,7 +199,7 @@ def plot(bands, path):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     x = np.linspace(0, 2 * np.pi, 200)
     axes.plot(x, -np.sin(x) / 2, color="0.6", label="ideal tank, -sin(x)/N")
-    for entry, marker in zip(bands, "os"):
+    for entry, marker in zip(bands, "os^"):
         result = entry["result"]
         axes.plot(result.phases_sorted, result.gamma_sorted / 2, marker, label=f"band {entry['band']}")
     axes.set_xlabel("phase x from the positive peak of the tank voltage (rad)")
@@ -220,13 +223,16 @@ def main(argv=None):
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        settling = [pool.submit(settle_run, work / f"band{band}", header, band) for band in (0, 1)]
-        settled = [future.result() for future in settling]
-        futures = [pool.submit(band_isf, work / f"band{band}", header, band, args.phases,
-                               settled[band]) for band in (0, 1)]
-        linear = pool.submit(linearity_run, work / "linearity", header, 1, 0.5 * math.pi,
-                             settled[1])
+    # The bands' own threads only wait on their pairs, which share the pool of ngspice runs.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool, \
+            ThreadPoolExecutor(max_workers=len(BANDS) + 1) as bands_pool:
+        settling = {band: pool.submit(settle_run, work / f"band{band}", header, band)
+                    for band in BANDS}
+        settled = {band: future.result() for band, future in settling.items()}
+        futures = [bands_pool.submit(band_isf, pool, work / f"band{band}", header, band,
+                                     args.phases, settled[band]) for band in BANDS]
+        linear = bands_pool.submit(linearity_run, pool, work / "linearity", header,
+                                   LINEARITY_BAND, 0.5 * math.pi, settled[LINEARITY_BAND])
         bands = [future.result() for future in futures]
         linear_result = linear.result()
 
@@ -244,7 +250,7 @@ def main(argv=None):
         )
     error_minus, error_double = isf.linearity(*linear_result.steps)
     lines.append(
-        f"linearity at x = {linear_result.phases[0]:.2f} rad, band 1: steps "
+        f"linearity at x = {linear_result.phases[0]:.2f} rad, band {LINEARITY_BAND}: steps "
         + ", ".join(f"{step:.4e}" for step in linear_result.steps)
         + f" rad for +dq, -dq, 2 dq; errors {error_minus:.3f} and {error_double:.3f}"
     )

@@ -77,8 +77,9 @@ def resonance(inductance, capacitance, series_resistance=0.0):
 class GateGroup:
     """One varactor group's share of the differential C against its gate bias offset.
 
-    The sweep is taken at mid-tune. Another tuning input moves the gate against vtune the other
-    way, so it is read at the offset shift = mid-tune input - tuning input.
+    The sweep is taken at mid-tune. Another tuning input moves the group's channel, and so the
+    gate against it, the other way, so it is read at the offset shift = channel at mid-tune -
+    channel at the tuning input. The channel is vtune itself, or a net that follows it.
     """
 
     offsets: np.ndarray
@@ -105,14 +106,21 @@ class GateGroup:
 
 def tank_capacitance(base, groups, shift=0.0, pair=0.0):
     """Large-signal differential capacitance: the small-signal one with every group averaged,
-    plus what the running pair adds (pair, usually negative)."""
-    capacitance = base + pair + sum(group.large_signal(shift) for group in groups.values())
+    plus what the running pair adds (pair, usually negative). shift is one offset for every
+    group, or a mapping of group to its own offset."""
+    shifts = shift if isinstance(shift, dict) else dict.fromkeys(groups, shift)
+    missing = sorted(set(groups) - set(shifts))
+    if missing:
+        raise ModelError(f"no shift for the groups {', '.join(missing)}")
+    capacitance = base + pair + sum(group.large_signal(shifts[name])
+                                    for name, group in groups.items())
     _positive(differential_capacitance=capacitance)
     return capacitance
 
 
 def tuning_frequency(inductance, series_resistance, base, groups, shift=0.0, pair=0.0):
-    """Resonance of the differential coil with the large-signal differential capacitance."""
+    """Resonance of the differential coil with the large-signal differential capacitance, shift
+    as tank_capacitance takes it."""
     return resonance(inductance, tank_capacitance(base, groups, shift, pair), series_resistance)
 
 

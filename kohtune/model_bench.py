@@ -1,20 +1,14 @@
-"""The Kohtune model's simulations at one corner, and the tuning curves and phase noise it gives.
-
-Each band is simulated at mid-tune: an operating point of the whole macro, a C-V sweep of the
-tank with the pair held off, .noise runs that refer every source to the tank or to an emitter,
-impulse transients into the tank and an emitter, and in series with a pair base and emitter,
-against one reference transient, a run
-with the tank driven at its amplitude that gives the running pair's share of the capacitance,
-and a .noise run of the varactor gates weighted by their large-signal gains. The figures then
-come from kohtune.model.
-"""
+"""The Kohtune model's simulations at one corner and the figures kohtune.model draws from them."""
 
 import argparse
+import itertools
 import math
 import os
+import queue
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import FIRST_EXCEPTION, Future, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,6 +32,12 @@ CV_FREQUENCY = 10e9
 COIL_FREQUENCY = 1e9
 PAIR_OFF = 1.05
 WORKERS = 4
+
+# Runs are queued by rank: the short ones that the impulse runs wait for, then the tail of each
+# band (drive and gate-bias noise) as soon as it can go, then the long impulse runs, and the
+# pushes and referrals last to fill the gaps.
+RANKS = {"op": 0, "coil": 0, "settle": 1, "cv": 1, "drive": 2, "fm": 2, "reference": 3,
+         "impulse": 3, "series": 3, "push": 4, "referral": 4}
 
 # impulse runs
 MAX_STEP = 0.3e-12
@@ -67,7 +67,6 @@ DRIVE_CYCLES = 10
 # steady runs with a small current into both emitters, for the emitter ISF's mean
 PUSH_SHARE = 0.01
 PUSH_STEP = 0.5e-12
-PUSH_STOP = 10e-9
 PUSH_FROM = 4e-9
 PUSH_CYCLES = 50
 
@@ -186,8 +185,9 @@ class Roles:
         return "tank"
 
 
-def core_devices(text):
-    """(path, model, nets) of every kit device inside vco_core, nets named at the core's level."""
+def core_instances(text):
+    """(path, model, nets) of every kit device inside vco_core, with the path and the nets below
+    the core as a deck names them ('xvar.xmp_top1', 'xvar.vshift')."""
     try:
         cells = read_netlist(text)
     except RfFormError as error:
@@ -213,8 +213,44 @@ def core_devices(text):
 
     ports = cells["vco_core"][0]
     walk("vco_core", {port: port for port in ports}, "", 0)
+    return found
+
+
+def core_devices(text):
+    """(path, model, nets) of every kit device inside vco_core, nets named at the core's level."""
     return [(CORE + path, model_name, [net.replace(".", "/") for net in nets])
-            for path, model_name, nets in found]
+            for path, model_name, nets in core_instances(text)]
+
+
+GATE_NET = re.compile(r"^gate[pn]_(\w+)$")
+
+
+def channel_nets(text):
+    """The net under each varactor group's channel: 'vtune', or the deck's name of a net inside
+    the core that follows it ('xvco.xcore.xvar.vshift')."""
+    found = {}
+    for path, kind, nets in core_instances(text):
+        if not (kind.startswith("sg13_") and "mos" in kind and len(nets) >= 3):
+            continue
+        match = GATE_NET.match(nets[1])
+        if match and match.group(1) in GROUPS:
+            found.setdefault(match.group(1), set()).update((nets[0], nets[2]))
+    missing = [group for group in GROUPS if group not in found]
+    if missing:
+        raise BenchError(f"no varactor device on the gates of group {', '.join(missing)}")
+    channels = {}
+    for group in GROUPS:
+        if len(found[group]) != 1:
+            raise BenchError(f"the {group} group's channels sit on "
+                             f"{', '.join(sorted(found[group]))}, not on one net")
+        net = next(iter(found[group]))
+        channels[group] = net if net == "vtune" else CORE + net
+    return channels
+
+
+def followers(channels):
+    """The channel nets other than vtune, each once."""
+    return sorted(set(channels.values()) - {"vtune"})
 
 
 def roles(text):
@@ -308,11 +344,12 @@ def assembly(title, includes, rail, band, vtune, extra, options, emitter_dc=None
     lines = [title, *(f".include {path}" for path in includes), "",
              f".param rail = {rail:.6g}",
              "VDD vdd 0 {rail}", "VBIAS vbias 0 {rail}", "VLOAD vload 0 {rail}",
-             "VDDD vddd 0 {vddd}", "VDRV vdrv 0 {vddd}", "",
-             "* controls through the fixture's drivers and loop filter, enabled from the start",
-             "VENSRC en_src 0 {vddd}", "XENDRV en_src en vdrv 0 logic_driver",
-             f"VBAND0SRC band0_src 0 {{{band % 2} * vddd}}", f"VBAND1SRC band1_src 0 {{{band // 2} * vddd}}",
-             "XBAND0DRV band0_src band0 vdrv 0 logic_driver", "XBAND1DRV band1_src band1 vdrv 0 logic_driver",
+             "VDDD vddd 0 {vddd}", "",
+             "* The control pins are held by ideal sources, enabled from the start. They stay",
+             "* put in every run here, and the fixture's inverters cost a tenth of every step.",
+             "VEN en 0 {vddd}", f"VBAND0 band0 0 {{{band % 2} * vddd}}",
+             f"VBAND1 band1 0 {{{band // 2} * vddd}}", "",
+             "* tuning input through the fixture's loop filter",
              f"VTUNESRC vtune_src 0 dc {vtune:.12g} ac 0", "XFILTER vtune_src vtune 0 loop_filter",
              "XIREF iref vbias 0 iref_source", "",
              "XVCO vdd 0 vddd en band0 band1 vtune iref outp outn kohtune_vco",
@@ -330,7 +367,8 @@ def pair_name(path):
     return f"q.{path}.qnpn13g2"
 
 
-def operating_deck(title, includes, rail, band, vtune, roles_):
+def operating_deck(title, includes, rail, band, vtune, roles_, tune=(), nets=()):
+    """The operating point at the point's vtune, then each net of nets at every tuning input."""
     q = pair_name(roles_.pair)
     control = [".control", "op",
                f"let i_c = @{q}[ic]", f"let i_b = @{q}[ib]", f"let g_m = @{q}[gm]",
@@ -338,7 +376,13 @@ def operating_deck(title, includes, rail, band, vtune, roles_):
     control += [f"let bias_{group} = v({CORE}quiet_{group})" for group in GROUPS]
     for name in ("i_c", "i_b", "g_m", "g_x", "v_emitter", *(f"bias_{group}" for group in GROUPS)):
         control.append(f'echo "{name} = $&{name}"')
-    control += [f"showmod {q} : rbx re", ".endc", ".end"]
+    control.append(f"showmod {q} : rbx re")
+    for index, value in enumerate(tune if nets else ()):
+        control += [f"alter vtunesrc dc = {value:.9g}", "op"]
+        for number, net in enumerate(nets):
+            name = f"channel_{number}_{index}"
+            control += [f"let {name} = v({net})", f'echo "{name} = $&{name}"']
+    control += [".endc", ".end"]
     return assembly(title, includes, rail, band, vtune, [], "method=gear reltol=1e-4") \
         + "\n".join(control) + "\n"
 
@@ -456,14 +500,15 @@ def impulse_spacing(period, phases=PHASES, stride=STRIDE):
 PUSH_NODES = {"emitter": (f"{CORE}emitp", f"{CORE}emitn"), "tank": ("xvco.tankp", "xvco.tankn")}
 
 
-def current_push_deck(title, includes, rail, band, vtune, emitter_dc, current, where="emitter"):
+def current_push_deck(title, includes, rail, band, vtune, emitter_dc, current, stop,
+                      where="emitter"):
     """A steady run with the same DC current into both emitters (less tail current in effect) or
     into both tank nodes."""
     p_node, n_node = PUSH_NODES[where]
     extra = [f"* a small current into both {where} nodes",
              f"IPUSHP 0 {p_node} dc {current:.9g}", f"IPUSHN 0 {n_node} dc {current:.9g}"]
     control = [".control", "save v(xvco.tankp) v(xvco.tankn)",
-               f"tran {PUSH_STEP:.3e} {PUSH_STOP:.3e} 0 {PUSH_STEP:.3e}",
+               f"tran {PUSH_STEP:.3e} {stop:.4e} 0 {PUSH_STEP:.3e}",
                "let vd = v(xvco.tankp) - v(xvco.tankn)",
                f"meas tran span trig vd val=0 rise=1 td={PUSH_FROM:.3e} targ vd val=0 "
                f"rise={PUSH_CYCLES + 1} td={PUSH_FROM:.3e}", 'echo "span_s = $&span"', ".endc", ".end"]
@@ -563,21 +608,73 @@ class Point:
         return f"Kohtune model, band {self.band}"
 
 
+class RunQueue:
+    """Worker threads that take queued jobs by rank, and in the order queued within a rank."""
+
+    def __init__(self, workers):
+        self.jobs = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.lock = threading.Lock()
+        self.closed = False
+        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
+        for thread in self.threads:
+            thread.start()
+
+    def submit(self, rank, job):
+        future = Future()
+        with self.lock:
+            if self.closed:
+                raise BenchError("no run can be queued once the queue is shut down")
+            self.jobs.put((rank, next(self.order), future, job))
+        return future
+
+    def work(self):
+        while True:
+            _, _, future, job = self.jobs.get()
+            if job is None:
+                return
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                result = job()
+            except BaseException as error:
+                future.set_exception(error)
+            else:
+                future.set_result(result)
+
+    def shutdown(self, cancel=False):
+        """Let the workers finish the runs they hold, and the queued ones unless cancel."""
+        with self.lock:
+            self.closed = True
+            while cancel:
+                try:
+                    _, _, future, _ = self.jobs.get_nowait()
+                except queue.Empty:
+                    break
+                future.cancel()
+            for _ in self.threads:
+                self.jobs.put((math.inf, next(self.order), None, None))
+        for thread in self.threads:
+            thread.join()
+
+
 @dataclass
 class Bench:
-    pool: object
+    pool: RunQueue
     folder: Path
     includes: list
     rail: float
     roles: Roles
     text: str = ""
+    channels: dict = field(default_factory=lambda: dict.fromkeys(GROUPS, "vtune"))
 
     def run(self, name, text, read=None):
-        """Queue one ngspice run; its future gives read(log), or the log itself."""
+        """Queue one ngspice run at the rank of its kind; its future gives read(log), or the
+        log itself."""
         def job():
             log = run_deck(self.folder, name, text, None)
             return read(log) if read else log
-        return self.pool.submit(job)
+        return self.pool.submit(RANKS[name.split("_")[0]], job)
 
     def wave(self, name, text, required):
         return self.run(name, text, lambda _: read_wrdata(self.folder / f"{name}.dat",
@@ -606,14 +703,19 @@ class OperatingPoint:
     re: float
     biases: dict
     emitter: float = None
+    channels: dict = field(default_factory=dict)
 
     @property
     def pair_current(self):
         return self.i_c + self.i_b
 
 
-def read_operating_point(text, source):
-    names = ["i_c", "i_b", "g_m", "g_x", "v_emitter", *(f"bias_{group}" for group in GROUPS)]
+def read_operating_point(text, source, nets=(), points=0):
+    """The pair's bias and parameters, and each of nets at the points tuning inputs."""
+    channel_names = {net: [f"channel_{number}_{index}" for index in range(points)]
+                     for number, net in enumerate(nets)}
+    names = ["i_c", "i_b", "g_m", "g_x", "v_emitter", *(f"bias_{group}" for group in GROUPS),
+             *(name for names_ in channel_names.values() for name in names_)]
     found = values(text, names, source)
     params = {}
     for line in text.splitlines():
@@ -624,13 +726,18 @@ def read_operating_point(text, source):
         raise BenchError(f"{source}: showmod printed no rbx or re for the pair")
     return OperatingPoint(found["i_c"], found["i_b"], found["g_m"], found["g_x"], params["rbx"],
                           params["re"], {group: found[f"bias_{group}"] for group in GROUPS},
-                          found["v_emitter"])
+                          found["v_emitter"],
+                          {net: tuple(found[name] for name in names_)
+                           for net, names_ in channel_names.items()})
 
 
 def start_operating_point(bench, point):
     name = f"op_{point.tag}"
-    deck = operating_deck(f"{point.title}: operating point", *bench.args(point), bench.roles)
-    return bench.run(name, deck, lambda text: read_operating_point(text, name))
+    nets = followers(bench.channels)
+    deck = operating_deck(f"{point.title}: operating point", *bench.args(point), bench.roles,
+                          point.tune, nets)
+    return bench.run(name, deck, lambda text: read_operating_point(text, name, nets,
+                                                                    len(point.tune)))
 
 
 # C-V with the pair held off
@@ -670,11 +777,28 @@ def start_sweep(bench, point, op):
     return bench.run(name, deck, lambda text: read_sweep(text, len(point.tune), name))
 
 
-def tuning_curve(sweep, tune, groups, coil, pair):
+def channel_curves(channels, measured, tune):
+    """Each group's channel voltage at every tuning input: vtune itself, or the measured net."""
+    curves = {}
+    for group, net in channels.items():
+        curve = tuple(tune) if net == "vtune" else tuple(measured[net])
+        if len(curve) != len(tune):
+            raise BenchError(f"{net} has {len(curve)} values for {len(tune)} tuning inputs")
+        curves[group] = curve
+    return curves
+
+
+def tuning_curve(sweep, tune, groups, coil, pair, channels=None):
+    """The model's frequency at every tuning input. Each group is read at the shift of its own
+    channel from mid-tune, so a group on a net that follows vtune moves as that net does."""
     middle = len(tune) // 2
-    return [(vtune, model.tuning_frequency(coil["l"], coil["r"], sweep.base[index], groups,
-                                           tune[middle] - vtune, pair))
-            for index, vtune in enumerate(tune)]
+    channels = channels or dict.fromkeys(groups, tuple(tune))
+    curve = []
+    for index, vtune in enumerate(tune):
+        shift = {group: channels[group][middle] - channels[group][index] for group in groups}
+        curve.append((vtune, model.tuning_frequency(coil["l"], coil["r"], sweep.base[index], groups,
+                                                    shift, pair)))
+    return curve
 
 
 # settling run
@@ -796,7 +920,12 @@ def read_isf(waves, schedule):
 
 # steady runs with a small current into both emitters
 
-def start_pushes(bench, point, op):
+def push_stop(period):
+    """The end of a push run: its measure and one period to spare."""
+    return PUSH_FROM + (PUSH_CYCLES + 2) * period
+
+
+def start_pushes(bench, point, op, period):
     """Both signs of the push into the emitters and into the tank nodes, by node."""
     current = PUSH_SHARE * op.pair_current
     jobs = {}
@@ -804,7 +933,8 @@ def start_pushes(bench, point, op):
         for sign, kind in ((1, "up"), (-1, "down")):
             name = f"push_{where}_{point.tag}_{kind}"
             title = f"{point.title}: {sign * current * 1e6:+.1f} uA into both {where} nodes"
-            deck = current_push_deck(title, *bench.args(point), op.emitter, sign * current, where)
+            deck = current_push_deck(title, *bench.args(point), op.emitter, sign * current,
+                                     push_stop(period), where)
             jobs[where, sign] = bench.run(
                 name, deck, lambda text, name=name: values(text, ["span_s"], name)["span_s"])
     return current, jobs
@@ -911,6 +1041,7 @@ class BandRun:
     admittance: complex = None
     pair: float = None
     gains: dict = None
+    channels: dict = None
 
 
 @dataclass
@@ -922,12 +1053,13 @@ class Band:
     sources: list
     tuning: list
     current: object
+    channels: dict = None
 
 
 def band_result(run, coil, push, referral, fm, temp):
     point, op, steady = run.point, run.op, run.steady
     densities, sources = referral
-    tuning = tuning_curve(run.sweep, point.tune, run.groups, coil, run.pair)
+    tuning = tuning_curve(run.sweep, point.tune, run.groups, coil, run.pair, run.channels)
     f_model = tuning[point.middle][1]
     # The impulses read the ISF's mean poorly, because any error common to every step adds to
     # it, so the emitter's and the tank's means come from the static frequency shift: a current
@@ -968,7 +1100,7 @@ def band_result(run, coil, push, referral, fm, temp):
     figures["pulse_phase_rad"] = float(np.angle(np.exp(1j * grid[np.argmax(steady.current(grid))])))
     return Band(point.band, figures, {**run.isf, "emitter": isf_emitter, "tank": isf_tank},
                 {**densities, "fm": fm},
-                sources, tuning, steady.current)
+                sources, tuning, steady.current, run.channels)
 
 
 def contributions(band, temp, offset):
@@ -1022,68 +1154,65 @@ def read_coil(text):
     return {"l": found["coil_l"], "r": found["coil_r"]}
 
 
-def measure_bands(bench, temp):
-    """Both bands' runs, queued so that the four impulse transients start as early as they can."""
-    tune = tuple(tuning_inputs(bench.rail))
-    runs = [BandRun(Point(band, tune)) for band in BANDS]
+def measure_band(bench, point, coil_job, temp):
+    """One band's runs in the order they need each other. Every band has its own thread for
+    this, so each band's next runs are queued as soon as its own runs allow."""
+    run = BandRun(point)
+    run.op = start_operating_point(bench, point).result()
+    run.channels = channel_curves(bench.channels, run.op.channels, point.tune)
 
-    # operating point, then settling from it and the C-V
-    ops = [start_operating_point(bench, run.point) for run in runs]
-    coil_job = start_coil(bench)
-    for run, job in zip(runs, ops):
-        run.op = job.result()
-    settles = [start_settle(bench, run.point, run.op) for run in runs]
-    sweeps = [start_sweep(bench, run.point, run.op) for run in runs]
-    for run, settle, sweep in zip(runs, settles, sweeps):
-        run.period, amplitude = settle.result()
-        run.sweep = sweep.result()
-        charge = CHARGE_SHARE * 2 * run.sweep.base[run.point.middle] * amplitude
-        run.schedule = impulse_schedule(run.period, charge)
-
-    # impulse runs first, then the short runs behind them
-    impulses = [start_impulses(bench, run.point, run.schedule, run.op.emitter) for run in runs]
-    pushes = [start_pushes(bench, run.point, run.op) for run in runs]
-    referrals = [start_referral(bench, run.point, run.op, run.period) for run in runs]
+    # settling and the C-V, then the impulse runs and the runs that need only the period
+    settle = start_settle(bench, point, run.op)
+    sweep = start_sweep(bench, point, run.op)
+    run.period, amplitude = settle.result()
+    run.sweep = sweep.result()
+    charge = CHARGE_SHARE * 2 * run.sweep.base[point.middle] * amplitude
+    run.schedule = impulse_schedule(run.period, charge)
+    impulses = start_impulses(bench, point, run.schedule, run.op.emitter)
+    current, pushes = start_pushes(bench, point, run.op, run.period)
+    referral = start_referral(bench, point, run.op, run.period)
     coil = coil_job.result()
 
     # ISF and steady state; the drive runs at the model's own frequency
-    drives = []
-    for run, jobs in zip(runs, impulses):
-        waves = {kind: job.result() for kind, job in jobs.items()}
-        run.steady = steady_state(waves["reference"], run.schedule.stop, bench.roles)
-        run.isf, run.relaxation = read_isf(waves, run.schedule)
-        run.groups = run.sweep.gate_groups(run.point.middle, run.steady.swing)
-        base = run.sweep.base[run.point.middle]
-        frequency = model.tuning_frequency(coil["l"], coil["r"], base, run.groups)
-        drives.append((frequency, start_drive(bench, run.point, run.steady.amplitude, frequency)))
+    waves = {kind: job.result() for kind, job in impulses.items()}
+    run.steady = steady_state(waves["reference"], run.schedule.stop, bench.roles)
+    run.isf, run.relaxation = read_isf(waves, run.schedule)
+    del waves
+    run.groups = run.sweep.gate_groups(point.middle, run.steady.swing)
+    base = run.sweep.base[point.middle]
+    frequency = model.tuning_frequency(coil["l"], coil["r"], base, run.groups)
 
     # the pair's share of the capacitance, then the gate-bias noise at the gains it gives
-    fms = []
-    for run, (frequency, job) in zip(runs, drives):
-        run.admittance = job.result()
-        base = run.sweep.base[run.point.middle]
-        run.pair = model.pair_capacitance(run.admittance, frequency, base, run.groups)
-        run.gains = model.gate_gains(coil["l"], coil["r"], base, run.groups, run.pair)
-        fms.append(start_fm(bench, run.point, run.gains))
+    run.admittance = start_drive(bench, point, run.steady.amplitude, frequency).result()
+    run.pair = model.pair_capacitance(run.admittance, frequency, base, run.groups)
+    run.gains = model.gate_gains(coil["l"], coil["r"], base, run.groups, run.pair)
+    fm = start_fm(bench, point, run.gains)
 
-    bands = []
-    for run, (current, push_jobs), referral, fm in zip(runs, pushes, referrals, fms):
-        push = {where: push_gain({sign: push_jobs[where, sign].result() for sign in (1, -1)},
-                                 current) for where in PUSH_NODES}
-        bands.append(band_result(run, coil, push, referral.result(), fm.result(), temp))
-    return bands
+    push = {where: push_gain({sign: pushes[where, sign].result() for sign in (1, -1)}, current)
+            for where in PUSH_NODES}
+    return band_result(run, coil, push, referral.result(), fm.result(), temp)
 
 
 def measure_corner(folder, includes, netlist_text, rail, temp_celsius):
+    """Every band side by side on one queue of WORKERS ngspice runs."""
     temp = model.kelvin(temp_celsius)
-    roles_ = roles(netlist_text)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        try:
-            bands = measure_bands(Bench(pool, Path(folder), includes, rail, roles_, netlist_text),
-                                  temp)
-        finally:
-            pool.shutdown(wait=True, cancel_futures=True)
-    return bands, temp
+    tune = tuple(tuning_inputs(rail))
+    runs = RunQueue(WORKERS)
+    bands = ThreadPoolExecutor(max_workers=len(BANDS))
+    try:
+        bench = Bench(runs, Path(folder), includes, rail, roles(netlist_text), netlist_text,
+                      channel_nets(netlist_text))
+        coil = start_coil(bench)
+        jobs = [bands.submit(measure_band, bench, Point(band, tune), coil, temp)
+                for band in BANDS]
+        done, _ = wait(jobs, return_when=FIRST_EXCEPTION)
+        for job in jobs:
+            if job in done and job.exception() is not None:
+                raise job.exception()
+        return [job.result() for job in jobs], temp
+    finally:
+        runs.shutdown(cancel=True)
+        bands.shutdown(wait=True)
 
 
 def figures_of(bands, temp):
@@ -1124,8 +1253,13 @@ def breakdown(bands, temp, corner):
         for source, value in sorted(band.sources, key=lambda item: -item[1]):
             if value >= loudest / 10:
                 lines.append(f"  {source}  {value:.3e}  {10 * math.log10(value / loudest):6.1f} dB")
-        lines.append("vtune_v  f_model_ghz")
-        lines += [f"{vtune:7.3f}  {frequency / 1e9:8.4f}" for vtune, frequency in band.tuning]
+        # groups whose channel follows vtune through another net get its voltage beside them
+        moved = [group for group, curve in (band.channels or {}).items()
+                 if not np.allclose(curve, [vtune for vtune, _ in band.tuning])]
+        lines.append("vtune_v  f_model_ghz" + "".join(f"  channel_{group}_v" for group in moved))
+        lines += [f"{vtune:7.3f}  {frequency / 1e9:8.4f}"
+                  + "".join(f"  {band.channels[group][index]:7.3f}" for group in moved)
+                  for index, (vtune, frequency) in enumerate(band.tuning)]
     return "\n".join(lines) + "\n"
 
 
@@ -1191,18 +1325,19 @@ def corner_run(corner, work, prepared):
 
 
 def datasheet_plots(results, out):
-    """Model tuning curves of both bands at every corner, and phase noise against offset at tt."""
+    """Model tuning curves of every band at every corner, and phase noise against offset at tt."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     colors = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
+    styles = {0: "-", 1: "--", 2: ":"}
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, (bands, _) in results.items():
         for band in bands:
             tune, freq = zip(*band.tuning)
             axes.plot(tune, [value / 1e9 for value in freq], marker="o", markersize=3,
-                      color=colors.get(corner), linestyle="-" if band.band == 0 else "--",
+                      color=colors.get(corner), linestyle=styles.get(band.band, "-."),
                       label=f"{corner}, band {band.band}")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency from the model (GHz)")
@@ -1213,7 +1348,8 @@ def datasheet_plots(results, out):
     plt.close(figure)
 
     bands, temp = results["tt"]
-    figure, axes = plt.subplots(1, len(bands), figsize=(9, 4), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, len(bands), figsize=(4.5 * len(bands), 4), dpi=100,
+                                sharey=True)
     for axis, band in zip(np.atleast_1d(axes), bands):
         parts = {name: [] for name in contributions(band, temp, OFFSET)}
         totals = []

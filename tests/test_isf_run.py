@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kohtune.isf_run import GRID, pulse_centroids, pulse_train, tank_capacitance
+from kohtune.isf_run import BANDS, GRID, deck, pulse_centroids, pulse_train, tank_capacitance
 
 
 def points(text):
@@ -50,3 +50,12 @@ def test_impulse_time_is_the_charge_centroid():
                                             + t[1:] * (i[:-1] + 2 * i[1:])) / 6)
         assert first_moment / np.sum(weight) == pytest.approx(centroid, rel=0, abs=1e-16)
         assert centroid - start == pytest.approx(1e-12, rel=0.01)
+
+
+def test_every_band_code_reaches_the_two_pins():
+    assert BANDS == (0, 1, 2)
+    levels = {0: ("0", "0"), 1: ("1", "0"), 2: ("0", "1")}
+    for band in BANDS:
+        text = deck("t", "", band, [], [], 1e-9)
+        assert f"VBAND0 band0 0 {{{levels[band][0]} * vddd}}" in text
+        assert f"VBAND1 band1 0 {{{levels[band][1]} * vddd}}" in text

@@ -50,6 +50,19 @@ def test_gate_gain_is_negative_when_capacitance_rises_with_bias():
     assert gains["top"] == pytest.approx(-frequency / (2 * 3.4e-13) * 1e-14, rel=1e-3)
 
 
+def test_each_group_can_take_its_own_shift():
+    offsets = np.linspace(-0.5, 0.5, 11)
+    groups = {"top": model.GateGroup(offsets, 1e-14 * np.tanh(4 * offsets), swing=0.1),
+              "low": model.GateGroup(offsets, 2e-14 * np.tanh(2 * offsets + 0.3), swing=0.15)}
+    apart = model.tank_capacitance(3.4e-13, groups, {"top": 0.2, "low": -0.1})
+    by_hand = 3.4e-13 + groups["top"].large_signal(0.2) + groups["low"].large_signal(-0.1)
+    assert apart == pytest.approx(by_hand, rel=1e-12)
+    assert model.tank_capacitance(3.4e-13, groups, {"top": 0.2, "low": 0.2}) == \
+        pytest.approx(model.tank_capacitance(3.4e-13, groups, 0.2), rel=1e-12)
+    with pytest.raises(model.ModelError, match="low"):
+        model.tank_capacitance(3.4e-13, groups, {"top": 0.2})
+
+
 def test_a_swing_past_the_sweep_is_refused():
     group = model.GateGroup(np.linspace(-0.2, 0.2, 5), np.zeros(5), swing=0.3)
     with pytest.raises(model.ModelError):

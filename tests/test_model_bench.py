@@ -362,10 +362,178 @@ def test_each_target_takes_its_own_block_of_slots():
 
 
 def test_push_deck_feeds_both_emitters_or_both_tank_nodes():
-    emitters = bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, 2e-5)
-    tank = bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, -2e-5, "tank")
+    emitters = bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, 2e-5, 9e-9)
+    tank = bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, -2e-5, 9e-9, "tank")
     assert "IPUSHP 0 xvco.xcore.emitp dc 2e-05" in emitters
     assert "IPUSHN 0 xvco.xcore.emitn dc 2e-05" in emitters
     assert "IPUSHP 0 xvco.tankp dc -2e-05" in tank and "IPUSHN 0 xvco.tankn dc -2e-05" in tank
     with pytest.raises(KeyError):
-        bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, 2e-5, "base")
+        bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, 2e-5, 9e-9, "base")
+
+
+def test_push_runs_end_one_period_after_their_measure():
+    period = 100e-12
+    stop = bench.push_stop(period)
+    assert stop == pytest.approx(bench.PUSH_FROM + (bench.PUSH_CYCLES + 2) * period)
+    deck = bench.current_push_deck("t", ["header.spice"], 1.5, 0, 0.75, 0.72, 2e-5, stop)
+    assert f"tran {bench.PUSH_STEP:.3e} 9.2000e-09 0" in deck
+    assert f"rise={bench.PUSH_CYCLES + 1} td={bench.PUSH_FROM:.3e}" in deck
+
+
+@pytest.mark.parametrize("band, levels", [(0, ("0", "0")), (1, ("1", "0")), (2, ("0", "1"))])
+def test_every_band_code_on_the_two_pins_from_ideal_sources(band, levels):
+    deck = bench.assembly("t", ["header.spice"], 1.5, band, 0.75, [], "klu")
+    assert f"VBAND0 band0 0 {{{levels[0]} * vddd}}" in deck
+    assert f"VBAND1 band1 0 {{{levels[1]} * vddd}}" in deck
+    assert "VEN en 0 {vddd}" in deck
+    assert "logic_driver" not in deck
+    assert "XVCO vdd 0 vddd en band0 band1 vtune iref outp outn kohtune_vco" in deck
+
+
+# varactor groups whose channel follows vtune through another net
+
+FOLLOWER_CORE = """\
+.subckt varactor tankp tankn vtune vdd vss
++ gatep_top gaten_top gatep_high gaten_high gatep_middle gaten_middle gatep_low gaten_low
+XMFOLLOW vdd vtune vshift vss sg13_lv_nmos w=10u l=0.5u
+XRFOLLOW vshift vss vss rhigh w=0.5u l=100u b=0
+XMP_TOP1 vshift gatep_top vshift vss sg13_lv_nmos w=12u l=0.25u ng=4
+XMN_TOP1 vshift gaten_top vshift vss sg13_lv_nmos w=12u l=0.25u ng=4
+XMP_HIGH1 vshift gatep_high vshift vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMN_HIGH1 vshift gaten_high vshift vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMP_MIDDLE1 vtune gatep_middle vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
+XMN_MIDDLE1 vtune gaten_middle vtune vss sg13_lv_nmos w=9u l=0.25u ng=3
+XMP_LOW1 vtune gatep_low vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
+XMN_LOW1 vtune gaten_low vtune vss sg13_lv_nmos w=15u l=0.25u ng=5
+.ends varactor
+.subckt vco_core tankp tankn vtune vdd vss
+XVAR tankp tankn vtune vdd vss
++ gatep_top gaten_top gatep_high gaten_high gatep_middle gaten_middle gatep_low gaten_low varactor
+.ends vco_core
+"""
+
+
+def test_channel_nets_found_by_connection():
+    channels = bench.channel_nets(FOLLOWER_CORE)
+    assert channels == {"top": "xvco.xcore.xvar.vshift", "high": "xvco.xcore.xvar.vshift",
+                        "middle": "vtune", "low": "vtune"}
+    assert bench.followers(channels) == ["xvco.xcore.xvar.vshift"]
+
+
+def test_channel_nets_of_a_varactor_all_on_vtune():
+    text = FOLLOWER_CORE.replace("vshift gatep_", "vtune gatep_").replace("vshift gaten_",
+                                                                           "vtune gaten_")
+    text = text.replace("_top vshift", "_top vtune").replace("_high vshift", "_high vtune")
+    assert bench.channel_nets(text) == dict.fromkeys(bench.GROUPS, "vtune")
+    assert bench.followers(bench.channel_nets(text)) == []
+
+
+def test_channel_nets_refuse_a_split_or_missing_group():
+    split = FOLLOWER_CORE.replace("XMN_TOP1 vshift gaten_top vshift",
+                                  "XMN_TOP1 vtune gaten_top vtune")
+    with pytest.raises(bench.BenchError, match="top group"):
+        bench.channel_nets(split)
+    missing = "\n".join(line for line in FOLLOWER_CORE.splitlines() if "_low" not in line
+                        or line.startswith("+"))
+    with pytest.raises(bench.BenchError, match="group low"):
+        bench.channel_nets(missing)
+
+
+def test_operating_deck_steps_vtune_only_for_follower_nets():
+    roles = bench.roles(CORE)
+    tune = (0.1, 0.75, 1.4)
+    plain = bench.operating_deck("t", ["header.spice"], 1.5, 0, 0.75, roles, tune, [])
+    assert "alter vtunesrc" not in plain
+    deck = bench.operating_deck("t", ["header.spice"], 1.5, 0, 0.75, roles, tune,
+                                ["xvco.xcore.xvar.vshift"])
+    lines = deck.splitlines()
+    first = lines.index("alter vtunesrc dc = 0.1")
+    assert first < lines.index("let channel_0_0 = v(xvco.xcore.xvar.vshift)")
+    assert 'echo "channel_0_2 = $&channel_0_2"' in lines
+    # the pair's own figures come from the first operating point, at the point's vtune
+    assert lines.index("showmod q.xvco.xcore.xq1.qnpn13g2 : rbx re") < first
+
+
+def test_operating_point_reads_the_follower_at_every_tuning_input():
+    text = "\n".join(["i_c = 1.9e-3", "i_b = 2e-5", "g_m = 0.067", "g_x = 0.1", "v_emitter = 0.72",
+                      *(f"bias_{group} = 1.0" for group in bench.GROUPS), " rbx 2.5", " re 3.565",
+                      "channel_0_0 = 0.01", "channel_0_1 = 0.2", "channel_0_2 = 0.85"])
+    op = bench.read_operating_point(text, "op", ["xvco.xcore.xvar.vshift"], 3)
+    assert op.channels == {"xvco.xcore.xvar.vshift": (0.01, 0.2, 0.85)}
+    with pytest.raises(bench.BenchError, match="channel_0_2"):
+        bench.read_operating_point(text.replace("channel_0_2 = 0.85", ""), "op",
+                                   ["xvco.xcore.xvar.vshift"], 3)
+
+
+def bent_groups(swing=0.2):
+    """Groups whose share bends with the gate offset, so that the large-signal part moves."""
+    offsets = np.array(sorted((*bench.GATE_OFFSETS, 0.0)))
+    return {group: bench.model.GateGroup(offsets, 2e-14 * np.tanh(3 * (offsets - 0.1 * k)), swing)
+            for k, group in enumerate(bench.GROUPS)}
+
+
+def test_tuning_curve_moves_each_group_with_its_own_channel():
+    tune = tuple(0.1 + 0.13 * k for k in range(11))
+    follower = tuple(max(vtune - 0.55, 0.01) for vtune in tune)
+    channels = bench.channel_curves(bench.channel_nets(FOLLOWER_CORE),
+                                    {"xvco.xcore.xvar.vshift": follower}, tune)
+    assert channels["top"] == follower and channels["middle"] == tune
+    sweep = bench.read_sweep(sweep_text(11, 0.0), 11, "cv")
+    groups = bent_groups()
+    coil = {"l": 0.73e-9, "r": 3.8}
+    curve = bench.tuning_curve(sweep, tune, groups, coil, -1e-14, channels)
+    plain = bench.tuning_curve(sweep, tune, groups, coil, -1e-14)
+    for index, (vtune, frequency) in enumerate(curve):
+        shift = {"top": follower[5] - follower[index], "high": follower[5] - follower[index],
+                 "middle": tune[5] - vtune, "low": tune[5] - vtune}
+        expected = bench.model.tuning_frequency(0.73e-9, 3.8, sweep.base[index], groups, shift,
+                                                -1e-14)
+        assert frequency == pytest.approx(expected, rel=1e-12)
+    # the same at mid-tune, and apart where the follower is clamped
+    assert curve[5][1] == pytest.approx(plain[5][1], rel=1e-12)
+    assert abs(curve[0][1] - plain[0][1]) > 1e-4 * plain[0][1]
+    # with every channel on vtune the curve is the old one
+    on_vtune = bench.channel_curves(dict.fromkeys(bench.GROUPS, "vtune"), {}, tune)
+    assert bench.tuning_curve(sweep, tune, groups, coil, -1e-14, on_vtune) == plain
+
+
+def test_channel_curves_refuse_a_short_table():
+    with pytest.raises(bench.BenchError, match="values for 3"):
+        bench.channel_curves({"top": "xvco.xcore.xvar.vshift"},
+                             {"xvco.xcore.xvar.vshift": (0.1, 0.2)}, (0.1, 0.75, 1.4))
+
+
+# the run queue
+
+def test_run_queue_takes_jobs_by_rank_then_in_order():
+    import threading
+    started, gate = [], threading.Event()
+    runs = bench.RunQueue(1)
+    try:
+        runs.submit(0, gate.wait)
+        jobs = [runs.submit(rank, lambda name=name: started.append(name))
+                for rank, name in ((3, "impulse"), (4, "push"), (1, "settle"), (3, "series"),
+                                   (2, "drive"))]
+        gate.set()
+        for job in jobs:
+            job.result(timeout=10)
+    finally:
+        runs.shutdown()
+    assert started == ["settle", "drive", "impulse", "series", "push"]
+
+
+def test_run_queue_passes_on_a_failure_and_cancels_what_is_queued():
+    import threading
+    runs = bench.RunQueue(1)
+    with pytest.raises(ZeroDivisionError):
+        runs.submit(0, lambda: 1 / 0).result(timeout=10)
+    started, gate = threading.Event(), threading.Event()
+    running = runs.submit(0, lambda: started.set() or gate.wait())
+    queued = runs.submit(2, lambda: "never")
+    started.wait(timeout=10)
+    threading.Timer(0.2, gate.set).start()
+    runs.shutdown(cancel=True)
+    assert running.result() is True
+    assert queued.cancelled()
+    with pytest.raises(bench.BenchError):
+        runs.submit(0, lambda: None)
