@@ -818,3 +818,43 @@ reference. A 1 Gohm feed let the tails' own gate leakage pull the line down at f
 The filter's 89.4 um MIM did not fit into the drawn core, so it takes a new row under the tap
 filters, with the resistor, the switches and the timer to its right. The core grew from 198 by
 322 um to 198 by 419 um. The charge node runs up to XMen on Metal4.
+
+Band switch slow to switch in
+-----------------------------
+
+The band-hop bench (``tb/band_hop.sp``) runs the macro at mid-tune and steps the band code
+0, 1, 2, 1, 0 every 20 ns through the fixture's drivers, so the switch gates move with the level
+shifters' own edges. It starts from the differential ``.ic`` of the tuning-point bench with en
+high, and the first step comes at 20 ns. Each band's steady frequency comes from a 10 ns steady
+run of that band in the same deck (band 0 from the end of the first dwell, which starts from the
+operating point in the same way). At ss it misses both of its rows on the schematic, after the
+last step in each case:
+
+==============================  ==========  ==========  ==========  ==========
+Step (cell switched)            tt          ss          ff          row
+==============================  ==========  ==========  ==========  ==========
+0 to 1 (A out)                  392 mV      325 mV      421 mV
+1 to 2 (B out)                  436 mV      363 mV      494 mV
+2 to 1 (B in)                   320 mV      223 mV      378 mV
+1 to 0 (A in)                   212 mV      123 mV      279 mV      at least 200 mV
+largest error 5 ns after        0.38 %      0.88 %      0.21 %      at most 0.5 %
+==============================  ==========  ==========  ==========  ==========
+
+The swings are the smallest peak output from 2 ns after each step to the next (``swing_mv_1``
+to ``swing_mv_4``, ``signoff sim`` on the schematic). The error is always largest after a cell
+switches in.
+
+A run at ss with the switch nodes saved shows the cause. An idle cell's source and drain sit at
+vdd/2 through 20 kohm from the bias divider, and the divider with the switch capacitance settles
+with a time constant of about 10 ns. When a cell switches in, its gate reaches vdd within about
+a nanosecond while its source and drain are still near 0.7 V, so the switch has about 0.7 V of
+gate drive and puts a large resistance across the tank. After band 1 to 0 the output fell from
+322 mV to 126 mV within 2 ns, with cell A's nodes still at 0.69 and 0.74 V, and was back at
+200 mV only 5 ns after the step. When a cell switches out, its nodes take more than 20 ns to
+climb back to vdd/2 (its bias node read 0.17 V 2 ns after band 0 to 1 and 0.58 V at 19 ns), so
+its junction capacitance and the frequency still drift at the end of a dwell. The two visits to band 1 ended
+0.1 % apart, which is why the bench takes its reference from steady runs.
+
+The band switch is being redesigned with the tank, so the fix is left to it. A short pull of
+the switch nodes to ground when a cell switches in, or smaller bias resistors, would both help.
+Both rows are on the pending list until then.
