@@ -858,3 +858,81 @@ its junction capacitance and the frequency still drift at the end of a dwell. Th
 The band switch is being redesigned with the tank, so the fix is left to it. A short pull of
 the switch nodes to ground when a cell switches in, or smaller bias resistors, would both help.
 Both rows are on the pending list until then.
+
+Startup and function run times
+------------------------------
+
+Three bands raise the count of startup, function and function_rf runs by half, and the startup
+bench alone is about a hundred runs, mostly the mismatch samples at ss. Two things set the time
+of a startup or function run: the transient's 1 ps maximum step, and the start kick, whose PWL
+corners every 8 ps are breakpoints that each cost the transient a few short steps. The
+operating point and the ``.noise`` run that sizes the kick took 0.2 s of a 61 s startup run at
+tt, and every saved vector is used by a measure, so neither was worth trimming.
+
+The kick now stops 15 ns after en instead of running to the end of the transient, and the
+maximum step is 2 ps. Noise after the start does not move the output 30 ns after en. At ss, low
+band, bottom of vtune and a 1 ps step, kicks that stop 4, 6, 8, 10 and 15 ns after en read
+252.29 to 252.35 mV against 252.09 mV for the full kick, and every kick of 8 ns or more
+crosses 200 mV within 1 ps of the full kick (8.925 ns). The README gives 9.0 ns as the slowest
+start in the CI run of commit 3982387, the mismatch samples included. The 2 ps step alone read
+the same point 2.9 mV lower and the stopped kick alone 0.2 to 0.3 mV higher, because the
+breakpoints' short steps damp the tank too.
+
+The figures below are from the startup bench at 1.40 V and the function bench at mid-tune and
+the corner's rail, on the schematic, before and after (``signoff sim`` with ``--samples 0``).
+The processor time is ngspice's, with each run beside its counterpart on the shared machine.
+
+Every startup run fell from 43536 to 21743 time points.
+
+=======================  ================  ================  ==============
+Startup run              amp_mv            f_ghz             processor time
+=======================  ================  ================  ==============
+tt, band 0, vtune 0.1 V  276.79 to 275.60  8.765 to 8.737    60.9 to 34.8 s
+tt, band 0, vtune 1.3 V  293.84 to 292.05  9.517 to 9.481    62.6 to 35.3 s
+tt, band 2, vtune 0.1 V  389.58 to 387.43  9.873 to 9.833    65.7 to 35.8 s
+tt, band 2, vtune 1.3 V  380.05 to 378.23  11.002 to 10.947  58.3 to 37.1 s
+ss, band 0, vtune 0.1 V  252.09 to 250.71  8.455 to 8.430    57.1 to 29.3 s
+ss, band 0, vtune 1.3 V  263.63 to 262.16  9.124 to 9.092    55.5 to 29.0 s
+ss, band 2, vtune 0.1 V  350.82 to 349.03  9.606 to 9.569    62.8 to 33.6 s
+ss, band 2, vtune 1.3 V  341.56 to 339.83  10.624 to 10.575  58.7 to 34.9 s
+=======================  ================  ================  ==============
+
+The start time moved by at most 0.07 ns, the bias error 10 ns after en by at most 0.04 mV, and
+the standby current not at all.
+
+============  ================  ================  ==============  ================  ==============
+Function run  swing_mv          vgb_max_mv        vbc_max_mv      f_ghz             processor time
+============  ================  ================  ==============  ================  ==============
+tt, band 0    325.31 to 323.57  1396.6 to 1395.4  113.5 to 112.0  9.346 to 9.312    44.0 to 24.6 s
+tt, band 2    419.19 to 417.05  1496.5 to 1493.2  239.6 to 235.4  10.729 to 10.678  47.3 to 26.3 s
+ss, band 0    258.59 to 257.33  1296.6 to 1295.6  75.5 to 74.3    9.033 to 9.003    46.2 to 27.8 s
+ss, band 2    335.92 to 334.64  1387.4 to 1384.9  186.7 to 183.7  10.461 to 10.414  48.5 to 26.7 s
+============  ================  ================  ==============  ================  ==============
+
+Every function run fell from 34011 to 18143 time points, and the power moved by at most
+0.03 mW. Note that the stress rows read 1 to 4 mV lower with the longer step, which is on the
+optimistic side of their limits.
+
+The RF-form function bench (``kohtune/function_rf.py``) runs the same deck and takes both
+changes. There the 2 ps step moved the swing by 0.1 mV at most, and we have not looked into why
+it is so much less than in the standard form. With a switch cell off, its steps are held near
+0.3 ps by the charge tolerance. Band 2 took 224k time points and about 10 minutes at tt against
+34k in band 0, and band 1 at ss took 29k against 21k. The bench now sets chgtol to 1e-13, ten
+times ngspice's default. Band 0, with both cells on, gives the same figures, and bands 1 and 2
+read the swing 0.07 to 0.44 mV lower and f_ghz 0.04 to 0.07 % lower (band 1 from one run at ss).
+Each entry gives the run before, with the shorter kick and 2 ps step, and with chgtol as well.
+The times are ngspice's wall time as the bench prints it, on the shared machine.
+
+===============  ======================  =====================  ==============
+function_rf run  swing_mv                time points            ngspice time
+===============  ======================  =====================  ==============
+tt, band 0       277.32, 277.22, 277.22  34089, 20980, 20980    95, 66, 58 s
+tt, band 2       376.52, 376.49, 376.16  224023, 213511, 34568  617, 608, 95 s
+ss, band 0       227.83, 227.85, 227.85  34091, 20534, 20534    81, 50, 66 s
+ss, band 2       308.90, 308.89, 308.45  62539, 49026, 29854    216, 172, 90 s
+===============  ======================  =====================  ==============
+
+The tuning bench in the RF form (``kohtune/rf_form.py``) has the same trouble at the top of
+band 2. At tt its run there took 255k time points and 784 s for 12 ns. With chgtol at 1e-13 the
+same deck took 41k points and 140 s and read f_max 11.0465 GHz against 11.0486 GHz. That bench
+judges the coverage rows, so it is left as it is until the band plan's margins are known.

@@ -62,9 +62,12 @@ def main(argv=None):
         cells_rf.write_text(text)
         deck = folder / "function_rf.sp"
         # At reltol 1e-3 the RF form's first steps stalled on the shifted band line at ss, band 0,
-        # 1.60 V (timestep too small at 0.15 ps)
+        # 1.60 V (timestep too small at 0.15 ps).
+        # With a switch cell off, the RF form's steps are held near 0.3 ps by the charge
+        # tolerance (tt, band 2: 214k points and 10 minutes). At ten times the default chgtol the
+        # same run takes 35k points and reads the swing 0.3 mV lower.
         deck.write_text(bench_deck(DECK, header.resolve(), cells_rf.resolve(),
-                                   settings=(".options reltol=1e-4",)))
+                                   settings=(".options reltol=1e-4 chgtol=1e-13",)))
     except (OSError, RfFormError) as error:
         print(f"function_rf: {error}", file=sys.stderr)
         return 1

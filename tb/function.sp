@@ -39,26 +39,32 @@ setplot noise1
 let density = inoise_spectrum[0]
 alter i.xvco.xcoil.ikick acmag=0
 
-* Samples from the run's seed every 8 ps from the enable edge to the end of the run, joined by
-* straight lines so that the current has no steps. Each sample carries the density over its own
-* 8 ps, and the lines low-pass them by 2 % at 10 GHz. The corners go to alter as a vector,
-* because ngspice cuts a command of more than about 1000 words.
+* Samples from the run's seed every 8 ps for 15 ns from the enable edge, joined by straight
+* lines so that the current has no steps. Each sample carries the density over its own 8 ps,
+* and the lines low-pass them by 2 % at 10 GHz. The corners go to alter as a vector, because
+* ngspice cuts a command of more than about 1000 words.
+* Every corner is a breakpoint that costs the transient a few short steps, so the kick stops
+* 15 ns after en, long after the oscillator has started (tb/startup.sp).
 let kick_sigma = density / sqrt(2 * 8e-12)
-let kick_samples = kick_sigma * sgauss(vector(3000))
-let kick_points = 0 * vector(6004)
+let kick_samples = kick_sigma * sgauss(vector(1875))
+let kick_points = 0 * vector(3756)
 let kick_points[2] = 1e-9
 let kick_index = 1
-while kick_index <= 3000
+while kick_index <= 1875
   let kick_points[2 * kick_index + 2] = 1e-9 + kick_index * 8e-12
   let kick_points[2 * kick_index + 3] = kick_samples[kick_index - 1]
   let kick_index = kick_index + 1
 end
+let kick_points[3754] = 1e-9 + 1876 * 8e-12
 alter @i.xvco.xcoil.ikick[pwl] = kick_points
 set kick_value = $&kick_sigma
 save v(outp) v(outn) v(xvco.tankp) v(xvco.tankn) i(VDD) i(VDDD) i(VIREF) v(vdd) v(vddd) v(vbias)
 save v(xvco.xcore.gatep_top) v(xvco.xcore.gaten_top) v(xvco.xcore.gatep_high) v(xvco.xcore.gaten_high) v(xvco.xcore.gatep_middle) v(xvco.xcore.gaten_middle) v(xvco.xcore.gatep_low) v(xvco.xcore.gaten_low)
 
-tran 1p 25n 0 1p
+* With a 2 ps maximum step and the shorter kick the run takes about half the time points of
+* 1 ps. Gear then damps and slows the tank a little more per cycle, which reads the swing and
+* the stress figures 1 to 4 mV lower and f_ghz 0.3 to 0.5 % lower.
+tran 1p 25n 0 2p
 let vout = v(outp) - v(outn)
 let vcm = (v(xvco.tankp) + v(xvco.tankn)) / 2
 * the reference counts at the generator's supply, its own set branch does not
