@@ -39,7 +39,8 @@ XDIV outp outn vload 0 divider_input
 
 * differential start as in tb/tuning_point.sp, settled long before the first step at 20 ns
 * The 2 ps maximum step of tb/function.sp reads every frequency about 0.4 % low, the same in the
-* steady runs and after the steps, so the errors agree with 1 ps within 0.01 %.
+* steady runs and after the steps, so the errors agree with 1 ps within 0.01 %. The smallest
+* swing reads 2 mV lower (tt).
 .ic v(xvco.tankp)={vdd - 0.05} v(xvco.tankn)={vdd - 0.25}
 .options method=gear reltol=1e-3
 .control
