@@ -27,7 +27,7 @@ OFFSET = 1e6
 OFFSETS = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7)
 HARMONICS = 4
 # gate offsets at mid-tune, wide enough for the tuning span and the swing on top of it
-GATE_OFFSETS = tuple(round(0.1 * step, 1) for step in range(-10, 11) if step)
+GATE_OFFSETS = tuple(round(0.1 * step, 1) for step in range(-13, 14) if step)
 CV_FREQUENCY = 10e9
 COIL_FREQUENCY = 1e9
 PAIR_OFF = 1.05

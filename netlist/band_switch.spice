@@ -11,6 +11,13 @@ XCN tankn swn cap_cmim w=9.8u l=9.8u
 * the operating point and their jolt stopped a mismatch transient at its first step.
 XM swp on swn vss sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=0 $ 36u for Q above 20 at ss, its drain capacitance sets the 18 fF off state
 
+* ground switches
+* When the cell switches in, these pull both switch nodes to ground at once. Through the bias
+* divider alone the nodes took about 10 ns to fall from vdd/2, and until then the switch had only
+* about 0.7 V of gate drive and put a large resistance across the tank.
+XMGP swp on vss vss sg13_lv_nmos w=4u l=0.13u
+XMGN swn on vss vss sg13_lv_nmos w=4u l=0.13u
+
 * source and drain bias
 * With onb high the switch nodes sit at vdd/2, which keeps the junctions reverse-biased under the coupled
 * swing and keeps gate to drain under 1.2 V at 1.60 V. With onb low they sit at 0 V. The divider's
