@@ -122,7 +122,7 @@ def deck(title, header, band, times, charges, stop, wrdata=None):
 def settle_run(folder, header, band):
     """Per-side amplitude, period and last rising crossing of the undisturbed oscillator."""
     text = deck(f"Kohtune ISF settling, band {band}", header, band, [], [], START)
-    values = figures(run_deck(folder, f"settle_band{band}", text))
+    values = figures(run_deck(folder, f"settle_band{band}", text, None))
     for name in ("amplitude_v", "period_s", "last_rise_s"):
         if name not in values:
             raise SpiceError(f"settling run of band {band} printed no {name}")
@@ -138,7 +138,7 @@ def run_pair(pool, folder, header, band, name, times, charges, stop):
         "impulse": deck(f"Kohtune ISF impulses, {name}", header, band, times, charges,
                         stop, wrdata=f"{name}_impulse.dat"),
     }
-    done = {kind: pool.submit(run_deck, folder, f"{name}_{kind}", text)
+    done = {kind: pool.submit(run_deck, folder, f"{name}_{kind}", text, None)
             for kind, text in jobs.items()}
     for future in done.values():
         future.result()
