@@ -565,6 +565,76 @@ Two schedule changes that we tried were left out. Eleven phases a target instead
 moved the tail term by 0.5 dB at tt. A read window of 2.5 periods can hold only two rising
 crossings, which the extraction refuses.
 
+Model bench on three bands
+--------------------------
+
+The third band adds half again to the model bench, and its nine impulse transients (three a
+band, 24 ns each at the 0.3 ps step) are about two thirds of its processor time. The pushes
+are most of the rest (twelve runs of 10 ns). Before this change every band waited for the
+slowest band at each step, so the four workers idled while the last C-V or settling run
+finished. Each band now has its own thread that queues its next runs as soon as its own earlier
+ones allow, on one queue of four ngspice runs for the corner. The queue takes the short runs that
+others wait for first, then each band's drive and gate-bias noise runs, then the impulse runs,
+and the pushes and referrals last, so that the short runs fill the gaps at the end.
+
+Three changes cut the work itself without changing what is measured:
+
+- The control pins are held by ideal sources instead of the fixture's inverters. The pins are
+  static in every run here, and the twelve inverter transistors took 11 % of every transient
+  step (settling run, tt, band 1: 11.4 s of analysis against 12.9 s).
+- A push run ends one period after its measure (4 ns plus 52 periods) instead of at 10 ns, which
+  saves 4 to 12 % of each push run.
+- The C-V, referral, gate-noise and operating-point runs set ``noopiter``. Each of their
+  operating points failed its plain Newton attempt and then converged by gmin stepping, so the
+  attempt was wasted. The C-V run took 23 % fewer iterations, and its capacitances moved by at
+  most 3e-6.
+
+Both versions were run back to back at tt on the schematic, with the command
+``python -m kohtune.model_bench --corner tt --work ...``. Other work on the machine was heavy
+and changed during the runs, so the count of ngspice processes on the machine (ours included)
+is given beside each time.
+
+================================  ==========  =============  ===============================
+Model bench at tt, schematic      wall (s)    processor (s)  ngspice runs on the machine
+================================  ==========  =============  ===============================
+commit 89addd2, alone at first    497         1616           not sampled, load 2.1 at start
+commit 89addd2, back to back      569         1778           8.8 on average
+commit 5ec7f25, back to back      479         1626           12.9 on average
+================================  ==========  =============  ===============================
+
+Band 0 and band 1 read the same phase noise within 0.01 dB and the same frequency error within
+0.001 %. Band 2's total fell by 0.13 dB (-103.87 to -104.01 dBc/Hz) and its tank and emitter
+ISFs by 1.8 %, because the relaxation fit of its charge run picked the neighbouring point of its
+time-constant grid (0.758 instead of 0.794 ns). On the waves of either run those two points fit
+within 0.2 % of each other, and at a given time constant the two runs read the same tank ISF
+within 0.02 %. The 1.8 % is the grid's step of 4.7 % showing through. A finer grid, or a
+parabola through the best three points, would take it out of the figures.
+
+We left two further savings out, because each changes a reading. The impulse step cannot go
+to 0.4 ps (previous entry), and per-target impulse runs moved the emitter ISF ("Tank and emitter
+impulses in separate runs" below).
+
+Varactor groups on a shifted channel
+------------------------------------
+
+The model reads each gate group's large-signal share at an offset from its C-V at mid-tune.
+Another tuning input moves the group's channel, so the offset is the channel's shift from
+mid-tune, and a group whose channel sits on a net that follows vtune (a source follower, for
+example) moves with that net rather than with vtune. The bench finds the net under each group's
+channel from the netlist, by the transistors on its gates, and its operating-point run steps
+vtune through the tuning inputs and reads every such net at each step. ``model.txt`` lists those
+nets beside the tuning curve.
+
+On a scratch copy of the schematic with a plain nMOS follower under the top and high groups
+(0.98 V at the top of the range, 0.44 V at mid-tune and 6 mV at the bottom), the model's curve
+lay within -0.20 to +0.91 % of the transistors' (tuning-gain sweep, tt, every band). Read with
+every group on vtune it lay within -0.20 to +0.84 %, and the two curves parted by at most
+0.25 %, at the top of the range. On the schematic itself, where every group sits on vtune, the
+model's curve lies within -0.33 to +0.56 % of the transistors'. So the model's other
+approximations still set the error away from mid-tune. The swing and the pair's share, for
+example, are taken at mid-tune for the whole band. Mid-tune, where ``model_agreement`` reads,
+does not depend on the channels at all, and read 0.13 % on the follower copy.
+
 Tank and emitter impulses in separate runs
 ------------------------------------------
 
