@@ -662,6 +662,19 @@ class RunQueue:
             thread.join()
 
 
+@dataclass(frozen=True)
+class WaveJob:
+    """A queued run that writes its waves to a file. Whoever asks for the result reads the
+    file, so that reading the long impulse runs (seconds each) does not hold a worker."""
+    run: Future
+    path: Path
+    required: tuple
+
+    def result(self):
+        self.run.result()
+        return read_wrdata(self.path, required=self.required)
+
+
 @dataclass
 class Bench:
     pool: RunQueue
@@ -681,8 +694,7 @@ class Bench:
         return self.pool.submit(RANKS[name.split("_")[0]], job)
 
     def wave(self, name, text, required):
-        return self.run(name, text, lambda _: read_wrdata(self.folder / f"{name}.dat",
-                                                          required=required))
+        return WaveJob(self.run(name, text), self.folder / f"{name}.dat", tuple(required))
 
     def args(self, point):
         """A deck's includes, rail, band and tuning input at the point."""

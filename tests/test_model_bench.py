@@ -537,3 +537,24 @@ def test_run_queue_passes_on_a_failure_and_cancels_what_is_queued():
     assert queued.cancelled()
     with pytest.raises(bench.BenchError):
         runs.submit(0, lambda: None)
+
+
+def test_a_failing_band_fails_the_corner_and_stops_the_queue(monkeypatch, tmp_path):
+    varactor = FOLLOWER_CORE[:FOLLOWER_CORE.index(".subckt vco_core")]
+    core = CORE.replace("XVAR vtune gatep vtune vss sg13_lv_nmos w=36u l=0.25u ng=12",
+                        "XVAR tankp tankn vtune vdd vss gatep_top gaten_top gatep_high gaten_high"
+                        " gatep_middle gaten_middle gatep_low gaten_low varactor")
+    seen = {}
+
+    def band(bench_, point, coil, temp):
+        seen[point.band] = bench_.channels
+        if point.band == 1:
+            raise bench.BenchError("band 1 failed")
+        return bench_.pool.submit(0, lambda: point.band).result()
+
+    monkeypatch.setattr(bench, "measure_band", band)
+    monkeypatch.setattr(bench, "start_coil", lambda bench_: None)
+    with pytest.raises(bench.BenchError, match="band 1 failed"):
+        bench.measure_corner(tmp_path, ["header.spice"], varactor + core, 1.5, 27)
+    assert set(seen) == set(bench.BANDS)
+    assert seen[0]["top"] == "xvco.xcore.xvar.vshift"
