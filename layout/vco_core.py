@@ -47,6 +47,7 @@ TABLE = {
     "XRP XRN": ("rppd", dict(w=0.5, l=39)),
     "XRT XRB": ("rppd", dict(w=0.5, l=78.5)),
     "XMfoot": ("nmos", dict(w=1, l=0.13, ng=1)),
+    "XMGP XMGN": ("nmos", dict(w=4, l=0.13, ng=1)),
     # tail_mirror
     "XMref": ("nmos", dict(w=21, l=0.2, ng=4)),
     "XRSTACK": ("rppd", dict(w=2, l=9.35)),
@@ -468,6 +469,51 @@ xa, ya = centre(band_feeds[("XBANDB", -1)].a)
 xb, yb = centre(band_feeds[("XBANDB", 1)].a)
 y_bias["XBANDB"] = yb - 1.0
 wire(M2, [(xa, ya), (xa, yb - 1.0), (xb, yb - 1.0), (xb, yb)], 0.3, start=(M1, M2), end=(M1, M2))
+
+# Ground switches in a row under the band tap, cell A's beside the axis and cell B's outside them,
+# sources up to the tap, drains outwards and gate bars below. Cell A's drains rise on Metal3 beside
+# the strips, clear of the a_on and b_on lines. Cell B's rise on Metal2 beyond the strips, where
+# they cross no strap of cell A's.
+ground_wf = SIZES["XMGP"]["w"]
+y_ground = band_tap[1] - 0.4 - ground_wf
+y_ground_gate = y_ground - 0.4
+ground_x = {"XBANDA": 0.6, "XBANDB": 3.4}
+drain_y = {"XBANDA": y_ground + ground_wf - 0.7, "XBANDB": y_ground + ground_wf - 0.3}
+riser_x = {"XBANDA": 2.8, "XBANDB": 5.6}
+via_x = {"XBANDA": 1.45, "XBANDB": 3.5}
+for band in BANDS:
+    for side, net, name in ((-1, "swp", "XMGP"), (1, "swn", "XMGN")):
+        mos = Fingers(name, side * ground_x[band] - (0.81 if side < 0 else 0), y_ground)
+        inner, outer = (0, 1) if side > 0 else (1, 0)
+        source, drain = mos.column(inner), mos.column(outer)
+        metal(M1, source - 0.08, y_ground + ground_wf - 0.1, source + 0.08, band_tap[1] + 0.1)
+        mos.via(outer, drain_y[band])
+        x_riser, y_strap = side * riser_x[band], y_sw[band][net] + 0.3
+        wire(M2, [(drain, drain_y[band]), (x_riser, drain_y[band])])
+        if band == "XBANDA":
+            via(M2, M3, x_riser, drain_y[band])
+            wire(M3, [(x_riser, drain_y[band]), (x_riser, y_strap)], end=(M2, M3))
+        else:
+            wire(M2, [(x_riser, drain_y[band]), (x_riser, y_strap)])
+        gate = mos.gate(0) + mos.l / 2
+        box(GATPOLY, gate - 0.15, y_ground - 0.62, gate + 0.15, y_ground - 0.18)
+        box(CONT, gate - 0.08, y_ground - 0.48, gate + 0.08, y_ground - 0.32)
+        metal(M1, gate + side * 0.13, y_ground - 0.53, side * (via_x[band] - 0.25), y_ground - 0.27)
+
+
+# The gate strips are only 0.26 um tall, so each via lands in its strip without a Metal1 pad.
+def strip_via(x, y, high):
+    cuts(M2, x - 0.145, y - 0.095, x + 0.145, y + 0.095)
+    stack(M2, high, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# cell A's gates join on Metal1 onto a_on, cell B's on Metal4 onto b_on
+metal(M1, -via_x["XBANDA"], y_ground - 0.53, via_x["XBANDA"], y_ground - 0.27)
+strip_via(-1.2, y_ground_gate, M3)
+for side in (-1, 1):
+    strip_via(side * via_x["XBANDB"], y_ground_gate, M4)
+wire(M4, [(-via_x["XBANDB"], y_ground_gate), (via_x["XBANDB"], y_ground_gate)])
+via(M3, M4, -2.0, y_ground_gate)
 
 # Varactor gate groups hang under their coupling MIMs with the feeds beside them. The vtune
 # columns run down to a rail instead of across the gates, because gate wiring loads the tank.
