@@ -51,7 +51,7 @@ isf64: setup
 n-choice: setup
 	$(PYTHON) -m kohtune.choose_n --out doc/n_choice.png
 
-# Tuning curves of both bands at tt, ss and ff on the extracted core; writes doc/tuning_curve.*
+# Tuning curves of the three bands at tt, ss and ff on the extracted core; writes doc/tuning_curve.*
 tuning-curve: setup extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.tuning_gain --curve --out doc \
 	  --extracted build/layout/vco_core_reduced.spice

@@ -2,11 +2,12 @@ Kohtune 10 GHz VCO macro
 ========================
 
 Kohtune is a differential LC voltage-controlled oscillator for the clock PLL of an accelerator
-chip, built as a hard macro in IHP SG13G2. Its two bands together cover at least 9.7 to
-10.3 GHz at every corner of a 1.40 to 1.60 V analog rail and 0 to 85 C, and its frequency is set
-by a tuning voltage from the PLL's loop filter and a band bit. A common-collector Colpitts pair on npn13G2 drives a tank whose inductor
-sits off the drawn core, MOS varactors tune within a band, a switched MIM capacitor selects the
-band, a tail mirror copies the PLL's 200 uA reference, and emitter followers drive the divider.
+chip, built as a hard macro in IHP SG13G2. Its three bands together cover at least 9.5 to
+10.5 GHz at every corner of a 1.40 to 1.60 V analog rail and 0 to 85 C, and its frequency is set
+by a tuning voltage from the PLL's loop filter and a two-bit band code. A common-collector
+Colpitts pair on npn13G2 drives a tank whose inductor sits off the drawn core, MOS varactors tune
+within a band, two equal switched MIM cells select the band, a tail mirror copies the PLL's
+200 uA reference, and emitter followers drive the divider.
 
 Block diagram
 -------------
@@ -15,28 +16,30 @@ Block diagram
 
                       vdd
                        |
-          330 ohm, 1.9 pF bypass, 50 ohm damping (centre tap, ct)
+          550 ohm, 1.9 pF bypass, 50 ohm damping (centre tap, ct)
                        |
-        +---- coil: coupled halves, 0.363 nH per half, Q 12 ----+
+        +---- coil: coupled halves, 0.290 nH per half, Q 12 ----+
         |                                                       |
   tankp +--- varactor: four gate groups on a filtered bias -----+ tankn
-        +--- band switch: MIM + nMOS, on in band 0 -------------+
+        |    (top and high groups on vshift = vtune - Vgs)      |
+        +--- band cell A: MIM + nMOS, in for band 0 ------------+
+        +--- band cell B: MIM + nMOS, in for bands 0 and 1 -----+
         |                                                       |
      Q1 (C1 base-emitter) ---- one C2 between emitters ---- Q2 (C1)
         |  emitp                                         emitn  |
-     tail mirror: iref -> core tails (1 : 10.25), buffer tails, ct sink
+     tail mirror: iref -> core tails (1 : 15.5), buffer tails, ct sink
         |
      emitter followers on tankp, tankn -> outp, outn -> divider
 
-The drawn core (``vco_core``) holds the pair with C1 and C2, the varactor and its bias network,
-the band switch, the tail mirror and the centre-tap network. The coil is a lumped model
-(``tank_inductor``), and the level shifters and the buffer are schematics with estimated wire
-loads.
+The drawn core (``vco_core``) holds the pair with C1 and C2, the varactor with its bias network
+and follower, the two band cells, the tail mirror and the centre-tap network. The coil is a lumped
+model (``tank_inductor``), and the level shifters with the band decoder and the buffer are
+schematics with estimated wire loads.
 
 .. image:: vco_core.png
    :width: 300px
 
-The drawn core, 198 um by 419 um (``make layout-png``, from ``layout/vco_core.py``).
+The drawn core, 237.6 um by 420.1 um (``make layout-png``, from ``layout/vco_core.py``).
 
 Pins
 ----
@@ -59,15 +62,15 @@ Pins
    * - vddd
      - supply
      - 1.08 to 1.32 V
-     - core-logic rail of the two control inputs
+     - core-logic rail of the three control inputs
    * - en
      - input, vddd CMOS
      - 0 or vddd
      - 1 runs the oscillator and the buffer, 0 stops their currents
-   * - band
+   * - band0, band1
      - input, vddd CMOS
      - 0 or vddd
-     - 0 selects the low band, 1 the high band
+     - band code band[1:0]: 0 low band, 1 middle band, 2 and 3 high band
    * - vtune
      - analog input
      - 0.1 V to vdd - 0.1 V

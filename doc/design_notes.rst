@@ -939,12 +939,18 @@ The swing now comes from (1 - n) at n = 0.40, with the coil scaled down by 1.25 
 vtune (function bench on the schematic, commit f16eb11). Most of the spread is the coil itself,
 whose parallel resistance grows as the square of frequency, a factor of 1.47 from band 0 to
 band 2 at tt. The corners add 1.2 to 1.3. The base-collector junction (500 mV at ff, band 2, top
-of vtune, 1.60 V) and the top gate's oxide bound the top of that range, so more tail current
-buys no swing at ss. With 7 % more tail width the ss band-0 swing reached 321 mV but the ff
-junction read 498 mV and the top gate 1642 mV (steady runs of one point each, schematic). The
-tank's DC level was lowered from 66 to 110 mV under vdd (XRDROP 550 ohm) for junction margin,
-which leaves the emitters 0.25 V above ground at ss in band 2, where the tails still hold
-their current. The 300 mV aim is missed at ss in band 0 and stays on the pending list.
+of vtune, 1.60 V) and the top gate's oxide bound the top of that range on the schematic, so
+more tail current buys no swing at ss. With 7 % more tail width the ss band-0 swing reached
+321 mV but the ff junction read 498 mV and the top gate 1642 mV (steady runs of one point each,
+schematic). The three recorded attempts are in ``doc/attempts/tank_swing_*``. The 300 mV aim is
+missed at ss in band 0 and stays on the pending list.
+
+For junction margin the tank's DC level first went from 66 to 110 mV under vdd (XRDROP
+550 ohm). On the extracted core the junction then kept 150 mV of margin at ff, but the larger
+step of the tank's level at en put 10.2 mV on the taps 10 ns after en at ff in band 2 at the top
+of vtune (startup bench on the extracted core at commit 31a04db), over the 10 mV row, because
+the step reaches the tap filters through the coupling MIMs. XRDROP is back at 330 ohm, which
+gave 7.7 mV there in the same bench.
 
 Standby current with the wider tails
 ------------------------------------
@@ -992,9 +998,12 @@ climb back to vdd/2 (its bias node read 0.17 V 2 ns after band 0 to 1 and 0.58 V
 its junction capacitance and the frequency still drift at the end of a dwell. The two visits to band 1 ended
 0.1 % apart, which is why the bench takes its reference from steady runs.
 
-The band switch is being redesigned with the tank, so the fix is left to it. A short pull of
-the switch nodes to ground when a cell switches in, or smaller bias resistors, would both help.
-Both rows are on the pending list until then.
+Each cell now has two 4 um ground switches, one on each switch node, on the cell's own gate.
+They pull both nodes to ground as soon as the cell switches in, so the switch has its full gate
+drive at once. On the schematic of the three-band tank at commit 0484d75 the largest error 5 ns
+after a step fell from 1.49 % to 0.15 % at ss and the smallest swing rose from 222 to 395 mV
+(the 1.49 % and 222 mV on the extracted core without them, commit 31a04db). In the off state
+the ground switches add about 4 fF of drain junction to each node.
 
 Startup and function run times
 ------------------------------

@@ -15,8 +15,8 @@ SIGNOFF_CONFIG = "signoff/kohtune.toml"
 
 # conditions of each bench, as signoff sim --at options
 BENCHES = {
-    "startup": {"band": ["0", "1"], "tune": ["0", "1"]},
-    "function": {"band": ["0", "1"], "tune_mid": ["0", "1"]},
+    "startup": {"band": ["0", "1", "2"], "tune": ["0", "1"]},
+    "function": {"band": ["0", "1", "2"], "tune_mid": ["0", "1"]},
     "tuning": {},
     "pair": {},
     "mirror": {},

@@ -332,9 +332,12 @@ def main(argv=None):
         decks = {}
         for name, (band, tune) in EDGES.items():
             deck = folder / f"rf_{name}.sp"
+            # With a switch cell off, the RF form's steps sit near 0.3 ps under the default charge
+            # tolerance; ten times it, as in function_rf, moved the high band's top by 2 MHz at tt
             deck.write_text(bench_deck(DECK, header.resolve(), cells_rf.resolve(),
                                        settings=[f".param band_sel={band}",
-                                                 f".param tune_sel={tune}"]))
+                                                 f".param tune_sel={tune}",
+                                                 ".options chgtol=1e-13"]))
             decks[name] = deck
     except (OSError, RfFormError) as error:
         print(f"rf_form: {error}", file=sys.stderr)

@@ -65,7 +65,7 @@ TABLE = {
     "XMct": ("nmos", dict(w=21, l=0.2, ng=4)),
     # centre tap
     "XRCM": ("rppd", dict(w=10, l=1.6)),
-    "XRDROP": ("rppd", dict(w=4, l=8)),
+    "XRDROP": ("rppd", dict(w=4, l=4.8)),
     "XCCT": ("cmim", dict(w=36, l=36)),
 }
 

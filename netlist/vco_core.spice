@@ -23,6 +23,6 @@ XMIRROR iref ref en_hv en_hvb emitp emitn outp outn ctbias vdd vss tail_mirror
 * holds the tank's DC level below the collectors, so the bases do not forward-bias their
 * collector junctions at the top of the swing.
 XRCM ct ctbias vss rppd w=10u l=1.6u b=0
-XRDROP vdd ctbias vss rppd w=4u l=8u b=0 $ about 550 ohm
+XRDROP vdd ctbias vss rppd w=4u l=4.8u b=0 $ about 330 ohm
 XCCT ctbias vss cap_cmim w=36u l=36u $ 1.9 pF
 .ends vco_core

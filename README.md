@@ -2,42 +2,50 @@
 
 Kohtune is a 10 GHz differential LC VCO hard macro in IHP SG13G2 for the clock PLL of an
 accelerator chip. A common-collector Colpitts pair on npn13G2 drives a tank whose inductor sits
-outside the drawn core. Four groups of MOS varactors tune within a band, a switched MIM capacitor
-selects one of two bands, a tail mirror copies the PLL's 200 uA reference, and emitter followers
-drive the divider. The capacitive ratio n of the Colpitts core was chosen by the impulse
-sensitivity function (ISF) under a bound on the tank swing. The macro runs from a 1.40 to
-1.60 V analog rail over 0 to 85 C.
+outside the drawn core. Four groups of MOS varactors tune within a band, two equal switched MIM
+cells select one of three bands, a tail mirror copies the PLL's 200 uA reference, and emitter
+followers drive the divider. The capacitive ratio n of the Colpitts core was chosen by the impulse
+sensitivity function (ISF), and the swing comes from (1 - n) at n = 0.40. The macro runs from a
+1.40 to 1.60 V analog rail over 0 to 85 C.
 
 ```
                  vdd
                   |
-                 XRDROP (330 ohm) with 200 uA from the mirror, 1.9 pF to vss: tank DC 0.1 V below vdd
+                 XRDROP (550 ohm) with 200 uA from the mirror, 1.9 pF to vss: tank DC 0.11 V below vdd
                   |  ctbias
                  XRCM (rppd, about 50 ohm): damps the common mode
                   |  ct
-          +--- tank_inductor (coupled halves, k = 0.5, 0.363 nH per half, Q 12) ---+
+          +--- tank_inductor (coupled halves, k = 0.5, 0.290 nH per half, Q 12) ---+
           |                                                                        |
-  tankp --+-- varactor (vtune, four gate groups on a quiet bias) --- band_switch ---+-- tankn
+  tankp --+-- varactor (four gate groups on a quiet bias; top and high on vshift) -+-- tankn
+          |         band_switch XBANDA (in for band 0), XBANDB (in for bands 0, 1) |
           |                                                                        |
-     colpitts_pair: Q1, Q2 (Nx = 8), C1 base to emitter, one C2 between the emitters, n near 0.6
+     colpitts_pair: Q1, Q2 (Nx = 10), C1 base to emitter, one C2 between the emitters, n near 0.40
           |  emitp                                                        emitn  |
-     tail_mirror (iref, en): core tails 1 : 10.25, buffer tails 1 : 5, centre-tap sink 1 : 1,
+     tail_mirror (iref, en): core tails 1 : 15.5, buffer tails 1 : 5, centre-tap sink 1 : 1,
           gate line low-passed (1 Mohm, 12 pF) after an 11 ns start-up window
           |
      vco_buffer: followers on tankp, tankn -> outp, outn -> divider input
+
+     vco_controls: en, band0, band1 shifted from vddd to vdd; band code decoded to the two cells
 ```
 
-The drawn core `vco_core` holds the pair with C1 and C2, the varactor with its bias network,
-the band switch, the tail mirror and the centre-tap network. It is drawn by
-`layout/vco_core.py` (`doc/vco_core.png`, 198 um by 419 um), and every row below is judged on its
-extraction. The level shifters (`vco_controls`), the buffer and the coil model stay schematics,
-so the sign-off prints "met on the schematic" for rows that also use them.
+The drawn core `vco_core` holds the pair with C1 and C2, the varactor with its bias network and
+follower, the two band-switch cells, the tail mirror and the centre-tap network. It is drawn by
+`layout/vco_core.py` (`doc/vco_core.png`, 237.6 um by 420.1 um), and every row below is judged on
+its extraction. The level shifters and decoder (`vco_controls`), the buffer and the coil model
+stay schematics, so the sign-off prints "met on the schematic" for rows that also use them.
 
-The varactor gates sit on four taps of an rhigh string (1.24, 1.02, 0.86 and 0.69 V at tt),
-each filtered by 1 Mohm and 12 pF and fed to its gates through 2 kohm. The string current is the
-difference of two gate voltages over an rhigh resistor, so the taps follow neither vdd nor the
-resistor corner, and the current source is cascoded so that supply pushing stays small. The
-bias stays up while en is low, so the gates are at their final bias when the oscillator starts.
+The band code `band[1:0]` arrives on two pins, band0 and band1. Code 0 selects the low band with
+both switch cells in, code 1 the middle band with cell B in, and codes 2 and 3 the high band. The
+varactor gates sit on four taps of an rhigh string (1.06, 1.01, 0.82 and 0.62 V at tt for the top,
+middle, high and low groups), each filtered by 1 Mohm and 12 pF and fed to its gates through
+1.5 kohm. The string current is the difference of two gate voltages over an rhigh resistor, with
+the sink sized so that the taps hold within 10 mV from 0 to 85 C. A group whose channel sits on
+vtune cannot tune above about 1.1 V without its gate passing the oxide limit, so the top and high
+groups have their channels on `vshift`, a source follower's copy of vtune about 0.55 V lower
+(design notes, "Dead top of the tuning curve"). The bias stays up while en is low, so the gates
+are at their final bias when the oscillator starts.
 
 Phase noise comes from a model (`kohtune/model.py`, run by the command bench
 `kohtune/model_bench.py`) that simulates the macro at each corner: the tank's C-V with the pair
@@ -127,8 +135,8 @@ drive run (design notes).
 | vss | ground | 0 V | substrate |
 | vddd | supply | 1.08 to 1.32 V | core-logic rail, feeds only the input level shifters |
 | en | input | vddd CMOS | 1 runs the macro, 0 stops the core and buffer currents |
-| band | input | vddd CMOS | 0 selects the low band, 1 the high band |
-| vtune | input | 0.1 V to vdd - 0.1 V | frequency rises with vtune |
+| band0, band1 | input | vddd CMOS | band code band[1:0]: 0 low, 1 middle, 2 and 3 high |
+| vtune | input | 0.1 V to vdd - 0.1 V | frequency rises with vtune; a capacitive load (the follower's gate and the middle and low groups' channels) |
 | iref | input | 200 uA sunk | 0.58 to 0.77 V over the corners, with en high or low |
 | outp, outn | output | common mode 0.40 to 0.71 V over the corners, 0.9 to 1.0 V under vdd | into the divider input |
 
@@ -162,7 +170,7 @@ before the sign-off runs. Other targets:
 | `make layout` | draws the core into `build/layout/vco_core.gds` |
 | `make extracted` | extracts the core and writes the reduced netlist that the rows simulate |
 | `make layout-png` | writes `doc/vco_core.png` from the GDS |
-| `make tuning-curve` | both bands in 11 steps of vtune at tt, ss and ff on the extracted core; writes `doc/tuning_curve.*` |
+| `make tuning-curve` | the three bands in 11 steps of vtune at tt, ss and ff on the extracted core; writes `doc/tuning_curve.*` |
 | `make crossings` | startup, function, tuning and the pair, mirror and varactor benches at the corner crossings; writes `doc/crossings.txt` |
 | `make n-choice` | eq. 32 against n, free and with the swing bound; writes `doc/n_choice.png` |
 | `make model` | the model at tt, ss and ff on the extracted core; writes `doc/model.txt` and the datasheet's plots |
