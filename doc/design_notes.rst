@@ -1082,3 +1082,12 @@ The tuning bench in the RF form (``kohtune/rf_form.py``) has the same trouble at
 band 2. At tt its run there took 255k time points and 784 s for 12 ns. With chgtol at 1e-13 the
 same deck took 41k points and 140 s and read f_max 11.0465 GHz against 11.0486 GHz. That bench
 judges the coverage rows, so it is left as it is until the band plan's margins are known.
+
+Phase relaxation past the grid at ss
+------------------------------------
+
+On the three-band tank the model bench stopped at ss with "the phase relaxation fits best at
+the end of the grid (5e-09 s)" (model bench on the extracted core at commit 748cc51, with the
+centre-tap drop at 330 ohm). The phase still moved after the impulses at the grid's longest
+time constant, so the fit could not place it. The grid now runs from 0.02 to 20 ns in 141 steps,
+the same 4.7 % step as before, and the refusal at either end stays.
