@@ -1089,5 +1089,5 @@ Phase relaxation past the grid at ss
 On the three-band tank the model bench stopped at ss with "the phase relaxation fits best at
 the end of the grid (5e-09 s)" (model bench on the extracted core at commit 748cc51, with the
 centre-tap drop at 330 ohm). The phase still moved after the impulses at the grid's longest
-time constant, so the fit could not place it. The grid now runs from 0.02 to 20 ns in 141 steps,
+time constant, so the fit could not place it. The grid now runs from 0.02 to 20 ns in 151 points,
 the same 4.7 % step as before, and the refusal at either end stays.

@@ -149,7 +149,7 @@ def settled_offsets(leads, origins, relaxation):
     return np.array(settled), residual
 
 
-RELAXATION_GRID = np.geomspace(0.02e-9, 20e-9, 141)
+RELAXATION_GRID = np.geomspace(0.02e-9, 20e-9, 151)
 RELAXATION_SHARE = 0.5
 # a phase that moves by less than 1 urad rms within its windows does not relax
 RELAXATION_FLOOR = 1e-6
