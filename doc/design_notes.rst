@@ -589,17 +589,22 @@ Three changes cut the work itself without changing what is measured:
   attempt was wasted. The C-V run took 23 % fewer iterations, and its capacitances moved by at
   most 3e-6.
 
-Both versions were run back to back at tt on the schematic, with the command
-``python -m kohtune.model_bench --corner tt --work ...``. Other work on the machine was heavy
-and changed during the runs, so the count of ngspice processes on the machine (ours included)
-is given beside each time.
+Both versions were run back to back at tt on the schematic, twice, with the command
+``python -m kohtune.model_bench --corner tt --work ...``. Other work on the machine changed a lot
+during the runs, so the count of ngspice processes on the machine (ours included) is given
+beside each time. Commit 0f99af4 also reads the impulse runs' waves outside the workers, and
+gives the same figures as 5ec7f25. The new bench took 17 % less time than the old one in the
+second pair, with more than three times as many processes on the machine.
 
 ================================  ==========  =============  ===============================
 Model bench at tt, schematic      wall (s)    processor (s)  ngspice runs on the machine
 ================================  ==========  =============  ===============================
 commit 89addd2, alone at first    497         1616           not sampled, load 2.1 at start
-commit 89addd2, back to back      569         1778           8.8 on average
-commit 5ec7f25, back to back      479         1626           12.9 on average
+commit 89addd2, first pair        569         1778           8.8 on average
+commit 5ec7f25, first pair        479         1626           12.9 on average
+commit 89addd2, second pair       462         1749           3.4 on average
+commit 0f99af4, second pair       384         1453           12.3 on average
+commit 0f99af4, alone             401         1550           5.9 on average
 ================================  ==========  =============  ===============================
 
 Band 0 and band 1 read the same phase noise within 0.01 dB and the same frequency error within
