@@ -12,7 +12,7 @@ from kohtune import isf
 from kohtune.spice import ROOT, SpiceError, figures, kit_header, run_deck
 from kohtune.waveform import read_wrdata
 
-DIFFERENTIAL_INDUCTANCE = 0.366e-9
+DIFFERENTIAL_INDUCTANCE = 0.290e-9
 PULSE_WIDTH = 2e-12
 MAX_STEP = 0.2e-12
 START = 8e-9

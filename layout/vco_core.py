@@ -44,8 +44,8 @@ TABLE = {
     # band_switch, drawn twice (XBANDA, XBANDB)
     "XCP XCN": ("cmim", dict(w=9.8, l=9.8)),
     "XM": ("nmos", dict(w=36, l=0.13, ng=4)),
-    "XRP XRN": ("rppd", dict(w=0.5, l=39)),
-    "XRT XRB": ("rppd", dict(w=0.5, l=78.5)),
+    "XRP XRN": ("rppd", dict(w=0.5, l=9.75)),
+    "XRT XRB": ("rppd", dict(w=0.5, l=19.6)),
     "XMfoot": ("nmos", dict(w=1, l=0.13, ng=1)),
     "XMGP XMGN": ("nmos", dict(w=4, l=0.13, ng=1)),
     # tail_mirror

@@ -21,11 +21,13 @@ XMGN swn on vss vss sg13_lv_nmos w=4u l=0.13u
 * source and drain bias
 * With onb high the switch nodes sit at vdd/2, which keeps the junctions reverse-biased under the coupled
 * swing and keeps gate to drain under 1.2 V at 1.60 V. With onb low they sit at 0 V. The divider's
-* foot opens while en is low, so it draws nothing in standby.
-XRP swp bias vss rppd w=0.5u l=39u b=0 $ 20 kohm, off-state Q near 40
-XRN swn bias vss rppd w=0.5u l=39u b=0
-XRT onb bias vss rppd w=0.5u l=78.5u b=0 $ 40 kohm, 20 uA from onb in the high band at 1.60 V
-XRB bias foot vss rppd w=0.5u l=78.5u b=0
+* foot opens while en is low, so it draws nothing in standby. The resistors are low enough that
+* an idle cell's nodes follow the swing's rectification within about 2 ns; at 20 and 40 kohm that
+* took about 7 ns at ss and the model's impulse readings of the high band did not settle.
+XRP swp bias vss rppd w=0.5u l=9.75u b=0 $ 5 kohm
+XRN swn bias vss rppd w=0.5u l=9.75u b=0
+XRT onb bias vss rppd w=0.5u l=19.6u b=0 $ 10 kohm, 80 uA from onb in the high band at 1.60 V
+XRB bias foot vss rppd w=0.5u l=19.6u b=0
 XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends band_switch
