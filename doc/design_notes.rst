@@ -1096,3 +1096,14 @@ the end of the grid (5e-09 s)" (model bench on the extracted core at commit 748c
 centre-tap drop at 330 ohm). The phase still moved after the impulses at the grid's longest
 time constant, so the fit could not place it. The grid now runs from 0.02 to 20 ns in 151 points,
 the same 4.7 % step as before, and the refusal at either end stays.
+
+With the longer grid the fit placed the high band's relaxation at 7.1 ns at ss, against 0.9 and
+1.0 ns in bands 0 and 1, and the model read -96.7 dBc/Hz there (collector shot -99.6, tails
+-102.5, tank -104.2 dBc/Hz), with tank and emitter ISFs 2.1 and 2.3 times their tt readings
+while the static pushes at ss were no larger than at tt. Only the high band has both band cells
+idle, and an idle cell's switch nodes sat on 20 kohm to a bias node fed through 40 kohm, which
+took several nanoseconds to follow the swing's rectification. Steady runs with the bias at
+2 and 4 kohm moved the high band's static current push by under 1 % at ss (-14.3 against
+-14.1 MHz for 5 % more tail width), so the slow node changes no steady frequency, only how fast
+the phase settles after an impulse. The bias resistors are now 5 and 10 kohm, which costs the
+high band about 4 % of its swing at ss.

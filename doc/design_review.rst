@@ -327,8 +327,12 @@ it lands.
      - The swing comes from (1 - n): n moves back toward eq. 32's minimum now that the tank sits
        0.1 V below vdd, the top tap loses its temperature rise and each gate gets a divider
        capacitor, and the tank is scaled within 16 mW with standby in the budget.
-     - ``function``, ``varactor_oxide``, ``junction_forward``, ``standby``, ``power`` and swing
-       figures per band, with the three-band step. Open.
+     - ``function``, ``varactor_oxide``, ``junction_forward``, ``standby``, ``power`` and the own
+       row ``tank_swing`` at every corner and band, in the sign-off run of CI (README, results).
+       The swing aim is missed at ss in band 0 and is on the pending list. The taps lost their
+       temperature rise and sit lower instead of the gate dividers, because the top and high
+       groups moved onto the follower's shifted input (design notes, "Dead top of the tuning
+       curve"), and the oxide row keeps its margin without them.
    * - Scaling the tank by k lowers fewer terms than planned. The mirror's reference term
        (-107.0 dBc/Hz at ff, low band, iref fixed at 200 uA) and the gate-bias term (-110.8,
        feeds and filters fixed) do not move, so k = 1.4 gains 1.06 dB instead of 1.46.
@@ -337,14 +341,15 @@ it lands.
        bypass for start-up (design notes, "Mirror gate-line filter"). The varactor feeds scale
        with the varactor in the three-band step.
      - ``phase_noise_margin`` with the model's per-term breakdown, ``startup`` and
-       ``bias_ready`` at every corner. The varactor feeds are open.
+       ``bias_ready`` at every corner. The varactor feeds went from 2 to 1.5 kohm as the
+       varactor grew by 1.3 (three-band step).
    * - CI at 2230 s would grow to about 55 minutes with half again on every band-looped bench,
        before the flow, the logic bench and the new drawn configurations.
      - high
      - Each bench timed and budgeted in the README; transients trimmed to their measures, small
        extracted netlists and runs in parallel within benches, with no corner, band or row
        dropped.
-     - CI wall time and per-bench times in the README, with the three-band step. Open.
+     - CI wall time and per-bench times in the README, from the CI run of the three-band step.
    * - An SDC that declares the reference and divider clocks asynchronous and puts a max delay
        on the Gray bus leaves that bus untimed, because OpenSTA times no max-delay exception
        between asynchronous groups. A bus skewed by three divider periods would show no
@@ -360,7 +365,8 @@ it lands.
      - medium
      - The C-V is spread over the whole input with three bands, and the gain at every step of
        the 11-step sweep must be at least a third of the band's average at tt.
-     - An own row beside ``gain_ratio``, with the three-band step. Open.
+     - The own row ``gain_floor`` beside ``gain_ratio`` (``tuning_gain`` bench at tt), in the
+       sign-off run of CI (README, results).
    * - The model's pair terms were pessimistic. Phase-diffusion runs of the extracted macro
        with a seeded 4kT r_b series voltage at each base put the base-resistance term about
        7 dB under the model's -105.5 dBc/Hz at tt, the emitter-resistance term about 8 dB and
