@@ -33,8 +33,8 @@ def test_pulse_corners_sit_on_the_binary_grid():
 
 
 def test_tank_capacitance_of_the_plan():
-    # 0.366 nH per side resonates with 0.692 pF at 10 GHz
-    assert tank_capacitance(1e-10) == pytest.approx(0.692e-12, rel=0.002, abs=0)
+    # 0.290 nH per side resonates with 0.873 pF at 10 GHz
+    assert tank_capacitance(1e-10) == pytest.approx(0.873e-12, rel=0.002, abs=0)
 
 
 def test_impulse_time_is_the_charge_centroid():
