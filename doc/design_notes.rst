@@ -1107,3 +1107,26 @@ took several nanoseconds to follow the swing's rectification. Steady runs with t
 -14.1 MHz for 5 % more tail width), so the slow node changes no steady frequency, only how fast
 the phase settles after an impulse. The bias resistors are now 5 and 10 kohm, which costs the
 high band about 4 % of its swing at ss.
+
+Supply pushing of the high band at ff
+-------------------------------------
+
+The CI run of commit bf4cb9f read the static pushing at the steepest step as 63, 70 and
+105 MHz/V in bands 0, 1 and 2 at ff, 32, 48 and 68 at tt and 1, 22 and 54 at ss (``tuning_gain``
+bench, extracted core), so the own row of 100 MHz/V is missed at ff in band 2. It was 61 MHz/V
+at worst on the two-band tank. The figure grows with the number of idle band cells, and an idle
+cell's switch nodes sit at half of vdd through its bias divider, so its junction capacitance
+follows the supply. The larger swing adds a second path, since the high band's frequency moved
+2.9 MHz for each per cent of tail current at ss (steady runs of one point, schematic), and the
+tail current follows vdd through DIBL. Neither path was separated by a run, and the row is open.
+
+Model's C-V operating points at ff in band 1
+--------------------------------------------
+
+In the same CI run the model bench's C-V run of band 1 at ff did not finish: ngspice failed
+dynamic and true gmin stepping (a singular matrix at the internal node of cell A's upper bias
+resistor) and source stepping, then fell back to a transient operating point at every tuning
+step (a plain run of the same deck without noopiter, outside CI). Bands 0 and 2 and the other
+corners finished. The deck holds the pair off with 4.1 mA into each emitter and drives cell A
+off from a_off at 1.60 V through the new 10 kohm divider. The cause was not found in this step,
+so the phase-noise rows have no reading at ff.

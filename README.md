@@ -59,73 +59,89 @@ gives the macro's figures per corner and the model's breakdown.
 ## Results
 
 Figures from `signoff run signoff/kohtune.toml` in `bash .ci/run` on a clean clone of commit
-3982387 (the core extracted from its layout, the level shifters, buffer and coil as
-schematics, which is why the sign-off says "met on the schematic"). The same run ran the model.
-Each figure is the worst over both bands, both tuning ends and both rail ends where the row asks
-for them, and over the corners of the row.
+bf4cb9f (the core extracted from its layout, the level shifters, buffer and coil as schematics,
+which is why the sign-off says "met on the schematic"). The same run ran the model. Each figure
+is the worst over the bands, tuning ends and rail ends that the row asks for, and over the
+corners of the row. The locked rows still list bands 0 and 1, and the own rows ending in
+`_band2` carry band 2 with the same limits, points and corners.
 
 | Row | Limit | Extracted core | Worst at |
 |---|---|---|---|
-| function_tt, steady output at mid-tune | at least 200 mV | 334 mV | tt, band 0 |
-| function | at least 200 mV | 266 mV | ss, band 0 |
-| startup, output 30 ns after en at 1.40 V | at least 200 mV | 270 mV | ss, band 0, vtune 1.3 V |
-| startup_mismatch, 20 samples | at least 150 mV | 252 mV | ss, band 0, vtune 0.1 V, sample 11 |
-| coverage_low | at most 9.7 GHz | 9.547 GHz | ff |
-| coverage_high | at least 10.3 GHz | 10.380 GHz | ss |
-| band_tuning | at least 5 % | 8.16 % | ss |
-| band_overlap | at least 150 MHz | 187 MHz | ss |
-| power | at most 19 mW | 11.5 mW | tt, band 1 |
-| phase_noise, from the model | at most -98 dBc/Hz | -102.78 dBc/Hz | ff, band 0 |
-| model_agreement | at most 2 % | 0.17 % | tt |
-| varactor_oxide (own) | at most 1650 mV | 1616 mV | ff, band 1, top of vtune, 1.60 V |
-| junction_forward (own) | at most 500 mV | 250 mV | tt, band 1, top of vtune, 1.60 V |
-| standby (own) | at most 10 uA | 8.6 uA | ff, band 0, 1.60 V |
-| bias_ready (own) | at most 10 mV | 4.2 mV | ss, band 1, top of vtune, 1.40 V |
-| bias_noise (own) | at most -108 dBc/Hz | -110.9 dBc/Hz | ff |
-| pushing (own) | at most 100 MHz/V | 61 MHz/V | ss |
-| gain_ratio (own) | at most 2 | 1.88 | tt |
-| phase_noise_margin (own) | at most -101 dBc/Hz | -102.78 dBc/Hz | ff, band 0 |
-| function_rf (own) | at least 200 mV | 218 mV | ss, band 0, vtune 0.1 V, 1.40 V |
-| coverage_low_rf (own) | at most 9.7 GHz | 9.579 GHz | ff |
-| coverage_high_rf (own) | at least 10.3 GHz | 10.392 GHz | ss |
-| startup_1v35 (stretch) | at least 200 mV | 254 mV | ss, band 0, vtune 0.1 V |
-| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.07 dBc/Hz, met by 0.07 dB | tt, band 0 |
+| function_tt, steady output at mid-tune (bands 0, 1) | at least 200 mV | 435 mV | tt, band 0 |
+| function (bands 0, 1) | at least 200 mV | 359 mV | ss, band 0 |
+| function_tt_band2, function_band2 (own) | at least 200 mV | 445 mV at tt, 367 mV | ss |
+| startup, startup_band2: output 30 ns after en at 1.40 V | at least 200 mV | 357 mV | ss, band 0, vtune 1.3 V |
+| startup_mismatch, startup_mismatch_band2: 20 samples | at least 150 mV | 333 mV | ss, band 0, vtune 1.3 V, sample 5 |
+| coverage_low | at most 9.7 GHz | 9.366 GHz | ff |
+| coverage_high | at least 10.3 GHz | 10.569 GHz | ss |
+| band_tuning (narrowest of three bands) | at least 5 % | 7.35 % | ss |
+| band_overlap (smallest adjacent pair) | at least 150 MHz | 216 MHz | ss |
+| power, power_band2 | at most 19 mW | 15.1 mW | tt, band 2 |
+| phase_noise, from the model | at most -98 dBc/Hz | -101.5 dBc/Hz at ss; ff not read | ss, band 2 |
+| phase_noise_margin (own) | at most -101 dBc/Hz | -101.5 dBc/Hz at ss; ff not read | ss, band 2 |
+| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.02 dBc/Hz | tt, band 0 |
+| model_agreement | at most 2 % | 0.32 % | tt |
+| varactor_oxide (own) | at most 1650 mV | 1531 mV | tt, band 2, top of vtune, 1.60 V |
+| junction_forward (own) | at most 500 mV | 443 mV | tt, band 2, top of vtune, 1.60 V |
+| standby (own) | at most 10 uA | 8.2 uA | ff, band 0, 1.60 V |
+| bias_ready (own) | at most 10 mV | 7.6 mV | ff, band 2, top of vtune, 1.40 V |
+| bias_noise (own) | at most -108 dBc/Hz | -114.0 dBc/Hz | ff |
+| pushing (own) | at most 100 MHz/V | **104.5 MHz/V, missed** | ff, band 2 |
+| gain_ratio (own) | at most 2 | 1.21 | tt |
+| gain_floor (own) | at least 0.33 | 0.65 | tt, band 2 |
+| tank_swing (own, pending) | at least 300 mV | 265 mV, missed | ss, band 0 |
+| band_hop (own) | at least 200 mV | 368 mV | ss |
+| band_hop_frequency (own) | at most 0.5 % | 0.041 % | ss |
+| function_rf (own) | at least 200 mV | 343 mV | ss, band 0, vtune 0.1 V, 1.40 V |
+| coverage_low_rf, coverage_high_rf (own) | at most 9.7, at least 10.3 GHz | 9.424, 10.600 GHz | ff, ss |
+| startup_1v35 (stretch) | at least 200 mV | 338 mV | ss, band 0, vtune 1.3 V |
 
-On the extracted core the coverage margins are 153 MHz at the ff bottom and 80 MHz at the ss top
-in the standard model form, and 126 and 90 MHz in the RF form. The band overlap keeps 37 MHz over
-its row at ss.
+The figures were read from that run's bench logs while its model bench at ff was still running.
+That run did not reach SIGNOFF PASS. The `pushing` row is missed at ff in band 2, and the model
+bench's ff corner stalled in the operating points of its C-V run for band 1 (a plain ngspice run
+of the same deck failed gmin and source stepping and fell back to a transient operating point),
+so the phase-noise rows have no ff figure. Both are open (see the closing records below).
 
-In the kit's RF model form the macro had little start-up margin at the bottom of the tuning
-range at ff, because the RF form puts 40 ohm of gate resistance on each instance and each gate
-group was one PCell. Each group is now drawn as two or three PCells, the reduced core keeps one
-device per PCell, and the band plan was trimmed to keep the margins at ss (design notes). The
-own row `function_rf` runs the function deck in the RF form at ss and ff, both bands, the bottom
-and middle of the tuning range and both rail ends: 218 to 364 mV at the output.
+The three bands tile the range with two equal switch cells, so each step is a band's width less
+the overlap. At tt the bands run 8.973 to 9.708, 9.400 to 10.249 and 9.920 to 10.914 GHz, with
+overlaps of 308 and 335 MHz. At ss the plan reaches 10.569 GHz and at ff it starts at 9.366 GHz,
+so the three bands cover 9.5 to 10.5 GHz at every corner, and the smallest overlap is 216 MHz at
+ss (tuning bench in the same CI run).
+
+The tuning curve is spread over the whole input. The top and high varactor groups sit on the
+follower's shifted input and turn over at vtune 1.0 to 1.4 V, above the middle and low groups on
+vtune itself. The flattest of the 11 steps carries 0.65 of its band's average at tt (own
+row `gain_floor`, at least a third), where the two-band macro had 0.12 (design notes, "Dead top
+of the tuning curve").
+
+The band can change while the macro runs. The `band_hop` bench steps the code 0, 1, 2, 1, 0 every
+20 ns at mid-tune through the fixture's drivers and the level shifters. The output stays at or above 368 mV peak
+differential from 2 ns after each step, and 5 ns after each step the frequency is within 0.041 %
+of the new band's steady value (ss, the worst corner, CI run). Each
+band-switch cell pulls its switch nodes to ground as it switches in (design notes, "Band switch
+slow to switch in").
+
+The swing now comes from (1 - n) at n = 0.40, with the coil scaled down by 1.25 (0.290 nH per half
+at Q 12) and the capacitances, tails and HBTs scaled up. The tank swings 310, 368 and 450 mV per side at mid-tune in bands 0, 1 and 2 at
+tt, and 265 to 394 mV at ss (function bench, CI run). The 300 mV per side that we
+aim at is missed at ss in band 0 and stays on the pending list with three recorded attempts
+(`doc/attempts/tank_swing_*`). The junction and the top gate keep their rows at both tuning
+ends, both rail ends and every band, without gate divider capacitors: the taps lost their
+temperature rise and the top groups sit lower on the shifted input.
+
+Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The model gives -104.02, -105.10 and -104.07 dBc/Hz at 1 MHz in bands 0, 1
+and 2 at tt, and -104.37, -105.36 and -101.52 dBc/Hz at ss (model bench, CI run). That meets the
+specification's -98 dBc/Hz and our -101 dBc/Hz at both, and the stretch figure of -104 dBc/Hz at
+tt by 0.02 dB. The ff corner has no reading in that run. The high band's
+collector shot and tail terms grow with its larger swing, and at ss its phase relaxes after an
+impulse with a time constant of about 3.5 ns against 1 ns in the other bands (design notes,
+"Phase relaxation past the grid at ss").
 
 The startup and function benches kick the tank with a seeded current sized from `.noise`: the
 coil's thermal noise as a parallel current, one Gaussian sample every 8 ps from the enable edge
-(1.48 to 2.00 uA rms a sample over the corners, about 12 to 16 aC). It leaves 125 to 191 uV rms
-on the tank 0.5 to 1 ns after en (41 to 289 uV over the mismatch samples), and the output
-reaches 200 mV 4.5 to 9.0 ns after en in every startup run, the mismatch samples and the 1.35 V
-runs included (the startup bench in the same CI run). Each mismatch sample draws its own kick.
-
-Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The model gives -104.07, -104.03 and
--102.78 dBc/Hz at 1 MHz in the worse band at tt, ss and ff (the low band at tt and ff, the high
-band at ss, mid-tune). That meets the specification's -98 dBc/Hz with 4.8 dB to spare at ff, our
-own margin row of -101 dBc/Hz at every corner, and the stretch figure of -104 dBc/Hz at tt by
-0.07 dB. The tank's loss leads the breakdown at every corner (-107.0 to -109.2 dBc/Hz), and the
-pair's base resistance, collector shot noise and the tails follow 3 to 6 dB below it
-(`doc/datasheet.rst`, `doc/model.txt`). Before this step the model took the pair's terms from the
-letter's closed forms, which put the base resistance 8 to 10 dB too high, and the mirror's
-reference noise reached -107.0 dBc/Hz at ff. The pair's terms are now read by impulses at their
-sources and the mirror's gate line is filtered (design notes, "The pair's terms by impulses" and
-"Mirror gate-line filter"). The three earlier phase-noise attempts in `doc/attempts` were judged
-with the old model and no longer stand as out-of-reach records.
-
-The model's mid-tune frequency is within 0.2 % of the transistors' in both bands
-at tt, ss and ff, because it takes the running pair's share of the tank capacitance from a
-drive run (design notes).
+until 15 ns after it. Each mismatch sample draws its own kick. Both benches step at 2 ps at most
+(design notes, "Startup and function run times").
 
 ## Ports
 
@@ -196,32 +212,48 @@ them.
 
 ## Verification
 
-`bash .ci/run` on a clean clone of commit 3982387, with an empty HOME, took 2464 s on 8 cores
-(it prints its own wall time), against the 30 minutes that CI aims at. pytest: 274 passed,
-1 expected failure. `signoff/kohtune.toml`: SIGNOFF PASS, 22 of 22 rows met (spec 1992 s), and
-both planted faults were caught (434 s). `signoff/vco_core.toml`, run side by side with it:
-SIGNOFF PASS. The clone had no shared folder beside it, so the sign-off's lock check was not
-applicable there; `signoff lock` passes in the working tree. The model bench took 509 to 523 s a
-corner in that run, its three corners side by side with the other benches, which is over our aim
-of 8 minutes (pending list). Which of the other benches take the rest was not measured.
+`bash .ci/run` was started on a clean clone of commit bf4cb9f with an empty HOME on 8 cores.
+pytest passed (298 passed, 1 expected failure). `signoff/vco_core.toml`, run side by side with
+the macro's configuration, ended SIGNOFF PASS. `signoff/kohtune.toml` had not finished when
+this README was written, about 50 minutes in: its model bench at ff was stuck in the C-V run of
+band 1, and the `pushing` row already read 104.5 MHz/V at ff against its 100 MHz/V, so that run
+cannot end in SIGNOFF PASS and its wall time is not known. The planted faults had not run. The
+figures above are its bench logs, and this step is not signed off.
+
+Time of each bench in that run, summed over its runs and read from the modification times of
+each run's files (the runs share 8 cores, so the sum is not a wall time):
+
+| Bench | Runs | Sum (s) | Longest run (s) |
+|---|---|---|---|
+| startup | 151 | 5784 | 78 |
+| function | 45 | 2570 | 74 |
+| function_rf | 24 | 2568 | 239 |
+| tuning_gain | 3 | 2078 | 710 |
+| model (tt, ss) | 2 | 1520 | 762 |
+| model (ff) | 1 | stalled | more than 2270 |
+| tuning | 3 | 783 | 276 |
+| band_hop | 3 | 320 | 111 |
+| tuning_rf | 3 | 270 | 107 |
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
 the extracted core's negative conductance against the coil's loss at 10 GHz in the low band at
-both tuning ends, at least 1.5: 2.48 and 2.38 at tt, 2.65 and 2.56 at ss, 1.98 and 1.88 at ff (the same CI run).
+both tuning ends, at least 1.5: 2.39 and 2.28 at tt, 2.66 and 2.57 at ss, 1.82 and 1.72 at ff (the same CI run).
 
 Three planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
 shifted enable and its complement onto each other's nets in the controls leaf and must turn
-`function_tt` from met to missed. `tests/faults/left_out_filter_caps.patch` leaves the two upper
-tap filters' capacitors out of the varactor bias, in the schematic and the layout, and is built
-with `make extracted`; it must turn `phase_noise` from met to missed, because the gates then carry
-the filter resistors' noise. `tests/faults/tail_riser_on_tailp.patch` draws the n-side tail
-risers onto the p-side strap in the layout script and must fail LVS.
+`function_tt` from met to missed. `tests/faults/left_out_filter_caps.patch` leaves the top and
+high tap filters' capacitors out of the varactor bias, in the schematic and the layout, and is
+built with `make extracted`; it must turn `phase_noise` from met to missed, because the gates
+then carry the filter resistors' noise. `tests/faults/tail_riser_on_tailp.patch` draws the
+n-side tail risers onto the p-side strap in the layout script and must fail LVS.
 
 ### Block benches
 
 Run by hand with `signoff sim signoff/kohtune.toml BENCH --corner tt,ss,ff` on the netlists of
-commit 0616528 (schematic blocks; the pair at mid-tune of the high band).
+commit 0616528 (schematic blocks; the pair at mid-tune of the high band). These figures belong
+to the two-band tank and were not run again for the three-band tank, whose coil, pair, varactor,
+band cells and tails all changed.
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -241,51 +273,25 @@ and 1.60 V. That is under the kit's 1650 mV, and no row holds it.
 
 ### Phase noise and the model
 
-`make model` (at commit 3982387's circuit, extracted core, `doc/model.txt`,
-`doc/model_tuning.png`, `doc/model_phase_noise.png`) and the model bench in the CI run of
-commit 3982387 gave the same figures. At 1 MHz and mid-tune the model gives, in the low and high
-band, -104.07 and -104.71 dBc/Hz at tt, -104.18 and -104.03 at ss, and -102.78 and -104.04 at ff.
-The largest contribution at every corner is the tank's loss (-107.0 to -109.2 dBc/Hz). The
-pair's base resistance (-111.8 to -114.4), its collector shot noise (-111.3 to -113.8) and the
-core tails' own noise (-110.5 to -112.3) follow, with the varactor gate bias (-111.1 to -113.9). The
-mirror's reference noise, which reached -107.0 dBc/Hz at ff in the low band before its gate line
-was filtered, is now -115.8 there and lower elsewhere. The pair's terms are read by impulses at
-their sources and lie 2.9 to 4.3 dB (shot) and 8.2 to 12.9 dB (base and emitter resistance) under
-the letter's closed forms, which the bench prints beside them. The design review of the model
-lists what it leaves out. The mid-tune frequency of the model is within 0.10 to 0.18 % of the
-transistors at every corner and band (0.17 % at tt, the agreement row).
+At 1 MHz and mid-tune the model bench of the CI run gives, in bands 0, 1 and 2, -104.02,
+-105.10 and -104.07 dBc/Hz at tt and -104.37, -105.36 and -101.52 at ss. The coil's loss leads in
+bands 0 and 1. In band 2 at ss the pair's collector shot noise and the tails' own noise lead,
+and its phase relaxes after an impulse with a time constant of about 3.5 ns, against 1 ns in the
+other bands. The datasheet gives the breakdown. The model's mid-tune frequency is within 0.32 %
+of the transistors' at tt (the agreement row) and 0.29 % at ss.
 
-The running pair lowers the capacitance that C1 and C2 present to the tank, and the C-V with the
-pair held off missed it, which left the model 1.2 to 2.5 % low before commit 7804f0f (design
-notes, "Model frequency below the transistors"). The model bench now reads that share from a
-run with the tank driven at its amplitude, and takes 213 to 229 s a corner on its own with three
-ngspice runs at a time (`signoff sim signoff/kohtune.toml model --corner C` at commit 7804f0f,
-one corner at a time). With the series impulses and the tank pushes it took 234 s at tt on its
-own with four runs at a time (`python3 -m kohtune.model_bench --corner tt --extracted ...`, the
-bench of commit 3982387).
+The model's files in `doc/` (`doc/model.txt`, `doc/model_tuning.png`,
+`doc/model_phase_noise.png`), the tuning-curve record (`doc/tuning_curve.*`, `make tuning-curve`)
+and the crossings (`doc/crossings.txt`, `make crossings`) still come from the two-band tank at
+commit c63896d and earlier. They were not made again for the three-band tank in this step, and
+their figures do not describe it. The figures above and in the datasheet's tables come from the
+CI run.
 
-At commit 9ab948a, eq. 32 alone, with the measured swing, the pair bench's tank resistance and the tail current,
-had given -103.2 dBc/Hz at the worst corner (ff, low band). The model's figure is 4.6 dB worse
-there. Its tank, collector-shot and base-resistance terms together read -100.8 dBc/Hz, 2.4 dB
-above eq. 32, with the measured ISF and a tank resistance of 154 ohm per side from the `.noise`
-referral against 175 ohm from the pair bench. The tails, the mirror, the emitter resistance and
-the gate bias add the other 2.2 dB.
-
-### Crossings and tuning curves
-
-`make crossings` (commit 0616528, before the split gate groups, the 41 tail fingers and the band trim; `doc/crossings.txt`) ran startup, function, tuning and the
-pair, mirror and varactor benches at ff with 1.40 V and 85 C, ss with 1.60 V and 0 C, tt at
-1.40 V and 85 C and at 1.60 V and 0 C, and with the passives crossed against the transistors
-(mos ss with res, cap and hbt bcs; mos ff with wcs), on the extracted core. Every figure that a
-locked or own row judges stays inside its limit there. The tightest case is start-up at tt,
-1.40 V and 85 C in the low band at vtune 0.1 V: 202.9 mV 30 ns after en, reached 20.0 ns after en,
-which is also its steady swing (203.8 mV in the function bench). The pair's start-up ratio is
-1.57 there, the lowest of the crossings. Coverage at the crossings runs from 8.79 to 10.39 GHz
-(ff transistors with wcs passives) to 9.57 to 11.23 GHz (ss with bcs passives).
-
-`make tuning-curve` (commit c1144ad, `doc/tuning_curve.txt` and `doc/tuning_curve.png`, extracted
-core) gives a peak-to-average gain of 1.88 and 1.90 at tt, 1.92 and 1.93 at ss and 1.85 and
-1.85 at ff (low and high band).
+The model bench now queues each band's runs as soon as its own earlier runs allow, on one
+queue of four ngspice runs a corner, drives the control pins from ideal sources and ends the push
+runs one period after their measure (design notes, "Model bench on three bands"). A varactor group
+whose channel sits on a net that follows vtune is read at that net's shift, which the operating
+point run steps through the tuning inputs.
 
 ### Records
 
@@ -302,9 +308,8 @@ Known misses among the tests: `test_letter_example_optimum_near_the_letter_value
 expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own example, not the
 0.3 of its figure.
 
-Open items are in `signoff/pending`, which CI prints: the 4 to 5 % that the blocked impulse
-readings still differ from runs with every other slot silent (design notes, "Phase still
-relaxing after each impulse"), and the model bench's time in CI, over our 8-minute aim. The
-layout script is a device table with size-driven placement, but at 905 lines it is not yet the
-short script it should be, and the mirror filter's row leaves the right half of the core's
-lower part mostly empty (198 by 419 um against 198 by 322 um before the filter).
+Open items are in `signoff/pending`, which CI prints: the tank-swing aim at ss in band 0, the
+stretch phase-noise figure at tt, the 4 to 5 % that the blocked impulse readings still differ from
+runs with every other slot silent (design notes, "Phase still relaxing after each impulse"), and
+the model bench's time in CI. The layout script is a device table with size-driven placement,
+but at about 1070 lines it is not yet the short script it should be.
