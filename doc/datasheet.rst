@@ -77,7 +77,7 @@ Pins
      - frequency rises with vtune
    * - iref
      - current input
-     - 200 uA sunk, pin at 0.58 to 0.77 V
+     - 200 uA sunk, pin at 0.61 to 0.79 V
      - reference from the PLL, drawn with en high or low
    * - outp, outn
      - output

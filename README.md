@@ -153,13 +153,14 @@ until 15 ns after it. Each mismatch sample draws its own kick. Both benches step
 | en | input | vddd CMOS | 1 runs the macro, 0 stops the core and buffer currents |
 | band0, band1 | input | vddd CMOS | band code band[1:0]: 0 low, 1 middle, 2 and 3 high |
 | vtune | input | 0.1 V to vdd - 0.1 V | frequency rises with vtune; a capacitive load (the follower's gate and the middle and low groups' channels) |
-| iref | input | 200 uA sunk | 0.58 to 0.77 V over the corners, with en high or low |
-| outp, outn | output | common mode 0.40 to 0.71 V over the corners, 0.9 to 1.0 V under vdd | into the divider input |
+| iref | input | 200 uA sunk | 0.61 to 0.79 V over the corners, with en high or low (operating points, schematic) |
+| outp, outn | output | common mode 0.44 to 0.81 V over the corners and bands (function bench, CI run of bf4cb9f) | into the divider input |
 
 The reference diode stays on while en is 0, so the PLL's 200 uA keeps flowing into the iref pin
 at its normal level and the varactor bias stays ready. With en low the macro draws at most
-8.6 uA from vdd and vddd together (ff, 85 C, 1.60 V, the standby row in the CI run of commit
-3982387), most of it tail leakage. With vddd absent, both shifted controls read 0. After
+8.2 uA from vdd and vddd together (ff, 85 C, 1.60 V, vtune 0.1 V, the standby row in the CI run of
+commit bf4cb9f), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune at
+its top (operating points, schematic). With vddd absent, every shifted control reads 0, so en reads low. After
 power-up the varactor bias and the mirror's gate-line filter need about 60 us before the first
 enable, estimated from their 1 Mohm, 12 pF filters and not simulated.
 
