@@ -1118,7 +1118,12 @@ at worst on the two-band tank. The figure grows with the number of idle band cel
 cell's switch nodes sit at half of vdd through its bias divider, so its junction capacitance
 follows the supply. The larger swing adds a second path, since the high band's frequency moved
 2.9 MHz for each per cent of tail current at ss (steady runs of one point, schematic), and the
-tail current follows vdd through DIBL. Neither path was separated by a run, and the row is open.
+tail current follows vdd through DIBL. Two steady runs 50 mV apart at ff in band 2 at mid-tune
+(schematic, one point each) moved 4.7 MHz, 94 MHz/V. With the idle cells' divider fed from a
+level that does not follow vdd (a behavioural source, test only) they moved 3.5 MHz, 70 MHz/V,
+while the macro's current still changed by 4.5 %. So about a quarter of the pushing comes
+through the idle cells' bias and the rest mostly through the tail current. A ground-referred
+bias for the idle cells is the next step, and the row is open.
 
 Model's C-V operating points at ff in band 1
 --------------------------------------------
