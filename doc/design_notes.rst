@@ -1133,5 +1133,10 @@ dynamic and true gmin stepping (a singular matrix at the internal node of cell A
 resistor) and source stepping, then fell back to a transient operating point at every tuning
 step (a plain run of the same deck without noopiter, outside CI). Bands 0 and 2 and the other
 corners finished. The deck holds the pair off with 4.1 mA into each emitter and drives cell A
-off from a_off at 1.60 V through the new 10 kohm divider. The cause was not found in this step,
-so the phase-noise rows have no reading at ff.
+off from a_off at 1.60 V through the new 10 kohm divider. The emitters are fed 5 % over the
+tails' current, so with the pair off they have no DC path but the tails' output slope, and the
+solver did not find them from its default start. Fed 5 % under the tails' current, or with a
+``.nodeset`` of the emitters at any level from 0.66 to 1.4 V, the same operating point converged
+at once (emitters at 0.859 V), and the whole C-V deck of band 1 at ff then ran in 32 s with every
+capacitance read (the CI run's deck with the ``.nodeset`` added, outside CI). The C-V deck now
+carries a ``.nodeset`` of the emitters at the operating point's emitter level.

@@ -397,9 +397,14 @@ def pair_off(current):
             f"IOFFP 0 {CORE}emitp dc {current:.9g}", f"IOFFN 0 {CORE}emitn dc {current:.9g}"]
 
 
-def capacitance_deck(title, includes, rail, band, tune, biases, current):
+def capacitance_deck(title, includes, rail, band, tune, biases, current, emitter_dc=None):
     extra = pair_off(current) + ["* differential drive across the tank",
                                  "ICV xvco.tankn xvco.tankp dc 0 ac 1"]
+    if emitter_dc is not None:
+        # With the emitters fed a little over the tails' current they have no DC path but the
+        # tails' output slope. At ff in the middle band gmin and source stepping failed from the
+        # default start and every point fell back to a transient operating point.
+        extra.append(f".nodeset v({CORE}emitp)={emitter_dc:.6g} v({CORE}emitn)={emitter_dc:.6g}")
     extra += [f"VQ{group} {CORE}quiet_{group} 0 dc {biases[group]:.9g}" for group in GROUPS]
     control = [".control", "* the coil out of the way: 1 H per winding is open at 10 GHz",
                "alter l.xvco.xcoil.l1 = 1", "alter l.xvco.xcoil.l2 = 1"]
@@ -789,7 +794,7 @@ def start_sweep(bench, point, op):
     name = f"cv_{point.tag}"
     deck = capacitance_deck(f"{point.title}: C-V with the pair held off", bench.includes,
                             bench.rail, point.band, point.tune, op.biases,
-                            PAIR_OFF * op.pair_current)
+                            PAIR_OFF * op.pair_current, op.emitter)
     return bench.run(name, deck, lambda text: read_sweep(text, len(point.tune), name))
 
 
