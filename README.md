@@ -215,11 +215,13 @@ them.
 
 `bash .ci/run` was started on a clean clone of commit bf4cb9f with an empty HOME on 8 cores.
 pytest passed (298 passed, 1 expected failure). `signoff/vco_core.toml`, run side by side with
-the macro's configuration, ended SIGNOFF PASS. `signoff/kohtune.toml` had not finished when
-this README was written, about 50 minutes in: its model bench at ff was stuck in the C-V run of
-band 1, and the `pushing` row already read 104.5 MHz/V at ff against its 100 MHz/V, so that run
-cannot end in SIGNOFF PASS and its wall time is not known. The planted faults had not run. The
-figures above are its bench logs, and this step is not signed off.
+the macro's configuration, ended SIGNOFF PASS. `signoff/kohtune.toml` never finished: its model
+bench at ff was stuck in the C-V run of band 1, and the `pushing` row read 104.5 MHz/V at ff
+against its 100 MHz/V, so that run could not end in SIGNOFF PASS. It was stopped about 52
+minutes in, during its fault stage, so its wall time, verdict and fault results are not known.
+The figures above are its bench logs, and this step is not signed off. The C-V run's operating
+points were mended afterwards (commit 6a66dab, design notes "Model's C-V operating points at ff
+in band 1"), which no CI run has checked yet.
 
 Time of each bench in that run, summed over its runs and read from the modification times of
 each run's files (the runs share 8 cores, so the sum is not a wall time):
