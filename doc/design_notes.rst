@@ -1138,5 +1138,8 @@ tails' current, so with the pair off they have no DC path but the tails' output 
 solver did not find them from its default start. Fed 5 % under the tails' current, or with a
 ``.nodeset`` of the emitters at any level from 0.66 to 1.4 V, the same operating point converged
 at once (emitters at 0.859 V), and the whole C-V deck of band 1 at ff then ran in 32 s with every
-capacitance read (the CI run's deck with the ``.nodeset`` added, outside CI). The C-V deck now
-carries a ``.nodeset`` of the emitters at the operating point's emitter level.
+capacitance read (the CI run's deck with the ``.nodeset`` added, outside CI). The referral deck, which holds
+the pair off the same way, stalled there too in a later model run at ff (its operating point
+alone failed the same way and converged with the ``.nodeset``). Both decks now carry a
+``.nodeset`` of the emitters at the operating point's emitter level. No whole model run at ff
+has been made with it yet.

@@ -391,20 +391,21 @@ def operating_deck(title, includes, rail, band, vtune, roles_, tune=(), nets=())
         + "\n".join(control) + "\n"
 
 
-def pair_off(current):
+def pair_off(current, emitter_dc=None):
     """DC currents into the emitters equal to the tails', so that the pair carries almost none."""
-    return ["* the pair held just off: its tails are fed from ideal sources, open to AC",
-            f"IOFFP 0 {CORE}emitp dc {current:.9g}", f"IOFFN 0 {CORE}emitn dc {current:.9g}"]
+    lines = ["* the pair held just off: its tails are fed from ideal sources, open to AC",
+             f"IOFFP 0 {CORE}emitp dc {current:.9g}", f"IOFFN 0 {CORE}emitn dc {current:.9g}"]
+    if emitter_dc is not None:
+        # Fed a little over the tails' current, the emitters have no DC path but the tails'
+        # output slope. At ff in the middle band gmin and source stepping failed from the
+        # default start and every point fell back to a transient operating point.
+        lines.append(f".nodeset v({CORE}emitp)={emitter_dc:.6g} v({CORE}emitn)={emitter_dc:.6g}")
+    return lines
 
 
 def capacitance_deck(title, includes, rail, band, tune, biases, current, emitter_dc=None):
-    extra = pair_off(current) + ["* differential drive across the tank",
-                                 "ICV xvco.tankn xvco.tankp dc 0 ac 1"]
-    if emitter_dc is not None:
-        # With the emitters fed a little over the tails' current they have no DC path but the
-        # tails' output slope. At ff in the middle band gmin and source stepping failed from the
-        # default start and every point fell back to a transient operating point.
-        extra.append(f".nodeset v({CORE}emitp)={emitter_dc:.6g} v({CORE}emitn)={emitter_dc:.6g}")
+    extra = pair_off(current, emitter_dc) + ["* differential drive across the tank",
+                                             "ICV xvco.tankn xvco.tankp dc 0 ac 1"]
     extra += [f"VQ{group} {CORE}quiet_{group} 0 dc {biases[group]:.9g}" for group in GROUPS]
     control = [".control", "* the coil out of the way: 1 H per winding is open at 10 GHz",
                "alter l.xvco.xcoil.l1 = 1", "alter l.xvco.xcoil.l2 = 1"]
@@ -444,9 +445,9 @@ def noise_frequencies(frequency):
             **{f"h{m}": m * frequency for m in range(1, HARMONICS + 1)}}
 
 
-def referral_deck(title, includes, rail, band, vtune, current, frequency):
+def referral_deck(title, includes, rail, band, vtune, current, frequency, emitter_dc=None):
     """Every source's density referred to the tank's p node, to the p emitter and to both emitters."""
-    extra = pair_off(current) + [
+    extra = pair_off(current, emitter_dc) + [
         "* reference injections: the tank's p node, the p emitter, both emitters",
         "ITANK 0 xvco.tankp dc 0 ac 0", f"IEMP 0 {CORE}emitp dc 0 ac 0",
         f"IEMN 0 {CORE}emitn dc 0 ac 0",
@@ -973,7 +974,8 @@ def push_gain(spans, current):
 def start_referral(bench, point, op, period):
     name = f"referral_{point.tag}"
     deck = referral_deck(f"{point.title}: sources referred to the tank and emitters",
-                         *bench.args(point), PAIR_OFF * op.pair_current, 1 / period)
+                         *bench.args(point), PAIR_OFF * op.pair_current, 1 / period,
+                         op.emitter)
     frequencies = noise_frequencies(1 / period)
     return bench.run(name, deck,
                      lambda text: referred_densities(text, frequencies, bench.roles, name))

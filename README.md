@@ -219,8 +219,8 @@ the macro's configuration, ended SIGNOFF PASS. `signoff/kohtune.toml` never fini
 bench at ff was stuck in the C-V run of band 1, and the `pushing` row read 104.5 MHz/V at ff
 against its 100 MHz/V, so that run could not end in SIGNOFF PASS. It was stopped about 52
 minutes in, during its fault stage, so its wall time, verdict and fault results are not known.
-The figures above are its bench logs, and this step is not signed off. The C-V run's operating
-points were mended afterwards (commit 6a66dab, design notes "Model's C-V operating points at ff
+The figures above are its bench logs, and this step is not signed off. The C-V and referral runs'
+operating points were mended afterwards (commits 6a66dab and the next, design notes "Model's C-V operating points at ff
 in band 1"), which no CI run has checked yet.
 
 Time of each bench in that run, summed over its runs and read from the modification times of
