@@ -1122,8 +1122,17 @@ tail current follows vdd through DIBL. Two steady runs 50 mV apart at ff in band
 (schematic, one point each) moved 4.7 MHz, 94 MHz/V. With the idle cells' divider fed from a
 level that does not follow vdd (a behavioural source, test only) they moved 3.5 MHz, 70 MHz/V,
 while the macro's current still changed by 4.5 %. So about a quarter of the pushing comes
-through the idle cells' bias and the rest mostly through the tail current. A ground-referred
-bias for the idle cells is the next step, and the row is open.
+through the idle cells' bias and the rest mostly through the tail current.
+
+Fix: the lower resistor of each cell's divider became a diode-connected npn13G2 (Nx = 1), so an
+idle cell's switch nodes sit one diode drop up instead of at half of vdd. The same two steady
+runs at ff in band 2 (schematic, with the foot widened to 4 um for the test) read the bias node
+at 0.729 and 0.726 V (0.773 and 0.748 V with the divider) and moved 3.6 MHz, 72 MHz/V; two
+stacked nMOS diodes in its place gave 78 MHz/V with the node moving 9 mV. The built cell keeps
+its 1 um foot, which lifts the node by about 35 mV (0.764 V in the same run at ff). The switch nodes' lowest point under the swing stayed at 0.34 V, so
+the junctions stay reverse-biased. On the extracted core the ``tuning_gain`` bench at ff
+(``signoff sim signoff/kohtune.toml tuning_gain --corner ff``, commit after 6f8e71e) read
+87.7 MHz/V.
 
 Model's C-V operating points at ff in band 1
 --------------------------------------------
@@ -1143,3 +1152,24 @@ the pair off the same way, stalled there too in a later model run at ff (its ope
 alone failed the same way and converged with the ``.nodeset``). Both decks now carry a
 ``.nodeset`` of the emitters at the operating point's emitter level. No whole model run at ff
 has been made with it yet.
+
+Model where the phase settles slower than its windows
+-----------------------------------------------------
+
+With the top and high filter capacitors left out (the planted fault
+``tests/faults/left_out_filter_caps.patch``), the model bench stopped at tt and ss: the phase
+after each impulse still relaxed at the longest time constant of the fit's grid (20 ns), so no
+ISF could be read and no phase-noise figure was printed (the clean-clone CI run of commit
+6f8e71e, the fault stage). Without the capacitor each of those gates holds its DC level through
+1 Mohm against well under a picofarad, so the swing's rectification after an impulse moves the
+gate bias and the frequency for far longer than any window of a few periods.
+
+The bench now keeps going where the grid's long end is the best fit: that band's total becomes
+the one term that needs no ISF, the gate-bias frequency noise, which is a lower bound on its
+phase noise. A bound above the specification's -98 dBc/Hz decides the row and is printed
+(``pn_lower_bound_bands`` counts such bands); a bound within it leaves the figure undecided and
+the bench fails. With the fault, single model runs on the schematic (``signoff sim ... model
+--schematic`` on a patched copy) read the bound at -101.38 dBc/Hz at tt (band 2) and -103.16 at
+ss (bands 1 and 2 unread), so the figure stays undecided and the fault is not caught: the row
+``kohtune:faults:left_out_filter_caps`` is on the pending list. Reading the slow part would take
+windows of microseconds, or a model of the bias node's time constant; neither is built.

@@ -12,6 +12,11 @@ class IsfError(ValueError):
     pass
 
 
+class RelaxationTooSlow(IsfError):
+    """The phase still relaxes at the longest time constant of the grid: no window is long enough
+    to show where it settles, so no ISF can be read from the run."""
+
+
 def _wrap(phase):
     # np.mod returns exactly 2 pi for a tiny negative phase
     phase = np.mod(phase, 2 * np.pi)
@@ -160,7 +165,7 @@ def relaxation_time(leads, origins, grid=RELAXATION_GRID):
 
     The fit must explain at least half of what the windows' plain means leave, and they must
     leave more than RELAXATION_FLOOR; less is taken as crossing noise, and the plain means stand. A best fit at either end of the grid is
-    refused, because the grid cannot place it.
+    refused, because the grid cannot place it; at the long end as RelaxationTooSlow.
     """
     plain = sum(float(np.sum((lead - np.mean(lead)) ** 2)) for _, lead in leads)
     if plain <= RELAXATION_FLOOR ** 2 * sum(lead.size for _, lead in leads):
@@ -169,8 +174,11 @@ def relaxation_time(leads, origins, grid=RELAXATION_GRID):
     best = int(np.argmin(residuals))
     if residuals[best] > RELAXATION_SHARE * plain:
         return None
-    if best in (0, len(grid) - 1):
-        raise IsfError(f"the phase relaxation fits best at the end of the grid "
+    if best == len(grid) - 1:
+        raise RelaxationTooSlow(f"the phase relaxation fits best at the long end of the grid "
+                                f"({grid[best]:.3g} s), so no time constant can be read")
+    if best == 0:
+        raise IsfError(f"the phase relaxation fits best at the short end of the grid "
                        f"({grid[best]:.3g} s), so no time constant can be read")
     return float(grid[best])
 

@@ -32,6 +32,10 @@ CV_FREQUENCY = 10e9
 COIL_FREQUENCY = 1e9
 PAIR_OFF = 1.05
 WORKERS = 4
+# The specification's phase-noise limit at 1 MHz. Where a band's ISF cannot be read, its terms
+# that need no ISF give a lower bound on its phase noise, and only a bound above this limit
+# decides anything: every row on the figure is at this limit or tighter.
+SPEC_PHASE_NOISE = -98.0
 
 # Runs are queued by rank: the short ones that the impulse runs wait for, then the tail of each
 # band (drive and gate-bias noise) as soon as it can go, then the long impulse runs, and the
@@ -1060,6 +1064,7 @@ class BandRun:
     steady: Steady = None
     isf: dict = None
     relaxation: dict = None
+    unread: str = None
     groups: dict = None
     admittance: complex = None
     pair: float = None
@@ -1077,6 +1082,8 @@ class Band:
     tuning: list
     current: object
     channels: dict = None
+    # why the ISF could not be read, where it could not; the band's total is then a lower bound
+    unread: str = None
 
 
 def band_result(run, coil, push, referral, fm, temp):
@@ -1084,13 +1091,6 @@ def band_result(run, coil, push, referral, fm, temp):
     densities, sources = referral
     tuning = tuning_curve(run.sweep, point.tune, run.groups, coil, run.pair, run.channels)
     f_model = tuning[point.middle][1]
-    # The impulses read the ISF's mean poorly, because any error common to every step adds to
-    # it, so the emitter's and the tank's means come from the static frequency shift: a current
-    # i into both emitters (or both tank nodes) moves the frequency by K i, which is
-    # 2 * h0 / (2 pi) per node. The tank's mean matters because the tank node's density at the
-    # offset is some 90 times that at f0.
-    isf_emitter = model.with_mean(run.isf["emitter"], math.pi * push["emitter"])
-    isf_tank = model.with_mean(run.isf["tank"], math.pi * push["tank"])
     grid = model.phases()
     figures = dict(
         f_model_ghz=f_model / 1e9, f_tran_ghz=steady.frequency / 1e9,
@@ -1100,15 +1100,8 @@ def band_result(run, coil, push, referral, fm, temp):
         i_bias_ma=op.i_c * 1e3, r_base_ohm=op.rbx + 1 / op.g_x, r_emitter_ohm=op.re,
         gm_ratio=op.g_m / op.i_c, r_tank_ohm=model.tank_resistance(densities["tank"]["h1"], temp),
         coil_l_nh=coil["l"] * 1e9, coil_r_ohm=coil["r"], settle_period_ps=run.period * 1e12,
-        charge_fc=run.schedule.charge * 1e15, isf_tank_rms=isf_tank.rms,
-        isf_emitter_rms=isf_emitter.rms, eq17_ratio=isf_emitter.rms / isf_tank.rms,
-        isf_base_rms=run.isf["base"].rms, isf_base_mean=run.isf["base"].dc,
-        isf_emitter_series_rms=run.isf["emitter_series"].rms,
-        isf_emitter_series_mean=run.isf["emitter_series"].dc,
+        charge_fc=run.schedule.charge * 1e15,
         current_push_ghz_a=push["emitter"] / 1e9, tank_push_ghz_a=push["tank"] / 1e9,
-        isf_tank_mean_impulse=run.isf["tank"].dc, isf_tank_mean_static=isf_tank.dc,
-        isf_emitter_mean_impulse=run.isf["emitter"].dc,
-        isf_emitter_mean_static=isf_emitter.dc,
         **{f"gate_swing_v_{group}": steady.swing[group] for group in GROUPS},
         **{f"gate_gain_ghz_v_{group}": run.gains[group] / 1e9 for group in GROUPS})
     try:
@@ -1116,11 +1109,30 @@ def band_result(run, coil, push, referral, fm, temp):
                                                           temp)
     except ValueError as error:
         raise BenchError(f"band {point.band}: eq. 1 gives no amplitude: {error}") from None
-    figures.update({f"relaxation_ns_{kind}": tau * 1e9
-                    for kind, tau in run.relaxation.items() if tau is not None})
     figures["fm_density_hz"] = fm[OFFSET]
     figures["i_mean_ma"] = float(np.mean(steady.current(grid))) * 1e3
     figures["pulse_phase_rad"] = float(np.angle(np.exp(1j * grid[np.argmax(steady.current(grid))])))
+    if run.isf is None:
+        return Band(point.band, figures, None, {**densities, "fm": fm}, sources, tuning,
+                    steady.current, run.channels, run.unread)
+    # The impulses read the ISF's mean poorly, because any error common to every step adds to
+    # it, so the emitter's and the tank's means come from the static frequency shift: a current
+    # i into both emitters (or both tank nodes) moves the frequency by K i, which is
+    # 2 * h0 / (2 pi) per node. The tank's mean matters because the tank node's density at the
+    # offset is some 90 times that at f0.
+    isf_emitter = model.with_mean(run.isf["emitter"], math.pi * push["emitter"])
+    isf_tank = model.with_mean(run.isf["tank"], math.pi * push["tank"])
+    figures.update(
+        isf_tank_rms=isf_tank.rms,
+        isf_emitter_rms=isf_emitter.rms, eq17_ratio=isf_emitter.rms / isf_tank.rms,
+        isf_base_rms=run.isf["base"].rms, isf_base_mean=run.isf["base"].dc,
+        isf_emitter_series_rms=run.isf["emitter_series"].rms,
+        isf_emitter_series_mean=run.isf["emitter_series"].dc,
+        isf_tank_mean_impulse=run.isf["tank"].dc, isf_tank_mean_static=isf_tank.dc,
+        isf_emitter_mean_impulse=run.isf["emitter"].dc,
+        isf_emitter_mean_static=isf_emitter.dc)
+    figures.update({f"relaxation_ns_{kind}": tau * 1e9
+                    for kind, tau in run.relaxation.items() if tau is not None})
     return Band(point.band, figures, {**run.isf, "emitter": isf_emitter, "tank": isf_tank},
                 {**densities, "fm": fm},
                 sources, tuning, steady.current, run.channels)
@@ -1130,6 +1142,10 @@ def contributions(band, temp, offset):
     """Each named contribution at the offset, as a power ratio per hertz."""
     f = band.figures
     index = OFFSETS.index(offset)
+    gate_bias = model.frequency_modulation(band.densities["fm"][offset], offset)
+    if band.isf is None:
+        # only the term that needs no ISF: the sum of these is a lower bound
+        return {"gate_bias": gate_bias}
 
     def at(role):
         density = band.densities[role]
@@ -1145,13 +1161,15 @@ def contributions(band, temp, offset):
         "tail": 2 * model.stationary(band.isf["emitter"], at("tail"), offset),
         "mirror": model.stationary(model.scaled(model.even_part(band.isf["emitter"]), 2),
                                    at("mirror"), offset),
-        "gate_bias": model.frequency_modulation(band.densities["fm"][offset], offset),
+        "gate_bias": gate_bias,
     }
 
 
 def letter_terms(band, temp, offset):
     """The pair's terms by the letter's closed forms, eq. 17 to 21 and eq. 22 to 31, on the
     measured tank ISF, with g_m(x) undegenerated as eq. 26 has it."""
+    if band.isf is None:
+        return {}
     f = band.figures
     n = f["n"]
     return {
@@ -1199,7 +1217,10 @@ def measure_band(bench, point, coil_job, temp):
     # ISF and steady state; the drive runs at the model's own frequency
     waves = {kind: job.result() for kind, job in impulses.items()}
     run.steady = steady_state(waves["reference"], run.schedule.stop, bench.roles)
-    run.isf, run.relaxation = read_isf(waves, run.schedule)
+    try:
+        run.isf, run.relaxation = read_isf(waves, run.schedule)
+    except isf.RelaxationTooSlow as error:
+        run.unread = f"band {point.band}: {error}"
     del waves
     run.groups = run.sweep.gate_groups(point.middle, run.steady.swing)
     base = run.sweep.base[point.middle]
@@ -1256,8 +1277,21 @@ def figures_of(bands, temp):
                 printed[f"pn_b{band.band}_{name}_dbc_hz"] - letter
         for name, value in band.figures.items():
             printed[f"{name}_b{band.band}"] = value
+    unread = [band for band in bands if band.isf is None]
+    if unread:
+        # Each unread band's total is the gate-bias term alone, a lower bound; the worst band
+        # is then a lower bound too, and it decides only above every limit on it.
+        bound = max(totals[band.band] for band in unread)
+        reasons = "; ".join(band.unread for band in unread)
+        if bound <= SPEC_PHASE_NOISE:
+            raise BenchError(f"{reasons}; the terms that need no ISF give {bound:.2f} dBc/Hz "
+                             f"there, within the specification's {SPEC_PHASE_NOISE:g}, so the "
+                             "phase noise is undecided")
+        print(f"model_bench: {reasons}; phase noise is a lower bound from the terms that need "
+              "no ISF", file=sys.stderr)
     printed = {"pn_dbc_hz": model.worst_band(totals),
-               "freq_error_pct": model.worst_band(errors), **printed}
+               "freq_error_pct": model.worst_band(errors),
+               "pn_lower_bound_bands": len(unread), **printed}
     return printed
 
 

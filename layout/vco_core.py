@@ -45,7 +45,8 @@ TABLE = {
     "XCP XCN": ("cmim", dict(w=9.8, l=9.8)),
     "XM": ("nmos", dict(w=36, l=0.13, ng=4)),
     "XRP XRN": ("rppd", dict(w=0.5, l=9.75)),
-    "XRT XRB": ("rppd", dict(w=0.5, l=19.6)),
+    "XRT": ("rppd", dict(w=0.5, l=19.6)),
+    "XQB": ("npn13G2", dict(Nx=1)),
     "XMfoot": ("nmos", dict(w=1, l=0.13, ng=1)),
     "XMGP XMGN": ("nmos", dict(w=4, l=0.13, ng=1)),
     # tail_mirror
@@ -933,19 +934,25 @@ x = rsink.x + rsink.width + 3.0
 dividers = {}
 for band, x_bias, y_line in (("XBANDA", 1.0, Y_GEN - 6.0), ("XBANDB", 1.8, Y_GEN - 4.5)):
     rt = resistor("XRT", x, y_bottom + 4.0, segments=2)
-    rb = resistor("XRB", rt.x + rt.width + 2.0, y_bottom + 4.0, segments=2)
-    mfoot = Fingers("XMfoot", rb.x + rb.width + 3.0, Y_GEN)
+    # the bias diode, upright: base on top, emitter (Metal2) in the middle, collector below;
+    # base and collector joined on Metal1 right of the emitter
+    xq, yq = rt.x + rt.width + 5.5, y_bottom + 7.5
+    pcell("npn13G2", xq, yq, Nx=SIZES["XQB"]["Nx"])
+    metal(M1, xq + 0.9, yq + 1.01, xq + 1.75, yq + 1.25)
+    metal(M1, xq + 0.9, yq - 1.26, xq + 1.75, yq - 1.02)
+    metal(M1, xq + 1.25, yq - 1.26, xq + 1.75, yq + 1.25)
+    diode = (xq + 1.3, yq - 1.0, xq + 1.7, yq - 0.6)
+    mfoot = Fingers("XMfoot", xq + 3.35 + 3.0, Y_GEN)
     dividers[band] = Part(rt=rt, foot=mfoot.gate_bar())
     tap(mfoot.x - 0.3, Y_GEN - 2.0, mfoot.right + 0.3, Y_GEN - 1.4)
     mfoot.down(0, Y_GEN - 1.5)
     wire(M2, [(mfoot.x - 0.1, Y_GEN - 1.7), (mfoot.x - 0.1, y_bottom + 1.0)], start=(M1, M2), end=(M2, M5))
     wire(M3, [(x_bias, y_bias[band]), (x_bias, y_line)], start=(M2, M3), end=(M3, M4))
-    for end in (rt.b, rb.a):
+    for end in (rt.b, diode):
         wire(M4, [centre(end), (centre(end)[0], y_line)], start=(M1, M4))
-    wire(M4, [(x_bias, y_line), (centre(rb.a)[0], y_line)])
+    wire(M4, [(x_bias, y_line), (centre(diode)[0], y_line)])
     mfoot.via(1, Y_GEN + 0.3)
-    xb, yb = centre(rb.b)
-    wire(M2, [(xb, yb), (xb, Y_GEN + 0.3), (mfoot.column(1), Y_GEN + 0.3)], 0.29, start=(M1, M2))
+    wire(M2, [(xq - 0.5, yq), (xq - 0.5, Y_GEN + 0.3), (mfoot.column(1), Y_GEN + 0.3)], 0.29)
     x = mfoot.right + 3.0
 wire(M2, [(mcas.x - 0.3, Y_GEN - 1.7), (mcas.x - 0.3, y_bottom + 1.0)], start=(M1, M2), end=(M2, M5))
 

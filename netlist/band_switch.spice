@@ -19,15 +19,18 @@ XMGP swp on vss vss sg13_lv_nmos w=4u l=0.13u
 XMGN swn on vss vss sg13_lv_nmos w=4u l=0.13u
 
 * source and drain bias
-* With onb high the switch nodes sit at vdd/2, which keeps the junctions reverse-biased under the coupled
-* swing and keeps gate to drain under 1.2 V at 1.60 V. With onb low they sit at 0 V. The divider's
-* foot opens while en is low, so it draws nothing in standby. The resistors are low enough that
-* an idle cell's nodes follow the swing's rectification within about 2 ns; at 20 and 40 kohm that
-* took about 7 ns at ss and the model's impulse readings of the high band did not settle.
+* With onb high the switch nodes sit one diode drop up, 0.73 V at ff and 85 C to about 0.9 V at
+* ss and 0 C, which keeps the junctions reverse-biased under the coupled swing and gate to drain
+* under 1.2 V at 1.60 V. The diode holds that level within 2 mV per 50 mV of vdd: a divider's
+* vdd/2 moved the idle cells' junction capacitance with the supply, a quarter of the high band's
+* pushing at ff. With onb low they sit at 0 V. The foot opens while en is low, so the cell draws
+* nothing in standby. The resistors are low enough that an idle cell's nodes follow the swing's
+* rectification within about 2 ns; at 20 and 40 kohm that took about 7 ns at ss and the model's
+* impulse readings of the high band did not settle.
 XRP swp bias vss rppd w=0.5u l=9.75u b=0 $ 5 kohm
 XRN swn bias vss rppd w=0.5u l=9.75u b=0
-XRT onb bias vss rppd w=0.5u l=19.6u b=0 $ 10 kohm, 80 uA from onb in the high band at 1.60 V
-XRB bias foot vss rppd w=0.5u l=19.6u b=0
-XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u
+XRT onb bias vss rppd w=0.5u l=19.6u b=0 $ 10 kohm, 90 uA from onb in the high band at 1.60 V
+XQB bias bias foot vss npn13G2 Nx=1 $ the level: 370 ohm at 70 uA against the 10 kohm above
+XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u $ about 0.4 kohm on, 30 mV
 
 .ends band_switch

@@ -3,6 +3,7 @@ import pytest
 
 from kohtune.isf import (
     IsfError,
+    RelaxationTooSlow,
     check_linearity,
     extract_isf,
     impulse_phases,
@@ -367,7 +368,7 @@ def test_a_phase_that_does_not_relax_reads_as_the_plain_mean():
 def test_a_relaxation_slower_than_the_grid_is_refused():
     t_ref, v_ref = reference_run()
     t_imp, v_imp = relaxing_run(0.01, relaxation=200e-9, drift_share=50.0)
-    with pytest.raises(IsfError, match="end of the grid"):
+    with pytest.raises(RelaxationTooSlow, match="long end of the grid"):
         extract_isf(t_ref, v_ref, t_imp, v_imp, IMPULSES, 0.01, 1.0, SETTLE, GUARD,
                     spacing=SPACING, relaxation="fit")
 

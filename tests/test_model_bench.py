@@ -558,3 +558,23 @@ def test_a_failing_band_fails_the_corner_and_stops_the_queue(monkeypatch, tmp_pa
         bench.measure_corner(tmp_path, ["header.spice"], varactor + core, 1.5, 27)
     assert set(seen) == set(bench.BANDS)
     assert seen[0]["top"] == "xvco.xcore.xvar.vshift"
+
+
+def unread_band(number, fm_density):
+    """A band whose ISF could not be read: its gate-bias frequency noise alone."""
+    return bench.Band(number, {"freq_error_pct": 0.1}, None,
+                      {"fm": {offset: fm_density for offset in bench.OFFSETS}}, [], [],
+                      None, None, f"band {number}: too slow")
+
+
+def test_an_unread_band_above_the_limit_gives_a_lower_bound():
+    # 20 kHz/rtHz at 1 MHz is -37 dBc/Hz from the gate bias alone
+    printed = bench.figures_of([unread_band(0, 2e4)], 300.0)
+    assert printed["pn_dbc_hz"] == pytest.approx(10 * np.log10(2e4 ** 2 / 2e12))
+    assert printed["pn_lower_bound_bands"] == 1
+
+
+def test_an_unread_band_within_the_limit_is_undecided():
+    # 10 Hz/rtHz at 1 MHz is -103 dBc/Hz, within -98: the other terms could still cross it
+    with pytest.raises(bench.BenchError, match="undecided"):
+        bench.figures_of([unread_band(2, 10.0)], 300.0)
