@@ -380,7 +380,7 @@ it near its running level while en is low.
 **Band change.** The band code may change while the macro runs. Each band cell pulls its switch
 nodes to ground as it switches in, and the frequency is within 0.5 % of the new band's steady
 value 5 ns after a step (``band_hop``, every corner). With a cell switched out, its nodes climb
-through 5 kohm to one diode drop over ground (0.76 V at ff, 0.81 V at tt and 0.83 V at ss in
+through 2.5 kohm to one diode drop over ground (0.76 V at ff, 0.81 V at tt and 0.83 V at ss in
 single steady runs of band 2 at mid-tune on the schematic), a level that hardly follows vdd, so
 the idle cells add little to the supply pushing.
 

@@ -1131,7 +1131,7 @@ at 0.729 and 0.726 V (0.773 and 0.748 V with the divider) and moved 3.6 MHz, 72 
 stacked nMOS diodes in its place gave 78 MHz/V with the node moving 9 mV. The built cell keeps
 its 1 um foot, which lifts the node by about 35 mV (0.764 V in the same run at ff). The switch nodes' lowest point under the swing stayed at 0.34 V, so
 the junctions stay reverse-biased. On the extracted core the ``tuning_gain`` bench at ff
-(``signoff sim signoff/kohtune.toml tuning_gain --corner ff``, commit after 6f8e71e) read
+(``signoff sim signoff/kohtune.toml tuning_gain --corner ff``, commit 250fc55, 5 kohm feeds) read
 87.7 MHz/V.
 
 Model's C-V operating points at ff in band 1
@@ -1152,6 +1152,20 @@ the pair off the same way, stalled there too in a later model run at ff (its ope
 alone failed the same way and converged with the ``.nodeset``). Both decks now carry a
 ``.nodeset`` of the emitters at the operating point's emitter level. No whole model run at ff
 has been made with it yet.
+
+High band's phase noise at ss after the diode bias
+--------------------------------------------------
+
+With the diode bias in the band cells (above), the model on the extracted core read the high
+band at ss at -100.88 dBc/Hz (``python3 -m kohtune.model_bench --datasheet`` at commit 250fc55),
+against -101.52 in the CI run of commit bf4cb9f with the resistor divider: collector shot
+-104.2 against -105.0 and tails -106.9 against -107.6 dBc/Hz, with the amplitude the same
+(0.427 V) and the phase after each impulse relaxing with 3.8 ns against 3.5 ns. So the own row
+of -101 dBc/Hz was missed, again through the idle cells' switch nodes following the swing's
+rectification after an impulse. Model runs of the high band alone at ss with the switch-node
+feeds XRP and XRN at 2.5 and 1.7 kohm (from 5 kohm; single runs on patched copies of the
+extracted core and the schematic) read -104.25 and -105.08 dBc/Hz with no relaxation left to
+fit, for an amplitude of 0.408 and 0.392 V against 0.427 V. The feeds are now 2.5 kohm.
 
 Model where the phase settles slower than its windows
 -----------------------------------------------------

@@ -44,7 +44,7 @@ TABLE = {
     # band_switch, drawn twice (XBANDA, XBANDB)
     "XCP XCN": ("cmim", dict(w=9.8, l=9.8)),
     "XM": ("nmos", dict(w=36, l=0.13, ng=4)),
-    "XRP XRN": ("rppd", dict(w=0.5, l=9.75)),
+    "XRP XRN": ("rppd", dict(w=0.5, l=4.875)),
     "XRT": ("rppd", dict(w=0.5, l=19.6)),
     "XQB": ("npn13G2", dict(Nx=1)),
     "XMfoot": ("nmos", dict(w=1, l=0.13, ng=1)),

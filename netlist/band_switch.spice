@@ -24,11 +24,12 @@ XMGN swn on vss vss sg13_lv_nmos w=4u l=0.13u
 * under 1.2 V at 1.60 V. The diode holds that level within 2 mV per 50 mV of vdd: a divider's
 * vdd/2 moved the idle cells' junction capacitance with the supply, a quarter of the high band's
 * pushing at ff. With onb low they sit at 0 V. The foot opens while en is low, so the cell draws
-* nothing in standby. The resistors are low enough that an idle cell's nodes follow the swing's
-* rectification within about 2 ns; at 20 and 40 kohm that took about 7 ns at ss and the model's
-* impulse readings of the high band did not settle.
-XRP swp bias vss rppd w=0.5u l=9.75u b=0 $ 5 kohm
-XRN swn bias vss rppd w=0.5u l=9.75u b=0
+* nothing in standby. The feeds are low enough that an idle cell's nodes follow the swing's
+* rectification within a nanosecond or so: at 20 kohm the high band's phase took about 7 ns at ss
+* to settle after an impulse, at 5 kohm about 3.8 ns, and the model read -96.7 and -100.9 dBc/Hz
+* there; at 2.5 kohm -104.3, for 4 % less swing in that band.
+XRP swp bias vss rppd w=0.5u l=4.875u b=0 $ 2.5 kohm
+XRN swn bias vss rppd w=0.5u l=4.875u b=0
 XRT onb bias vss rppd w=0.5u l=19.6u b=0 $ 10 kohm, 90 uA from onb in the high band at 1.60 V
 XQB bias bias foot vss npn13G2 Nx=1 $ the level: 370 ohm at 70 uA against the 10 kohm above
 XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u $ about 0.4 kohm on, 30 mV
