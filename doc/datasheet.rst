@@ -39,7 +39,7 @@ schematics with estimated wire loads.
 .. image:: vco_core.png
    :width: 300px
 
-The drawn core, 237.6 um by 420.1 um (``make layout-png``, from ``layout/vco_core.py``).
+The drawn core, 239.6 um by 417.7 um (``make layout-png``, from ``layout/vco_core.py`` at commit 8580b59).
 
 Pins
 ----
@@ -112,7 +112,7 @@ Electrical characteristics
 --------------------------
 
 X: the transistors, with the core extracted and the rest schematic, from the sign-off run in CI
-(``bash .ci/run`` on a clean clone of commit bf4cb9f, benches ``tuning``, ``tuning_gain``,
+(``bash .ci/run`` on a clean clone of commit 8580b59, benches ``tuning``, ``tuning_gain``,
 ``function``, ``startup`` and ``band_hop``). M: the model bench in the same run, whose mid-tune
 frequencies are compared with the transistors in the same bench. The start-up figures come from a
 start kicked by the coil's noise (see the notes). The gate-bias row is the ``tuning_gain`` bench's
@@ -135,53 +135,53 @@ phase-noise table below.
      - 9.366 to 10.139
    * - Band 1, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 9.400 to 10.249
-     - 9.115 to 9.884
-     - 9.766 to 10.652
+     - 9.406 to 10.257
+     - 9.120 to 9.891
+     - 9.772 to 10.659
    * - Band 2, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 9.920 to 10.914
-     - 9.659 to 10.569
-     - 10.247 to 11.275
+     - 9.932 to 10.935
+     - 9.671 to 10.589
+     - 10.261 to 11.295
    * - Average tuning gain, band 0 / 1 / 2 (GHz/V)
      - X
-     - 0.562 / 0.648 / 0.758
-     - 0.548 / 0.637 / 0.753
-     - 0.548 / 0.628 / 0.727
+     - 0.562 / 0.650 / 0.764
+     - 0.548 / 0.639 / 0.759
+     - 0.548 / 0.629 / 0.732
    * - Flattest step over the band's average, band 0 / 1 / 2
      - X
-     - 0.73 / 0.70 / 0.65
-     - 0.84 / 0.76 / 0.68
+     - 0.73 / 0.70 / 0.66
+     - 0.84 / 0.77 / 0.69
      - 0.54 / 0.57 / 0.59
    * - Peak over average tuning gain, band 0 / 1 / 2
      - X
-     - 1.21 / 1.18 / 1.20
-     - 1.22 / 1.20 / 1.18
-     - 1.26 / 1.20 / 1.15
+     - 1.21 / 1.18 / 1.19
+     - 1.22 / 1.20 / 1.16
+     - 1.26 / 1.21 / 1.15
    * - Output swing, peak differential at mid-tune, band 0 / 1 / 2 (mV)
      - X
-     - 435 / 443 / 445
-     - 359 / 366 / 367
-     - 480 / 501 / 508
+     - 435 / 440 / 439
+     - 359 / 363 / 361
+     - 480 / 497 / 501
    * - Tank swing per side at mid-tune, band 0 / 1 / 2 (mV)
      - X
-     - 310 / 368 / 450
-     - 265 / 318 / 394
-     - 306 / 370 / 454
+     - 310 / 361 / 430
+     - 265 / 311 / 376
+     - 306 / 362 / 434
    * - Output common mode, band 0 / 1 / 2 (mV)
      - X
-     - 578 / 616 / 670
-     - 444 / 477 / 527
-     - 718 / 756 / 813
+     - 578 / 612 / 660
+     - 445 / 474 / 517
+     - 718 / 752 / 801
    * - Power at mid-tune, band 0 / 1 / 2 (mW)
      - X
      - 14.4 / 14.7 / 15.1
-     - 11.2 / 11.5 / 11.8
-     - 17.8 / 18.1 / 18.6
+     - 11.2 / 11.4 / 11.6
+     - 17.8 / 18.1 / 18.4
    * - Start-up at 1.40 V, every band and tuning end: output 30 ns after en, least (mV)
      - X
      - 393
-     - 357
+     - 354
      - 406
    * - Start-up at 1.40 V: time from en to 200 mV, longest (ns)
      - X
@@ -195,46 +195,46 @@ phase-noise table below.
      - 8.19
    * - Tank amplitude per side at mid-tune, band 0 / 1 / 2 (V)
      - M
-     - 0.320 / 0.382 / 0.470
-     - 0.284 / 0.342 / 0.427
-     - not read
+     - 0.320 / 0.374 / 0.449
+     - 0.284 / 0.335 / 0.408
+     - 0.319 / 0.378 / 0.456
    * - Mid-tune frequency error of the model, band 0 / 1 / 2 (%)
      - M
-     - 0.28 / 0.29 / 0.32
-     - 0.23 / 0.25 / 0.29
-     - not read
+     - 0.28 / 0.28 / 0.31
+     - 0.23 / 0.24 / 0.27
+     - 0.37 / 0.34 / 0.34
    * - Phase noise at 1 MHz, mid-tune, band 0 / 1 / 2 (dBc/Hz)
      - M
-     - -104.0 / -105.1 / -104.1
-     - -104.4 / -105.4 / -101.5
-     - not read
+     - -104.0 / -105.1 / -104.5
+     - -104.4 / -105.3 / -104.0
+     - -102.5 / -103.7 / -104.7
    * - Phase noise from the varactor gate bias alone, steepest step, band 0 / 1 / 2 (dBc/Hz)
      - X
-     - -116.7 / -115.6 / -115.5
-     - -117.3 / -116.0 / -116.0
-     - -114.9 / -114.1 / -114.0
+     - -116.7 / -115.5 / -115.4
+     - -117.3 / -115.9 / -116.0
+     - -114.9 / -114.0 / -113.9
    * - Band change while running: least swing 2 ns after a step (mV)
      - X
      - 447
-     - 368
-     - 494
+     - 364
+     - 495
    * - Band change while running: largest frequency error 5 ns after a step (%)
      - X
-     - 0.03
-     - 0.04
      - 0.02
+     - 0.03
+     - 0.01
 
 Phase noise
 -----------
 
-The model gives -104.0, -105.1 and -104.1 dBc/Hz at 1 MHz in bands 0, 1 and 2 at tt, and
--104.4, -105.4 and -101.5 dBc/Hz at ss, against the specification's -98 dBc/Hz and our own
--101 dBc/Hz. The stretch figure of -104 dBc/Hz is met at tt by 0.02 dB. The coil's loss is the
-largest contribution in bands 0 and 1. In band 2 the pair's collector shot noise and the core
-tails' own noise grow with the larger swing, and at ss they lead. The ff corner has no reading,
-because the model bench's C-V run of band 1 did not find its operating points there.
+The model gives -104.0, -105.1 and -104.5 dBc/Hz at 1 MHz in bands 0, 1 and 2 at tt,
+-104.4, -105.3 and -104.0 at ss and -102.5, -103.7 and -104.7 at ff (model bench in the CI run of
+commit 8580b59, extracted core), against the specification's -98 dBc/Hz and our own -101 dBc/Hz.
+The stretch figure of -104 dBc/Hz is met at tt by 0.03 dB. The coil's loss is the largest
+contribution in bands 0 and 1 and at ff. In band 2 the pair's collector shot noise and the core
+tails' own noise grow with the larger swing, and at ss the collector shot leads.
 
-.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (model bench in the CI run of commit bf4cb9f, extracted core; the ff corner stalled and has no reading)
+.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (model bench in the CI run of commit 8580b59, extracted core)
    :header-rows: 1
 
    * - Contribution
@@ -249,88 +249,92 @@ because the model bench's C-V run of band 1 did not find its operating points th
      - ff, band 2
    * - tank loss (coil, varactor, switch, buffer input)
      - -109.1
-     - -110.5
-     - -110.8
+     - -110.6
+     - -111.1
      - -109.7
      - -111.3
-     - -108.6
-     - not read
-     - not read
-     - not read
+     - -111.0
+     - -107.2
+     - -109.0
+     - -111.4
    * - pair, collector shot noise
      - -111.5
-     - -112.7
-     - -108.7
+     - -112.9
+     - -109.7
      - -111.3
      - -112.3
-     - -105.0
-     - not read
-     - not read
-     - not read
+     - -108.7
+     - -110.9
+     - -112.4
+     - -112.6
    * - pair, base resistance
      - -112.6
-     - -113.7
-     - -115.4
+     - -113.6
+     - -114.8
      - -112.9
-     - -113.9
-     - -115.4
-     - not read
-     - not read
-     - not read
+     - -113.6
+     - -115.0
+     - -110.8
+     - -112.3
+     - -113.6
    * - pair, emitter resistance
      - -118.4
-     - -119.4
-     - -121.2
+     - -119.3
+     - -120.5
      - -118.1
-     - -119.1
-     - -120.7
-     - not read
-     - not read
-     - not read
+     - -118.8
+     - -120.3
+     - -117.3
+     - -118.8
+     - -120.1
    * - core tails, own noise
      - -110.8
      - -111.8
-     - -110.3
+     - -110.8
      - -111.2
-     - -112.0
-     - -107.6
-     - not read
-     - not read
-     - not read
+     - -111.9
+     - -110.1
+     - -109.8
+     - -110.6
+     - -111.2
    * - tail mirror reference, both tails together
-     - -115.0
-     - -115.9
-     - -116.8
+     - -115.1
+     - -115.6
+     - -116.6
      - -115.5
-     - -116.4
-     - -117.4
-     - not read
-     - not read
-     - not read
+     - -116.3
+     - -117.1
+     - -111.7
+     - -112.2
+     - -113.1
    * - varactor gate bias
      - -117.6
      - -116.7
-     - -116.0
+     - -115.8
      - -118.2
-     - -117.3
-     - -116.4
-     - not read
-     - not read
-     - not read
+     - -117.2
+     - -116.2
+     - -116.8
+     - -115.9
+     - -114.9
    * - **total**
      - **-104.0**
      - **-105.1**
-     - **-104.1**
+     - **-104.5**
      - **-104.4**
-     - **-105.4**
-     - **-101.5**
-     - not read
-     - not read
-     - not read
+     - **-105.3**
+     - **-104.0**
+     - **-102.5**
+     - **-103.7**
+     - **-104.7**
 
-The model's tuning and phase-noise plots (``doc/model_tuning.png``, ``doc/model_phase_noise.png``)
-and ``doc/model.txt`` were made by ``make model`` on the two-band tank at commit c63896d and were
-not made again for the three-band tank in this step, so this datasheet does not show them.
+The model's tuning curves of every band at every corner, and its phase noise against offset at
+tt, made by ``make model`` on the extracted core of commit a846458 (a run of its own, outside
+CI, whose figures are in ``doc/model.txt``):
+
+.. image:: model_tuning.png
+
+.. image:: model_phase_noise.png
 
 Notes for the PLL designer
 --------------------------

@@ -1164,8 +1164,10 @@ against -101.52 in the CI run of commit bf4cb9f with the resistor divider: colle
 of -101 dBc/Hz was missed, again through the idle cells' switch nodes following the swing's
 rectification after an impulse. Model runs of the high band alone at ss with the switch-node
 feeds XRP and XRN at 2.5 and 1.7 kohm (from 5 kohm; single runs on patched copies of the
-extracted core and the schematic) read -104.25 and -105.08 dBc/Hz with no relaxation left to
-fit, for an amplitude of 0.408 and 0.392 V against 0.427 V. The feeds are now 2.5 kohm.
+extracted core and the schematic) read -104.25 and -105.08 dBc/Hz with the phase relaxing in
+2.0 and 1.4 ns, for an amplitude of 0.408 and 0.392 V against 0.427 V. The feeds are now
+2.5 kohm. In the CI run of commit 8580b59 the model read -104.01 dBc/Hz there (relaxation
+2.1 ns), and the pushing row read 96.2 MHz/V at ff in band 2, against 87.7 with the 5 kohm feeds.
 
 Model where the phase settles slower than its windows
 -----------------------------------------------------
@@ -1183,7 +1185,11 @@ the one term that needs no ISF, the gate-bias frequency noise, which is a lower 
 phase noise. A bound above the specification's -98 dBc/Hz decides the row and is printed
 (``pn_lower_bound_bands`` counts such bands); a bound within it leaves the figure undecided and
 the bench fails. With the fault, single model runs on the schematic (``signoff sim ... model
---schematic`` on a patched copy) read the bound at -101.38 dBc/Hz at tt (band 2) and -103.16 at
-ss (bands 1 and 2 unread), so the figure stays undecided and the fault is not caught: the row
-``kohtune:faults:left_out_filter_caps`` is on the pending list. Reading the slow part would take
+--schematic`` on a patched copy, 5 kohm switch-node feeds) read the bound at -101.38 dBc/Hz at tt
+(band 2) and -103.16 at ss (bands 1 and 2 unread). In the CI run of commit 8580b59 (extracted
+core, 2.5 kohm feeds) the fault's model read the ISF at tt and ff and gave -92.80 and
+-97.82 dBc/Hz, both over the specification's -98, but at ss bands 1 and 2 were unread again and
+the bound was -104.65 dBc/Hz. The sign-off takes the row with one undecided corner as not
+measured, so the fault is not caught: the row ``kohtune:faults:left_out_filter_caps`` is on the
+pending list. Reading the slow part would take
 windows of microseconds, or a model of the bias node's time constant; neither is built.

@@ -59,7 +59,7 @@ gives the macro's figures per corner and the model's breakdown.
 ## Results
 
 Figures from `signoff run signoff/kohtune.toml` in `bash .ci/run` on a clean clone of commit
-bf4cb9f (the core extracted from its layout, the level shifters, buffer and coil as schematics,
+8580b59 (the core extracted from its layout, the level shifters, buffer and coil as schematics,
 which is why the sign-off says "met on the schematic"). The same run ran the model. Each figure
 is the worst over the bands, tuning ends and rail ends that the row asks for, and over the
 corners of the row. The locked rows still list bands 0 and 1, and the own rows ending in
@@ -69,74 +69,74 @@ corners of the row. The locked rows still list bands 0 and 1, and the own rows e
 |---|---|---|---|
 | function_tt, steady output at mid-tune (bands 0, 1) | at least 200 mV | 435 mV | tt, band 0 |
 | function (bands 0, 1) | at least 200 mV | 359 mV | ss, band 0 |
-| function_tt_band2, function_band2 (own) | at least 200 mV | 445 mV at tt, 367 mV | ss |
-| startup, startup_band2: output 30 ns after en at 1.40 V | at least 200 mV | 357 mV | ss, band 0, vtune 1.3 V |
-| startup_mismatch, startup_mismatch_band2: 20 samples | at least 150 mV | 333 mV | ss, band 0, vtune 1.3 V, sample 5 |
+| function_tt_band2, function_band2 (own) | at least 200 mV | 439 mV at tt, 361 mV | ss |
+| startup, startup_band2: output 30 ns after en at 1.40 V | at least 200 mV | 354 mV | ss, band 2, vtune 1.3 V |
+| startup_mismatch, startup_mismatch_band2: 20 samples | at least 150 mV | 329 mV | ss, band 2, vtune 1.3 V, sample 5 |
 | coverage_low | at most 9.7 GHz | 9.366 GHz | ff |
-| coverage_high | at least 10.3 GHz | 10.569 GHz | ss |
+| coverage_high | at least 10.3 GHz | 10.589 GHz | ss |
 | band_tuning (narrowest of three bands) | at least 5 % | 7.35 % | ss |
-| band_overlap (smallest adjacent pair) | at least 150 MHz | 216 MHz | ss |
+| band_overlap (smallest adjacent pair) | at least 150 MHz | 211 MHz | ss |
 | power, power_band2 | at most 19 mW | 15.1 mW | tt, band 2 |
-| phase_noise, from the model | at most -98 dBc/Hz | -101.5 dBc/Hz at ss; ff not read | ss, band 2 |
-| phase_noise_margin (own) | at most -101 dBc/Hz | -101.5 dBc/Hz at ss; ff not read | ss, band 2 |
-| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.02 dBc/Hz | tt, band 0 |
-| model_agreement | at most 2 % | 0.32 % | tt |
-| varactor_oxide (own) | at most 1650 mV | 1531 mV | tt, band 2, top of vtune, 1.60 V |
-| junction_forward (own) | at most 500 mV | 443 mV | tt, band 2, top of vtune, 1.60 V |
+| phase_noise, from the model | at most -98 dBc/Hz | -102.5 dBc/Hz | ff, band 0 |
+| phase_noise_margin (own) | at most -101 dBc/Hz | -102.5 dBc/Hz | ff, band 0 |
+| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.03 dBc/Hz | tt, band 0 |
+| model_agreement | at most 2 % | 0.31 % | tt |
+| varactor_oxide (own) | at most 1650 mV | 1514 mV | tt, band 2, top of vtune, 1.60 V |
+| junction_forward (own) | at most 500 mV | 421 mV | tt, band 2, top of vtune, 1.60 V |
 | standby (own) | at most 10 uA | 8.2 uA | ff, band 0, 1.60 V |
-| bias_ready (own) | at most 10 mV | 7.6 mV | ff, band 2, top of vtune, 1.40 V |
-| bias_noise (own) | at most -108 dBc/Hz | -114.0 dBc/Hz | ff |
-| pushing (own) | at most 100 MHz/V | **104.5 MHz/V, missed** | ff, band 2 |
+| bias_ready (own) | at most 10 mV | 7.3 mV | ff, band 2, top of vtune, 1.40 V |
+| bias_noise (own) | at most -108 dBc/Hz | -113.9 dBc/Hz | ff |
+| pushing (own) | at most 100 MHz/V | 96.2 MHz/V | ff, band 2 |
 | gain_ratio (own) | at most 2 | 1.21 | tt |
-| gain_floor (own) | at least 0.33 | 0.65 | tt, band 2 |
+| gain_floor (own) | at least 0.33 | 0.66 | tt, band 2 |
 | tank_swing (own, pending) | at least 300 mV | 265 mV, missed | ss, band 0 |
-| band_hop (own) | at least 200 mV | 368 mV | ss |
-| band_hop_frequency (own) | at most 0.5 % | 0.041 % | ss |
+| band_hop (own) | at least 200 mV | 364 mV | ss |
+| band_hop_frequency (own) | at most 0.5 % | 0.026 % | ss |
 | function_rf (own) | at least 200 mV | 343 mV | ss, band 0, vtune 0.1 V, 1.40 V |
-| coverage_low_rf, coverage_high_rf (own) | at most 9.7, at least 10.3 GHz | 9.424, 10.600 GHz | ff, ss |
+| coverage_low_rf, coverage_high_rf (own) | at most 9.7, at least 10.3 GHz | 9.424, 10.612 GHz | ff, ss |
 | startup_1v35 (stretch) | at least 200 mV | 338 mV | ss, band 0, vtune 1.3 V |
 
-The figures were read from that run's bench logs while its model bench at ff was still running.
-That run did not reach SIGNOFF PASS. The `pushing` row is missed at ff in band 2, and the model
-bench's ff corner stalled in the operating points of its C-V run for band 1 (a plain ngspice run
-of the same deck failed gmin and source stepping and fell back to a transient operating point),
-so the phase-noise rows have no ff figure. Both are open (see the closing records below).
+That run ended SIGNOFF OPEN for the macro: every row is met but `tank_swing`, which is on the
+pending list, and the planted fault `left_out_filter_caps` is not caught and is on the pending
+list too (see Verification). The `pushing` row is met with 4 % to spare at ff in band 2, after
+the band cells' idle bias moved from half of vdd to a diode (design notes, "Supply pushing of
+the high band at ff").
 
 The three bands tile the range with two equal switch cells, so each step is a band's width less
-the overlap. At tt the bands run 8.973 to 9.708, 9.400 to 10.249 and 9.920 to 10.914 GHz, with
-overlaps of 308 and 335 MHz. At ss the plan reaches 10.569 GHz and at ff it starts at 9.366 GHz,
-so the three bands cover 9.5 to 10.5 GHz at every corner, and the smallest overlap is 216 MHz at
+the overlap. At tt the bands run 8.973 to 9.708, 9.406 to 10.257 and 9.932 to 10.935 GHz, with
+overlaps of 302 and 325 MHz. At ss the plan reaches 10.589 GHz and at ff it starts at 9.366 GHz,
+so the three bands cover 9.5 to 10.5 GHz at every corner, and the smallest overlap is 211 MHz at
 ss (tuning bench in the same CI run).
 
 The tuning curve is spread over the whole input. The top and high varactor groups sit on the
 follower's shifted input and turn over at vtune 1.0 to 1.4 V, above the middle and low groups on
-vtune itself. The flattest of the 11 steps carries 0.65 of its band's average at tt (own
+vtune itself. The flattest of the 11 steps carries 0.66 of its band's average at tt (own
 row `gain_floor`, at least a third), where the two-band macro had 0.12 (design notes, "Dead top
 of the tuning curve").
 
 The band can change while the macro runs. The `band_hop` bench steps the code 0, 1, 2, 1, 0 every
-20 ns at mid-tune through the fixture's drivers and the level shifters. The output stays at or above 368 mV peak
-differential from 2 ns after each step, and 5 ns after each step the frequency is within 0.041 %
-of the new band's steady value (ss, the worst corner, CI run). Each
+20 ns at mid-tune through the fixture's drivers and the level shifters. The output stays at or above 364 mV peak
+differential from 2 ns after each step, and 5 ns after each step the frequency is within 0.026 %
+of the new band's steady value (ss, the worst corner, CI run of 8580b59). Each
 band-switch cell pulls its switch nodes to ground as it switches in (design notes, "Band switch
 slow to switch in").
 
 The swing now comes from (1 - n) at n = 0.40, with the coil scaled down by 1.25 (0.290 nH per half
-at Q 12) and the capacitances, tails and HBTs scaled up. The tank swings 310, 368 and 450 mV per side at mid-tune in bands 0, 1 and 2 at
-tt, and 265 to 394 mV at ss (function bench, CI run). The 300 mV per side that we
+at Q 12) and the capacitances, tails and HBTs scaled up. The tank swings 310, 361 and 430 mV per side at mid-tune in bands 0, 1 and 2 at
+tt, and 265 to 376 mV at ss (function bench, CI run of 8580b59). The 300 mV per side that we
 aim at is missed at ss in band 0 and stays on the pending list with three recorded attempts
 (`doc/attempts/tank_swing_*`). The junction and the top gate keep their rows at both tuning
 ends, both rail ends and every band, without gate divider capacitors: the taps lost their
 temperature rise and the top groups sit lower on the shifted input.
 
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The model gives -104.02, -105.10 and -104.07 dBc/Hz at 1 MHz in bands 0, 1
-and 2 at tt, and -104.37, -105.36 and -101.52 dBc/Hz at ss (model bench, CI run). That meets the
-specification's -98 dBc/Hz and our -101 dBc/Hz at both, and the stretch figure of -104 dBc/Hz at
-tt by 0.02 dB. The ff corner has no reading in that run. The high band's
-collector shot and tail terms grow with its larger swing, and at ss its phase relaxes after an
-impulse with a time constant of about 3.5 ns against 1 ns in the other bands (design notes,
-"Phase relaxation past the grid at ss").
+analysis and its devices are silent in transient. The model gives -104.03, -105.09 and -104.46 dBc/Hz
+at 1 MHz in bands 0, 1 and 2 at tt, -104.37, -105.27 and -104.01 at ss and -102.47, -103.69 and
+-104.70 at ff (model bench, CI run of 8580b59). That meets the specification's -98 dBc/Hz and our
+-101 dBc/Hz at every corner, and the stretch figure of -104 dBc/Hz at tt by 0.03 dB. The high
+band's reading at ss depends on how fast the idle band cells' switch nodes follow the swing after
+an impulse: with 5 kohm feeds it read -100.9 dBc/Hz, with 2.5 kohm -104.0 (design notes, "High
+band's phase noise at ss after the diode bias").
 
 The startup and function benches kick the tank with a seeded current sized from `.noise`: the
 coil's thermal noise as a parallel current, one Gaussian sample every 8 ps from the enable edge
@@ -154,12 +154,12 @@ until 15 ns after it. Each mismatch sample draws its own kick. Both benches step
 | band0, band1 | input | vddd CMOS | band code band[1:0]: 0 low, 1 middle, 2 and 3 high |
 | vtune | input | 0.1 V to vdd - 0.1 V | frequency rises with vtune; a capacitive load (the follower's gate and the middle and low groups' channels) |
 | iref | input | 200 uA sunk | 0.61 to 0.79 V over the corners, with en high or low (operating points, schematic) |
-| outp, outn | output | common mode 0.44 to 0.81 V over the corners and bands (function bench, CI run of bf4cb9f) | into the divider input |
+| outp, outn | output | common mode 0.44 to 0.80 V over the corners and bands (function bench, CI run of 8580b59) | into the divider input |
 
 The reference diode stays on while en is 0, so the PLL's 200 uA keeps flowing into the iref pin
 at its normal level and the varactor bias stays ready. With en low the macro draws at most
 8.2 uA from vdd and vddd together (ff, 85 C, 1.60 V, vtune 0.1 V, the standby row in the CI run of
-commit bf4cb9f), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune at
+commit 8580b59), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune at
 its top (operating points, schematic). With vddd absent, every shifted control reads 0, so en reads low. After
 power-up the varactor bias and the mirror's gate-line filter need about 60 us before the first
 enable, estimated from their 1 Mohm, 12 pF filters and not simulated.
@@ -213,30 +213,26 @@ them.
 
 ## Verification
 
-`bash .ci/run` was started on a clean clone of commit bf4cb9f with an empty HOME on 8 cores.
-pytest passed (298 passed, 1 expected failure). `signoff/vco_core.toml`, run side by side with
-the macro's configuration, ended SIGNOFF PASS. `signoff/kohtune.toml` never finished: its model
-bench at ff was stuck in the C-V run of band 1, and the `pushing` row read 104.5 MHz/V at ff
-against its 100 MHz/V, so that run could not end in SIGNOFF PASS. It was stopped about 52
-minutes in, during its fault stage, so its wall time, verdict and fault results are not known.
-The figures above are its bench logs, and this step is not signed off. The C-V and referral runs'
-operating points were mended afterwards (commits 6a66dab and the next, design notes "Model's C-V operating points at ff
-in band 1"), which no CI run has checked yet.
+`bash .ci/run` ran on a clean clone of commit 8580b59 with an empty HOME on 8 cores and passed
+(exit 0) in 2845 s, 47 minutes. pytest passed (300 passed, 1 expected failure).
+`signoff/kohtune.toml` ended SIGNOFF OPEN: its rows took 2222 s and its faults 595 s,
+and what it left open is on the pending list (`tank_swing` and the fault below).
+`signoff/vco_core.toml` ended SIGNOFF PASS. No copy of the locked limits sat beside that clone, so
+its lock check had nothing to compare there; `signoff lock` compares them in a working copy.
 
 Time of each bench in that run, summed over its runs and read from the modification times of
 each run's files (the runs share 8 cores, so the sum is not a wall time):
 
 | Bench | Runs | Sum (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 151 | 5784 | 78 |
-| function | 45 | 2570 | 74 |
-| function_rf | 24 | 2568 | 239 |
-| tuning_gain | 3 | 2078 | 710 |
-| model (tt, ss) | 2 | 1520 | 762 |
-| model (ff) | 1 | stalled | more than 2270 |
-| tuning | 3 | 783 | 276 |
-| band_hop | 3 | 320 | 111 |
-| tuning_rf | 3 | 270 | 107 |
+| startup | 151 | 6034 | 84 |
+| function | 45 | 2648 | 72 |
+| model | 3 | 2533 | 854 |
+| function_rf | 24 | 2467 | 149 |
+| tuning_gain | 3 | 2135 | 725 |
+| tuning | 3 | 810 | 290 |
+| tuning_rf | 3 | 344 | 157 |
+| band_hop | 3 | 311 | 106 |
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
@@ -244,12 +240,18 @@ the extracted core's negative conductance against the coil's loss at 10 GHz in t
 both tuning ends, at least 1.5: 2.39 and 2.28 at tt, 2.66 and 2.57 at ss, 1.82 and 1.72 at ff (the same CI run).
 
 Three planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
-shifted enable and its complement onto each other's nets in the controls leaf and must turn
-`function_tt` from met to missed. `tests/faults/left_out_filter_caps.patch` leaves the top and
-high tap filters' capacitors out of the varactor bias, in the schematic and the layout, and is
-built with `make extracted`; it must turn `phase_noise` from met to missed, because the gates
-then carry the filter resistors' noise. `tests/faults/tail_riser_on_tailp.patch` draws the
-n-side tail risers onto the p-side strap in the layout script and must fail LVS.
+shifted enable and its complement onto each other's nets in the controls leaf and turns
+`function_tt` from met to missed (caught in the CI run). `tests/faults/tail_riser_on_tailp.patch`
+draws the n-side tail risers onto the p-side strap in the layout script and fails LVS (caught).
+`tests/faults/left_out_filter_caps.patch` leaves the top and high tap filters' capacitors out of
+the varactor bias, in the schematic and the layout, is built with `make extracted`, and should
+turn `phase_noise` from met to missed. It is not caught, and it stays on the pending list: in the
+CI run its model read -92.80 dBc/Hz at tt and -97.82 at ff, both missing -98, but at ss the
+phase after an impulse in bands 1 and 2 still relaxed at the fit's longest time constant (20 ns),
+so no ISF was read there, and the one term that needs none, the gate bias, gave -104.65 dBc/Hz,
+a lower bound that decides nothing. The sign-off counts a row with an undecided corner as not
+measured, so the fault counts as not caught (design notes, "Model where the phase settles slower
+than its windows").
 
 ### Block benches
 
@@ -276,19 +278,21 @@ and 1.60 V. That is under the kit's 1650 mV, and no row holds it.
 
 ### Phase noise and the model
 
-At 1 MHz and mid-tune the model bench of the CI run gives, in bands 0, 1 and 2, -104.02,
--105.10 and -104.07 dBc/Hz at tt and -104.37, -105.36 and -101.52 at ss. The coil's loss leads in
-bands 0 and 1. In band 2 at ss the pair's collector shot noise and the tails' own noise lead,
-and its phase relaxes after an impulse with a time constant of about 3.5 ns, against 1 ns in the
-other bands. The datasheet gives the breakdown. The model's mid-tune frequency is within 0.32 %
-of the transistors' at tt (the agreement row) and 0.29 % at ss.
+At 1 MHz and mid-tune the model bench of the CI run of 8580b59 gives, in bands 0, 1 and 2,
+-104.03, -105.09 and -104.46 dBc/Hz at tt, -104.37, -105.27 and -104.01 at ss and -102.47,
+-103.69 and -104.70 at ff. The coil's loss leads in bands 0 and 1 and at ff; in band 2 at ss the
+pair's collector shot noise leads. The datasheet gives the breakdown. The model's mid-tune
+frequency is within 0.31 % of the transistors' at tt (the agreement row), 0.27 % at ss and
+0.37 % at ff. Where a band's phase still relaxes at the fit's longest time constant, the bench
+now gives that band only its gate-bias term, a lower bound, and fails unless the bound alone
+misses the specification's -98 dBc/Hz; no band of the design needed it in that run.
 
 The model's files in `doc/` (`doc/model.txt`, `doc/model_tuning.png`,
-`doc/model_phase_noise.png`), the tuning-curve record (`doc/tuning_curve.*`, `make tuning-curve`)
-and the crossings (`doc/crossings.txt`, `make crossings`) still come from the two-band tank at
-commit c63896d and earlier. They were not made again for the three-band tank in this step, and
-their figures do not describe it. The figures above and in the datasheet's tables come from the
-CI run.
+`doc/model_phase_noise.png`) come from `make model` and the tuning-curve record
+(`doc/tuning_curve.*`) from `make tuning-curve`, both on the extracted core of commit a846458
+(the three-band tank with the diode-biased band cells). The crossings (`doc/crossings.txt`,
+`make crossings`) still come from the two-band tank at commit c63896d and earlier; they were not
+made again, and their figures do not describe the three-band tank.
 
 The model bench now queues each band's runs as soon as its own earlier runs allow, on one
 queue of four ngspice runs a corner, drives the control pins from ideal sources and ends the push
@@ -312,7 +316,9 @@ expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own 
 0.3 of its figure.
 
 Open items are in `signoff/pending`, which CI prints: the tank-swing aim at ss in band 0, the
-stretch phase-noise figure at tt, the 4 to 5 % that the blocked impulse readings still differ from
-runs with every other slot silent (design notes, "Phase still relaxing after each impulse"), and
-the model bench's time in CI. The layout script is a device table with size-driven placement,
-but at about 1070 lines it is not yet the short script it should be.
+planted fault `left_out_filter_caps` that the model leaves undecided at ss, the 4 to 5 % that the
+blocked impulse readings still differ from runs with every other slot silent (design notes,
+"Phase still relaxing after each impulse"), and the model bench's time in CI (about 14 minutes a
+corner against an aim of 8). The stretch phase-noise figure at tt is met by only 0.03 dB. The
+crossings record predates the three-band tank. The layout script is a device table with
+size-driven placement, but at about 1070 lines it is not yet the short script it should be.
