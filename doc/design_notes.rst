@@ -1192,4 +1192,7 @@ core, 2.5 kohm feeds) the fault's model read the ISF at tt and ff and gave -92.8
 the bound was -104.65 dBc/Hz. The sign-off takes the row with one undecided corner as not
 measured, so the fault is not caught: the row ``kohtune:faults:left_out_filter_caps`` is on the
 pending list. Reading the slow part would take
-windows of microseconds, or a model of the bias node's time constant; neither is built.
+windows of microseconds, or a model of the bias node's time constant; neither is built. The same
+patch is now also planted against the ``bias_noise`` row, which weights the gates' ``.noise``
+with their gains and needs no ISF: on a patched copy of the schematic the ``tuning_gain`` bench
+read -98.6 dBc/Hz at tt and -100.5 at ss against the row's -108 (single ``signoff sim`` runs).

@@ -239,7 +239,7 @@ kit's DRC deck with no error and matches its schematic in LVS. Its own row, `cor
 the extracted core's negative conductance against the coil's loss at 10 GHz in the low band at
 both tuning ends, at least 1.5: 2.39 and 2.28 at tt, 2.66 and 2.57 at ss, 1.82 and 1.72 at ff (the same CI run).
 
-Three planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
+Four planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
 shifted enable and its complement onto each other's nets in the controls leaf and turns
 `function_tt` from met to missed (caught in the CI run). `tests/faults/tail_riser_on_tailp.patch`
 draws the n-side tail risers onto the p-side strap in the layout script and fails LVS (caught).
@@ -251,7 +251,10 @@ phase after an impulse in bands 1 and 2 still relaxed at the fit's longest time 
 so no ISF was read there, and the one term that needs none, the gate bias, gave -104.65 dBc/Hz,
 a lower bound that decides nothing. The sign-off counts a row with an undecided corner as not
 measured, so the fault counts as not caught (design notes, "Model where the phase settles slower
-than its windows").
+than its windows"). The same patch is planted a second time against `bias_noise`, the row that
+reads the gates' noise through `.noise` with no ISF (`left_out_filter_caps_bias_noise`); single
+runs of the `tuning_gain` bench on a patched copy of the schematic read -98.6 dBc/Hz at tt and
+-100.5 at ss against its -108.
 
 ### Block benches
 
