@@ -39,7 +39,7 @@ schematics with estimated wire loads.
 .. image:: vco_core.png
    :width: 300px
 
-The drawn core, 239.6 um by 417.7 um (``make layout-png``, from ``layout/vco_core.py`` at commit 8580b59).
+The drawn core, 239.6 um by 417.7 um (``make layout-png``, from ``layout/vco_core.py`` at commit 2e2e65e).
 
 Pins
 ----
@@ -112,7 +112,7 @@ Electrical characteristics
 --------------------------
 
 X: the transistors, with the core extracted and the rest schematic, from the sign-off run in CI
-(``bash .ci/run`` on a clean clone of commit 8580b59, benches ``tuning``, ``tuning_gain``,
+(``bash .ci/run`` on a clean clone of commit 2e2e65e, benches ``tuning``, ``tuning_gain``,
 ``function``, ``startup`` and ``band_hop``). M: the model bench in the same run, whose mid-tune
 frequencies are compared with the transistors in the same bench. The start-up figures come from a
 start kicked by the coil's noise (see the notes). The gate-bias row is the ``tuning_gain`` bench's
@@ -229,12 +229,12 @@ Phase noise
 
 The model gives -104.0, -105.1 and -104.5 dBc/Hz at 1 MHz in bands 0, 1 and 2 at tt,
 -104.4, -105.3 and -104.0 at ss and -102.5, -103.7 and -104.7 at ff (model bench in the CI run of
-commit 8580b59, extracted core), against the specification's -98 dBc/Hz and our own -101 dBc/Hz.
+commit 2e2e65e, extracted core), against the specification's -98 dBc/Hz and our own -101 dBc/Hz.
 The stretch figure of -104 dBc/Hz is met at tt by 0.03 dB. The coil's loss is the largest
 contribution in bands 0 and 1 and at ff. In band 2 the pair's collector shot noise and the core
 tails' own noise grow with the larger swing, and at ss the collector shot leads.
 
-.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (model bench in the CI run of commit 8580b59, extracted core)
+.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (model bench in the CI run of commit 2e2e65e, extracted core)
    :header-rows: 1
 
    * - Contribution

@@ -328,7 +328,7 @@ it lands.
        0.1 V below vdd, the top tap loses its temperature rise and each gate gets a divider
        capacitor, and the tank is scaled within 16 mW with standby in the budget.
      - ``function``, ``varactor_oxide``, ``junction_forward``, ``standby``, ``power`` and the own
-       row ``tank_swing`` at every corner and band, in the CI run of commit 8580b59 (README, results).
+       row ``tank_swing`` at every corner and band, in the CI run of commit 2e2e65e (README, results).
        The swing aim is missed at ss in band 0 and is on the pending list. The taps lost their
        temperature rise and sit lower instead of the gate dividers, because the top and high
        groups moved onto the follower's shifted input (design notes, "Dead top of the tuning
@@ -349,8 +349,8 @@ it lands.
      - Each bench timed and budgeted in the README; transients trimmed to their measures, small
        extracted netlists and runs in parallel within benches, with no corner, band or row
        dropped.
-     - CI wall time (47 minutes) and per-bench times in the README, from the CI run of commit
-       8580b59.
+     - CI wall time (55 minutes) and per-bench times in the README, from the CI run of commit
+       2e2e65e.
    * - An SDC that declares the reference and divider clocks asynchronous and puts a max delay
        on the Gray bus leaves that bus untimed, because OpenSTA times no max-delay exception
        between asynchronous groups. A bus skewed by three divider periods would show no
@@ -367,7 +367,7 @@ it lands.
      - The C-V is spread over the whole input with three bands, and the gain at every step of
        the 11-step sweep must be at least a third of the band's average at tt.
      - The own row ``gain_floor`` beside ``gain_ratio`` (``tuning_gain`` bench at tt), in the
-       CI run of commit 8580b59 (README, results).
+       CI run of commit 2e2e65e (README, results).
    * - The model's pair terms were pessimistic. Phase-diffusion runs of the extracted macro
        with a seeded 4kT r_b series voltage at each base put the base-resistance term about
        7 dB under the model's -105.5 dBc/Hz at tt, the emitter-resistance term about 8 dB and

@@ -59,7 +59,7 @@ gives the macro's figures per corner and the model's breakdown.
 ## Results
 
 Figures from `signoff run signoff/kohtune.toml` in `bash .ci/run` on a clean clone of commit
-8580b59 (the core extracted from its layout, the level shifters, buffer and coil as schematics,
+2e2e65e (the core extracted from its layout, the level shifters, buffer and coil as schematics,
 which is why the sign-off says "met on the schematic"). The same run ran the model. Each figure
 is the worst over the bands, tuning ends and rail ends that the row asks for, and over the
 corners of the row. The locked rows still list bands 0 and 1, and the own rows ending in
@@ -117,13 +117,13 @@ of the tuning curve").
 The band can change while the macro runs. The `band_hop` bench steps the code 0, 1, 2, 1, 0 every
 20 ns at mid-tune through the fixture's drivers and the level shifters. The output stays at or above 364 mV peak
 differential from 2 ns after each step, and 5 ns after each step the frequency is within 0.026 %
-of the new band's steady value (ss, the worst corner, CI run of 8580b59). Each
+of the new band's steady value (ss, the worst corner, CI run of 2e2e65e). Each
 band-switch cell pulls its switch nodes to ground as it switches in (design notes, "Band switch
 slow to switch in").
 
 The swing now comes from (1 - n) at n = 0.40, with the coil scaled down by 1.25 (0.290 nH per half
 at Q 12) and the capacitances, tails and HBTs scaled up. The tank swings 310, 361 and 430 mV per side at mid-tune in bands 0, 1 and 2 at
-tt, and 265 to 376 mV at ss (function bench, CI run of 8580b59). The 300 mV per side that we
+tt, and 265 to 376 mV at ss (function bench, CI run of 2e2e65e). The 300 mV per side that we
 aim at is missed at ss in band 0 and stays on the pending list with three recorded attempts
 (`doc/attempts/tank_swing_*`). The junction and the top gate keep their rows at both tuning
 ends, both rail ends and every band, without gate divider capacitors: the taps lost their
@@ -132,7 +132,7 @@ temperature rise and the top groups sit lower on the shifted input.
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The model gives -104.03, -105.09 and -104.46 dBc/Hz
 at 1 MHz in bands 0, 1 and 2 at tt, -104.37, -105.27 and -104.01 at ss and -102.47, -103.69 and
--104.70 at ff (model bench, CI run of 8580b59). That meets the specification's -98 dBc/Hz and our
+-104.70 at ff (model bench, CI run of 2e2e65e). That meets the specification's -98 dBc/Hz and our
 -101 dBc/Hz at every corner, and the stretch figure of -104 dBc/Hz at tt by 0.03 dB. The high
 band's reading at ss depends on how fast the idle band cells' switch nodes follow the swing after
 an impulse: with 5 kohm feeds it read -100.9 dBc/Hz, with 2.5 kohm -104.0 (design notes, "High
@@ -154,12 +154,12 @@ until 15 ns after it. Each mismatch sample draws its own kick. Both benches step
 | band0, band1 | input | vddd CMOS | band code band[1:0]: 0 low, 1 middle, 2 and 3 high |
 | vtune | input | 0.1 V to vdd - 0.1 V | frequency rises with vtune; a capacitive load (the follower's gate and the middle and low groups' channels) |
 | iref | input | 200 uA sunk | 0.61 to 0.79 V over the corners, with en high or low (operating points, schematic) |
-| outp, outn | output | common mode 0.44 to 0.80 V over the corners and bands (function bench, CI run of 8580b59) | into the divider input |
+| outp, outn | output | common mode 0.44 to 0.80 V over the corners and bands (function bench, CI run of 2e2e65e) | into the divider input |
 
 The reference diode stays on while en is 0, so the PLL's 200 uA keeps flowing into the iref pin
 at its normal level and the varactor bias stays ready. With en low the macro draws at most
 8.2 uA from vdd and vddd together (ff, 85 C, 1.60 V, vtune 0.1 V, the standby row in the CI run of
-commit 8580b59), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune at
+commit 2e2e65e), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune at
 its top (operating points, schematic). With vddd absent, every shifted control reads 0, so en reads low. After
 power-up the varactor bias and the mirror's gate-line filter need about 60 us before the first
 enable, estimated from their 1 Mohm, 12 pF filters and not simulated.
@@ -213,26 +213,27 @@ them.
 
 ## Verification
 
-`bash .ci/run` ran on a clean clone of commit 8580b59 with an empty HOME on 8 cores and passed
-(exit 0) in 2845 s, 47 minutes. pytest passed (300 passed, 1 expected failure).
-`signoff/kohtune.toml` ended SIGNOFF OPEN: its rows took 2222 s and its faults 595 s,
-and what it left open is on the pending list (`tank_swing` and the fault below).
+`bash .ci/run` ran on a clean clone of commit 2e2e65e with an empty HOME on 8 cores and passed
+(exit 0) in 3280 s, 55 minutes. pytest passed (300 passed, 1 expected failure).
+`signoff/kohtune.toml` ended SIGNOFF OPEN: its rows took 2163 s and its faults 1088 s, and what
+it left open is on the pending list (`tank_swing` and the fault below).
 `signoff/vco_core.toml` ended SIGNOFF PASS. No copy of the locked limits sat beside that clone, so
-its lock check had nothing to compare there; `signoff lock` compares them in a working copy.
+its lock check had nothing to compare there; `signoff lock` compares them in a working copy. A
+run of commit 2e2e65e the same way (before the fourth fault) gave the same figures in 2845 s.
 
 Time of each bench in that run, summed over its runs and read from the modification times of
 each run's files (the runs share 8 cores, so the sum is not a wall time):
 
 | Bench | Runs | Sum (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 151 | 6034 | 84 |
-| function | 45 | 2648 | 72 |
-| model | 3 | 2533 | 854 |
-| function_rf | 24 | 2467 | 149 |
-| tuning_gain | 3 | 2135 | 725 |
-| tuning | 3 | 810 | 290 |
-| tuning_rf | 3 | 344 | 157 |
-| band_hop | 3 | 311 | 106 |
+| startup | 151 | 5929 | 82 |
+| function | 45 | 2511 | 67 |
+| model | 3 | 2435 | 823 |
+| function_rf | 24 | 2413 | 152 |
+| tuning_gain | 3 | 2089 | 698 |
+| tuning | 3 | 771 | 274 |
+| band_hop | 3 | 316 | 109 |
+| tuning_rf | 3 | 311 | 153 |
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
@@ -252,9 +253,9 @@ so no ISF was read there, and the one term that needs none, the gate bias, gave 
 a lower bound that decides nothing. The sign-off counts a row with an undecided corner as not
 measured, so the fault counts as not caught (design notes, "Model where the phase settles slower
 than its windows"). The same patch is planted a second time against `bias_noise`, the row that
-reads the gates' noise through `.noise` with no ISF (`left_out_filter_caps_bias_noise`); single
-runs of the `tuning_gain` bench on a patched copy of the schematic read -98.6 dBc/Hz at tt and
--100.5 at ss against its -108.
+reads the gates' noise through `.noise` with no ISF (`left_out_filter_caps_bias_noise`), and that
+one is caught: on the extracted core it read -101.0 to -96.1 dBc/Hz over the corners against the
+row's -108 (CI run).
 
 ### Block benches
 
@@ -281,7 +282,7 @@ and 1.60 V. That is under the kit's 1650 mV, and no row holds it.
 
 ### Phase noise and the model
 
-At 1 MHz and mid-tune the model bench of the CI run of 8580b59 gives, in bands 0, 1 and 2,
+At 1 MHz and mid-tune the model bench of the CI run of 2e2e65e gives, in bands 0, 1 and 2,
 -104.03, -105.09 and -104.46 dBc/Hz at tt, -104.37, -105.27 and -104.01 at ss and -102.47,
 -103.69 and -104.70 at ff. The coil's loss leads in bands 0 and 1 and at ff; in band 2 at ss the
 pair's collector shot noise leads. The datasheet gives the breakdown. The model's mid-tune
