@@ -1,17 +1,22 @@
 """Reduction of the extracted core before it is simulated: fingers merged, tiny couplings dropped.
 
 Magic extracts every gate finger as its own transistor and hangs hundreds of capacitors under
-0.1 fF on the short nets between resistor segments. Both are exact to leave out in the sense
-that matters here: parallel fingers with the same nets and length are one transistor, and the
-dropped capacitors add up to well under 1 % of the total. Without the reduction the extracted
-core simulated 6 times slower than the schematic, which the sign-off's transient benches cannot
-afford.
+0.1 fF on the short nets between resistor segments. Without the reduction the extracted core
+simulated 6 times slower than the schematic, which the sign-off's transient benches cannot
+afford. Parallel fingers with the same nets and length are one transistor whose width, finger
+count and diffusion areas are the fingers' sums. Every other parameter that the extraction wrote
+is kept as it stands, and fingers that differ in one are refused. The extraction writes
+pre_layout=0, the kit's post-layout form, in which the model shortens its overlap and charge
+lengths because the extracted netlist carries that layout capacitance itself. A merged device
+without it would fall back to the schematic form and count the capacitance twice. The dropped
+capacitors add up to well under 1 % of the total.
 
 Fingers are merged only up to the devices of the schematic. Magic's flat netlist does not say
 which PCell a finger came from, so where the schematic holds several instances on the same nets
 (a varactor group drawn as three PCells of four fingers), the fingers are dealt out to that many
 devices with the schematic's finger counts. The kit's RF form puts its gate resistance on every
-instance, so one merged device would carry the resistance of a single PCell for the whole group.
+instance, and its MOS model divides the outer fringe capacitance by the finger count, so one
+merged device for the whole group would carry the resistance and fringe of a single PCell.
 """
 
 import argparse
@@ -24,6 +29,7 @@ from kohtune.rf_form import RfFormError, expand, kit_mos, read_netlist, split_in
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "netlist" / "vco_core.spice"
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("w", "l", "ng", "ad", "as", "pd", "ps")
 SMALLEST = 0.1e-15
 DROPPED_LIMIT = 0.01
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -52,6 +58,11 @@ def parameters(fields):
     return found
 
 
+def kept_parameters(found):
+    """The parameters that merging leaves as they are, in the order written."""
+    return {name: text for name, text in found.items() if name not in SUMMED}
+
+
 def merge_key(nets, model, found):
     drain, gate, source, body = nets
     return frozenset((drain, source)), gate, body, model, value(found["l"])
@@ -66,9 +77,16 @@ class Merged:
         self.width = 0.0
         self.fingers = 0
         self.areas = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        self.kept = kept_parameters(found)
         self.count = 0
 
     def add(self, nets, found):
+        kept = kept_parameters(found)
+        if kept != self.kept:
+            differing = sorted(name for name in set(kept) | set(self.kept)
+                               if kept.get(name) != self.kept.get(name))
+            raise ReductionError(f"fingers of {self.name} differ in {', '.join(differing)}, "
+                                 "so they are not one transistor")
         flipped = nets[0] != self.drain
         self.width += value(found["w"])
         self.fingers += int(value(found.get("ng", "1")))
@@ -83,8 +101,9 @@ class Merged:
 
     def line(self):
         sizes = " ".join(f"{name}={amount:.6g}" for name, amount in self.areas.items())
+        kept = "".join(f" {name}={text}" for name, text in self.kept.items())
         return (f"{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
-                f"w={self.width * 1e6:.6g}u l={self.length} ng={self.fingers} {sizes}")
+                f"w={self.width * 1e6:.6g}u l={self.length} ng={self.fingers} {sizes}{kept}")
 
 
 def schematic_fingers(text):

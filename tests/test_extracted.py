@@ -43,7 +43,7 @@ def test_parallel_fingers_merge_with_their_areas_in_the_right_place():
     tail = [line for line in lines if line.startswith("X0 ")]
     # X1 has drain and source the other way round, so its as joins X0's ad
     assert tail == ["X0 emitp gate vss vss sg13_lv_nmos w=14u l=0.2u ng=2 "
-                    "ad=6e-12 as=5e-12 pd=1.4e-05 ps=1.4e-05"]
+                    "ad=6e-12 as=5e-12 pd=1.4e-05 ps=1.4e-05 pre_layout=0"]
     assert "X2 vtune xvar_gatep vtune vss sg13_lv_nmos w=6u l=0.25u ng=2" in text
     assert not any(line.startswith(("X1 ", "X3 ")) for line in lines)
 
@@ -167,3 +167,33 @@ def test_main_reads_the_schematic(tmp_path, capsys):
     assert main([str(source), str(target), "--schematic", str(schematic)]) == 0
     assert sum("xvar_gatep" in line for line in devices(target.read_text())) == 2
     assert "merged into 4 devices" in capsys.readouterr().out
+
+
+# Only the sizes and areas are summed: the kit's post-layout form and anything else that the
+# extraction wrote must reach every merged device unchanged
+SIZES = {"w", "l", "ng", "ad", "as", "pd", "ps"}
+
+
+def others(line):
+    return {field for field in line.split() if "=" in field and field.split("=")[0] not in SIZES}
+
+
+@pytest.mark.parametrize("text, schematic", [
+    (NETLIST, None),
+    (SPLIT.replace("l=0.2u\n", "l=0.2u pre_layout=0\n").replace("l=0.25u\n", "l=0.25u pre_layout=0\n"),
+     SCHEMATIC),
+])
+def test_merged_devices_keep_the_extracted_parameters(text, schematic):
+    fingers = {line.split()[0]: others(line) for line in devices(text)}
+    reduced, _ = reduce(text, schematic=schematic and schematic_fingers(schematic))
+    merged = devices(reduced)
+    assert merged
+    for line in merged:
+        assert others(line) == fingers[line.split()[0]], line
+    assert sum("pre_layout=0" in line for line in merged) == (1 if schematic is None else 3)
+
+
+def test_fingers_that_differ_in_another_parameter_fail():
+    mixed = NETLIST.replace("w=7u l=0.2u pre_layout=0\nX1", "w=7u l=0.2u pre_layout=1\nX1")
+    with pytest.raises(ReductionError, match="pre_layout"):
+        reduce(mixed)

@@ -83,6 +83,13 @@ def test_extracted_rewrite_is_known():
     ]
 
 
+def test_extracted_rewrite_keeps_the_post_layout_form():
+    reduced = EXTRACTED.replace("w=36u l=0.13u ng=4\n", "w=36u l=0.13u ng=4 pre_layout=0\n")
+    text, _ = rf_netlist(reduced, EXTRACTED_COUNTS)
+    switches = [line for line in text.split("\n") if line.startswith(("X2 ", "X6 "))]
+    assert switches and all(line.endswith("ng=4 pre_layout=0 rfmode=1") for line in switches)
+
+
 def test_rewrite_is_idempotent():
     once, _ = rf_netlist(EXTRACTED, EXTRACTED_COUNTS)
     twice, _ = rf_netlist(once, EXTRACTED_COUNTS)
