@@ -1196,3 +1196,34 @@ windows of microseconds, or a model of the bias node's time constant; neither is
 patch is now also planted against the ``bias_noise`` row, which weights the gates' ``.noise``
 with their gains and needs no ISF: on a patched copy of the schematic the ``tuning_gain`` bench
 read -98.6 dBc/Hz at tt and -100.5 at ss against the row's -108 (single ``signoff sim`` runs).
+
+Extracted core simulated in the schematic's MOS form
+----------------------------------------------------
+
+``signoff extract`` writes every MOS finger of the core with ``pre_layout=0``, the kit's
+post-layout form, in which the LV MOS model shortens its overlap and charge lengths because the
+extracted netlist carries that capacitance itself. The reduction in ``kohtune/extracted.py``
+wrote each merged transistor with its sizes and diffusion areas only, so all 48 devices fell
+back to the model's default of ``pre_layout=1`` and the layout's gate capacitance was counted
+twice. Every row on the extracted core, the tuning curve and the model bench ran on a core that
+was 2 to 3 % slow. The model bench compares the model with transistors on the same reduced
+netlist, so its agreement (0.31 % at tt in the CI run of commit 2e2e65e) did not show the fault,
+and the reduction's tests checked sizes and areas but no other parameter.
+
+Fix: the reduction sums widths, finger counts and areas, copies every other parameter of the
+fingers, and refuses fingers of one device that differ in one. The RF form's rewrite only adds
+``rfmode=1`` and keeps the rest of the line, which a test now checks. Merging the fingers stays,
+because the kit's model divides the outer fringe capacitance by the finger count, and one device
+a finger would add fixed gate capacitance to every varactor PCell.
+
+On the rebuilt core the transistors' mid-tune frequency at tt rose from 9.324, 9.812 and 10.411
+GHz to 9.543, 10.081 and 10.753 GHz in bands 0, 1 and 2 (model bench's transient runs, ``make
+model`` on the cores of commits a846458 and 52f4094). The model made on the old core was
+therefore 2.02, 2.40 and 2.89 % under the transistors, past the specification's 2 % in every
+band. The model made on the rebuilt core agrees within 0.28, 0.28 and 0.30 % at tt. The tuning
+curve (``make tuning-curve`` at commit 52f4094) moved up by 2.1 to 3.4 %: band 0 starts at 9.595
+GHz at ff, under the 9.7 GHz that coverage needs, and at ss the overlaps are 166 and 165 MHz,
+down from 208 and 216 MHz on the old curve. The RF form's lowest frequency at ff is 9.648 GHz
+(``signoff sim ... tuning_rf --corner ff``), and the pushing at ff read 84.8 MHz/V
+(``tuning_gain --corner ff``, 96.2 in the CI run of commit 2e2e65e), both at commit 52f4094. No
+row needed the plan moved back, so the coil and the band cells are unchanged.

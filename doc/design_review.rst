@@ -384,3 +384,8 @@ it lands.
      - ``phase_noise`` and ``phase_noise_margin`` with the impulse-read terms at tt, ss and ff;
        the tests of ``series_probe``, ``read_isf``, ``series_voltage_noise``,
        ``shot_at_emitter`` and the settled reading.
+   * - Merged extracted MOS lost ``pre_layout=0``, so the core ran 2 to 3 % slow and the model
+       missed it by up to 2.9 %.
+     - high
+     - The reduction keeps every parameter but sizes and areas.
+     - ``tests/test_extracted.py``; ``model_agreement`` on the rebuilt core.
