@@ -2,8 +2,8 @@ Kohtune 10 GHz VCO macro
 ========================
 
 Kohtune is a differential LC voltage-controlled oscillator for the clock PLL of an accelerator
-chip, built as a hard macro in IHP SG13G2. Its three bands together cover at least 9.5 to
-10.5 GHz at every corner of a 1.40 to 1.60 V analog rail and 0 to 85 C, and its frequency is set
+chip, built as a hard macro in IHP SG13G2. Its three bands together cover at least 9.6 to
+10.9 GHz at every corner of a 1.40 to 1.60 V analog rail and 0 to 85 C, and its frequency is set
 by a tuning voltage from the PLL's loop filter and a two-bit band code. A common-collector
 Colpitts pair on npn13G2 drives a tank whose inductor sits off the drawn core, MOS varactors tune
 within a band, two equal switched MIM cells select the band, a tail mirror copies the PLL's
@@ -112,7 +112,7 @@ Electrical characteristics
 --------------------------
 
 X: the transistors, with the core extracted and the rest schematic, from the sign-off run in CI
-(``bash .ci/run`` on a clean clone of commit 2e2e65e, benches ``tuning``, ``tuning_gain``,
+(``bash .ci/run`` on a clean clone of commit 6fef939, benches ``tuning``, ``tuning_gain``,
 ``function``, ``startup`` and ``band_hop``). M: the model bench in the same run, whose mid-tune
 frequencies are compared with the transistors in the same bench. The start-up figures come from a
 start kicked by the coil's noise (see the notes). The gate-bias row is the ``tuning_gain`` bench's
@@ -130,64 +130,64 @@ phase-noise table below.
      - ff
    * - Band 0, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 8.973 to 9.708
-     - 8.669 to 9.331
-     - 9.366 to 10.139
+     - 9.184 to 9.929
+     - 8.867 to 9.531
+     - 9.591 to 10.384
    * - Band 1, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 9.406 to 10.257
-     - 9.120 to 9.891
-     - 9.772 to 10.659
+     - 9.663 to 10.533
+     - 9.362 to 10.144
+     - 10.042 to 10.960
    * - Band 2, vtune 0.1 V to vdd - 0.1 V (GHz)
      - X
-     - 9.932 to 10.935
-     - 9.671 to 10.589
-     - 10.261 to 11.295
+     - 10.252 to 11.289
+     - 9.976 to 10.918
+     - 10.593 to 11.674
    * - Average tuning gain, band 0 / 1 / 2 (GHz/V)
      - X
-     - 0.562 / 0.650 / 0.764
-     - 0.548 / 0.639 / 0.759
-     - 0.548 / 0.629 / 0.732
+     - 0.570 / 0.665 / 0.792
+     - 0.551 / 0.648 / 0.780
+     - 0.563 / 0.651 / 0.766
    * - Flattest step over the band's average, band 0 / 1 / 2
      - X
-     - 0.73 / 0.70 / 0.66
-     - 0.84 / 0.77 / 0.69
-     - 0.54 / 0.57 / 0.59
+     - 0.73 / 0.70 / 0.65
+     - 0.82 / 0.75 / 0.68
+     - 0.56 / 0.59 / 0.60
    * - Peak over average tuning gain, band 0 / 1 / 2
      - X
-     - 1.21 / 1.18 / 1.19
-     - 1.22 / 1.20 / 1.16
-     - 1.26 / 1.21 / 1.15
+     - 1.19 / 1.16 / 1.20
+     - 1.22 / 1.18 / 1.18
+     - 1.23 / 1.17 / 1.15
    * - Output swing, peak differential at mid-tune, band 0 / 1 / 2 (mV)
      - X
-     - 435 / 440 / 439
-     - 359 / 363 / 361
-     - 480 / 497 / 501
+     - 470 / 476 / 474
+     - 388 / 393 / 391
+     - 516 / 538 / 543
    * - Tank swing per side at mid-tune, band 0 / 1 / 2 (mV)
      - X
-     - 310 / 361 / 430
-     - 265 / 311 / 376
-     - 306 / 362 / 434
+     - 320 / 375 / 450
+     - 274 / 323 / 394
+     - 318 / 378 / 457
    * - Output common mode, band 0 / 1 / 2 (mV)
      - X
-     - 578 / 612 / 660
-     - 445 / 474 / 517
-     - 718 / 752 / 801
+     - 575 / 611 / 663
+     - 442 / 474 / 521
+     - 715 / 752 / 805
    * - Power at mid-tune, band 0 / 1 / 2 (mW)
      - X
      - 14.4 / 14.7 / 15.1
-     - 11.2 / 11.4 / 11.6
-     - 17.8 / 18.1 / 18.4
+     - 11.2 / 11.5 / 11.7
+     - 17.8 / 18.1 / 18.5
    * - Start-up at 1.40 V, every band and tuning end: output 30 ns after en, least (mV)
      - X
-     - 393
-     - 354
-     - 406
+     - 424
+     - 383
+     - 434
    * - Start-up at 1.40 V: time from en to 200 mV, longest (ns)
      - X
-     - 7.5
-     - 8.5
-     - 8.2
+     - 9.0
+     - 9.2
+     - 8.3
    * - Standby current with en low, vdd and vddd, 1.60 V, vtune 0.1 V (uA)
      - X
      - 1.15
@@ -195,46 +195,46 @@ phase-noise table below.
      - 8.19
    * - Tank amplitude per side at mid-tune, band 0 / 1 / 2 (V)
      - M
-     - 0.320 / 0.374 / 0.449
-     - 0.284 / 0.335 / 0.408
-     - 0.319 / 0.378 / 0.456
+     - 0.328 / 0.384 / 0.463
+     - 0.290 / 0.343 / 0.421
+     - 0.328 / 0.391 / 0.474
    * - Mid-tune frequency error of the model, band 0 / 1 / 2 (%)
      - M
-     - 0.28 / 0.28 / 0.31
-     - 0.23 / 0.24 / 0.27
-     - 0.37 / 0.34 / 0.34
+     - 0.28 / 0.28 / 0.30
+     - 0.22 / 0.23 / 0.25
+     - 0.38 / 0.34 / 0.33
    * - Phase noise at 1 MHz, mid-tune, band 0 / 1 / 2 (dBc/Hz)
      - M
-     - -104.0 / -105.1 / -104.5
-     - -104.4 / -105.3 / -104.0
-     - -102.5 / -103.7 / -104.7
+     - -104.4 / -105.2 / -105.8
+     - -104.6 / -105.5 / -105.3
+     - -102.5 / -103.7 / -104.9
    * - Phase noise from the varactor gate bias alone, steepest step, band 0 / 1 / 2 (dBc/Hz)
      - X
-     - -116.7 / -115.5 / -115.4
-     - -117.3 / -115.9 / -116.0
-     - -114.9 / -114.0 / -113.9
+     - -116.5 / -115.4 / -115.0
+     - -117.1 / -115.8 / -115.5
+     - -114.7 / -113.9 / -113.5
    * - Band change while running: least swing 2 ns after a step (mV)
      - X
-     - 447
-     - 364
-     - 495
+     - 477
+     - 398
+     - 527
    * - Band change while running: largest frequency error 5 ns after a step (%)
      - X
      - 0.02
-     - 0.03
+     - 0.02
      - 0.01
 
 Phase noise
 -----------
 
-The model gives -104.0, -105.1 and -104.5 dBc/Hz at 1 MHz in bands 0, 1 and 2 at tt,
--104.4, -105.3 and -104.0 at ss and -102.5, -103.7 and -104.7 at ff (model bench in the CI run of
-commit 2e2e65e, extracted core), against the specification's -98 dBc/Hz and our own -101 dBc/Hz.
-The stretch figure of -104 dBc/Hz is met at tt by 0.03 dB. The coil's loss is the largest
-contribution in bands 0 and 1 and at ff. In band 2 the pair's collector shot noise and the core
-tails' own noise grow with the larger swing, and at ss the collector shot leads.
+The model gives -104.4, -105.2 and -105.8 dBc/Hz at 1 MHz in bands 0, 1 and 2 at tt,
+-104.6, -105.5 and -105.3 at ss and -102.5, -103.7 and -104.9 at ff (model bench in the CI run of
+commit 6fef939, extracted core), against the specification's -98 dBc/Hz and our own -101 dBc/Hz.
+The stretch figure of -104 dBc/Hz is met at tt by 0.41 dB. The coil's loss is the largest
+contribution in bands 0 and 1. In band 2 the tank's share falls with the larger swing, and the
+core tails' own noise leads at tt and ff and the pair's collector shot noise at ss.
 
-.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (model bench in the CI run of commit 2e2e65e, extracted core)
+.. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (model bench in the CI run of commit 6fef939, extracted core)
    :header-rows: 1
 
    * - Contribution
@@ -248,88 +248,88 @@ tails' own noise grow with the larger swing, and at ss the collector shot leads.
      - ff, band 1
      - ff, band 2
    * - tank loss (coil, varactor, switch, buffer input)
-     - -109.1
-     - -110.6
-     - -111.1
-     - -109.7
-     - -111.3
-     - -111.0
-     - -107.2
-     - -109.0
-     - -111.4
-   * - pair, collector shot noise
+     - -109.8
      - -111.5
+     - -113.2
+     - -110.5
+     - -112.0
      - -112.9
-     - -109.7
-     - -111.3
-     - -112.3
-     - -108.7
-     - -110.9
+     - -107.9
+     - -109.8
+     - -112.6
+   * - pair, collector shot noise
+     - -112.5
+     - -112.8
      - -112.4
+     - -112.0
      - -112.6
+     - -110.6
+     - -110.3
+     - -111.9
+     - -112.7
    * - pair, base resistance
-     - -112.6
-     - -113.6
-     - -114.8
-     - -112.9
+     - -112.3
+     - -113.5
+     - -114.7
+     - -112.5
      - -113.6
      - -115.0
-     - -110.8
-     - -112.3
-     - -113.6
+     - -110.7
+     - -112.2
+     - -113.5
    * - pair, emitter resistance
-     - -118.4
-     - -119.3
-     - -120.5
      - -118.1
-     - -118.8
+     - -119.2
      - -120.3
-     - -117.3
+     - -117.8
      - -118.8
-     - -120.1
+     - -120.2
+     - -117.2
+     - -118.7
+     - -120.0
    * - core tails, own noise
-     - -110.8
+     - -111.3
      - -111.8
-     - -110.8
-     - -111.2
-     - -111.9
-     - -110.1
-     - -109.8
-     - -110.6
+     - -112.0
+     - -111.5
+     - -112.1
+     - -111.6
+     - -109.5
+     - -110.4
      - -111.2
    * - tail mirror reference, both tails together
-     - -115.1
-     - -115.6
-     - -116.6
-     - -115.5
-     - -116.3
-     - -117.1
-     - -111.7
-     - -112.2
-     - -113.1
-   * - varactor gate bias
-     - -117.6
-     - -116.7
-     - -115.8
-     - -118.2
-     - -117.2
-     - -116.2
-     - -116.8
+     - -114.5
+     - -115.3
      - -115.9
-     - -114.9
+     - -115.0
+     - -115.9
+     - -116.5
+     - -111.0
+     - -111.6
+     - -113.0
+   * - varactor gate bias
+     - -117.5
+     - -116.5
+     - -115.6
+     - -118.2
+     - -117.1
+     - -116.1
+     - -116.6
+     - -115.6
+     - -114.6
    * - **total**
-     - **-104.0**
-     - **-105.1**
-     - **-104.5**
      - **-104.4**
+     - **-105.2**
+     - **-105.8**
+     - **-104.6**
+     - **-105.5**
      - **-105.3**
-     - **-104.0**
      - **-102.5**
      - **-103.7**
-     - **-104.7**
+     - **-104.9**
 
 The model's tuning curves of every band at every corner, and its phase noise against offset at
-tt, made by ``make model`` on the extracted core of commit a846458 (a run of its own, outside
+tt, made by ``make model`` on the extracted core of commit 52f4094 (a run of its own, outside
 CI, whose figures are in ``doc/model.txt``):
 
 .. image:: model_tuning.png
@@ -366,10 +366,10 @@ generator (a long-channel pMOS mirror, ``tb/iref_source.sp``), and a noisier ref
 the mirror's contribution in proportion. The model is read at mid-tune of each band only.
 
 **Tuning gain.** The gain is the large-signal one, from the C-V of the tank averaged over the
-gate swing that the transient measures. It stays between 0.65 and 1.21 times its band's average over
+gate swing that the transient measures. It stays between 0.65 and 1.20 times its band's average over
 the 11 steps of vtune at tt (``gain_floor`` and ``gain_ratio``). The C-V runs hold the pair off, and the running pair's transconductance, in
 series with C1 and C2, lowers the capacitance they present to the tank. The model bench takes
-that share from a run with the tank driven at its amplitude, which brings mid-tune within 0.2 %
+that share from a run with the tank driven at its amplitude, which brings mid-tune within 0.4 %
 of the transistors at tt, ss and ff (the tables here).
 
 **Varactor.** The specification's MOS varactor is the kit's LV nMOS with source and drain on
@@ -389,10 +389,10 @@ single steady runs of band 2 at mid-tune on the schematic), a level that hardly 
 the idle cells add little to the supply pushing.
 
 **Estimated and extracted.** The core is extracted from its layout (capacitances only, fingers
-merged, couplings under 0.1 fF dropped). The coil is a lumped model with a Q of 12 at 10 GHz and
-is not extracted. The level shifters and the buffer are schematics with estimated wire loads.
-Figures from the model, from the transistors of the extracted core and from the schematic are
-marked as such in the tables.
+merged in the kit's post-layout MOS form, couplings under 0.1 fF dropped). The coil is a lumped
+model with a Q of 12 at 10 GHz and is not extracted. The level shifters and the buffer are
+schematics with estimated wire loads. Figures from the model, from the transistors of the
+extracted core and from the schematic are marked as such in the tables.
 
 **Tail mirror.** The tails' gate line reaches the reference diode through a 1 Mohm, 12 pF
 low-pass (about 12 kHz), so the 200 uA reference and its generator add little noise at 1 MHz.
@@ -412,5 +412,5 @@ about 60 us, from their 1 Mohm and 12 pF filters (estimated, not simulated), bef
 enable. With en low the reference
 diode keeps drawing the PLL's 200 uA through iref, so the bias is ready at the enable edge, and
 the macro draws only leakage from vdd and vddd. The start-up benches kick the tank with the coil's own
-thermal noise as a seeded current from the enable edge, and the output reaches 200 mV 4.5 to
-9.0 ns after en in every startup run of the CI run above.
+thermal noise as a seeded current from the enable edge, and the output reaches 200 mV 5.7 to
+10.0 ns after en in every startup run of the CI run above.

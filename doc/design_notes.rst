@@ -1225,5 +1225,11 @@ curve (``make tuning-curve`` at commit 52f4094) moved up by 2.1 to 3.4 %: band 0
 GHz at ff, under the 9.7 GHz that coverage needs, and at ss the overlaps are 166 and 165 MHz,
 down from 208 and 216 MHz on the old curve. The RF form's lowest frequency at ff is 9.648 GHz
 (``signoff sim ... tuning_rf --corner ff``), and the pushing at ff read 84.8 MHz/V
-(``tuning_gain --corner ff``, 96.2 in the CI run of commit 2e2e65e), both at commit 52f4094. No
-row needed the plan moved back, so the coil and the band cells are unchanged.
+(``tuning_gain --corner ff``, 96.2 in the CI run of commit 2e2e65e), both at commit 52f4094. In
+the clean-clone CI run of commit 6fef939 every row held at every corner where it held before, so
+the plan was not moved back and the coil and the band cells are unchanged. The smallest overlap
+there is 168 MHz at ss, and ``tank_swing`` at ss in band 0 rose from 265 to 274 mV, still short
+of its 300 mV. The planted fault ``left_out_filter_caps`` is now caught by ``phase_noise``: with
+the post-layout form the phase after an impulse settled within the fit's grid at ss too, and the
+fault's model read -96.21, -82.76 and -96.79 dBc/Hz at tt, ss and ff. Its pending row, written
+for the undecided ss corner, had nothing under it and failed that CI run, so it is removed.

@@ -59,7 +59,7 @@ gives the macro's figures per corner and the model's breakdown.
 ## Results
 
 Figures from `signoff run signoff/kohtune.toml` in `bash .ci/run` on a clean clone of commit
-2e2e65e (the core extracted from its layout, the level shifters, buffer and coil as schematics,
+6fef939 (the core extracted from its layout, the level shifters, buffer and coil as schematics,
 which is why the sign-off says "met on the schematic"). The same run ran the model. Each figure
 is the worst over the bands, tuning ends and rail ends that the row asks for, and over the
 corners of the row. The locked rows still list bands 0 and 1, and the own rows ending in
@@ -67,76 +67,74 @@ corners of the row. The locked rows still list bands 0 and 1, and the own rows e
 
 | Row | Limit | Extracted core | Worst at |
 |---|---|---|---|
-| function_tt, steady output at mid-tune (bands 0, 1) | at least 200 mV | 435 mV | tt, band 0 |
-| function (bands 0, 1) | at least 200 mV | 359 mV | ss, band 0 |
-| function_tt_band2, function_band2 (own) | at least 200 mV | 439 mV at tt, 361 mV | ss |
-| startup, startup_band2: output 30 ns after en at 1.40 V | at least 200 mV | 354 mV | ss, band 2, vtune 1.3 V |
-| startup_mismatch, startup_mismatch_band2: 20 samples | at least 150 mV | 329 mV | ss, band 2, vtune 1.3 V, sample 5 |
-| coverage_low | at most 9.7 GHz | 9.366 GHz | ff |
-| coverage_high | at least 10.3 GHz | 10.589 GHz | ss |
-| band_tuning (narrowest of three bands) | at least 5 % | 7.35 % | ss |
-| band_overlap (smallest adjacent pair) | at least 150 MHz | 211 MHz | ss |
+| function_tt, steady output at mid-tune (bands 0, 1) | at least 200 mV | 470 mV | tt, band 0 |
+| function (bands 0, 1) | at least 200 mV | 388 mV | ss, band 0 |
+| function_tt_band2, function_band2 (own) | at least 200 mV | 474 mV at tt, 391 mV | ss |
+| startup, startup_band2: output 30 ns after en at 1.40 V | at least 200 mV | 383 mV | ss, band 2, vtune 1.3 V |
+| startup_mismatch, startup_mismatch_band2: 20 samples | at least 150 mV | 357 mV | ss, band 2, vtune 1.3 V, sample 5 |
+| coverage_low | at most 9.7 GHz | 9.591 GHz | ff |
+| coverage_high | at least 10.3 GHz | 10.918 GHz | ss |
+| band_tuning (narrowest of three bands) | at least 5 % | 7.22 % | ss |
+| band_overlap (smallest adjacent pair) | at least 150 MHz | 168 MHz | ss |
 | power, power_band2 | at most 19 mW | 15.1 mW | tt, band 2 |
 | phase_noise, from the model | at most -98 dBc/Hz | -102.5 dBc/Hz | ff, band 0 |
 | phase_noise_margin (own) | at most -101 dBc/Hz | -102.5 dBc/Hz | ff, band 0 |
-| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.03 dBc/Hz | tt, band 0 |
-| model_agreement | at most 2 % | 0.31 % | tt |
-| varactor_oxide (own) | at most 1650 mV | 1514 mV | tt, band 2, top of vtune, 1.60 V |
-| junction_forward (own) | at most 500 mV | 421 mV | tt, band 2, top of vtune, 1.60 V |
+| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.41 dBc/Hz | tt, band 0 |
+| model_agreement | at most 2 % | 0.30 % | tt |
+| varactor_oxide (own) | at most 1650 mV | 1547 mV | tt, band 2, top of vtune, 1.60 V |
+| junction_forward (own) | at most 500 mV | 443 mV | tt, band 2, top of vtune, 1.60 V |
 | standby (own) | at most 10 uA | 8.2 uA | ff, band 0, 1.60 V |
-| bias_ready (own) | at most 10 mV | 7.3 mV | ff, band 2, top of vtune, 1.40 V |
-| bias_noise (own) | at most -108 dBc/Hz | -113.9 dBc/Hz | ff |
-| pushing (own) | at most 100 MHz/V | 96.2 MHz/V | ff, band 2 |
-| gain_ratio (own) | at most 2 | 1.21 | tt |
-| gain_floor (own) | at least 0.33 | 0.66 | tt, band 2 |
-| tank_swing (own, pending) | at least 300 mV | 265 mV, missed | ss, band 0 |
-| band_hop (own) | at least 200 mV | 364 mV | ss |
-| band_hop_frequency (own) | at most 0.5 % | 0.026 % | ss |
-| function_rf (own) | at least 200 mV | 343 mV | ss, band 0, vtune 0.1 V, 1.40 V |
-| coverage_low_rf, coverage_high_rf (own) | at most 9.7, at least 10.3 GHz | 9.424, 10.612 GHz | ff, ss |
-| startup_1v35 (stretch) | at least 200 mV | 338 mV | ss, band 0, vtune 1.3 V |
+| bias_ready (own) | at most 10 mV | 6.9 mV | ff, band 2, top of vtune, 1.40 V |
+| bias_noise (own) | at most -108 dBc/Hz | -113.5 dBc/Hz | ff |
+| pushing (own) | at most 100 MHz/V | 84.8 MHz/V | ff, band 2 |
+| gain_ratio (own) | at most 2 | 1.20 | tt |
+| gain_floor (own) | at least 0.33 | 0.65 | tt, band 2 |
+| tank_swing (own, pending) | at least 300 mV | 274 mV, missed | ss, band 0 |
+| band_hop (own) | at least 200 mV | 398 mV | ss |
+| band_hop_frequency (own) | at most 0.5 % | 0.024 % | ss |
+| function_rf (own) | at least 200 mV | 376 mV | ss, band 0, vtune 0.1 V, 1.40 V |
+| coverage_low_rf, coverage_high_rf (own) | at most 9.7, at least 10.3 GHz | 9.648, 10.966 GHz | ff, ss |
+| startup_1v35 (stretch) | at least 200 mV | 365 mV | ss, band 0, vtune 1.3 V |
 
-That run ended SIGNOFF OPEN for the macro: every row is met but `tank_swing`, which is on the
-pending list, and the planted fault `left_out_filter_caps` is not caught and is on the pending
-list too (see Verification). The `pushing` row is met with 4 % to spare at ff in band 2, after
+In that run every row of the macro is met but `tank_swing`, which is on the pending list, and
+every planted fault is caught (see Verification). The `pushing` row is met with 15 % to spare at ff in band 2, after
 the band cells' idle bias moved from half of vdd to a diode (design notes, "Supply pushing of
 the high band at ff").
 
 The three bands tile the range with two equal switch cells, so each step is a band's width less
-the overlap. At tt the bands run 8.973 to 9.708, 9.406 to 10.257 and 9.932 to 10.935 GHz, with
-overlaps of 302 and 325 MHz. At ss the plan reaches 10.589 GHz and at ff it starts at 9.366 GHz,
-so the three bands cover 9.5 to 10.5 GHz at every corner, and the smallest overlap is 211 MHz at
+the overlap. At tt the bands run 9.184 to 9.929, 9.663 to 10.533 and 10.252 to 11.289 GHz, with
+overlaps of 267 and 280 MHz. At ss the plan reaches 10.918 GHz and at ff it starts at 9.591 GHz,
+so the three bands cover 9.6 to 10.9 GHz at every corner, and the smallest overlap is 168 MHz at
 ss (tuning bench in the same CI run).
 
 The tuning curve is spread over the whole input. The top and high varactor groups sit on the
 follower's shifted input and turn over at vtune 1.0 to 1.4 V, above the middle and low groups on
-vtune itself. The flattest of the 11 steps carries 0.66 of its band's average at tt (own
+vtune itself. The flattest of the 11 steps carries 0.65 of its band's average at tt (own
 row `gain_floor`, at least a third), where the two-band macro had 0.12 (design notes, "Dead top
 of the tuning curve").
 
 The band can change while the macro runs. The `band_hop` bench steps the code 0, 1, 2, 1, 0 every
-20 ns at mid-tune through the fixture's drivers and the level shifters. The output stays at or above 364 mV peak
-differential from 2 ns after each step, and 5 ns after each step the frequency is within 0.026 %
-of the new band's steady value (ss, the worst corner, CI run of 2e2e65e). Each
+20 ns at mid-tune through the fixture's drivers and the level shifters. The output stays at or above 398 mV peak
+differential from 2 ns after each step, and 5 ns after each step the frequency is within 0.024 %
+of the new band's steady value (ss, the worst corner, CI run of 6fef939). Each
 band-switch cell pulls its switch nodes to ground as it switches in (design notes, "Band switch
 slow to switch in").
 
 The swing now comes from (1 - n) at n = 0.40, with the coil scaled down by 1.25 (0.290 nH per half
-at Q 12) and the capacitances, tails and HBTs scaled up. The tank swings 310, 361 and 430 mV per side at mid-tune in bands 0, 1 and 2 at
-tt, and 265 to 376 mV at ss (function bench, CI run of 2e2e65e). The 300 mV per side that we
+at Q 12) and the capacitances, tails and HBTs scaled up. The tank swings 320, 375 and 450 mV per side at mid-tune in bands 0, 1 and 2 at
+tt, and 274 to 394 mV at ss (function bench, CI run of 6fef939). The 300 mV per side that we
 aim at is missed at ss in band 0 and stays on the pending list with three recorded attempts
 (`doc/attempts/tank_swing_*`). The junction and the top gate keep their rows at both tuning
 ends, both rail ends and every band, without gate divider capacitors: the taps lost their
 temperature rise and the top groups sit lower on the shifted input.
 
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The model gives -104.03, -105.09 and -104.46 dBc/Hz
-at 1 MHz in bands 0, 1 and 2 at tt, -104.37, -105.27 and -104.01 at ss and -102.47, -103.69 and
--104.70 at ff (model bench, CI run of 2e2e65e). That meets the specification's -98 dBc/Hz and our
--101 dBc/Hz at every corner, and the stretch figure of -104 dBc/Hz at tt by 0.03 dB. The high
+analysis and its devices are silent in transient. The model gives -104.41, -105.25 and -105.77 dBc/Hz
+at 1 MHz in bands 0, 1 and 2 at tt, -104.63, -105.51 and -105.29 at ss and -102.45, -103.65 and
+-104.90 at ff (model bench, CI run of 6fef939). That meets the specification's -98 dBc/Hz and our
+-101 dBc/Hz at every corner, and the stretch figure of -104 dBc/Hz at tt by 0.41 dB. The high
 band's reading at ss depends on how fast the idle band cells' switch nodes follow the swing after
-an impulse: with 5 kohm feeds it read -100.9 dBc/Hz, with 2.5 kohm -104.0 (design notes, "High
-band's phase noise at ss after the diode bias").
+an impulse (design notes, "High band's phase noise at ss after the diode bias").
 
 The startup and function benches kick the tank with a seeded current sized from `.noise`: the
 coil's thermal noise as a parallel current, one Gaussian sample every 8 ps from the enable edge
@@ -154,12 +152,12 @@ until 15 ns after it. Each mismatch sample draws its own kick. Both benches step
 | band0, band1 | input | vddd CMOS | band code band[1:0]: 0 low, 1 middle, 2 and 3 high |
 | vtune | input | 0.1 V to vdd - 0.1 V | frequency rises with vtune; a capacitive load (the follower's gate and the middle and low groups' channels) |
 | iref | input | 200 uA sunk | 0.61 to 0.79 V over the corners, with en high or low (operating points, schematic) |
-| outp, outn | output | common mode 0.44 to 0.80 V over the corners and bands (function bench, CI run of 2e2e65e) | into the divider input |
+| outp, outn | output | common mode 0.44 to 0.80 V over the corners and bands (function bench, CI run of 6fef939) | into the divider input |
 
 The reference diode stays on while en is 0, so the PLL's 200 uA keeps flowing into the iref pin
 at its normal level and the varactor bias stays ready. With en low the macro draws at most
 8.2 uA from vdd and vddd together (ff, 85 C, 1.60 V, vtune 0.1 V, the standby row in the CI run of
-commit 2e2e65e), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune at
+commit 6fef939), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune at
 its top (operating points, schematic). With vddd absent, every shifted control reads 0, so en reads low. After
 power-up the varactor bias and the mirror's gate-line filter need about 60 us before the first
 enable, estimated from their 1 Mohm, 12 pF filters and not simulated.
@@ -213,49 +211,54 @@ them.
 
 ## Verification
 
-`bash .ci/run` ran on a clean clone of commit 2e2e65e with an empty HOME on 8 cores and passed
-(exit 0) in 3280 s, 55 minutes. pytest passed (300 passed, 1 expected failure).
-`signoff/kohtune.toml` ended SIGNOFF OPEN: its rows took 2163 s and its faults 1088 s, and what
-it left open is on the pending list (`tank_swing` and the fault below).
-`signoff/vco_core.toml` ended SIGNOFF PASS. No copy of the locked limits sat beside that clone, so
-its lock check had nothing to compare there; `signoff lock` compares them in a working copy. A
-run of commit 2e2e65e the same way (before the fourth fault) gave the same figures in 2845 s.
+`bash .ci/run` ran on a clean clone of commit 6fef939 with an empty HOME on 8 cores and failed
+(exit 2) after 6289 s, 105 minutes. pytest passed (304 passed, 1 expected failure). In
+`signoff/kohtune.toml` the rows took 4272 s and ended open, with only `tank_swing` missed, which
+is on the pending list. The faults took 1974 s, and the run failed there because the planted fault
+`left_out_filter_caps`, which had been listed as not caught, was caught, so its pending row had
+nothing under it. That row is removed. `signoff/vco_core.toml` ended SIGNOFF PASS. No copy of
+the locked limits sat beside that clone, so its lock check had nothing to compare there;
+`signoff lock` compares them in a working copy.
+
+The same CI on commit 2e2e65e took 55 minutes. On this machine one startup run (tt, band 0,
+vtune 0.1 V, 1.40 V, run alone) took 51.5 s with the core in the post-layout MOS form and 46.9 s
+with the same netlist in the schematic form, so the fix costs about 10 %, and the rest of the
+difference was not traced to the design.
 
 Time of each bench in that run, summed over its runs and read from the modification times of
 each run's files (the runs share 8 cores, so the sum is not a wall time):
 
 | Bench | Runs | Sum (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 151 | 5929 | 82 |
-| function | 45 | 2511 | 67 |
-| model | 3 | 2435 | 823 |
-| function_rf | 24 | 2413 | 152 |
-| tuning_gain | 3 | 2089 | 698 |
-| tuning | 3 | 771 | 274 |
-| band_hop | 3 | 316 | 109 |
-| tuning_rf | 3 | 311 | 153 |
+| startup | 151 | 10390 | 143 |
+| function | 45 | 5534 | 161 |
+| function_rf | 24 | 5370 | 380 |
+| model | 3 | 5138 | 1783 |
+| tuning_gain | 3 | 3979 | 1347 |
+| tuning | 3 | 1720 | 626 |
+| tuning_rf | 3 | 735 | 356 |
+| band_hop | 3 | 510 | 172 |
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
 the extracted core's negative conductance against the coil's loss at 10 GHz in the low band at
-both tuning ends, at least 1.5: 2.39 and 2.28 at tt, 2.66 and 2.57 at ss, 1.82 and 1.72 at ff (the same CI run).
+both tuning ends, at least 1.5: 2.39 and 2.28 at tt, 2.66 and 2.57 at ss, 1.82 and 1.72 at ff
+(the same CI run). This configuration simulates the sign-off's own extraction, which keeps the
+post-layout MOS form, so its figures did not move with the reduction's fix.
 
 Four planted faults are run by the sign-off. `tests/faults/swapped_enable.patch` drives the
 shifted enable and its complement onto each other's nets in the controls leaf and turns
 `function_tt` from met to missed (caught in the CI run). `tests/faults/tail_riser_on_tailp.patch`
 draws the n-side tail risers onto the p-side strap in the layout script and fails LVS (caught).
 `tests/faults/left_out_filter_caps.patch` leaves the top and high tap filters' capacitors out of
-the varactor bias, in the schematic and the layout, is built with `make extracted`, and should
-turn `phase_noise` from met to missed. It is not caught, and it stays on the pending list: in the
-CI run its model read -92.80 dBc/Hz at tt and -97.82 at ff, both missing -98, but at ss the
-phase after an impulse in bands 1 and 2 still relaxed at the fit's longest time constant (20 ns),
-so no ISF was read there, and the one term that needs none, the gate bias, gave -104.65 dBc/Hz,
-a lower bound that decides nothing. The sign-off counts a row with an undecided corner as not
-measured, so the fault counts as not caught (design notes, "Model where the phase settles slower
-than its windows"). The same patch is planted a second time against `bias_noise`, the row that
-reads the gates' noise through `.noise` with no ISF (`left_out_filter_caps_bias_noise`), and that
-one is caught: on the extracted core it read -101.0 to -96.1 dBc/Hz over the corners against the
-row's -108 (CI run).
+the varactor bias, in the schematic and the layout, is built with `make extracted`, and turns
+`phase_noise` from met to missed: in the CI run its model read -96.21, -82.76 and -96.79 dBc/Hz
+at tt, ss and ff, each from a band whose ISF was read, against -98. On the core with the
+schematic MOS form the phase after an impulse at ss still relaxed at the fit's 20 ns end and the
+row was undecided there (design notes, "Model where the phase settles slower than its windows").
+The same patch is planted a second time against `bias_noise`, the row that reads the gates'
+noise through `.noise` with no ISF (`left_out_filter_caps_bias_noise`), and it is caught too:
+-101.8 to -96.4 dBc/Hz over the corners against the row's -108 (CI run).
 
 ### Block benches
 
@@ -282,19 +285,21 @@ and 1.60 V. That is under the kit's 1650 mV, and no row holds it.
 
 ### Phase noise and the model
 
-At 1 MHz and mid-tune the model bench of the CI run of 2e2e65e gives, in bands 0, 1 and 2,
--104.03, -105.09 and -104.46 dBc/Hz at tt, -104.37, -105.27 and -104.01 at ss and -102.47,
--103.69 and -104.70 at ff. The coil's loss leads in bands 0 and 1 and at ff; in band 2 at ss the
-pair's collector shot noise leads. The datasheet gives the breakdown. The model's mid-tune
-frequency is within 0.31 % of the transistors' at tt (the agreement row), 0.27 % at ss and
-0.37 % at ff. Where a band's phase still relaxes at the fit's longest time constant, the bench
+At 1 MHz and mid-tune the model bench of the CI run of 6fef939 gives, in bands 0, 1 and 2,
+-104.41, -105.25 and -105.77 dBc/Hz at tt, -104.63, -105.51 and -105.29 at ss and -102.45,
+-103.65 and -104.90 at ff. The coil's loss leads in bands 0 and 1. In band 2 the core tails' own
+noise leads at tt and ff and the pair's collector shot noise at ss. The datasheet gives the
+breakdown. The model's mid-tune frequency is within 0.30 % of the transistors' at tt (the
+agreement row), 0.25 % at ss and 0.38 % at ff, with the transistors of the extracted core in the
+kit's post-layout MOS form (design notes, "Extracted core simulated in the schematic's MOS
+form"). Where a band's phase still relaxes at the fit's longest time constant, the bench
 now gives that band only its gate-bias term, a lower bound, and fails unless the bound alone
 misses the specification's -98 dBc/Hz; no band of the design needed it in that run.
 
 The model's files in `doc/` (`doc/model.txt`, `doc/model_tuning.png`,
 `doc/model_phase_noise.png`) come from `make model` and the tuning-curve record
-(`doc/tuning_curve.*`) from `make tuning-curve`, both on the extracted core of commit a846458
-(the three-band tank with the diode-biased band cells). The crossings (`doc/crossings.txt`,
+(`doc/tuning_curve.*`) from `make tuning-curve`, both on the extracted core of commit 52f4094,
+whose reduction keeps the extraction's post-layout MOS form. The crossings (`doc/crossings.txt`,
 `make crossings`) still come from the two-band tank at commit c63896d and earlier; they were not
 made again, and their figures do not describe the three-band tank.
 
@@ -320,9 +325,8 @@ expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own 
 0.3 of its figure.
 
 Open items are in `signoff/pending`, which CI prints: the tank-swing aim at ss in band 0, the
-planted fault `left_out_filter_caps` that the model leaves undecided at ss, the 4 to 5 % that the
-blocked impulse readings still differ from runs with every other slot silent (design notes,
-"Phase still relaxing after each impulse"), and the model bench's time in CI (about 14 minutes a
-corner against an aim of 8). The stretch phase-noise figure at tt is met by only 0.03 dB. The
+4 to 5 % that the blocked impulse readings still differ from runs with every other slot silent
+(design notes, "Phase still relaxing after each impulse"), and the model bench's time in CI
+(about 30 minutes at its longest corner against an aim of 8). The stretch phase-noise figure at tt is met by 0.41 dB. The
 crossings record predates the three-band tank. The layout script is a device table with
 size-driven placement, but at about 1070 lines it is not yet the short script it should be.
