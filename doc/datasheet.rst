@@ -227,12 +227,13 @@ phase-noise table below.
 Phase noise
 -----------
 
-The model gives -104.4, -105.2 and -105.8 dBc/Hz at 1 MHz in bands 0, 1 and 2 at tt,
--104.6, -105.5 and -105.3 at ss and -102.5, -103.7 and -104.9 at ff (model bench in the CI run of
-commit 6fef939, extracted core), against the specification's -98 dBc/Hz and our own -101 dBc/Hz.
-The stretch figure of -104 dBc/Hz is met at tt by 0.41 dB. The coil's loss is the largest
-contribution in bands 0 and 1. In band 2 the tank's share falls with the larger swing, and the
-core tails' own noise leads at tt and ff and the pair's collector shot noise at ss.
+The model gives -104.4, -105.2 and -105.8 dBc/Hz at 1 MHz in bands 0, 1 and 2 at tt, -104.6,
+-105.5 and -105.3 at ss and -102.5, -103.7 and -104.9 at ff (model bench in the CI run of commit
+6fef939, extracted core), against the specification's -98 dBc/Hz and our own -101 dBc/Hz. The
+stretch figure of -104 dBc/Hz at tt is not claimed, since the model leaves out the follower's
+noise. The coil's loss is the largest contribution in bands 0 and 1. In band 2 the tank's share
+falls with the larger swing, and the core tails' own noise leads at tt and ff and the pair's
+collector shot noise at ss.
 
 .. list-table:: Phase noise at 1 MHz from the model, dBc/Hz, mid-tune (model bench in the CI run of commit 6fef939, extracted core)
    :header-rows: 1
@@ -363,14 +364,16 @@ noise are left out (estimated far below the mirror's at 1 MHz, not simulated).
 **What is left out.** The loop filter's own noise on vtune belongs to the PLL and is not in the
 figures. The noise of the 200 uA reference is in them, through the bench's model of the PLL's
 generator (a long-channel pMOS mirror, ``tb/iref_source.sp``), and a noisier reference raises
-the mirror's contribution in proportion. The model is read at mid-tune of each band only.
+the mirror's contribution in proportion. The noise of the vshift follower, which moves the top
+and high groups' channels, is not in the model. The model is read at mid-tune of each band only.
 
 **Tuning gain.** The gain is the large-signal one, from the C-V of the tank averaged over the
-gate swing that the transient measures. It stays between 0.65 and 1.20 times its band's average over
-the 11 steps of vtune at tt (``gain_floor`` and ``gain_ratio``). The C-V runs hold the pair off, and the running pair's transconductance, in
-series with C1 and C2, lowers the capacitance they present to the tank. The model bench takes
-that share from a run with the tank driven at its amplitude, which brings mid-tune within 0.4 %
-of the transistors at tt, ss and ff (the tables here).
+gate swing that the transient measures. It stays between 0.65 and 1.20 times its band's average
+over the 11 steps of vtune at tt (``gain_floor`` and ``gain_ratio``). The C-V runs hold the pair
+off, and the running pair's transconductance, in series with C1 and C2, lowers the capacitance
+they present to the tank. The model bench takes that share from a run with the tank driven at
+its amplitude, which brings mid-tune within 0.4 % of the transistors at tt, ss and ff (the
+tables here).
 
 **Varactor.** The specification's MOS varactor is the kit's LV nMOS with source and drain on
 vtune. The kit has no accumulation-mode LV form, so the device tunes between depletion and
@@ -404,13 +407,17 @@ of nanoseconds) see. Those figures are from the mirror bench on the schematic.
 
 **Open items.** The emitter's and the tank's impulse readings still differ by 4 and 5 % from
 runs with every other impulse slot silent, and the cause is not found (design notes, "Phase
-still relaxing after each impulse"). The tank swing misses our 300 mV aim at ss in band 0, and
-the stretch phase-noise figure of -104 dBc/Hz at tt is not met (``signoff/pending``).
+still relaxing after each impulse"). The tank swing misses our 300 mV aim at ss in band 0
+(``signoff/pending``), and the stretch phase-noise figure of -104 dBc/Hz at tt is not claimed,
+since the model leaves out the follower's noise.
 
-**Start-up and standby.** After power-up the varactor bias and the mirror's gate-line filter need
-about 60 us, from their 1 Mohm and 12 pF filters (estimated, not simulated), before the first
-enable. With en low the reference
-diode keeps drawing the PLL's 200 uA through iref, so the bias is ready at the enable edge, and
-the macro draws only leakage from vdd and vddd. The start-up benches kick the tank with the coil's own
+**Start-up and standby.** After power-up the varactor taps charge from the bias string's 0.33 uA
+into about 50 pF, not through their filters alone, so they need far longer than 60 us (not
+simulated here). An enable 60 us after power-up finds them hundreds of millivolts below their
+final values, and the frequency drifts until they settle. With en low the reference diode keeps
+drawing the PLL's 200 uA through iref, so the bias is ready at the enable edge, and the macro
+draws only leakage from vdd and vddd. The start-up benches kick the tank with the coil's own
 thermal noise as a seeded current from the enable edge, and the output reaches 200 mV 5.7 to
-10.0 ns after en in every startup run of the CI run above.
+10.0 ns after en in every startup run of the CI run above. en must stay low for longer than the
+start-up window (16 ns at ss) before it rises again. After a shorter low pulse the tails restart
+through the gate-line filter, and the output stays under 200 mV for tens of microseconds.

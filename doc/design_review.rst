@@ -389,3 +389,8 @@ it lands.
      - high
      - The reduction keeps every parameter but sizes and areas.
      - ``tests/test_extracted.py``; ``model_agreement`` on the rebuilt core.
+   * - The documents gave a 60 us wait after power-up that the taps miss, no shortest en-low
+       pulse, and claimed the stretch phase noise without the vshift follower's noise.
+     - medium
+     - README and datasheet corrected.
+     - No bench; statements only.

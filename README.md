@@ -79,7 +79,7 @@ corners of the row. The locked rows still list bands 0 and 1, and the own rows e
 | power, power_band2 | at most 19 mW | 15.1 mW | tt, band 2 |
 | phase_noise, from the model | at most -98 dBc/Hz | -102.5 dBc/Hz | ff, band 0 |
 | phase_noise_margin (own) | at most -101 dBc/Hz | -102.5 dBc/Hz | ff, band 0 |
-| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.41 dBc/Hz | tt, band 0 |
+| phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.41 dBc/Hz, not claimed, since the model leaves out the follower's noise | tt, band 0 |
 | model_agreement | at most 2 % | 0.30 % | tt |
 | varactor_oxide (own) | at most 1650 mV | 1547 mV | tt, band 2, top of vtune, 1.60 V |
 | junction_forward (own) | at most 500 mV | 443 mV | tt, band 2, top of vtune, 1.60 V |
@@ -129,12 +129,14 @@ ends, both rail ends and every band, without gate divider capacitors: the taps l
 temperature rise and the top groups sit lower on the shifted input.
 
 Phase noise is an estimate from `.noise` through the ISF, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The model gives -104.41, -105.25 and -105.77 dBc/Hz
-at 1 MHz in bands 0, 1 and 2 at tt, -104.63, -105.51 and -105.29 at ss and -102.45, -103.65 and
--104.90 at ff (model bench, CI run of 6fef939). That meets the specification's -98 dBc/Hz and our
--101 dBc/Hz at every corner, and the stretch figure of -104 dBc/Hz at tt by 0.41 dB. The high
-band's reading at ss depends on how fast the idle band cells' switch nodes follow the swing after
-an impulse (design notes, "High band's phase noise at ss after the diode bias").
+analysis and its devices are silent in transient. The model gives -104.41, -105.25 and -105.77
+dBc/Hz at 1 MHz in bands 0, 1 and 2 at tt, -104.63, -105.51 and -105.29 at ss and -102.45,
+-103.65 and -104.90 at ff (model bench, CI run of 6fef939). That meets the specification's -98
+dBc/Hz and our -101 dBc/Hz at every corner. The stretch figure of -104 dBc/Hz at tt is not
+claimed, since the model leaves out the follower's noise. The noise of the vshift follower,
+which moves the top and high groups' channels, is not in the model. The high band's reading at
+ss depends on how fast the idle band cells' switch nodes follow the swing after an impulse
+(design notes, "High band's phase noise at ss after the diode bias").
 
 The startup and function benches kick the tank with a seeded current sized from `.noise`: the
 coil's thermal noise as a parallel current, one Gaussian sample every 8 ps from the enable edge
@@ -148,19 +150,21 @@ until 15 ns after it. Each mismatch sample draws its own kick. Both benches step
 | vdd | supply | 1.40 to 1.60 V | analog rail |
 | vss | ground | 0 V | substrate |
 | vddd | supply | 1.08 to 1.32 V | core-logic rail, feeds only the input level shifters |
-| en | input | vddd CMOS | 1 runs the macro, 0 stops the core and buffer currents |
+| en | input | vddd CMOS | 1 runs the macro, 0 stops the core and buffer currents. en must stay low for longer than the start-up window (16 ns at ss) before it rises again. After a shorter low pulse the tails restart through the gate-line filter, and the output stays under 200 mV for tens of microseconds. |
 | band0, band1 | input | vddd CMOS | band code band[1:0]: 0 low, 1 middle, 2 and 3 high |
 | vtune | input | 0.1 V to vdd - 0.1 V | frequency rises with vtune; a capacitive load (the follower's gate and the middle and low groups' channels) |
 | iref | input | 200 uA sunk | 0.61 to 0.79 V over the corners, with en high or low (operating points, schematic) |
 | outp, outn | output | common mode 0.44 to 0.80 V over the corners and bands (function bench, CI run of 6fef939) | into the divider input |
 
 The reference diode stays on while en is 0, so the PLL's 200 uA keeps flowing into the iref pin
-at its normal level and the varactor bias stays ready. With en low the macro draws at most
-8.2 uA from vdd and vddd together (ff, 85 C, 1.60 V, vtune 0.1 V, the standby row in the CI run of
-commit 6fef939), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune at
-its top (operating points, schematic). With vddd absent, every shifted control reads 0, so en reads low. After
-power-up the varactor bias and the mirror's gate-line filter need about 60 us before the first
-enable, estimated from their 1 Mohm, 12 pF filters and not simulated.
+at its normal level and the varactor bias stays ready. With en low the macro draws at most 8.2
+uA from vdd and vddd together (ff, 85 C, 1.60 V, vtune 0.1 V, the standby row in the CI run of
+commit 6fef939), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune
+at its top (operating points, schematic). With vddd absent, every shifted control reads 0, so en
+reads low. After power-up the varactor taps charge from the bias string's 0.33 uA into about 50
+pF, not through their filters alone, so they need far longer than 60 us (not simulated here). An
+enable 60 us after power-up finds them hundreds of millivolts below their final values, and the
+frequency drifts until they settle.
 
 ## Getting started
 
@@ -324,9 +328,10 @@ Known misses among the tests: `test_letter_example_optimum_near_the_letter_value
 expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own example, not the
 0.3 of its figure.
 
-Open items are in `signoff/pending`, which CI prints: the tank-swing aim at ss in band 0, the
-4 to 5 % that the blocked impulse readings still differ from runs with every other slot silent
+Open items are in `signoff/pending`, which CI prints: the tank-swing aim at ss in band 0, the 4
+to 5 % that the blocked impulse readings still differ from runs with every other slot silent
 (design notes, "Phase still relaxing after each impulse"), and the model bench's time in CI
-(about 30 minutes at its longest corner against an aim of 8). The stretch phase-noise figure at tt is met by 0.41 dB. The
-crossings record predates the three-band tank. The layout script is a device table with
-size-driven placement, but at about 1070 lines it is not yet the short script it should be.
+(about 30 minutes at its longest corner against an aim of 8). The stretch phase-noise figure at
+tt is not claimed, since the model leaves out the follower's noise. The crossings record
+predates the three-band tank. The layout script is a device table with size-driven placement,
+but at about 1070 lines it is not yet the short script it should be.
