@@ -215,33 +215,34 @@ them.
 
 ## Verification
 
-`bash .ci/run` ran on a clean clone of commit 6fef939 with an empty HOME on 8 cores and failed
-(exit 2) after 6289 s, 105 minutes. pytest passed (304 passed, 1 expected failure). In
-`signoff/kohtune.toml` the rows took 4272 s and ended open, with only `tank_swing` missed, which
-is on the pending list. The faults took 1974 s, and the run failed there because the planted fault
-`left_out_filter_caps`, which had been listed as not caught, was caught, so its pending row had
-nothing under it. That row is removed. `signoff/vco_core.toml` ended SIGNOFF PASS. No copy of
-the locked limits sat beside that clone, so its lock check had nothing to compare there;
-`signoff lock` compares them in a working copy.
+`bash .ci/run` ran on a clean clone of commit 71c3c4a with an empty HOME on 8 cores and passed
+(exit 0) in 6101 s, 102 minutes. pytest passed (304 passed, 1 expected failure).
+`signoff/kohtune.toml` ended SIGNOFF OPEN: its rows took 3815 s and its faults 2248 s, every
+fault was caught, and the one row it left open, `tank_swing`, is on the pending list.
+`signoff/vco_core.toml` ended SIGNOFF PASS. No copy of the locked limits sat beside that clone, so
+its lock check had nothing to compare there; `signoff lock` compares them in a working copy. The
+figures above come from the run of commit 6fef939, whose rows printed the same values. That run
+failed (exit 2 after 105 minutes) only because the planted fault `left_out_filter_caps`, then
+listed as not caught, was caught and its pending row had nothing under it. The row is removed.
 
 The same CI on commit 2e2e65e took 55 minutes. On this machine one startup run (tt, band 0,
 vtune 0.1 V, 1.40 V, run alone) took 51.5 s with the core in the post-layout MOS form and 46.9 s
-with the same netlist in the schematic form, so the fix costs about 10 %, and the rest of the
-difference was not traced to the design.
+with the same netlist in the schematic form, so keeping the post-layout form costs about 10 %
+there, and the rest of the difference was not traced to the design.
 
-Time of each bench in that run, summed over its runs and read from the modification times of
+Time of each bench in the run of commit 71c3c4a, summed over its runs and read from the modification times of
 each run's files (the runs share 8 cores, so the sum is not a wall time):
 
 | Bench | Runs | Sum (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 151 | 10390 | 143 |
-| function | 45 | 5534 | 161 |
-| function_rf | 24 | 5370 | 380 |
-| model | 3 | 5138 | 1783 |
-| tuning_gain | 3 | 3979 | 1347 |
-| tuning | 3 | 1720 | 626 |
-| tuning_rf | 3 | 735 | 356 |
-| band_hop | 3 | 510 | 172 |
+| startup | 151 | 9889 | 148 |
+| function | 45 | 4638 | 133 |
+| function_rf | 24 | 4610 | 315 |
+| model | 3 | 4329 | 1504 |
+| tuning_gain | 3 | 3618 | 1228 |
+| tuning | 3 | 1327 | 476 |
+| tuning_rf | 3 | 752 | 370 |
+| band_hop | 3 | 535 | 179 |
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
@@ -331,7 +332,7 @@ expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own 
 Open items are in `signoff/pending`, which CI prints: the tank-swing aim at ss in band 0, the 4
 to 5 % that the blocked impulse readings still differ from runs with every other slot silent
 (design notes, "Phase still relaxing after each impulse"), and the model bench's time in CI
-(about 30 minutes at its longest corner against an aim of 8). The stretch phase-noise figure at
+(25 to 30 minutes at its longest corner against an aim of 8). The stretch phase-noise figure at
 tt is not claimed, since the model leaves out the follower's noise. The crossings record
 predates the three-band tank. The layout script is a device table with size-driven placement,
 but at about 1070 lines it is not yet the short script it should be.
