@@ -31,7 +31,7 @@ GATE_OFFSETS = tuple(round(0.1 * step, 1) for step in range(-13, 14) if step)
 CV_FREQUENCY = 10e9
 COIL_FREQUENCY = 1e9
 PAIR_OFF = 1.05
-WORKERS = 4
+WORKERS = 6
 # The specification's phase-noise limit at 1 MHz. Where a band's ISF cannot be read, its terms
 # that need no ISF give a lower bound on its phase noise, and only a bound above this limit
 # decides anything: every row on the figure is at this limit or tighter.

@@ -28,7 +28,7 @@ PUSH_STEP = 0.05
 RAIL_CEILING = 1.60
 OFFSET = 1e6
 INJECTION = 5e-9
-WORKERS = 3
+WORKERS = 4
 
 # the varactor brings its gate and bias nets out to the core, so both views share these names
 CORE = "xvco.xcore."
