@@ -341,13 +341,6 @@ def measure(folder, includes, vdd, pool):
     moved = {}
     for band in BANDS:
         vtune = gains[band].steep_vtune
-        control = transient_control(PUSH_CYCLES, PUSH_STOP)
-        push[band] = [
-            submit(pool, folder, f"push_b{band}_{rail * 1000:.0f}mv",
-                   deck(f"Kohtune supply pushing, band {band}, rail {rail:.3f} V, "
-                        f"vtune {vtune:.3f} V", includes, rail, band, vtune, control))
-            for rail in rails
-        ]
         control = transient_control(PUSH_CYCLES, PUSH_STOP, biases=True)
         moved[band] = {
             group: submit(pool, folder, f"gain_b{band}_{group or 'base'}",
@@ -356,6 +349,16 @@ def measure(folder, includes, vdd, pool):
                                control, injection(group) if group else ()))
             for group in (None, *GROUPS)
         }
+        # The gain's base run is the steady run at the corner's own rail, so only the other
+        # rail of the pair has a run of its own.
+        control = transient_control(PUSH_CYCLES, PUSH_STOP)
+        push[band] = [
+            moved[band][None] if math.isclose(rail, vdd, abs_tol=1e-9) else
+            submit(pool, folder, f"push_b{band}_{rail * 1000:.0f}mv",
+                   deck(f"Kohtune supply pushing, band {band}, rail {rail:.3f} V, "
+                        f"vtune {vtune:.3f} V", includes, rail, band, vtune, control))
+            for rail in rails
+        ]
 
     figures = {}
     for band in BANDS:

@@ -327,7 +327,9 @@ def test_bench_figures_of_a_known_macro(signoff_run, capsys):
 def test_bench_decks_follow_the_tuning_point_bench(signoff_run, capsys):
     fake = FakeSpice()
     assert signoff_run(fake) == 0
-    assert len(fake.decks) == 33 + 6 + 15 + 3
+    # the pushing pair's run at the corner's own rail is the gain's base run
+    assert len(fake.decks) == 33 + 3 + 15 + 3
+    assert "push_b1_1500mv" not in fake.decks
     sweep = fake.decks["sweep_b0_05"]
     assert sweep.splitlines()[1] == ".include header.spice"
     assert sweep.splitlines()[2].endswith("cells.spice")
@@ -357,7 +359,9 @@ def test_pushing_pair_steps_down_at_the_top_of_the_rail(signoff_run, monkeypatch
     assert signoff_run(fake) == 0
     for band in (0, 1, 2):
         assert {name for name in fake.decks if name.startswith(f"push_b{band}")} == {
-            f"push_b{band}_1550mv", f"push_b{band}_1600mv"}
+            f"push_b{band}_1550mv"}
+        assert ".param rail = 1.55" in fake.decks[f"push_b{band}_1550mv"]
+        assert ".param rail = 1.6" in fake.decks[f"gain_b{band}_base"]
 
 
 @pytest.mark.parametrize("fake, message", [
