@@ -65,11 +65,15 @@ model: setup extracted
 crossings: setup
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m kohtune.crossings -j $(CROSSING_CORES) $(CROSSING_ARGS)
 
-# Drawn core with the kit's PCells
-KLAYOUT := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Drawn core with the kit's PCells. The kit's PCell library writes each preprocessed PCell
+# module to a fixed name in the temporary folder and deletes it after loading, so two KLayout
+# runs that share a temporary folder can delete each other's file (two planted faults rebuild
+# the core at once). Each project copy gives KLayout its own folder.
+KLAYOUT_TMP := $(abspath build/layout/klayout-tmp)
+KLAYOUT := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
-	mkdir -p build/layout
+	mkdir -p build/layout $(KLAYOUT_TMP)
 	$(KLAYOUT) -rd out=build/layout/vco_core.gds -r layout/vco_core.py
 
 # The core as Magic extracts it, then with its fingers merged up to the schematic's instances and
@@ -80,6 +84,7 @@ extracted: setup layout
 	  --schematic netlist/vco_core.spice
 
 layout-png: layout
+	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -rd gds=build/layout/vco_core.gds -rd out=doc/vco_core.png -r layout/vco_core_png.py
 
 clean:
