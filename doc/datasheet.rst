@@ -113,7 +113,8 @@ Electrical characteristics
 
 X: the transistors, with the core extracted and the rest schematic, from the sign-off run in CI
 (``bash .ci/run`` on a clean clone of commit 6fef939, benches ``tuning``, ``tuning_gain``,
-``function``, ``startup`` and ``band_hop``). M: the model bench in the same run, whose mid-tune
+``function``, ``startup`` and ``band_hop``; the CI run of commit af8e482 printed the same values,
+with the standby current from its operating-point bench ``standby``). M: the model bench in the same run, whose mid-tune
 frequencies are compared with the transistors in the same bench. The start-up figures come from a
 start kicked by the coil's noise (see the notes). The gate-bias row is the ``tuning_gain`` bench's
 figure at the steepest step of vtune; the model's own gate-bias term at mid-tune is in the

@@ -1233,3 +1233,45 @@ of its 300 mV. The planted fault ``left_out_filter_caps`` is now caught by ``pha
 the post-layout form the phase after an impulse settled within the fit's grid at ss too, and the
 fault's model read -96.21, -82.76 and -96.79 dBc/Hz at tt, ss and ff. Its pending row, written
 for the undecided ss corner, had nothing under it and failed that CI run, so it is removed.
+
+CI past its two hours
+---------------------
+
+The project's CI on commit 150199b did not finish within its 7200 s. On this machine the clean
+clone of 71c3c4a had taken 6101 s: 3815 s for the rows and then 2248 s for the planted faults.
+A fault run simulates its row alone, two corners at a time. Both plants of
+``left_out_filter_caps`` were read on rows at every corner (``phase_noise`` and ``bias_noise``),
+so the fault stage ran the model and tuning-gain benches, the two longest, at all three corners
+again, in two rounds. Every run shares the 8 cores, so the wall time follows the processor time
+of all runs together (user time 770 minutes in 102).
+
+Fix, with every row's value unchanged:
+
+- Own rows ``phase_noise_tt`` and ``bias_noise_tt`` hold the same limits at tt beside the rows at
+  every corner, and the two faults are read on them, so each fault runs one corner.
+- signoff starts runs in the order of the rows, so the tuning-gain rows now come first among our
+  rows and the short deck rows last.
+- The model bench runs six ngspice runs at a time and the tuning-gain bench four. With the two
+  benches' corners side by side, a corner of each took 2301 and 2286 s, past the tuning-gain
+  bench's default time-out of 30 minutes, so both benches now have 90.
+- The standby row reads the supply current at the operating point (``tb/standby.sp``) instead of
+  from nine 32 ns start-up transients. Its values agree with the start-up deck's to the last
+  printed digit (8.18898 uA at ff, band 0).
+- The tuning-gain bench's pushing pair takes the gate gain's base run for the corner's own rail,
+  the same transient, whose span agreed to every printed digit. That is three runs fewer a corner.
+
+The clean-clone CI run of 09264ab printed the same values for every row as that of 71c3c4a. Its
+rows took 4636 s and its faults 497 s. Its processor time fell to 641 minutes, but the rows
+took longer than before: the machine ran the same decks more slowly that day. A start-up run
+(ss, band 0, vtune 0.1 V, sample 1) took 51 s in both CI runs of the day before and 86 s in this
+one, and a sweep deck alone took 32.5 s of processor time, but 42.5 s with eight copies running at
+once. The fault stage was short because one of its faults failed: the two plants of
+``left_out_filter_caps`` rebuilt the core at the same moment. The kit's PCell library writes each
+preprocessed PCell module to a fixed name in the temporary folder and deletes it after loading,
+so one KLayout run deleted the other's file and that build failed. The layout targets now give
+KLayout a temporary folder inside the project copy (``build/layout/klayout-tmp``).
+
+The clean-clone CI run of af8e482 passed in 5128 s (85 minutes, user time 660 minutes): rows 4308
+s, faults 742 s, every fault caught (``phase_noise_tt`` -96.21 and ``bias_noise_tt`` -99.89 dBc/Hz
+at tt on the patched copy), and every row's value the same as in the run of 09264ab. The model
+bench's longest corner took 2211 s, so its time stays on the pending list.

@@ -60,7 +60,9 @@ gives the macro's figures per corner and the model's breakdown.
 
 Figures from `signoff run signoff/kohtune.toml` in `bash .ci/run` on a clean clone of commit
 6fef939 (the core extracted from its layout, the level shifters, buffer and coil as schematics,
-which is why the sign-off says "met on the schematic"). The same run ran the model. Each figure
+which is why the sign-off says "met on the schematic"). The same run ran the model. The CI run
+of commit af8e482 printed the same value for every row, and the standby row's values there come
+from its own operating-point bench. Each figure
 is the worst over the bands, tuning ends and rail ends that the row asks for, and over the
 corners of the row. The locked rows still list bands 0 and 1, and the own rows ending in
 `_band2` carry band 2 with the same limits, points and corners.
@@ -79,6 +81,7 @@ corners of the row. The locked rows still list bands 0 and 1, and the own rows e
 | power, power_band2 | at most 19 mW | 15.1 mW | tt, band 2 |
 | phase_noise, from the model | at most -98 dBc/Hz | -102.5 dBc/Hz | ff, band 0 |
 | phase_noise_margin (own) | at most -101 dBc/Hz | -102.5 dBc/Hz | ff, band 0 |
+| phase_noise_tt, bias_noise_tt (own, the rows at tt alone, on which planted faults are read) | at most -98, at most -108 dBc/Hz | -104.41, -115.00 dBc/Hz | tt (CI run of af8e482) |
 | phase_noise_stretch (stretch) | at most -104 dBc/Hz | -104.41 dBc/Hz, not claimed, since the model leaves out the follower's noise | tt, band 0 |
 | model_agreement | at most 2 % | 0.30 % | tt |
 | varactor_oxide (own) | at most 1650 mV | 1547 mV | tt, band 2, top of vtune, 1.60 V |
@@ -159,7 +162,8 @@ until 15 ns after it. Each mismatch sample draws its own kick. Both benches step
 The reference diode stays on while en is 0, so the PLL's 200 uA keeps flowing into the iref pin
 at its normal level and the varactor bias stays ready. With en low the macro draws at most 8.2
 uA from vdd and vddd together (ff, 85 C, 1.60 V, vtune 0.1 V, the standby row in the CI run of
-commit 6fef939), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune
+commit 6fef939, and the same 8.189 uA from the operating-point bench `tb/standby.sp` in the CI
+run of af8e482), most of it tail leakage. The follower's keeper adds at most 0.9 uA with vtune
 at its top (operating points, schematic). With vddd absent, every shifted control reads 0, so en
 reads low. After power-up the varactor taps charge from the bias string's 0.33 uA into about 50
 pF, not through their filters alone, so they need far longer than 60 us (not simulated here). An
@@ -215,34 +219,35 @@ them.
 
 ## Verification
 
-`bash .ci/run` ran on a clean clone of commit 71c3c4a with an empty HOME on 8 cores and passed
-(exit 0) in 6101 s, 102 minutes. pytest passed (304 passed, 1 expected failure).
-`signoff/kohtune.toml` ended SIGNOFF OPEN: its rows took 3815 s and its faults 2248 s, every
-fault was caught, and the one row it left open, `tank_swing`, is on the pending list.
+`bash .ci/run` ran on a clean clone of commit af8e482 with an empty HOME on 8 cores and passed
+(exit 0) in 5128 s, 85 minutes (user time 660 minutes). pytest passed (304 passed, 1 expected
+failure). `signoff/kohtune.toml` ended SIGNOFF OPEN: its rows took 4308 s and its faults 742 s,
+every fault was caught, and the one row it left open, `tank_swing`, is on the pending list.
 `signoff/vco_core.toml` ended SIGNOFF PASS. No copy of the locked limits sat beside that clone, so
-its lock check had nothing to compare there; `signoff lock` compares them in a working copy. The
-figures above come from the run of commit 6fef939, whose rows printed the same values. That run
-failed (exit 2 after 105 minutes) only because the planted fault `left_out_filter_caps`, then
-listed as not caught, was caught and its pending row had nothing under it. The row is removed.
+its lock check had nothing to compare there; `signoff lock` compares them in a working copy. Every
+row printed the same value as in the clean-clone CI runs of commits 6fef939 and 71c3c4a, whose
+figures the sections above cite.
 
-The same CI on commit 2e2e65e took 55 minutes. On this machine one startup run (tt, band 0,
-vtune 0.1 V, 1.40 V, run alone) took 51.5 s with the core in the post-layout MOS form and 46.9 s
-with the same netlist in the schematic form, so keeping the post-layout form costs about 10 %
-there, and the rest of the difference was not traced to the design.
+The CI run of 71c3c4a took 6101 s on the same machine, and the project's own CI of the next
+commit did not finish within its 7200 s. The fault stage then ran the model and tuning-gain
+benches at three corners again; it now reads the two noise faults at tt alone, and the same decks
+also ran more slowly on this machine on the day of the af8e482 run than on the day before (design
+notes, "CI past its two hours").
 
-Time of each bench in the run of commit 71c3c4a, summed over its runs and read from the modification times of
+Time of each bench in the run of commit af8e482, summed over its runs and read from the modification times of
 each run's files (the runs share 8 cores, so the sum is not a wall time):
 
 | Bench | Runs | Sum (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 151 | 9889 | 148 |
-| function | 45 | 4638 | 133 |
-| function_rf | 24 | 4610 | 315 |
-| model | 3 | 4329 | 1504 |
-| tuning_gain | 3 | 3618 | 1228 |
-| tuning | 3 | 1327 | 476 |
-| tuning_rf | 3 | 752 | 370 |
-| band_hop | 3 | 535 | 179 |
+| startup | 142 | 10537 | 137 |
+| model | 3 | 6393 | 2211 |
+| tuning_gain | 3 | 5948 | 2228 |
+| function_rf | 24 | 5158 | 508 |
+| tuning | 3 | 3031 | 1055 |
+| function | 45 | 2236 | 82 |
+| band_hop | 3 | 531 | 179 |
+| tuning_rf | 3 | 367 | 193 |
+| standby | 9 | 5 | 1 |
 
 The drawn core alone (`signoff/vco_core.toml`, kind analog, the same three corners) passes the
 kit's DRC deck with no error and matches its schematic in LVS. Its own row, `core_startup`, holds
@@ -257,13 +262,16 @@ shifted enable and its complement onto each other's nets in the controls leaf an
 draws the n-side tail risers onto the p-side strap in the layout script and fails LVS (caught).
 `tests/faults/left_out_filter_caps.patch` leaves the top and high tap filters' capacitors out of
 the varactor bias, in the schematic and the layout, is built with `make extracted`, and turns
-`phase_noise` from met to missed: in the CI run its model read -96.21, -82.76 and -96.79 dBc/Hz
-at tt, ss and ff, each from a band whose ISF was read, against -98. On the core with the
+`phase_noise_tt`, the specification's phase-noise row at tt alone, from met to missed: its model
+read -96.21 dBc/Hz against -98 (CI run of af8e482). In the CI run of 71c3c4a, when the fault was
+read on `phase_noise` at every corner, it read -96.21, -82.76 and -96.79 dBc/Hz at tt, ss and ff,
+each from a band whose ISF was read. On the core with the
 schematic MOS form the phase after an impulse at ss still relaxed at the fit's 20 ns end and the
 row was undecided there (design notes, "Model where the phase settles slower than its windows").
-The same patch is planted a second time against `bias_noise`, the row that reads the gates'
-noise through `.noise` with no ISF (`left_out_filter_caps_bias_noise`), and it is caught too:
--101.8 to -96.4 dBc/Hz over the corners against the row's -108 (CI run).
+The same patch is planted a second time against `bias_noise_tt`, the row that reads the gates'
+noise through `.noise` with no ISF, at tt (`left_out_filter_caps_bias_noise`), and it is caught
+too: -99.89 dBc/Hz against the row's -108 (CI run of af8e482; -101.8 to -96.4 over the three
+corners in the run of 71c3c4a).
 
 ### Block benches
 
@@ -332,7 +340,7 @@ expected failure, because eq. 32 as printed gives n = 0.48 for the letter's own 
 Open items are in `signoff/pending`, which CI prints: the tank-swing aim at ss in band 0, the 4
 to 5 % that the blocked impulse readings still differ from runs with every other slot silent
 (design notes, "Phase still relaxing after each impulse"), and the model bench's time in CI
-(25 to 30 minutes at its longest corner against an aim of 8). The stretch phase-noise figure at
+(2211 s at its longest corner in the CI run of af8e482, against an aim of 8 minutes). The stretch phase-noise figure at
 tt is not claimed, since the model leaves out the follower's noise. The crossings record
 predates the three-band tank. The layout script is a device table with size-driven placement,
 but at about 1070 lines it is not yet the short script it should be.
